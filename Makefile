@@ -1,0 +1,48 @@
+# celadon-ladder
+
+SHELL := /bin/bash
+TCLSH ?= tclsh
+IVERILOG ?= iverilog
+CONFIG := signoff/ladder.toml
+CORNER ?= tt
+
+.PHONY: all run build rtl synth trim test unit signoff clean
+
+all: run
+
+run: build
+	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+build: rtl
+
+rtl: build/rtl/counter.vvp
+
+build/rtl/counter.vvp: rtl/counter.sv rtl/counter_cosim.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ rtl/counter_cosim.sv rtl/counter.sv
+
+synth:
+	$(TCLSH) scripts/synth.tcl
+
+trim:
+	@$(TCLSH) scripts/trim.tcl "$(COUNT)" "$(TARGET)"
+
+unit: build
+	$(TCLSH) tests/all.tcl
+
+signoff: build
+	signoff run $(CONFIG)
+
+# The project's tests, then the sign-off, then what stays open.
+test: build
+	@mkdir -p build; \
+	$(TCLSH) tests/all.tcl | tee build/unit.log; \
+	read passed failed < <(sed -n 's/^\([0-9]*\) passed, \([0-9]*\) failed$$/\1 \2/p' build/unit.log | tail -1); \
+	if [ -z "$$passed" ]; then passed=0; failed=1; fi; \
+	if signoff run $(CONFIG) 2>&1 | tee build/signoff.log; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	echo "$$passed passed, $$failed failed"; \
+	[ "$$failed" -eq 0 ]
+
+clean:
+	rm -rf build
