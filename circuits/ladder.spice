@@ -10,7 +10,7 @@
 + r43=18.01k r45=24.25k r54=16.49k r55=20.00k
 + cnom_cint1=2.4073p cnom_cint2=5.9423p cnom_cint3=8.4641p cnom_cint4=5.2281p cnom_cint5=2.4769p
 + cnom_ca13=0.1871p cnom_ca31=0.4011p cnom_ca35=0.6054p cnom_ca53=1.0973p
-+ rlead1=450 rlead2=180 rlead3=130 rlead4=200 rlead5=450
++ rlead1=420 rlead2=170 rlead3=120 rlead4=195 rlead5=410
 
 * bias and common mode
 xbias iref ib1 ib2 ib3 ib4 ib5 ibc vcm test vdd vss bias
