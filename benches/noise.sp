@@ -1,0 +1,23 @@
+celadon-ladder differential output noise, 10 Hz to 2 MHz, code 14
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../circuits/ladder.spice
+.include ../circuits/opamp.spice
+.include ../circuits/bias.spice
+.include ../circuits/capbank.spice
+.include ../circuits/testsw.spice
+.include ../circuits/comparator.spice
+.param vdd=1.2 code=14 ttest=1 vkick=0 ripple=0 tramp=1u tone=0
+.include ip_frame.spice
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+op
+noise v(voutp, voutn) vsignal dec 40 10 2meg
+setplot noise2
+let vn_uv = onoise_total * 1e6
+print vn_uv
+.endc
+.end

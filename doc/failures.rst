@@ -1,0 +1,59 @@
+Failure log
+===========
+
+Each entry is a failure met while the design was built, with its cause and the fix that went in.
+
+Op-amp and bias
+---------------
+
+DC gain of 49 dB in the first op-amp
+   The sg13_lv NMOS reaches a gm/gds of only 20 to 30 near 0.4 V of Vds, and the filter loads each
+   output with about 10 kOhm. Both sides of the first stage were cascoded and the second-stage NMOS
+   was lengthened to 0.4 um, which gives 69.8 dB at tt and 67.9 dB at ss_hot (``opamp_ol``).
+
+INT5 phase margin of 51.5 deg with a 0.33 kOhm Miller zero resistor
+   The 2 pF ADC load and INT5's low feedback factor put the second pole too close. The zero resistor
+   went to 0.97 kOhm with 1.18 pF, for at least 63.5 deg at every corner. A larger resistor moves the
+   worst case to INT3.
+
+Common-mode margin read 10 deg too high
+   Injecting the test signal at the vcm pin overstated the CM loop margin, because the CMFB tail
+   cannot follow vcm at high frequency. The loop is now broken at a 1 kOhm resistor between the
+   sense node and the CMFB gate, with current injected at each end.
+
+Outputs latched high after a start from vss at ss_cold
+   With the outputs and virtual grounds near vdd, the PMOS input pairs were off and nothing pulled
+   the first stage up. Small PMOS devices gated by vcm beside each input device keep the first stage
+   biased, and every case of the ``release`` bench now recovers within 0.2 us.
+
+MOS hold switches in the release bench could not hold the outputs at vdd
+   The start-up devices turn the second stage fully on, so 100 um switches held the outputs at only
+   0.46 V. The bench holds them through 1 Ohm switches driven by sources with 10 ns edges.
+
+Starved PMOS reference branch at ss_cold
+   A 10 kOhm cascode resistor (or a long NMOS cascode in the sink) left the PMOS reference branch's
+   sink out of saturation at ss_cold. The resistor went back to 7.5 kOhm with 8/0.5 um devices.
+
+Counter and trim
+----------------
+
+A missing counter image passed silently
+   When ``counter.vvp`` is missing, ngspice exits 0 and only warns ("mismatched XSPICE/co-simulator
+   input counts: 4/0"), and the count reads 0. The counter test and the trim bench search the log
+   for that message and for any error, and require every figure.
+
+A control vector named ``ready`` printed four values
+   It collides with the digital node of the same name. The vector was renamed ``ready_end``.
+
+Benches and measurements
+------------------------
+
+Transients ran twice in batch mode
+   ngspice in batch mode runs a deck's ``.tran`` card and then the control section's ``run`` again,
+   and the second pass failed its parameter measures. The analyses now live in the control section
+   only.
+
+THD read 0.15 dB wrong on a known signal
+   Rounding put the last sample a hair past the end of the whole-period window, so the correlation
+   covered one step less than whole periods and the fundamental leaked into the harmonics. The window
+   now keeps samples within a millionth of a period of either end.
