@@ -1,0 +1,133 @@
+testsw_loop: test switches, Ron and the INT4/INT5 oscillator at code 14
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../circuits/bias.spice
+.include ../circuits/opamp.spice
+.include ../circuits/capbank.spice
+.include ../circuits/testsw.spice
+
+.param vdd=1.2
+.param r45=24.25k r54=16.49k r43=18.01k r55=20k
+.param cnom4=5.2281p cnom5=2.4769p cnom53=1.0973p
+.param rlead4=200 rlead5=450
+
+* supply ramp through 1 ohm and 1 nH
+vsupply supply 0 dc {vdd} pwl(0 0 1u {vdd})
+rsupply supply supply_l 1
+lsupply supply_l vdd 1n
+vground vss 0 0
+
+* bias, unused sinks parked on the supply
+iref vdd iref dc 20u
+xbias iref ib1 ib2 ib3 ib4 ib5 ibc vcm test vdd vss bias
+vpark1 ib1 vdd 0
+vpark2 ib2 vdd 0
+vpark3 ib3 vdd 0
+vparkc ibc vdd 0
+
+* test rises at 4 us with a 1 ns edge
+vtestin testin 0 dc 0 pwl(0 0 4u 0 4.001u 1)
+btest test 0 v = v(vdd) * v(testin)
+
+* INT3 outputs: the 0.1 V differential kick, held until test rises
+vkick kick 0 dc 0.1 pwl(0 0.1 4u 0.1 4.001u 0)
+by3p y3p 0 v = v(vcm) + v(kick) / 2
+by3n y3n 0 v = v(vcm) - v(kick) / 2
+
+* INT4 and INT5 at code 14
+xop4 gn4 gp4 y4p y4n vcm ib4 vdd vss opamp
+xl4p y4p l4p vss rppd w=4u l={(rlead4 - 17.5) / 6.5e7}
+xl4n y4n l4n vss rppd w=4u l={(rlead4 - 17.5) / 6.5e7}
+xc4p l4p gp4 vss vdd vdd vdd vss vss capbank cnom={cnom4}
+xc4n l4n gn4 vss vdd vdd vdd vss vss capbank cnom={cnom4}
+xr45p x5p gp4 vss rppd w=1u l={(r45 - 70) / 2.569e8}
+xr45n x5n gn4 vss rppd w=1u l={(r45 - 70) / 2.569e8}
+
+xop5 gn5 gp5 x5p x5n vcm ib5 vdd vss opamp
+xl5p x5p l5p vss rppd w=4u l={(rlead5 - 17.5) / 6.5e7}
+xl5n x5n l5n vss rppd w=4u l={(rlead5 - 17.5) / 6.5e7}
+xc5p l5p gp5 vss vdd vdd vdd vss vss capbank cnom={cnom5}
+xc5n l5n gn5 vss vdd vdd vdd vss vss capbank cnom={cnom5}
+xr54p y4p gn5 vss rppd w=1u l={(r54 - 70) / 2.569e8}
+xr54n y4n gp5 vss rppd w=1u l={(r54 - 70) / 2.569e8}
+xa53p y3n f5p vss vdd vdd vdd vss vss capbank cnom={cnom53}
+xa53n y3p f5n vss vdd vdd vdd vss vss capbank cnom={cnom53}
+cadcp x5p 0 2p
+cadcn x5n 0 2p
+
+* device under test
+xtest y3p y3n gn4 gp4 f5p f5n gp5 gn5 x5p x5n test vcm vdd vss testsw r4={r43} rt={r55}
+
+* a second copy, always in filter mode, for Ron of the series switches.
+* Its virtual grounds sit on a copy of vcm and its inputs 10 mV above.
+bref ref 0 v = v(vcm)
+bx3 x3r 0 v = v(vcm) + 0.01
+bx5 x5r 0 v = v(vcm) + 0.01
+bf5 f5r 0 v = v(vcm) + 0.01
+vmx3 x3r x3m 0
+vmx5 x5r x5m 0
+vmf5 f5r f5m 0
+xron x3m ref ref ref f5m ref ref ref x5m ref vss ref vdd vss testsw r4={r43} rt={r55}
+
+* measurement nodes
+bdiff diff 0 v = v(x5p) - v(x5n)
+bron4 ron4 0 v = (v(xron.m4p) - v(ref)) / i(vmx3)
+bront ront 0 v = (v(xron.m5p) - v(ref)) / i(vmx5)
+bronf ronf 0 v = (v(f5m) - v(ref)) / i(vmf5)
+
+.options method=gear reltol=1e-4
+.save v(x5p) v(x5n) v(vcm) v(diff) v(ron4) v(ront) v(ronf)
+
+.control
+set num_threads=1
+let ttest = 4e-6
+let tstop = 44e-6
+tran 2n 44u 0 2n
+
+* Ron of each series switch before test rises
+let tron = ttest - 0.2e-6
+meas tran ron_r4_ohm find v(ron4) at=$&tron
+meas tran ron_rt_ohm find v(ront) at=$&tron
+meas tran ron_f5_ohm find v(ronf) at=$&tron
+meas tran vcm_v find v(vcm) at=$&tron
+
+* loop frequency over 20 periods in the last 13 us, and over the first 4 after test rises
+let tlate = tstop - 13e-6
+meas tran tlate1 when v(diff)=0 rise=1 td=$&tlate
+meas tran tlate2 when v(diff)=0 rise=21 td=$&tlate
+meas tran tearly1 when v(diff)=0 rise=1 td=$&ttest
+meas tran tearly2 when v(diff)=0 rise=5 td=$&ttest
+let f_loop_mhz = 20 / (tlate2 - tlate1) * 1e-6
+let f_start_mhz = 4 / (tearly2 - tearly1) * 1e-6
+let pull_pct = 100 * (f_loop_mhz / f_start_mhz - 1)
+
+* amplitude per side in 0.5 us windows, settled once every later window is within 5 % of the last
+let nwin = 80
+let amp = vector(nwin)
+let k = 0
+while k lt nwin
+  let t0 = ttest + k * 0.5e-6
+  let t1 = t0 + 0.5e-6
+  meas tran wmax max v(x5p) from=$&t0 to=$&t1
+  meas tran wmin min v(x5p) from=$&t0 to=$&t1
+  let amp[k] = (wmax - wmin) / 2
+  let k = k + 1
+end
+let amp_side_v = amp[nwin - 1]
+let last = 0
+let k = 0
+while k lt nwin
+  if abs(amp[k] / amp_side_v - 1) gt 0.05
+    let last = k + 1
+  end
+  let k = k + 1
+end
+let startup_us = last * 0.5
+
+print ron_r4_ohm ron_rt_ohm ron_f5_ohm vcm_v
+print f_loop_mhz f_start_mhz pull_pct amp_side_v startup_us
+.endc
+
+.end
