@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 CONFIG := signoff/ladder.toml
 CORNER ?= tt
 
-.PHONY: all run build rtl synth trim test unit signoff clean
+.PHONY: all run build rtl synth trim test unit signoff trim-mismatch clean
 
 all: run
 
@@ -43,6 +43,11 @@ test: build
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	echo "$$passed passed, $$failed failed"; \
 	[ "$$failed" -eq 0 ]
+
+# Outside CI: the whole circuit with three fixed-seed mismatch samples at each corner (about 40 minutes on 8 cores)
+trim-mismatch: build
+	signoff sim $(CONFIG) trim --samples 3
+	signoff sim $(CONFIG) trim --samples 3 --corner ss_cold,ss_hot,ff_cold
 
 clean:
 	rm -rf build

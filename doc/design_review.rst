@@ -33,7 +33,8 @@ shows the case, or the pending row that stands for it until that part is built.
      - serious
      - Net Q of 15 to 20, the negative resistor in eight or more rppd segments, a 0.1 V differential
        DC input held until test rises.
-     - Row ``oscillator_startup`` at the four corners. The ff with wcs crossing is pending
+     - Row ``oscillator_startup`` at the four corners. The loop bench ``testsw_loop`` was run once at
+       ff with wcs passives (start-up within 1.5 us); the other blocks' crossings are pending
        (``crossing_runs``).
    * - Soft compression cannot set the loop amplitude, since the op-amp's gain would have to drop
        19 dB, so INT5 clips and the frequency pull has no bound.
@@ -66,7 +67,8 @@ shows the case, or the pending row that stands for it until that part is built.
        pull the next integrators' inputs there and the pairs stay off.
      - serious
      - Small devices gated by vcm beside each input pair keep the first stage biased.
-     - Bench ``release`` (outputs held at either rail, then released, and iref 5 us late).
+     - Bench ``release`` (outputs held at either rail, then released, and iref 5 us late), rows
+       ``release_high``, ``release_low`` and ``release_late_iref`` at the four corners.
    * - A trim window of +-8 % ships parts that the 3 % prediction error can put outside the f3dB
        limit (COUNT 625 clamps to code 31 at +7.7 %, and may really be at 2.22 MHz).
      - serious
@@ -75,6 +77,6 @@ shows the case, or the pending row that stands for it until that part is built.
    * - Local mismatch that makes INT4 and INT5 0.5 % faster than the other integrators moves the count
        more than f3dB, and the prediction budget had no mismatch term.
      - serious
-     - A mismatch term in the prediction budget. The trim bench is to be run with fixed-seed mismatch
+     - A mismatch term in the prediction budget. The trim bench runs with three fixed-seed mismatch
        samples at each corner outside CI.
-     - Pending (``trim_mismatch``).
+     - ``make trim-mismatch``, recorded in the run records.

@@ -34,6 +34,29 @@ Starved PMOS reference branch at ss_cold
    A 10 kOhm cascode resistor (or a long NMOS cascode in the sink) left the PMOS reference branch's
    sink out of saturation at ss_cold. The resistor went back to 7.5 kOhm with 8/0.5 um devices.
 
+Trim bank, test switches and comparator
+---------------------------------------
+
+Wide spread of the test-loop amplitude
+   The first limiter, a PMOS with its well on its own output and its gate on half the opposite
+   output, set 0.059 V per side at ff, 27 C and 0.21 V at ss_cold, because its onset followed the
+   PMOS threshold. Its well now sits on the opposite output (forward body bias that grows with the
+   swing) and its gate on 0.82 of it, which narrows the spread to 0.076 to 0.195 V per side. This is
+   still wider than the 0.10 to 0.15 V that was aimed for, and stays inside the linear swing.
+
+Unequal comparator delays
+   With the gain-stage NMOS at exactly twice the load's width, the stage tripped early on a falling
+   input and the delays were 5.1 and 3.5 ns. A 2.75 um device gives 3.77 and 3.68 ns at tt.
+
+``>`` in an ngspice control section redirects output
+   ``let x = a > b`` wrote files named after its operands and made the comparator bench's chatter
+   count meaningless. The benches use ``gt`` and ``lt``.
+
+Loop bench measures
+   ``.meas ... when par('...')`` failed with "no such vector", and ``.param`` values are not seen
+   inside ``.control``. The loop bench measures in the control section from B-source nodes, and its
+   frequency window was widened to 13 us so that 20 periods at 1.86 MHz (ss_cold) fit.
+
 Counter and trim
 ----------------
 

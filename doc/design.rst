@@ -1,0 +1,119 @@
+Design notes
+============
+
+Prototype
+---------
+
+The filter starts from a fifth-order inverse Chebyshev low-pass with 48 dB of stopband from 1.879
+times its -3 dB frequency, realised as a doubly terminated LC ladder (Rs = Rt = 1): shunt C1, series
+L2 parallel to C2, shunt C3, series L4 parallel to C4, shunt C5. ``scripts/synth.tcl`` computes the
+poles in closed form, forms the input admittance (E + s^5) / (E - s^5) and extracts the elements by
+zero shifting, the 6.39 MHz zero first so that the 3.95 MHz zero lands in the L4 branch. With the
+-3 dB point moved to 1 rad/s this gives C1 0.5232, C2 0.0672, L2 1.4573, C3 1.8088, C4 0.1999,
+L4 1.2822 and C5 0.4076, which is the first ordering of the plan. ``make synth`` prints these values
+and every component below, and ``tests/synth.test`` checks them.
+
+Leapfrog
+--------
+
+Each reactive element becomes an inverting integrator. The node voltages V1, V3 and V5 are kept,
+and the inductor currents are scaled by R* into V2 = R* I2 and V4 = R* I4, as in Higher Order Filter
+Realization (lecture notes), section "Normalize". The bridging capacitors C2 and C4 become
+feedforward capacitors into the neighbouring integrators (the same notes, section "Transmission
+Zeros"), so the integrating capacitors are C1* = C1 + C2, C3* = C2 + C3 + C4 and C5* = C4 + C5.
+
+In a fully differential integrator a straight pair of input resistors integrates with a minus
+sign and a crossed pair with a plus sign. Every sign of the state equations is therefore a choice
+of wiring, and the ladder's negative resistors cost nothing. The outputs are then scaled so that
+each one peaks at the output level over frequency (equal swing), and V5 is doubled to remove the
+6 dB of the terminations. The scales are 1.014, 1.099, 1.485, 1.649 and 2.000.
+
+The impedance level R* = 20 kOhm puts the resistor noise at 108 uV rms (differential, 10 Hz to
+2 MHz, 85 C). Per side, at code 14:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integrator
+     - Integrating C
+     - Inputs
+   * - INT1
+     - 2.349 pF
+     - input 19.71k (crossed), own loss 20.00k, V2 21.67k, V3 feedforward 0.183 pF (crossed)
+   * - INT2
+     - 5.799 pF
+     - V1 18.46k (crossed), V3 27.03k
+   * - INT3
+     - 8.259 pF
+     - V2 14.80k (crossed), V4 22.20k, V1 0.391 pF and V5 0.591 pF feedforward (crossed)
+   * - INT4
+     - 5.102 pF
+     - V3 18.01k (crossed, opened in test mode), V5 24.25k
+   * - INT5
+     - 2.417 pF
+     - V4 16.49k (crossed), own loss 20.00k and V3 feedforward 1.071 pF (crossed), both opened in
+       test mode
+
+Every capacitor is a ``capbank`` with C(code) = Cnom (0.75 + code/62), so the whole response scales
+with one code. A phase-lead rppd in series with each integrating capacitor (R C = 0.99 ns, from the
+op-amp's 161 MHz GBW at tt) cancels most of the op-amps' excess phase. The ideal-op-amp ladder gives
+2.000 MHz and 48.0 dB; the transistor filter at tt gives 1.994 MHz at code 14 and 48.6 dB.
+
+Op-amp
+------
+
+The op-amp is a two-stage Miller amplifier with a PMOS input pair, cascoded first stage and a
+resistive common-mode sense. The common-mode voltage is 0.40 V at tt, low enough for the PMOS pair
+at ss_cold and 1.08 V (0.433 + 0.508 + 0.128 = 1.069 V) and for the NMOS switches that sit on the
+virtual grounds. It draws 1.165 mA, reaches 69.8 dB and 161 MHz at tt (67.9 dB and 124 MHz at
+ss_hot), and INT5, whose feedback factor is lowest and which drives the ADC, keeps at least 63.5 deg
+of differential margin. Two small PMOS devices gated by vcm beside the input pair keep the first
+stage biased when both inputs sit near vdd, so the filter recovers from a start with every output
+at a rail.
+
+Test loop and trim
+------------------
+
+With test high, INT4 loses its input from INT3, and INT5 loses its termination and the INT3
+feedforward. A crossed rppd of 490 kOhm per side in eight segments gives the INT4-INT5 loop a net Q
+near -16, and a PMOS limiter across INT5 holds the amplitude at 0.08 to 0.20 V per side. The loop
+runs at f3dB / sqrt(L4 C5*) = 1.133 f3dB. The comparator squares it and the counter counts both
+edges in 100 us, so f3dB(14) = K count / 200 us. K is 0.883 in the prototype and 0.898 with the
+transistors, which also absorbs the loop's own excess phase.
+
+The trim script picks the code whose predicted f3dB is nearest the target, and refuses a part
+(exit status 2) unless that prediction lies within 4.5 % of the target. The 8 % limit less the 3 %
+allowed for the prediction leaves that much, so a refused part is one that the code could not
+bring inside the limit with certainty.
+
+Prediction budget
+-----------------
+
+The count is taken at 27 C and code 14, and f3dB is measured at the corner with the chosen code,
+so the prediction carries every difference between the loop and the filter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Allocation
+   * - Count resolution, both edges, 367 counts at wcs
+     - 0.3 %
+   * - rppd drift from 27 C to -40 or 85 C
+     - 1.1 %
+   * - Excess phase of loop and filter, including GBW drift over temperature
+     - 0.8 %
+   * - Switch on-resistance
+     - 0.3 %
+   * - Limiter frequency pull
+     - 0.3 %
+   * - Local mismatch between INT4 and INT5 and the other integrators
+     - 0.2 %
+   * - Total
+     - 3.0 %, limit 3 %
+
+The matched sign-off run gives at most 0.93 % (ss_cold). K was fitted on the tt run, so the tt
+figure is no independent check of the prediction, while the other three corners are. In the mismatch
+record (three fixed-seed samples at each corner) mismatch moved the measured f3dB by at most 0.1 %
+and the count by one step, and the worst prediction error was 0.94 %, so the resistors and
+capacitors keep their sizes. Three samples a corner show the size of the term, not its tail.

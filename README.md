@@ -37,7 +37,35 @@ The counter (`rtl/counter.sv`) has the ports clk, rst_n, start, comp, count[9:0]
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/ladder.toml` on the schematics of every block (nothing is drawn or extracted yet), at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). The trim rows come from the whole circuit: the count at 27 C with the counter running in Icarus, `make trim`, then the filter at the corner with that code.
+
+| row | limit | worst figure | where | source |
+|---|---|---|---|---|
+| -3 dB frequency after trim | 1.84 to 2.16 MHz | 2.033 MHz (range 1.994 to 2.033) | ss_cold | schematic |
+| attenuation, 4 to 40 MHz | at least 40 dB | 48.48 dB | ff_cold | schematic |
+| output noise, 10 Hz to 2 MHz | at most 200 uV rms | 164.9 uV | tt, 85 C | schematic |
+| supply rejection at 1 MHz | at least 40 dB | 52.9 dB | ss_hot, mismatch sample 3 of 10 | schematic |
+| THD, 500 kHz, 0.6 Vpp | at most -50 dB | -97.8 dB | ss_hot | schematic |
+| prediction error of f3dB from the count | at most 3 % | 0.93 % | ss_cold | schematic |
+| power in filter mode | at most 8 mW | 7.02 mW | tt | schematic |
+| passband gain at 100 kHz after trim | -0.5 to 0.5 dB | -0.114 dB | ff_cold | schematic |
+| differential phase margin, INT5 | at least 60 deg | 63.5 deg | ff_cold | schematic |
+| common-mode phase margin, INT5 | at least 45 deg | 55.8 deg | ff_cold | schematic |
+| test-loop start-up from test rising | at most 20 us | 2 us | ss_cold, ss_hot | schematic |
+| THD at tt (stretch) | at most -60 dB | -101.2 dB | tt | schematic |
+| attenuation (stretch) | at least 45 dB | 48.48 dB | ff_cold | schematic |
+| recovery from outputs at either rail, and from a late iref | back at vcm within 20 us | recovered | every corner | schematic |
+
+The count and code found at each corner in that run:
+
+| corner | count | code | predicted f3dB | measured f3dB | loop amplitude (differential peak) |
+|---|---|---|---|---|---|
+| tt | 444 | 14 | 1.994 MHz | 1.994 MHz | 254 mV |
+| ss_cold | 367 | 3 | 2.014 MHz | 2.033 MHz | 328 mV |
+| ss_hot | 367 | 3 | 2.014 MHz | 2.001 MHz | 328 mV |
+| ff_cold | 547 | 28 | 1.994 MHz | 2.009 MHz | 187 mV |
+
+The two ss corners share a count because the tester counts at 27 C. The real-number model, the counter's own bench, reset test and flow, the op-amp's layout and the planted faults are not built yet. They stand in `signoff/pending`, so the run ends SIGNOFF OPEN. K of the trim script was fitted on the tt run, so the tt prediction error is no independent check; the other three corners are.
 
 ## Trimming a part
 
@@ -57,6 +85,7 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make trim COUNT=N TARGET=F` | the trim code for a count |
 | `make synth` | the ladder synthesis and its component values |
 | `make CORNER=ss_hot` | the whole circuit at another corner |
+| `make trim-mismatch` | outside CI: the whole circuit with three mismatch samples at each corner, recorded in `doc/runs.rst` |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
@@ -70,4 +99,4 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 | `scripts/` | the synthesis, the trim script and the whole-circuit trim bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the project's own tests |
-| `doc/` | the design review and the failure log |
+| `doc/` | design notes, the design review, run records and the failure log |
