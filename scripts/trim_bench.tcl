@@ -51,11 +51,10 @@ proc bench::figure {output name} {
 }
 
 proc bench::deck_head {title header netlist} {
-    variable ::root
     return "$title
 .include $header
 .include $netlist
-.include $root/circuits/ladder.spice
+.include $::root/circuits/ladder.spice
 .options method=gear reltol=1e-4"
 }
 
