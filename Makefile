@@ -44,7 +44,7 @@ test: build
 	echo "$$passed passed, $$failed failed"; \
 	[ "$$failed" -eq 0 ]
 
-# Outside CI: the whole circuit with three fixed-seed mismatch samples at each corner (about 40 minutes on 8 cores)
+# Outside CI: the whole circuit with three fixed-seed mismatch samples at each corner (about 50 minutes on 8 cores)
 trim-mismatch: build
 	signoff sim $(CONFIG) trim --samples 3
 	signoff sim $(CONFIG) trim --samples 3 --corner ss_cold,ss_hot,ff_cold

@@ -1,6 +1,10 @@
 Design notes
 ============
 
+The synthesis figures come from ``make synth``. Circuit figures come from the schematics of every
+block (nothing is extracted yet), in the bench named beside each; "the sign-off run" is
+``signoff run signoff/ladder.toml`` on this landing.
+
 Prototype
 ---------
 
@@ -28,8 +32,9 @@ of wiring, and the ladder's negative resistors cost nothing. The outputs are the
 each one peaks at the output level over frequency (equal swing), and V5 is doubled to remove the
 6 dB of the terminations. The scales are 1.014, 1.099, 1.485, 1.649 and 2.000.
 
-The impedance level R* = 20 kOhm puts the resistor noise at 108 uV rms (differential, 10 Hz to
-2 MHz, 85 C). Per side, at code 14:
+The impedance level R* = 20 kOhm was chosen for the plan's resistor-noise allocation of about
+110 uV rms. The ``noise`` bench of the sign-off run gives 164.9 uV rms in all, op-amps included
+(differential, 10 Hz to 2 MHz, tt, 85 C). Per side, at code 14:
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +61,9 @@ The impedance level R* = 20 kOhm puts the resistor noise at 108 uV rms (differen
 
 Every capacitor is a ``capbank`` with C(code) = Cnom (0.75 + code/62), so the whole response scales
 with one code. A phase-lead rppd in series with each integrating capacitor (R C = 0.99 ns, from the
-op-amp's 161 MHz GBW at tt) cancels most of the op-amps' excess phase. The ideal-op-amp ladder gives
-2.000 MHz and 48.0 dB; the transistor filter at tt gives 1.994 MHz at code 14 and 48.6 dB.
+op-amp's 161 MHz GBW at tt in ``opamp_ol``) cancels most of the op-amps' excess phase. The
+ideal-op-amp ladder gives 2.000 MHz and 48.0 dB (``make synth``), and the transistor filter at tt
+gives 1.994 MHz at code 14 and 48.6 dB (``trim`` bench of the sign-off run).
 
 Op-amp
 ------
@@ -65,8 +71,8 @@ Op-amp
 The op-amp is a two-stage Miller amplifier with a PMOS input pair, cascoded first stage and a
 resistive common-mode sense. The common-mode voltage is 0.40 V at tt, low enough for the PMOS pair
 at ss_cold and 1.08 V (0.433 + 0.508 + 0.128 = 1.069 V) and for the NMOS switches that sit on the
-virtual grounds. It draws 1.165 mA, reaches 69.8 dB and 161 MHz at tt (67.9 dB and 124 MHz at
-ss_hot), and INT5, whose feedback factor is lowest and which drives the ADC, keeps at least 63.5 deg
+virtual grounds. It draws 1.165 mA, and reaches 69.8 dB and 161 MHz at tt (67.9 dB and 124 MHz at
+ss_hot) in ``opamp_ol``. In the ``stability`` bench of the sign-off run INT5, whose feedback factor is lowest and which drives the ADC, keeps at least 63.5 deg
 of differential margin. Two small PMOS devices gated by vcm beside the input pair keep the first
 stage biased when both inputs sit near vdd, so the filter recovers from a start with every output
 at a rail.
@@ -76,7 +82,8 @@ Test loop and trim
 
 With test high, INT4 loses its input from INT3, and INT5 loses its termination and the INT3
 feedforward. A crossed rppd of 490 kOhm per side in eight segments gives the INT4-INT5 loop a net Q
-near -16, and a PMOS limiter across INT5 holds the amplitude at 0.08 to 0.20 V per side. The loop
+near -16 (from the growth rate in a scratch copy of ``testsw_loop`` with the limiter tied off), and a PMOS limiter across INT5
+holds the amplitude at 0.08 to 0.20 V per side (``testsw_loop`` over the corners and crossings). The loop
 runs at f3dB / sqrt(L4 C5*) = 1.133 f3dB. The comparator squares it and the counter counts both
 edges in 100 us, so f3dB(14) = K count / 200 us. K is 0.883 in the prototype and 0.898 with the
 transistors, which also absorbs the loop's own excess phase.

@@ -68,6 +68,12 @@ A missing counter image passed silently
 A control vector named ``ready`` printed four values
    It collides with the digital node of the same name. The vector was renamed ``ready_end``.
 
+Trim constant from the prototype
+   With K = 0.883 from sqrt(L4 C5*) the first whole-circuit run at tt counted 444, chose code 13
+   and measured 2.028 MHz against a prediction of 1.993 MHz (1.7 %), because the op-amps' excess
+   phase moves the loop and the filter apart. K was refitted to 0.898 from that run, and the trim
+   tests were recomputed for it.
+
 Benches and measurements
 ------------------------
 

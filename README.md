@@ -26,7 +26,7 @@ Each integrator's capacitor is a trim bank, C(code) = Cnom (0.75 + code/62), wit
 |---|---|---|
 | vinp, vinn | input | differential input, common mode at vcm, 0.6 Vpp differential full scale |
 | voutp, voutn | output | differential output into the ADC (2 pF per side) |
-| vcm | output | common-mode voltage made inside (about 0.40 V), for the input driver |
+| vcm | output | common-mode voltage made inside (0.402 V at tt in the `power` bench of the sign-off run, schematic), for the input driver |
 | trim4 .. trim0 | input | static trim code, vdd or vss |
 | test | input | high: INT4 and INT5 run as the test oscillator |
 | iref | input | 20 uA reference current pushed into the pin |
