@@ -1,26 +1,33 @@
-* capbank: trimmed integrating or feedforward capacitor, C = cnom (0.75 + code/62)
+* capbank: trimmed integrating or feedforward capacitor, C = cnom (0.725806 + code/56)
 
 .subckt capbank a b d0 d1 d2 d3 d4 vss cnom=1p
+
+* law of the bank
+* Steps of cnom/56 give 27.6 % each way around mid-scale (codes 15 and 16), so the
+* kit's cap corners, which scale the area term and not the edge term, and the off
+* switches' plates still leave more than 25 %. The fixed part keeps C(14) at
+* 0.975806 cnom, the factor that the synthesis divides by.
+.param cfix=0.725806 cstep={1/56}
 
 * plate side in um for a square cmim of capacitance c, with the kit's 40 aF/um edge term.
 * Sides stay at or above 1.15 um (MIM.a 1.14 um, MIM.f 1.30 um2), which first bites below cnom = 0.134 pF.
 .param carea=1.5e-15 cedge=40e-18
-.param side0={max(1.15, (sqrt(16*cedge*cedge + 4*carea*0.75*cnom) - 4*cedge)/(2*carea))}
-.param side1={max(1.15, (sqrt(16*cedge*cedge + 4*carea*1*cnom/62) - 4*cedge)/(2*carea))}
-.param side2={max(1.15, (sqrt(16*cedge*cedge + 4*carea*2*cnom/62) - 4*cedge)/(2*carea))}
-.param side3={max(1.15, (sqrt(16*cedge*cedge + 4*carea*4*cnom/62) - 4*cedge)/(2*carea))}
-.param side4={max(1.15, (sqrt(16*cedge*cedge + 4*carea*8*cnom/62) - 4*cedge)/(2*carea))}
-.param side5={max(1.15, (sqrt(16*cedge*cedge + 4*carea*16*cnom/62) - 4*cedge)/(2*carea))}
+.param side0={max(1.15, (sqrt(16*cedge*cedge + 4*carea*cfix*cnom) - 4*cedge)/(2*carea))}
+.param side1={max(1.15, (sqrt(16*cedge*cedge + 4*carea*1*cstep*cnom) - 4*cedge)/(2*carea))}
+.param side2={max(1.15, (sqrt(16*cedge*cedge + 4*carea*2*cstep*cnom) - 4*cedge)/(2*carea))}
+.param side3={max(1.15, (sqrt(16*cedge*cedge + 4*carea*4*cstep*cnom) - 4*cedge)/(2*carea))}
+.param side4={max(1.15, (sqrt(16*cedge*cedge + 4*carea*8*cstep*cnom) - 4*cedge)/(2*carea))}
+.param side5={max(1.15, (sqrt(16*cedge*cedge + 4*carea*16*cstep*cnom) - 4*cedge)/(2*carea))}
 
 * switch width scales with the bit, 80 um per pF, so every bit has the same Ron*C
 * (about 0.4 ns at ss, -40 C, 1.08 V gate, b at 0.5 V). Fingers of 5 um or less, even count,
 * and 0.6 um at least so that no finger drops under 0.3 um.
 .param wpf=80e-6/1e-12
-.param wsw1={max(0.6e-6, wpf*1*cnom/62)}
-.param wsw2={max(0.6e-6, wpf*2*cnom/62)}
-.param wsw3={max(0.6e-6, wpf*4*cnom/62)}
-.param wsw4={max(0.6e-6, wpf*8*cnom/62)}
-.param wsw5={max(0.6e-6, wpf*16*cnom/62)}
+.param wsw1={max(0.6e-6, wpf*1*cstep*cnom)}
+.param wsw2={max(0.6e-6, wpf*2*cstep*cnom)}
+.param wsw3={max(0.6e-6, wpf*4*cstep*cnom)}
+.param wsw4={max(0.6e-6, wpf*8*cstep*cnom)}
+.param wsw5={max(0.6e-6, wpf*16*cstep*cnom)}
 .param ng1={2*max(1, ceil(wsw1/10e-6))}
 .param ng2={2*max(1, ceil(wsw2/10e-6))}
 .param ng3={2*max(1, ceil(wsw3/10e-6))}

@@ -59,8 +59,14 @@ The impedance level R* = 20 kOhm was chosen for the plan's resistor-noise alloca
      - V4 16.49k (crossed), own loss 20.00k and V3 feedforward 1.071 pF (crossed), both opened in
        test mode
 
-Every capacitor is a ``capbank`` with C(code) = Cnom (0.75 + code/62), so the whole response scales
-with one code. A phase-lead rppd in series with each integrating capacitor (R C = 0.99 ns, from the
+Every capacitor is a ``capbank`` with C(code) = Cnom (0.725806 + code/56), so the whole response
+scales with one code. The steps of Cnom/56 give the bank 27.6 % of range either way around
+mid-scale (the mean of codes 15 and 16) in steps of 1.78 %. We first had steps of Cnom/62, which
+span exactly 25 % at tt and a little less at the cap corners, because the kit's cap corners scale
+the area term of a cmim and not its edge term. The fixed part keeps C(14) at 0.975806 Cnom, so the
+synthesised values did not move. In ``capbank_ac`` (schematic, three banks from 0.19 to 8.5 pF,
+every code) the range is at least 27.58 %, the largest step 1.82 % and the ratio C(code)/C(14)
+follows the trim script's law within 0.06 % at every corner. A phase-lead rppd in series with each integrating capacitor (R C = 0.99 ns, from the
 op-amp's 161 MHz GBW at tt in ``opamp_ol``) cancels most of the op-amps' excess phase. The
 ideal-op-amp ladder gives 2.000 MHz and 48.0 dB (``make synth``), and the transistor filter at tt
 gives 1.994 MHz at code 14 and 48.6 dB (``trim`` bench of the sign-off run).

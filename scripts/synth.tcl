@@ -280,7 +280,8 @@ proc synth::components {elements scales} {
     variable pi
     variable code_nominal
     set cscale [expr {1.0 / ($rstar * 2.0 * $pi * $f3db)}]
-    set bank [expr {0.75 + $code_nominal / 62.0}]
+    # trim bank law of circuits/capbank.spice
+    set bank [expr {0.725806 + $code_nominal / 56.0}]
     set values [dict create]
     set index 0
     foreach equation [state_equations $elements $scales] {

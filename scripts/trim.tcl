@@ -8,7 +8,12 @@ namespace eval trim {
     variable window 200e-6
     variable code_measured 14
     variable code_max 31
+    variable count_max 1023
     variable tolerance 0.045
+
+    # bank law, the same as circuits/capbank.spice
+    variable bank_fixed 0.725806
+    variable bank_step [expr {1 / 56.0}]
 }
 
 proc trim::fail {message} {
@@ -18,7 +23,9 @@ proc trim::fail {message} {
 
 # relative capacitance of the bank
 proc trim::bank {code} {
-    expr {0.75 + $code / 62.0}
+    variable bank_fixed
+    variable bank_step
+    expr {$bank_fixed + $code * $bank_step}
 }
 
 proc trim::predict {count code} {
@@ -44,6 +51,9 @@ proc trim::main {argv} {
     scan $count_text %d count
     if {$count <= 0} {
         trim::fail "COUNT must be above 0, got '$count_text'"
+    }
+    if {$count > $trim::count_max} {
+        trim::fail "COUNT $count is above the counter's full scale of $trim::count_max"
     }
     if {![string is double -strict $target]} {
         trim::fail "TARGET must be a number in Hz, got '$target'"

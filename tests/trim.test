@@ -21,16 +21,16 @@ proc trim {args} {
     list $status $output
 }
 
-# Hand arithmetic for the expected codes, with c(n) = 0.75 + n/62, c(14) = 0.975806
+# Hand arithmetic for the expected codes, with c(n) = 0.725806 + n/56, c(14) = 0.975806
 # and f(n) = 0.898 COUNT / 200 us x c(14) / c(n). The counts are those of the typical
 # transistor run (444) and the same count scaled by the plan's bcs and wcs ratios.
-#   444: f(14) = 1.99356 MHz, f(13) = 2.02707, so code 14
-#   549: f(14) = 2.46501 MHz, f(28) = 2.40537 / 1.201613 = 2.00179, f(29) = 2.40537 / 1.217742 = 1.97527, so code 28
-#   367: f(14) = 1.64783 MHz, f(3) = 1.60796 / 0.798387 = 2.01401, f(4) = 1.60796 / 0.814516 = 1.97413, so code 3
+#   444: f(14) = 1.99356 MHz, f(13) = 1.94533 / 0.957949 = 2.03072, so code 14
+#   549: f(14) = 2.46501 MHz, f(26) = 2.40537 / 1.190092 = 2.02117, f(27) = 2.40537 / 1.207949 = 1.99129, so code 27
+#   367: f(14) = 1.64783 MHz, f(4) = 1.60796 / 0.797235 = 2.01692, f(5) = 1.60796 / 0.815092 = 1.97273, so code 4
 
 test trim-1.1 {tt count} -body { trim 444 2e6 } -result {0 14}
-test trim-1.2 {bcs count} -body { trim 549 2e6 } -result {0 28}
-test trim-1.3 {wcs count} -body { trim 367 2e6 } -result {0 3}
+test trim-1.2 {bcs count} -body { trim 549 2e6 } -result {0 27}
+test trim-1.3 {wcs count} -body { trim 367 2e6 } -result {0 4}
 test trim-1.4 {TARGET in plain notation} -body { trim 444 2000000 } -result {0 14}
 
 # leading zeros are decimal, never octal (0489 is no octal number)
@@ -55,15 +55,26 @@ test trim-3.[incr number] {TARGET missing} -body { trim 453 } -result {2 {}}
 test trim-3.[incr number] {three arguments} -body { trim 453 2e6 1 } -result {2 {}}
 
 # Limits of +-4.5 % at the bank ends:
-#   code 31: f = 0.898 x 0.975806 / 1.25 x COUNT / 200 us = 0.701019 COUNT / 200 us
-#     596 gives 2.08904 MHz (+4.45 %), 597 gives 2.09254 MHz (+4.63 %)
-#   code 0: f = 0.898 x 0.975806 / 0.75 x COUNT / 200 us = 1.168366 COUNT / 200 us
-#     327 gives 1.91028 MHz (-4.49 %), 326 gives 1.90444 MHz (-4.78 %)
-test trim-4.1 {code 31, just inside} -body { trim 596 2e6 } -result {0 31}
-test trim-4.2 {code 31, just outside} -body { trim 597 2e6 } -result {2 {}}
-test trim-4.3 {code 31, far outside} -body { trim 625 2e6 } -result {2 {}}
-test trim-4.4 {code 0, just inside} -body { trim 327 2e6 } -result {0 0}
-test trim-4.5 {code 0, just outside} -body { trim 326 2e6 } -result {2 {}}
+#   code 31: f = 0.898 x 0.975806 / 1.279377 x COUNT / 200 us = 0.684919 COUNT / 200 us
+#     610 gives 2.08900 MHz (+4.45 %), 611 gives 2.09243 MHz (+4.62 %)
+#   code 0: f = 0.898 x 0.975806 / 0.725806 x COUNT / 200 us = 1.207311 COUNT / 200 us
+#     317 gives 1.91359 MHz (-4.32 %), 316 gives 1.90755 MHz (-4.62 %)
+test trim-4.1 {code 31, just inside} -body { trim 610 2e6 } -result {0 31}
+test trim-4.2 {code 31, just outside} -body { trim 611 2e6 } -result {2 {}}
+test trim-4.3 {code 31, far outside} -body { trim 640 2e6 } -result {2 {}}
+test trim-4.4 {code 0, just inside} -body { trim 317 2e6 } -result {0 0}
+test trim-4.5 {code 0, just outside} -body { trim 316 2e6 } -result {2 {}}
+
+# The counter holds 1023 at most, so a larger count is no reading of it. At TARGET
+# 3.5 MHz, code 31 predicts 0.684919 x 1023 / 200 us = 3.50336 MHz (+0.10 %) and
+# would take 1024 (+0.20 %) if the full scale were not checked first.
+test trim-6.1 {full scale accepted} -body { trim 1023 3.5e6 } -result {0 31}
+test trim-6.2 {above full scale refused} -body { trim 1024 3.5e6 } -result {2 {}}
+test trim-6.3 {far above full scale refused} -body { trim 5000 3.5e6 } -result {2 {}}
+test trim-6.4 {the refusal names the full scale} -body {
+    catch {exec [info nameofexecutable] $::script 1024 3.5e6} message
+    string match {*above the counter's full scale of 1023*} $message
+} -result 1
 
 test trim-5.1 {through make from the project root} -body {
     set here [pwd]

@@ -18,7 +18,7 @@ Its time constant is trimmed by a 5-bit capacitor code. In test mode the fourth 
  clk, rst_n, start --> counter (SystemVerilog) <-- cmp_out  --> count[9:0], ready
 ```
 
-Each integrator's capacitor is a trim bank, C(code) = Cnom (0.75 + code/62), with the synthesised value at code 14. The sign of every leapfrog term is set by crossing the differential wires, so the ladder's negative resistors cost nothing.
+Each integrator's capacitor is a trim bank, C(code) = Cnom (0.725806 + code/56), with the synthesised value at code 14. The sign of every leapfrog term is set by crossing the differential wires, so the ladder's negative resistors cost nothing.
 
 ## Ports
 
