@@ -5,8 +5,9 @@ TCLSH ?= tclsh
 IVERILOG ?= iverilog
 CONFIG := signoff/ladder.toml
 CORNER ?= tt
+GDS ?= build/gds/opamp.gds
 
-.PHONY: all run build rtl synth trim test unit signoff trim-mismatch clean
+.PHONY: all run build rtl synth trim test unit signoff trim-mismatch layout-rules clean
 
 all: run
 
@@ -26,6 +27,12 @@ synth:
 
 trim:
 	@$(TCLSH) scripts/trim.tcl "$(COUNT)" "$(TARGET)"
+
+# LU.b and wide-metal spacing measured by our own script
+layout-rules:
+	@test -n "$(PYTHON_EXE)" || { echo "layout-rules: PYTHON_EXE is not set" >&2; exit 2; }
+	@test -f "$(GDS)" || { echo "layout-rules: $(GDS) is missing" >&2; exit 2; }
+	$(PYTHON_EXE) scripts/layout_rules.py $(GDS)
 
 unit: build
 	$(TCLSH) tests/all.tcl
