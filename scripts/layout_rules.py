@@ -23,8 +23,8 @@ TOPMETAL2 = (134, 0)
 
 LATCHUP_DISTANCE_UM = 20.0
 
-# name, layer, space, width, parallel run (um); a line counts as wide where it is
-# wider than the width, and the run must be longer than the given one
+# name, layer, space, width and parallel run in um, where width and run are
+# thresholds that must be exceeded
 SPACING_RULES = [
     ("m1_wide", METAL1, 0.22, 0.3, 1.0),
     ("m1_wide10", METAL1, 0.6, 10.0, 10.0),

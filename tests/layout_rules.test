@@ -18,7 +18,7 @@ file mkdir $cases
 test layout_rules-0.2 {case layouts written} -body {
     exec $python [file join $root tests cases layout_rules_cases.py] $cases
     llength [glob -nocomplain -directory $cases *.gds]
-} -result 31
+} -result 32
 
 # Returns {status stdout stderr} of one run of the script.
 proc run {args} {
@@ -118,6 +118,12 @@ test layout_rules-2.7 {TopMetal2 4.99 um beside a 5.5 um line} -body {
 test layout_rules-2.8 {TopMetal2 5.00 um beside a 5.5 um line} -body {
     measure tm2_5p00 tm2_wide_space_min_um tm2_wide_space_violations
 } -result {0 PASS 5.000 0}
+
+# The kit's own M1.e misses this one: with shielding on, each line's own edge
+# hides the other line.
+test layout_rules-2.9 {two 0.5 um Metal1 lines 0.21 um apart} -body {
+    measure m1_pair_0p21 m1_wide_space_min_um m1_wide_space_violations
+} -result {1 FAIL 0.210 1}
 
 # width and run thresholds
 test layout_rules-3.1 {a 0.30 um line is not wide} -body {

@@ -96,6 +96,14 @@ def spacing(layer, width, space, run=3.0, length=3.0):
     return case
 
 
+# two 0.5 um lines facing each other
+def wide_pair(space):
+    case = Case()
+    case.box(METAL1, 0, 0, 3, 0.5)
+    case.box(METAL1, 0, 0.5 + space, 3, 1 + space)
+    return case
+
+
 # the 10 um class: a 10.5 um line 12 um long
 def spacing_ten(layer, space):
     case = Case()
@@ -171,6 +179,7 @@ def main():
         "lub_order_b": latchup_order(True),
         "m1_0p21": spacing(METAL1, 0.5, 0.21),
         "m1_0p22": spacing(METAL1, 0.5, 0.22),
+        "m1_pair_0p21": wide_pair(0.21),
         "m1_width_0p30": spacing(METAL1, 0.3, 0.21),
         "m1_width_0p31": spacing(METAL1, 0.31, 0.21),
         "m1_run_0p99": spacing(METAL1, 0.5, 0.21, run=0.99),
