@@ -1,130 +1,269 @@
-* stability: differential and common-mode loop gain of INT5 with its loads
+* stability: differential and common-mode loop gain of each integrator in its ladder network
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../circuits/bias.spice
 .include ../circuits/opamp.spice
+.include ../circuits/capbank.spice
+.include ../circuits/testsw.spice
+.include ../circuits/comparator.spice
 .param vdd=1.2
 
-* supply and bias
+* values of the ladder top
+.param r1in=19.71k r11=20.00k r12=21.67k r21=18.46k r23=27.03k r32=14.80k r34=22.20k
++ r43=18.01k r45=24.25k r54=16.49k r55=20.00k
++ cnom_cint1=2.4073p cnom_cint2=5.9423p cnom_cint3=8.4641p cnom_cint4=5.2281p cnom_cint5=2.4769p
++ cnom_ca13=0.1871p cnom_ca31=0.4011p cnom_ca35=0.6054p cnom_ca53=1.0973p
++ rlead1=420 rlead2=170 rlead3=120 rlead4=195 rlead5=410
+
+* supply, bias in filter mode
 vsup vdd 0 {vdd}
 iref vdd iref dc 20u
-xbias iref vdd vdd vdd vdd ib5 vdd vcm 0 vdd 0 bias
+xbias iref ib1 ib2 ib3 ib4 ib5 ibc vcm 0 vdd 0 bias
 
-* The far ends of the resistors and capacitors stand for other integrators'
-* outputs and virtual grounds, which sit at vcm. A buffer holds them there so
-* that the bias block's vcm node carries no signal current.
+* The far ends of resistors and banks stand for other integrators' outputs and
+* virtual grounds, which sit at vcm. A buffer holds them there so that the bias
+* block's vcm node carries no signal current.
 evcm vfar 0 vcm 0 1
 
-* op-amp under test
-xamp vgp vgn ap an vcm ib5 vdd 0 opamp
+* Every integrator has its op-amp output (a) split from its network (y) by a
+* Middlebrook break: a series voltage source and a shunt current source.
+* Trim pins sit at code 14 (d1 to d3 high).
 
-* differential break at the outputs (Middlebrook)
-vbrkp bp ap dc 0 ac 0
-vbrkn bn an dc 0 ac 0
-ibrkp 0 bp dc 0 ac 0
-ibrkn 0 bn dc 0 ac 0
+* INT1
+xop1 gn1 gp1 a1p a1n vcm ib1 vdd 0 opamp
+vbrkp1 y1p a1p dc 0 ac 0
+vbrkn1 y1n a1n dc 0 ac 0
+ibrkp1 0 y1p dc 0 ac 0
+ibrkn1 0 y1n dc 0 ac 0
+icms1 0 xop1.cms dc 0 ac 0
+icmg1 0 xop1.cmg dc 0 ac 0
+xl1p y1p l1p 0 rppd w=4u l={(rlead1 - 17.5) / 6.5e7}
+xl1n y1n l1n 0 rppd w=4u l={(rlead1 - 17.5) / 6.5e7}
+xc1p l1p gp1 0 vdd vdd vdd 0 0 capbank cnom={cnom_cint1}
+xc1n l1n gn1 0 vdd vdd vdd 0 0 capbank cnom={cnom_cint1}
+rdrivep vfar vin1p 200
+rdriven vfar vin1n 200
+xr1inp vin1p gn1 0 rppd w=1u l={(r1in - 70) / 2.569e8}
+xr1inn vin1n gp1 0 rppd w=1u l={(r1in - 70) / 2.569e8}
+xr11p y1p gp1 0 rppd w=1u l={(r11 - 70) / 2.569e8}
+xr11n y1n gn1 0 rppd w=1u l={(r11 - 70) / 2.569e8}
+xr12p vfar gp1 0 rppd w=1u l={(r12 - 70) / 2.569e8}
+xr12n vfar gn1 0 rppd w=1u l={(r12 - 70) / 2.569e8}
+xa13p vfar gn1 0 vdd vdd vdd 0 0 capbank cnom={cnom_ca13}
+xa13n vfar gp1 0 vdd vdd vdd 0 0 capbank cnom={cnom_ca13}
+xr21p y1p vfar 0 rppd w=1u l={(r21 - 70) / 2.569e8}
+xr21n y1n vfar 0 rppd w=1u l={(r21 - 70) / 2.569e8}
+xa31p y1p vfar 0 vdd vdd vdd 0 0 capbank cnom={cnom_ca31}
+xa31n y1n vfar 0 vdd vdd vdd 0 0 capbank cnom={cnom_ca31}
+xw1p y1p 0 cparasitic c=50f
+xw1n y1n 0 cparasitic c=50f
+xg1p gp1 0 cparasitic c=20f
+xg1n gn1 0 cparasitic c=20f
 
-* common-mode break at the CMFB gate resistor, by current injection at each end
-icms 0 xamp.cms dc 0 ac 0
-icmg 0 xamp.cmg dc 0 ac 0
+* INT2
+xop2 gn2 gp2 a2p a2n vcm ib2 vdd 0 opamp
+vbrkp2 y2p a2p dc 0 ac 0
+vbrkn2 y2n a2n dc 0 ac 0
+ibrkp2 0 y2p dc 0 ac 0
+ibrkn2 0 y2n dc 0 ac 0
+icms2 0 xop2.cms dc 0 ac 0
+icmg2 0 xop2.cmg dc 0 ac 0
+xl2p y2p l2p 0 rppd w=4u l={(rlead2 - 17.5) / 6.5e7}
+xl2n y2n l2n 0 rppd w=4u l={(rlead2 - 17.5) / 6.5e7}
+xc2p l2p gp2 0 vdd vdd vdd 0 0 capbank cnom={cnom_cint2}
+xc2n l2n gn2 0 vdd vdd vdd 0 0 capbank cnom={cnom_cint2}
+xr21gp vfar gn2 0 rppd w=1u l={(r21 - 70) / 2.569e8}
+xr21gn vfar gp2 0 rppd w=1u l={(r21 - 70) / 2.569e8}
+xr23gp vfar gp2 0 rppd w=1u l={(r23 - 70) / 2.569e8}
+xr23gn vfar gn2 0 rppd w=1u l={(r23 - 70) / 2.569e8}
+xr12op y2p vfar 0 rppd w=1u l={(r12 - 70) / 2.569e8}
+xr12on y2n vfar 0 rppd w=1u l={(r12 - 70) / 2.569e8}
+xr32op y2p vfar 0 rppd w=1u l={(r32 - 70) / 2.569e8}
+xr32on y2n vfar 0 rppd w=1u l={(r32 - 70) / 2.569e8}
+xw2p y2p 0 cparasitic c=50f
+xw2n y2n 0 cparasitic c=50f
+xg2p gp2 0 cparasitic c=20f
+xg2n gn2 0 cparasitic c=20f
 
-* integrating capacitors, 2.417 pF at code 14, with 0.41k phase-lead resistors
-xrleadp bp leadp 0 rppd w=2u l=2.89u
-xcintp leadp vgn cap_cmim w=40.14u l=40.14u
-xrleadn bn leadn 0 rppd w=2u l=2.89u
-xcintn leadn vgp cap_cmim w=40.14u l=40.14u
+* INT3
+xop3 gn3 gp3 a3p a3n vcm ib3 vdd 0 opamp
+vbrkp3 y3p a3p dc 0 ac 0
+vbrkn3 y3n a3n dc 0 ac 0
+ibrkp3 0 y3p dc 0 ac 0
+ibrkn3 0 y3n dc 0 ac 0
+icms3 0 xop3.cms dc 0 ac 0
+icmg3 0 xop3.cmg dc 0 ac 0
+xl3p y3p l3p 0 rppd w=4u l={(rlead3 - 17.5) / 6.5e7}
+xl3n y3n l3n 0 rppd w=4u l={(rlead3 - 17.5) / 6.5e7}
+xc3p l3p gp3 0 vdd vdd vdd 0 0 capbank cnom={cnom_cint3}
+xc3n l3n gn3 0 vdd vdd vdd 0 0 capbank cnom={cnom_cint3}
+xr32gp vfar gn3 0 rppd w=1u l={(r32 - 70) / 2.569e8}
+xr32gn vfar gp3 0 rppd w=1u l={(r32 - 70) / 2.569e8}
+xr34gp vfar gp3 0 rppd w=1u l={(r34 - 70) / 2.569e8}
+xr34gn vfar gn3 0 rppd w=1u l={(r34 - 70) / 2.569e8}
+xa31gp vfar gn3 0 vdd vdd vdd 0 0 capbank cnom={cnom_ca31}
+xa31gn vfar gp3 0 vdd vdd vdd 0 0 capbank cnom={cnom_ca31}
+xa35gp vfar gn3 0 vdd vdd vdd 0 0 capbank cnom={cnom_ca35}
+xa35gn vfar gp3 0 vdd vdd vdd 0 0 capbank cnom={cnom_ca35}
+xr23op y3p vfar 0 rppd w=1u l={(r23 - 70) / 2.569e8}
+xr23on y3n vfar 0 rppd w=1u l={(r23 - 70) / 2.569e8}
+xa13op y3p vfar 0 vdd vdd vdd 0 0 capbank cnom={cnom_ca13}
+xa13on y3n vfar 0 vdd vdd vdd 0 0 capbank cnom={cnom_ca13}
+xa53op y3n f3p 0 vdd vdd vdd 0 0 capbank cnom={cnom_ca53}
+xa53on y3p f3n 0 vdd vdd vdd 0 0 capbank cnom={cnom_ca53}
+xtest3 y3p y3n vfar vfar f3p f3n vfar vfar vfar vfar 0 vcm vdd 0 testsw r4={r43} rt={r55}
+xw3p y3p 0 cparasitic c=50f
+xw3n y3n 0 cparasitic c=50f
+xg3p gp3 0 cparasitic c=20f
+xg3n gn3 0 cparasitic c=20f
 
-* own loss, 20.00k
-xrlossp bp vgn 0 rppd w=1u l=77.12u
-xrlossn bn vgp 0 rppd w=1u l=77.12u
+* INT4, fed from INT3 through the test switches
+xop4 gn4 gp4 a4p a4n vcm ib4 vdd 0 opamp
+vbrkp4 y4p a4p dc 0 ac 0
+vbrkn4 y4n a4n dc 0 ac 0
+ibrkp4 0 y4p dc 0 ac 0
+ibrkn4 0 y4n dc 0 ac 0
+icms4 0 xop4.cms dc 0 ac 0
+icmg4 0 xop4.cmg dc 0 ac 0
+xl4p y4p l4p 0 rppd w=4u l={(rlead4 - 17.5) / 6.5e7}
+xl4n y4n l4n 0 rppd w=4u l={(rlead4 - 17.5) / 6.5e7}
+xc4p l4p gp4 0 vdd vdd vdd 0 0 capbank cnom={cnom_cint4}
+xc4n l4n gn4 0 vdd vdd vdd 0 0 capbank cnom={cnom_cint4}
+xtest4 vfar vfar gn4 gp4 vfar vfar vfar vfar vfar vfar 0 vcm vdd 0 testsw r4={r43} rt={r55}
+xr45gp vfar gp4 0 rppd w=1u l={(r45 - 70) / 2.569e8}
+xr45gn vfar gn4 0 rppd w=1u l={(r45 - 70) / 2.569e8}
+xr34op y4p vfar 0 rppd w=1u l={(r34 - 70) / 2.569e8}
+xr34on y4n vfar 0 rppd w=1u l={(r34 - 70) / 2.569e8}
+xr54op y4p vfar 0 rppd w=1u l={(r54 - 70) / 2.569e8}
+xr54on y4n vfar 0 rppd w=1u l={(r54 - 70) / 2.569e8}
+xw4p y4p 0 cparasitic c=50f
+xw4n y4n 0 cparasitic c=50f
+xg4p gp4 0 cparasitic c=20f
+xg4n gn4 0 cparasitic c=20f
 
-* from INT4, 16.49k, and the feedforward from INT3, 1.071 pF
-xrinp vfar vgn 0 rppd w=1u l=63.54u
-xrinn vfar vgp 0 rppd w=1u l=63.54u
-xcffp vfar vgn cap_cmim w=26.72u l=26.72u
-xcffn vfar vgp cap_cmim w=26.72u l=26.72u
-
-* switch and plate parasitics of the banks, 5% of the capacitors at this node
-xcbankp vgn 0 cparasitic c={0.05*(2.417p+1.071p)}
-xcbankn vgp 0 cparasitic c={0.05*(2.417p+1.071p)}
-
-* output loads: ADC, feedforward into INT3, 24.25k into INT4, comparator gate, wire
-cadcp bp 0 2p
-cadcn bn 0 2p
-xcoutp bp vfar cap_cmim w=19.85u l=19.85u
-xcoutn bn vfar cap_cmim w=19.85u l=19.85u
-xroutp bp vfar 0 rppd w=1u l=93.56u
-xroutn bn vfar 0 rppd w=1u l=93.56u
-xcwirep bp 0 cparasitic c=70f
-xcwiren bn 0 cparasitic c=70f
+* INT5, with its termination and the V3 feedforward through the test switches,
+* the ADC sampling capacitance and the parked comparator
+xop5 gn5 gp5 a5p a5n vcm ib5 vdd 0 opamp
+vbrkp5 y5p a5p dc 0 ac 0
+vbrkn5 y5n a5n dc 0 ac 0
+ibrkp5 0 y5p dc 0 ac 0
+ibrkn5 0 y5n dc 0 ac 0
+icms5 0 xop5.cms dc 0 ac 0
+icmg5 0 xop5.cmg dc 0 ac 0
+xl5p y5p l5p 0 rppd w=4u l={(rlead5 - 17.5) / 6.5e7}
+xl5n y5n l5n 0 rppd w=4u l={(rlead5 - 17.5) / 6.5e7}
+xc5p l5p gp5 0 vdd vdd vdd 0 0 capbank cnom={cnom_cint5}
+xc5n l5n gn5 0 vdd vdd vdd 0 0 capbank cnom={cnom_cint5}
+xr54gp vfar gn5 0 rppd w=1u l={(r54 - 70) / 2.569e8}
+xr54gn vfar gp5 0 rppd w=1u l={(r54 - 70) / 2.569e8}
+xa53gp vfar f5p 0 vdd vdd vdd 0 0 capbank cnom={cnom_ca53}
+xa53gn vfar f5n 0 vdd vdd vdd 0 0 capbank cnom={cnom_ca53}
+xtest5 vfar vfar vfar vfar f5p f5n gp5 gn5 y5p y5n 0 vcm vdd 0 testsw r4={r43} rt={r55}
+xr45op y5p vfar 0 rppd w=1u l={(r45 - 70) / 2.569e8}
+xr45on y5n vfar 0 rppd w=1u l={(r45 - 70) / 2.569e8}
+xa35op y5p vfar 0 vdd vdd vdd 0 0 capbank cnom={cnom_ca35}
+xa35on y5n vfar 0 vdd vdd vdd 0 0 capbank cnom={cnom_ca35}
+cadcp y5p 0 2p
+cadcn y5n 0 2p
+xcmp y5p y5n cmp_out ibc vdd 0 comparator
+ccmp cmp_out 0 5f
+xw5p y5p 0 cparasitic c=50f
+xw5n y5n 0 cparasitic c=50f
+xg5p gp5 0 cparasitic c=20f
+xg5n gn5 0 cparasitic c=20f
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+
+* margins land here
+* A measure that fails leaves its name undefined, so the assignment below it
+* errors (which voids the run) and the slot keeps -360, never a margin.
+let pm_dm = vector(5) * 0 - 360
+let pm_cm = vector(5) * 0 - 360
 op
 
-* differential loop, voltage then current injection
-alter @vbrkp[acmag]=1
-alter @vbrkn[acmag]=1
-alter @vbrkn[acphase]=180
-ac dec 40 1k 3g
-let tv = -(v(ap)-v(an))/(v(bp)-v(bn))
-alter @vbrkp[acmag]=0
-alter @vbrkn[acmag]=0
-alter @ibrkp[acmag]=1
-alter @ibrkn[acmag]=1
-alter @ibrkn[acphase]=180
-ac dec 40 1k 3g
-let iamp = i(vbrkp)-i(vbrkn)
-let ti = iamp/(2-iamp)
-let tdm = (ac1.tv*ti-1)/(ac1.tv+ti+2)
-let tdm_db = db(tdm)
-let tdm_ph = 180/pi*cph(tdm)
-meas ac ugf_dm find frequency when tdm_db=0 fall=last
-meas ac ph_dm find tdm_ph when tdm_db=0 fall=last
-* gain_dm_db is the loop gain at 1.5 MHz, where the distortion budget is set
-meas ac gain_dm_db find tdm_db at=1.5e6
-let pm_dm_deg = 180+ph_dm
-let pm_dm_deg = pm_dm_deg-360*floor((pm_dm_deg+180)/360)
-let ugf_dm_mhz = ugf_dm/1e6
-print pm_dm_deg ugf_dm_mhz gain_dm_db
+foreach n 1 2 3 4 5
+  * differential loop, voltage then current injection
+  alter vbrkp{$n} acmag = 1
+  alter vbrkn{$n} acmag = 1
+  alter vbrkn{$n} acphase = 180
+  ac dec 40 1k 3g
+  let tv = -(v(a{$n}p)-v(a{$n}n))/(v(y{$n}p)-v(y{$n}n))
+  set plot_tv = $curplot
+  alter vbrkp{$n} acmag = 0
+  alter vbrkn{$n} acmag = 0
+  alter ibrkp{$n} acmag = 1
+  alter ibrkn{$n} acmag = 1
+  alter ibrkn{$n} acphase = 180
+  ac dec 40 1k 3g
+  let iamp = i(vbrkp{$n})-i(vbrkn{$n})
+  let ti = iamp/(2-iamp)
+  let tdm = ({$plot_tv}.tv*ti-1)/({$plot_tv}.tv+ti+2)
+  let tdm_db = db(tdm)
+  let tdm_ph = 180/pi*cph(tdm)
+  meas ac ugf_dm{$n} find frequency when tdm_db=0 fall=last
+  meas ac ph_dm{$n} find tdm_ph when tdm_db=0 fall=last
+  meas ac gain_dm_db_int{$n} find tdm_db at=1.5e6
+  let pm_dm[{$n}-1] = 180+ph_dm{$n}-360*floor((360+ph_dm{$n})/360)
+  let ugf_dm_mhz_int{$n} = ugf_dm{$n}/1e6
+  print ugf_dm_mhz_int{$n} gain_dm_db_int{$n}
+  alter ibrkp{$n} acmag = 0
+  alter ibrkn{$n} acmag = 0
 
-* common-mode loop
-* With the gate resistor as the branch between cms and cmg, the two injections
-* give the sense side (admittance ya and open-circuit gain k), the branch (y)
-* and the gate side (yg). We solve for them and form the return ratio at the
-* gate. The gate side sees nothing of cms but through the branch, which makes
-* this equal to a Middlebrook break at the gate.
-alter @ibrkp[acmag]=0
-alter @ibrkn[acmag]=0
-alter @icms[acmag]=1
-ac dec 40 100k 3g
-let vs1 = v(xamp.cms)
-let vg1 = v(xamp.cmg)
-alter @icms[acmag]=0
-alter @icmg[acmag]=1
-ac dec 40 100k 3g
-let vs1 = ac3.vs1
-let vg1 = ac3.vg1
-let vs2 = v(xamp.cms)
-let vg2 = v(xamp.cmg)
-let y = 1/((vs1-vg1)*vg2/vg1-vs2+vg2)
-let yg = y*(vs1-vg1)/vg1
-let rhs1 = 1-y*(vs1-vg1)
-let rhs2 = -y*(vs2-vg2)
-let det = vs1*vg2-vg1*vs2
-let ya = (rhs1*vg2-rhs2*vg1)/det
-let yak = (vs1*rhs2-vs2*rhs1)/det
-let tcm = (yak/ya)*(1/yg)/(1/ya+1/y+1/yg)
-let tcm_db = db(tcm)
-let tcm_ph = 180/pi*cph(tcm)
-meas ac ugf_cm find frequency when tcm_db=0 fall=last
-meas ac ph_cm find tcm_ph when tcm_db=0 fall=last
-let pm_cm_deg = 180+ph_cm
-let pm_cm_deg = pm_cm_deg-360*floor((pm_cm_deg+180)/360)
-let ugf_cm_mhz = ugf_cm/1e6
-print pm_cm_deg ugf_cm_mhz
+  * common-mode loop
+  * With the gate resistor as the branch between cms and cmg, the two injections
+  * give the sense side (admittance ya and open-circuit gain k), the branch (y)
+  * and the gate side (yg). We solve for them and form the return ratio at the
+  * gate, which equals a Middlebrook break there because the gate side sees
+  * cms only through the branch.
+  alter icms{$n} acmag = 1
+  ac dec 40 100k 3g
+  let vs1 = v(xop{$n}.cms)
+  let vg1 = v(xop{$n}.cmg)
+  set plot_cms = $curplot
+  alter icms{$n} acmag = 0
+  alter icmg{$n} acmag = 1
+  ac dec 40 100k 3g
+  let vs1 = {$plot_cms}.vs1
+  let vg1 = {$plot_cms}.vg1
+  let vs2 = v(xop{$n}.cms)
+  let vg2 = v(xop{$n}.cmg)
+  let y = 1/((vs1-vg1)*vg2/vg1-vs2+vg2)
+  let yg = y*(vs1-vg1)/vg1
+  let rhs1 = 1-y*(vs1-vg1)
+  let rhs2 = -y*(vs2-vg2)
+  let det = vs1*vg2-vg1*vs2
+  let ya = (rhs1*vg2-rhs2*vg1)/det
+  let yak = (vs1*rhs2-vs2*rhs1)/det
+  let tcm = (yak/ya)*(1/yg)/(1/ya+1/y+1/yg)
+  let tcm_db = db(tcm)
+  let tcm_ph = 180/pi*cph(tcm)
+  meas ac ugf_cm{$n} find frequency when tcm_db=0 fall=last
+  meas ac ph_cm{$n} find tcm_ph when tcm_db=0 fall=last
+  let pm_cm[{$n}-1] = 180+ph_cm{$n}-360*floor((360+ph_cm{$n})/360)
+  let ugf_cm_mhz_int{$n} = ugf_cm{$n}/1e6
+  print ugf_cm_mhz_int{$n}
+  alter icmg{$n} acmag = 0
+end
+
+setplot const
+let pm_dm_deg_int1 = pm_dm[0]
+let pm_dm_deg_int2 = pm_dm[1]
+let pm_dm_deg_int3 = pm_dm[2]
+let pm_dm_deg_int4 = pm_dm[3]
+let pm_dm_deg_int5 = pm_dm[4]
+let pm_cm_deg_int1 = pm_cm[0]
+let pm_cm_deg_int2 = pm_cm[1]
+let pm_cm_deg_int3 = pm_cm[2]
+let pm_cm_deg_int4 = pm_cm[3]
+let pm_cm_deg_int5 = pm_cm[4]
+let pm_dm_deg = vecmin(pm_dm)
+let pm_cm_deg = vecmin(pm_cm)
+print pm_dm_deg_int1 pm_dm_deg_int2 pm_dm_deg_int3 pm_dm_deg_int4 pm_dm_deg_int5
+print pm_cm_deg_int1 pm_cm_deg_int2 pm_cm_deg_int3 pm_cm_deg_int4 pm_cm_deg_int5
+print pm_dm_deg pm_cm_deg
 .endc
 .end
