@@ -7,11 +7,14 @@ testsw_loop: test switches, Ron and the INT4/INT5 oscillator at code 14
 .include ../circuits/opamp.spice
 .include ../circuits/capbank.spice
 .include ../circuits/testsw.spice
+.include ../circuits/comparator.spice
 
 .param vdd=1.2
 .param r45=24.25k r54=16.49k r43=18.01k r55=20k
 .param cnom4=5.2281p cnom5=2.4769p cnom53=1.0973p
-.param rlead4=200 rlead5=450
+.param rlead4=195 rlead5=410
+.param r34=22.20k cnom35=0.6054p
+.csparam r43={r43} r55={r55}
 
 * supply ramp through 1 ohm and 1 nH
 vsupply supply 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -25,7 +28,6 @@ xbias iref ib1 ib2 ib3 ib4 ib5 ibc vcm test vdd vss bias
 vpark1 ib1 vdd 0
 vpark2 ib2 vdd 0
 vpark3 ib3 vdd 0
-vparkc ibc vdd 0
 
 * test rises at 4 us with a 1 ns edge
 vtestin testin 0 dc 0 pwl(0 0 4u 0 4.001u 1)
@@ -54,8 +56,26 @@ xr54p y4p gn5 vss rppd w=1u l={(r54 - 70) / 2.569e8}
 xr54n y4n gp5 vss rppd w=1u l={(r54 - 70) / 2.569e8}
 xa53p y3n f5p vss vdd vdd vdd vss vss capbank cnom={cnom53}
 xa53n y3p f5n vss vdd vdd vdd vss vss capbank cnom={cnom53}
+
+* loads outside the loop: INT3's virtual ground (a buffered copy of vcm), the ADC,
+* the comparator and wire
+efar far 0 vcm 0 1
+xr34p y4p far vss rppd w=1u l={(r34 - 70) / 2.569e8}
+xr34n y4n far vss rppd w=1u l={(r34 - 70) / 2.569e8}
+xa35p x5p far vss vdd vdd vdd vss vss capbank cnom={cnom35}
+xa35n x5n far vss vdd vdd vdd vss vss capbank cnom={cnom35}
 cadcp x5p 0 2p
 cadcn x5n 0 2p
+xcmp x5p x5n cmp_out ibc vdd vss comparator
+ccmp cmp_out 0 5f
+xw4p y4p vss cparasitic c=50f
+xw4n y4n vss cparasitic c=50f
+xw5p x5p vss cparasitic c=50f
+xw5n x5n vss cparasitic c=50f
+xg4p gp4 vss cparasitic c=20f
+xg4n gn4 vss cparasitic c=20f
+xg5p gp5 vss cparasitic c=20f
+xg5n gn5 vss cparasitic c=20f
 
 * device under test
 xtest y3p y3n gn4 gp4 f5p f5n gp5 gn5 x5p x5n test vcm vdd vss testsw r4={r43} rt={r55}
@@ -92,6 +112,8 @@ meas tran ron_r4_ohm find v(ron4) at=$&tron
 meas tran ron_rt_ohm find v(ront) at=$&tron
 meas tran ron_f5_ohm find v(ronf) at=$&tron
 meas tran vcm_v find v(vcm) at=$&tron
+let ron_r4_pct = 100 * ron_r4_ohm / r43
+let ron_rt_pct = 100 * ron_rt_ohm / r55
 
 * loop frequency over 20 periods in the last 13 us, and over the first 4 after test rises
 let tlate = tstop - 13e-6
@@ -126,7 +148,7 @@ while k lt nwin
 end
 let startup_us = last * 0.5
 
-print ron_r4_ohm ron_rt_ohm ron_f5_ohm vcm_v
+print ron_r4_ohm ron_rt_ohm ron_f5_ohm ron_r4_pct ron_rt_pct vcm_v
 print f_loop_mhz f_start_mhz pull_pct amp_side_v startup_us
 .endc
 
