@@ -174,6 +174,11 @@ xw5n y5n 0 cparasitic c=50f
 xg5p gp5 0 cparasitic c=20f
 xg5n gn5 0 cparasitic c=20f
 
+* Start the operating point near vcm. From zero it fails at ss_cold and
+* falls back to a transient one.
+.nodeset v(y1p)=0.4 v(y1n)=0.4 v(y2p)=0.4 v(y2n)=0.4 v(y3p)=0.4 v(y3n)=0.4 v(y4p)=0.4 v(y4n)=0.4 v(y5p)=0.4 v(y5n)=0.4
+.nodeset v(gp1)=0.4 v(gn1)=0.4 v(gp2)=0.4 v(gn2)=0.4 v(gp3)=0.4 v(gn3)=0.4 v(gp4)=0.4 v(gn4)=0.4 v(gp5)=0.4 v(gn5)=0.4
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -183,7 +188,6 @@ set num_threads=1
 * errors (which voids the run) and the slot keeps -360, never a margin.
 let pm_dm = vector(5) * 0 - 360
 let pm_cm = vector(5) * 0 - 360
-op
 
 foreach n 1 2 3 4 5
   * differential loop, voltage then current injection
