@@ -6,8 +6,9 @@ comparator_tran: output phases, delays, duty cycle and idle current on a 2.8 MHz
 .include ../circuits/bias.spice
 .include ../circuits/comparator.spice
 
-* The fastest test loop (ff, bcs passives, code 14) runs at 2.74 MHz with about
-* 94 mV per side, so 2.8 MHz and 90 mV per side give the shortest phases.
+* The fastest test loop (ff, bcs passives, code 14) counted 547 edges in 100 us
+* in the trim bench at ff_cold (2.74 MHz) with about 94 mV per side, so a faster
+* and smaller sine is the harder case.
 .param vdd=1.2
 .param fin=2.8meg
 .param amp=0.09

@@ -16,12 +16,10 @@ testsw_loop: test switches, Ron and the INT4/INT5 oscillator at code 14
 .param r34=22.20k cnom35=0.6054p
 .csparam r43={r43} r55={r55}
 
-* supply ramp through 1 ohm and 1 nH
-vsupply supply 0 dc {vdd} pwl(0 0 1u {vdd})
-rsupply supply supply_l 1
-lsupply supply_l vdd 1n
-vground vss 0 0
-
+* The INT4/INT5 loop with its own bias, loads and test switches. The tester's
+* 0.1 V kick starts it near its final amplitude; a kick of 5 mV keeps the limiter
+* off for the first periods and so gives the linear loop frequency.
+.subckt loop vdd vss test vcm x5p x5n kick=0.1
 * bias, unused sinks parked on the supply
 iref vdd iref dc 20u
 xbias iref ib1 ib2 ib3 ib4 ib5 ibc vcm test vdd vss bias
@@ -29,12 +27,8 @@ vpark1 ib1 vdd 0
 vpark2 ib2 vdd 0
 vpark3 ib3 vdd 0
 
-* test rises at 4 us with a 1 ns edge
-vtestin testin 0 dc 0 pwl(0 0 4u 0 4.001u 1)
-btest test 0 v = v(vdd) * v(testin)
-
-* INT3 outputs: the 0.1 V differential kick, held until test rises
-vkick kick 0 dc 0.1 pwl(0 0.1 4u 0.1 4.001u 0)
+* INT3 outputs: the differential kick, held until test rises
+vkick kick 0 dc {kick} pwl(0 {kick} 4u {kick} 4.001u 0)
 by3p y3p 0 v = v(vcm) + v(kick) / 2
 by3n y3n 0 v = v(vcm) - v(kick) / 2
 
@@ -79,8 +73,23 @@ xg5n gn5 vss cparasitic c=20f
 
 * device under test
 xtest y3p y3n gn4 gp4 f5p f5n gp5 gn5 x5p x5n test vcm vdd vss testsw r4={r43} rt={r55}
+.ends loop
 
-* a second copy, always in filter mode, for Ron of the series switches.
+* supply ramp through 1 ohm and 1 nH
+vsupply supply 0 dc {vdd} pwl(0 0 1u {vdd})
+rsupply supply supply_l 1
+lsupply supply_l vdd 1n
+vground vss 0 0
+
+* test rises at 4 us with a 1 ns edge
+vtestin testin 0 dc 0 pwl(0 0 4u 0 4.001u 1)
+btest test 0 v = v(vdd) * v(testin)
+
+* the loop as the tester starts it, and a copy for the linear frequency
+xtester vdd vss test vcm x5p x5n loop kick=0.1
+xsmall vdd vss test vcm_small s5p s5n loop kick=5m
+
+* the switches alone, always in filter mode, for Ron of the series switches.
 * Its virtual grounds sit on a copy of vcm and its inputs 10 mV above.
 bref ref 0 v = v(vcm)
 bx3 x3r 0 v = v(vcm) + 0.01
@@ -93,12 +102,13 @@ xron x3m ref ref ref f5m ref ref ref x5m ref vss ref vdd vss testsw r4={r43} rt=
 
 * measurement nodes
 bdiff diff 0 v = v(x5p) - v(x5n)
+bsmall small 0 v = v(s5p) - v(s5n)
 bron4 ron4 0 v = (v(xron.m4p) - v(ref)) / i(vmx3)
 bront ront 0 v = (v(xron.m5p) - v(ref)) / i(vmx5)
 bronf ronf 0 v = (v(f5m) - v(ref)) / i(vmf5)
 
 .options method=gear reltol=1e-4
-.save v(x5p) v(x5n) v(vcm) v(diff) v(ron4) v(ront) v(ronf)
+.save v(x5p) v(x5n) v(vcm) v(diff) v(small) v(ron4) v(ront) v(ronf)
 
 .control
 set num_threads=1
@@ -115,15 +125,20 @@ meas tran vcm_v find v(vcm) at=$&tron
 let ron_r4_pct = 100 * ron_r4_ohm / r43
 let ron_rt_pct = 100 * ron_rt_ohm / r55
 
-* loop frequency over 20 periods in the last 13 us, and over the first 4 after test rises
+* loop frequency over 20 periods in the last 13 us, the linear one over the
+* small copy's first 4 periods after test rises, and the first 4 of the loop itself
 let tlate = tstop - 13e-6
 meas tran tlate1 when v(diff)=0 rise=1 td=$&tlate
 meas tran tlate2 when v(diff)=0 rise=21 td=$&tlate
 meas tran tearly1 when v(diff)=0 rise=1 td=$&ttest
 meas tran tearly2 when v(diff)=0 rise=5 td=$&ttest
+meas tran tlinear1 when v(small)=0 rise=1 td=$&ttest
+meas tran tlinear2 when v(small)=0 rise=5 td=$&ttest
+meas tran small_peak_v max v(small) from=$&tlinear1 to=$&tlinear2
 let f_loop_mhz = 20 / (tlate2 - tlate1) * 1e-6
 let f_start_mhz = 4 / (tearly2 - tearly1) * 1e-6
-let pull_pct = 100 * (f_loop_mhz / f_start_mhz - 1)
+let f_linear_mhz = 4 / (tlinear2 - tlinear1) * 1e-6
+let pull_pct = 100 * (f_loop_mhz / f_linear_mhz - 1)
 
 * amplitude per side in 0.5 us windows, settled once every later window is within 5 % of the last
 let nwin = 80
@@ -149,7 +164,7 @@ end
 let startup_us = last * 0.5
 
 print ron_r4_ohm ron_rt_ohm ron_f5_ohm ron_r4_pct ron_rt_pct vcm_v
-print f_loop_mhz f_start_mhz pull_pct amp_side_v startup_us
+print f_loop_mhz f_start_mhz f_linear_mhz small_peak_v pull_pct amp_side_v startup_us
 .endc
 
 .end
