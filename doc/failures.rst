@@ -46,7 +46,27 @@ Wide spread of the test-loop amplitude
 
 Unequal comparator delays
    With the gain-stage NMOS at exactly twice the load's width, the stage tripped early on a falling
-   input and the delays were 5.1 and 3.5 ns. A 2.75 um device gives 3.77 and 3.68 ns at tt.
+   input and the delays were 5.1 and 3.5 ns. A 2.75 um device gives 3.77 and 3.68 ns at tt. The gain
+   stage later went, because the comparator must be a differential pair into two inverters (next
+   entries).
+
+Parked comparator drew 51 uA
+   With the gain stage gone, the parking device pulls the pair's output high. That node then acted
+   as the source of the inn device, and current ran backwards through the pair into the mirror. An
+   NMOS under the mirror now opens with the pull-up, and the idle current is 0.2 to 1.7 nA
+   (``comparator_tran`` at the four corners, schematic).
+
+Inverter threshold far from the mirror's balance point
+   A 1 um NMOS over a 2 um PMOS first inverter tripped well above the level at which the mirror
+   balances, so at ff_cold the rise came 7.5 ns late and the fall 3.8 ns early, and the shorter output
+   phase at 2.8 MHz was 167 ns. An NMOS of 4 um over a PMOS of 0.5 um gives 3.5 and 2.3 ns and at
+   least 176.8 ns at every corner.
+
+Pull of the limiter read against a limited loop
+   The tester's 0.1 V kick starts the loop near its final amplitude, so the first periods that the
+   loop bench took as the linear reference were already limited and the pull read near zero by
+   construction. The bench now compares against a second copy of the loop started with a 5 mV kick,
+   which stays far below the limiter's onset.
 
 ``>`` in an ngspice control section redirects output
    ``let x = a > b`` wrote files named after its operands and made the comparator bench's chatter
@@ -76,6 +96,20 @@ Trim constant from the prototype
 
 Benches and measurements
 ------------------------
+
+Stability operating point from zero at ss_cold
+   With the five integrators in one deck, gmin and source stepping failed in 10 of the 20 AC runs at
+   ss_cold, and ngspice fell back to a transient operating point without saying so in the figures.
+   The outputs and summing nodes now start near vcm (0.4 V).
+
+Whole-filter release held its own supply down
+   Holding the ten outputs of a whole filter at its own vdd drew about 0.18 A through the supply's
+   1 Ohm and brought vdd down to 1.02 V. The high hold rail now sits ahead of the 1 Ohm.
+
+Vectors made after an analysis belong to its plot
+   A control loop that ran one AC analysis for each trim code could not read its own results after
+   the second analysis, because ``let`` writes into the plot that is current. The bank bench keeps
+   its results in the ``const`` plot and reads each analysis through ``$curplot``.
 
 Transients ran twice in batch mode
    ngspice in batch mode runs a deck's ``.tran`` card and then the control section's ``run`` again,
