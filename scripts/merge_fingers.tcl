@@ -1,0 +1,135 @@
+#!/usr/bin/env tclsh
+# Extracted netlist with the fingers of each transistor merged: tclsh scripts/merge_fingers.tcl IN OUT
+
+namespace eval merge {
+    variable models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
+    variable summed {w ad as pd ps}
+    variable scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+}
+
+proc merge::fail {message} {
+    puts stderr "merge_fingers: $message"
+    exit 2
+}
+
+proc merge::number {text} {
+    variable scales
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> value suffix]} {
+        fail "cannot read the number '$text'"
+    }
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    expr {double($value)}
+}
+
+# Joins continuation lines, so that every card is one line.
+proc merge::cards {text} {
+    set cards {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $cards] > 0} {
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+        } else {
+            lappend cards $line
+        }
+    }
+    return $cards
+}
+
+# Returns {drain gate source bulk model params} of a transistor card, or {} for any other card.
+proc merge::transistor {card} {
+    variable models
+    set words [regexp -all -inline {\S+} $card]
+    if {![string match -nocase x* [lindex $words 0]] || [llength $words] < 6} { return {} }
+    set model [lindex $words 5]
+    if {$model ni $models} { return {} }
+    set params [dict create ng 1]
+    foreach word [lrange $words 6 end] {
+        if {![regexp {^([^=]+)=(.+)$} $word -> key value]} { fail "cannot read '$word' in: $card" }
+        dict set params [string tolower $key] $value
+    }
+    foreach key {w l} {
+        if {![dict exists $params $key]} { fail "no $key in: $card" }
+    }
+    list {*}[lrange $words 1 4] $model $params
+}
+
+proc merge::run {input output} {
+    variable summed
+    if {![file readable $input]} { fail "cannot read $input" }
+    set file [open $input]
+    set text [read $file]
+    close $file
+    if {![regexp -line -nocase {^\.subckt\s} $text]} { fail "$input holds no subcircuit" }
+
+    # Fingers are parallel when gate, bulk, model, length, finger width and every other parameter
+    # agree, and their drain and source are the same two nets in either order.
+    set groups [dict create]
+    set order {}
+    set kept {}
+    set fingers 0
+    foreach card [cards $text] {
+        set device [transistor $card]
+        if {$device eq ""} {
+            lappend kept [list line $card]
+            continue
+        }
+        incr fingers
+        lassign $device drain gate source bulk model params
+        set count [number [dict get $params ng]]
+        set width [expr {[number [dict get $params w]] / $count}]
+        set other [dict remove $params {*}$summed ng]
+        set key [list $gate $bulk [lsort [list $drain $source]] $model [format %.4e $width] [lsort -stride 2 $other]]
+        if {![dict exists $groups $key]} {
+            dict set groups $key [dict create drain $drain source $source gate $gate bulk $bulk \
+                model $model other $other ng 0 w 0.0 ad 0.0 as 0.0 pd 0.0 ps 0.0]
+            lappend kept [list device $key]
+        }
+        set group [dict get $groups $key]
+
+        # a finger drawn the other way round brings its drain to our source
+        set flipped [expr {$drain ne [dict get $group drain]}]
+        dict set group ng [expr {[dict get $group ng] + int(round($count))}]
+        dict set group w [expr {[dict get $group w] + [number [dict get $params w]]}]
+        foreach {ours theirs} {ad ad as as pd pd ps ps} {
+            if {$flipped} { set theirs [string map {d s s d} $theirs] }
+            if {[dict exists $params $theirs]} {
+                dict set group $ours [expr {[dict get $group $ours] + [number [dict get $params $theirs]]}]
+            }
+        }
+        dict set groups $key $group
+    }
+
+    # same order as Magic's, one card for each group
+    set lines {}
+    set index 0
+    foreach item $kept {
+        lassign $item kind value
+        if {$kind eq "line"} {
+            lappend lines $value
+            continue
+        }
+        set group [dict get $groups $value]
+        set card [format "XM%d %s %s %s %s %s w=%.6g l=%s ng=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
+            [incr index] [dict get $group drain] [dict get $group gate] [dict get $group source] \
+            [dict get $group bulk] [dict get $group model] [dict get $group w] \
+            [dict get [dict get $group other] l] [dict get $group ng] \
+            [dict get $group ad] [dict get $group as] [dict get $group pd] [dict get $group ps]]
+        dict for {key text} [dict remove [dict get $group other] l] {
+            append card " $key=$text"
+        }
+        lappend lines $card
+    }
+    if {$fingers == 0} { fail "$input holds no transistor" }
+
+    set file [open $output w]
+    puts $file "* generated by scripts/merge_fingers.tcl from $input: $fingers fingers in $index transistors"
+    puts $file [join $lines \n]
+    close $file
+    puts "merge_fingers: $fingers fingers in $index transistors"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} { merge::fail "usage: tclsh scripts/merge_fingers.tcl IN OUT" }
+    merge::run {*}$argv
+}

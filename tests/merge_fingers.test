@@ -1,0 +1,85 @@
+# Finger merging of the extracted op-amp netlist
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root scripts merge_fingers.tcl]
+set cases [file join $root tests cases]
+set scratch [file join $root build test merge_fingers]
+file mkdir $scratch
+
+# Returns {status cards}, where cards are the output's lines without the comment.
+proc merge {input} {
+    set output [file join $::scratch out.spice]
+    file delete $output
+    set status [catch {exec [info nameofexecutable] $::script $input $output 2>@1} message]
+    if {$status} { return [list 2 {}] }
+    set file [open $output]
+    set lines [lrange [split [string trim [read $file]] \n] 1 end]
+    close $file
+    list 0 $lines
+}
+
+proc card {lines name} {
+    foreach line $lines {
+        if {[lindex $line 0] eq $name} { return $line }
+    }
+    return {}
+}
+
+proc param {card key} {
+    foreach word $card {
+        if {[regexp "^$key=(.+)\$" $word -> value]} { return $value }
+    }
+    return {}
+}
+
+# Three 10 um fingers of a-g-s merge into one device of 30 um and ng 3. X1 is drawn with
+# a as its source, so its ad (5p) goes to our as and its as (7p) to our ad:
+# ad = 2 + 7 + 1 = 10p, as = 3 + 5 + 1 = 9p, pd = 10 + 30 + 4 = 44u, ps = 12 + 20 + 4 = 36u.
+test merge-1.1 {parallel fingers in either orientation} -body {
+    lassign [merge [file join $cases fingers.spice]] status lines
+    set first [card $lines XM1]
+    list $status [lrange $first 1 5] [param $first w] [param $first ng] [param $first ad] \
+        [param $first as] [param $first pd] [param $first ps] [param $first l]
+} -result {0 {a g s vss sg13_lv_nmos} 3e-05 3 1e-11 9e-12 4.4e-05 3.6e-05 0.5u}
+
+# Another finger width or another length is another device.
+test merge-1.2 {other width and length kept apart} -body {
+    lassign [merge [file join $cases fingers.spice]] status lines
+    list [param [card $lines XM2] w] [param [card $lines XM3] l] [llength [lsearch -all -regexp $lines {^XM}]]
+} -result {5e-06 0.4u 4}
+
+test merge-1.3 {other cards pass unchanged} -body {
+    lassign [merge [file join $cases fingers.spice]] status lines
+    list [lsearch -inline $lines {C0 *}] [lindex $lines 1] [lindex $lines end]
+} -result {{C0 a vss 1.5f} {.subckt pair a b g vss} {.ends pair}}
+
+test merge-2.1 {missing input fails} -body {
+    lindex [merge [file join $scratch none.spice]] 0
+} -result 2
+
+test merge-2.2 {garbled parameter fails} -body {
+    set file [open [file join $scratch bad.spice] w]
+    puts $file ".subckt bad a g vss\nX0 a g a vss sg13_lv_nmos w=1x0u l=0.5u\n.ends bad"
+    close $file
+    lindex [merge [file join $scratch bad.spice]] 0
+} -result 2
+
+test merge-2.3 {a netlist with no transistor fails} -body {
+    set file [open [file join $scratch empty.spice] w]
+    puts $file ".subckt empty a vss\nC0 a vss 1f\n.ends empty"
+    close $file
+    lindex [merge [file join $scratch empty.spice]] 0
+} -result 2
+
+test merge-2.4 {a length missing fails} -body {
+    set file [open [file join $scratch nolength.spice] w]
+    puts $file ".subckt nolength a g vss\nX0 a g a vss sg13_lv_nmos w=1u\n.ends nolength"
+    close $file
+    lindex [merge [file join $scratch nolength.spice]] 0
+} -result 2
+
+file delete -force $scratch
+cleanupTests
