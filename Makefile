@@ -6,20 +6,26 @@ IVERILOG ?= iverilog
 CONFIG := signoff/ladder.toml
 CORNER ?= tt
 
-.PHONY: all run build rtl synth trim test unit signoff trim-mismatch clean
+.PHONY: all run build rtl gds synth trim test unit signoff trim-mismatch clean
 
 all: run
 
 run: build
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
-build: rtl
+build: rtl gds
 
 rtl: build/rtl/counter.vvp
 
 build/rtl/counter.vvp: rtl/counter.sv rtl/counter_cosim.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ rtl/counter_cosim.sv rtl/counter.sv
+
+gds: build/gds/opamp.gds
+
+build/gds/opamp.gds: layout/opamp.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/opamp.py -rd output=$@
 
 synth:
 	$(TCLSH) scripts/synth.tcl

@@ -5,30 +5,30 @@
 * bias input
 * 20 uA sunk by the bias block. This 16u/0.5u diode is the unit of every PMOS
 * source below.
-xmb ib ib vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xmb ib ib vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 
 * tail, 10 units for 200 uA
-xmt tail ib vdd vdd sg13_lv_pmos w=160u l=0.5u ng=40 as=31.6p ad=30.4p ps=184u pd=175u
+xmt tail ib vdd vdd sg13_lv_pmos w=160u l=0.5u ng=4 as=54.4p ad=30.4p ps=323u pd=162u
 
 * input pair
 * 90 uA each at gm/Id 15 (tt). Headroom at ss_cold, 1.08 V:
 * vcm 0.433 + Vsg 0.508 + Vdsat(tail) 0.128 = 1.069 V.
 * Bodies sit on the tail to remove the body effect from Vsg.
-xm1a da inp tail tail sg13_lv_pmos w=120u l=0.5u ng=24 as=24.3p ad=22.8p ps=140u pd=129u
-xm1b db inn tail tail sg13_lv_pmos w=120u l=0.5u ng=24 as=24.3p ad=22.8p ps=140u pd=129u
+xm1a da inp tail tail sg13_lv_pmos w=120u l=0.5u ng=4 as=40.8p ad=22.8p ps=243u pd=122u
+xm1b db inn tail tail sg13_lv_pmos w=120u l=0.5u ng=4 as=40.8p ad=22.8p ps=243u pd=122u
 
 * start-up helpers
 * One tenth of the pair, about 9 uA each in normal operation. If the inputs are
 * pulled near vdd the pair turns off and the whole tail flows here into the
 * first stage, which drives the second stage on and brings the outputs back.
-xmha da vcm tail tail sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
-xmhb db vcm tail tail sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
+xmha da vcm tail tail sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=4.08p ps=25.4u pd=25.4u
+xmhb db vcm tail tail sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=4.08p ps=25.4u pd=25.4u
 
 * input cascodes
 * Short and as wide as the pair. The lv NMOS loads leave too little gain in the
 * first stage, so we cascode both sides to reach 60 dB into the filter's 10k loads.
-xm2a o1a pcas da tail sg13_lv_pmos w=120u l=0.3u ng=24 as=24.3p ad=22.8p ps=140u pd=129u
-xm2b o1b pcas db tail sg13_lv_pmos w=120u l=0.3u ng=24 as=24.3p ad=22.8p ps=140u pd=129u
+xm2a o1a pcas da tail sg13_lv_pmos w=120u l=0.3u ng=4 as=40.8p ad=22.8p ps=243u pd=122u
+xm2b o1b pcas db tail sg13_lv_pmos w=120u l=0.3u ng=4 as=40.8p ad=22.8p ps=243u pd=122u
 
 * cascode gate, 5 uA into 40k, 0.5 pF to ground
 * About vcm/2, so it scales with vcm over the resistor corners and keeps both the
@@ -40,18 +40,18 @@ xcpb pcas vss cap_cmim w=18u l=18u
 * first-stage loads, 100 uA each, gates from the CMFB amplifier
 * Moderate inversion (Vdsat 0.15) so that load and cascode fit under the second
 * stage's Vgs of 0.37 V at ff_cold.
-xm3ca o1a cmx ya vss sg13_lv_nmos w=48u l=0.5u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u
-xm3cb o1b cmx yb vss sg13_lv_nmos w=48u l=0.5u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u
-xm3a ya cmb vss vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
-xm3b yb cmb vss vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
+xm3ca o1a cmx ya vss sg13_lv_nmos w=48u l=0.5u ng=2 as=16.3p ad=16.3p ps=97.4u pd=97.4u
+xm3cb o1b cmx yb vss sg13_lv_nmos w=48u l=0.5u ng=2 as=16.3p ad=16.3p ps=97.4u pd=97.4u
+xm3a ya cmb vss vss sg13_lv_nmos w=32u l=0.5u ng=2 as=10.9p ad=10.9p ps=65.4u pd=65.4u
+xm3b yb cmb vss vss sg13_lv_nmos w=32u l=0.5u ng=2 as=10.9p ad=10.9p ps=65.4u pd=65.4u
 
 * second stage
 * 420 uA each. Vdsat 0.17 at ss_hot stays under vcm - 0.25 V.
-xm5a outp o1a vss vss sg13_lv_nmos w=80u l=0.4u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
-xm5b outn o1b vss vss sg13_lv_nmos w=80u l=0.4u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
+xm5a outp o1a vss vss sg13_lv_nmos w=80u l=0.4u ng=2 as=27.2p ad=27.2p ps=161u pd=161u
+xm5b outn o1b vss vss sg13_lv_nmos w=80u l=0.4u ng=2 as=27.2p ad=27.2p ps=161u pd=161u
 * 20 units
-xm6a outp ib vdd vdd sg13_lv_pmos w=320u l=0.5u ng=80 as=62p ad=60.8p ps=359u pd=350u
-xm6b outn ib vdd vdd sg13_lv_pmos w=320u l=0.5u ng=80 as=62p ad=60.8p ps=359u pd=350u
+xm6a outp ib vdd vdd sg13_lv_pmos w=320u l=0.5u ng=8 as=109p ad=60.8p ps=645u pd=323u
+xm6b outn ib vdd vdd sg13_lv_pmos w=320u l=0.5u ng=8 as=109p ad=60.8p ps=645u pd=323u
 
 * Miller compensation
 * 1.18 pF sets GBW to 125 MHz at ss_hot. The 0.97k puts the zero in the left
@@ -74,20 +74,20 @@ xcsb outn cms cap_cmim w=10u l=10u
 * The 1k gate resistor lets the stability testbench split the CM loop at the
 * gate by current injection at cms and cmg. Both node names must survive into
 * the extracted netlist.
-xmct ctail ib vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+xmct ctail ib vdd vdd sg13_lv_pmos w=80u l=0.5u ng=2 as=27.2p ad=15.2p ps=161u pd=80.8u
 xrg cms cmg vss rppd w=1u l=3.6u
 * 50 uA each, wide for headroom at ss_cold like the main pair
-xmc1 cmx cmg ctail ctail sg13_lv_pmos w=60u l=0.3u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
-xmc2 cmy vcm ctail ctail sg13_lv_pmos w=60u l=0.3u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
+xmc1 cmx cmg ctail ctail sg13_lv_pmos w=60u l=0.3u ng=2 as=20.4p ad=20.4p ps=121u pd=121u
+xmc2 cmy vcm ctail ctail sg13_lv_pmos w=60u l=0.3u ng=2 as=20.4p ad=20.4p ps=121u pd=121u
 
 * load reference, half of each load and cascode
 * The 3.7k lifts the cascode gate by 0.18 V over the diode, the same trick as
 * in the bias block. The vcm side is a copy so that both CMFB drains match.
 xrc1 cmx cmb vss rppd w=1u l=14u
-xmdc1 cmb cmx xd1 vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
-xmd1 xd1 cmb vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xmdc1 cmb cmx xd1 vss sg13_lv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.7u pd=48.7u
+xmd1 xd1 cmb vss vss sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 xrc2 cmy cmc vss rppd w=1u l=14u
-xmdc2 cmc cmy xd2 vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
-xmd2 xd2 cmc vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xmdc2 cmc cmy xd2 vss sg13_lv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.7u pd=48.7u
+xmd2 xd2 cmc vss vss sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 
 .ends opamp
