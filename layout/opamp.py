@@ -215,7 +215,7 @@ for x1, x2 in wells:
 nets = ["vdd", "vss", "ib", "vcm", "inp", "inn", "outp", "outn", "tail", "da", "db",
         "o1a", "o1b", "pcas", "cmx", "cmy", "cmb", "cmc", "ya", "yb", "xd1", "xd2",
         "ctail", "cms", "cmg", "ccaz", "ccbz"]
-pitch = 1.2
+pitch = 1.3
 bus_bottom = row_height + 4.0
 track = {net: bus_bottom + k * pitch for k, net in enumerate(nets)}
 passive_y = bus_bottom + len(nets) * pitch + 4.0
@@ -285,10 +285,11 @@ ends = {}
 for net, x, y, layer in columns:
     level = track[net]
     width = 0.2 if layer == "Metal3" else 0.4
-    rect(layer, x - width, y, x + width, level)
     if layer == "Metal3":
+        rect(layer, x - width, y, x + width, level + 0.2)
         square("Via3", x, level, 0.095)
     else:
+        rect(layer, x - width, y, x + width, level)
         square("Via4", x, level, 0.095)
         square("Metal5", x, level, 0.2)
     low, high = ends.get(net, (x, x))
