@@ -4,18 +4,20 @@
 
 * bias input
 * 20 uA sunk by the bias block. This 16u/0.5u diode is the unit of every PMOS
-* source below.
+* source below, and every finger of that mirror is 16 um wide like it. Junction
+* figures follow the drawn fingers: each group of fingers has its own diffusion
+* with sources at both ends.
 xmb ib ib vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 
 * tail, 10 units for 200 uA
-xmt tail ib vdd vdd sg13_lv_pmos w=160u l=0.5u ng=4 as=54.4p ad=30.4p ps=323u pd=162u
+xmt tail ib vdd vdd sg13_lv_pmos w=160u l=0.5u ng=10 as=35.2p ad=35.2p ps=196u pd=196u
 
 * input pair
 * 90 uA each at gm/Id 15 (tt). Headroom at ss_cold, 1.08 V:
 * vcm 0.433 + Vsg 0.508 + Vdsat(tail) 0.128 = 1.069 V.
 * Bodies sit on the tail to remove the body effect from Vsg.
-xm1a da inp tail tail sg13_lv_pmos w=120u l=0.5u ng=4 as=40.8p ad=22.8p ps=243u pd=122u
-xm1b db inn tail tail sg13_lv_pmos w=120u l=0.5u ng=4 as=40.8p ad=22.8p ps=243u pd=122u
+xm1a da inp tail tail sg13_lv_pmos w=120u l=0.5u ng=8 as=31.8p ad=22.8p ps=184u pd=123u
+xm1b db inn tail tail sg13_lv_pmos w=120u l=0.5u ng=8 as=31.8p ad=22.8p ps=184u pd=123u
 
 * start-up helpers
 * One tenth of the pair, about 9 uA each in normal operation. If the inputs are
@@ -27,8 +29,8 @@ xmhb db vcm tail tail sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=4.08p ps=25.4u 
 * input cascodes
 * Short and as wide as the pair. The lv NMOS loads leave too little gain in the
 * first stage, so we cascode both sides to reach 60 dB into the filter's 10k loads.
-xm2a o1a pcas da tail sg13_lv_pmos w=120u l=0.3u ng=4 as=40.8p ad=22.8p ps=243u pd=122u
-xm2b o1b pcas db tail sg13_lv_pmos w=120u l=0.3u ng=4 as=40.8p ad=22.8p ps=243u pd=122u
+xm2a o1a pcas da tail sg13_lv_pmos w=120u l=0.3u ng=8 as=31.8p ad=22.8p ps=184u pd=123u
+xm2b o1b pcas db tail sg13_lv_pmos w=120u l=0.3u ng=8 as=31.8p ad=22.8p ps=184u pd=123u
 
 * cascode gate, 5 uA into 40k, 0.5 pF to ground
 * About vcm/2, so it scales with vcm over the resistor corners and keeps both the
@@ -47,11 +49,11 @@ xm3b yb cmb vss vss sg13_lv_nmos w=32u l=0.5u ng=2 as=10.9p ad=10.9p ps=65.4u pd
 
 * second stage
 * 420 uA each. Vdsat 0.17 at ss_hot stays under vcm - 0.25 V.
-xm5a outp o1a vss vss sg13_lv_nmos w=80u l=0.4u ng=2 as=27.2p ad=27.2p ps=161u pd=161u
-xm5b outn o1b vss vss sg13_lv_nmos w=80u l=0.4u ng=2 as=27.2p ad=27.2p ps=161u pd=161u
+xm5a outp o1a vss vss sg13_lv_nmos w=80u l=0.4u ng=4 as=27.2p ad=15.2p ps=163u pd=81.5u
+xm5b outn o1b vss vss sg13_lv_nmos w=80u l=0.4u ng=4 as=27.2p ad=15.2p ps=163u pd=81.5u
 * 20 units
-xm6a outp ib vdd vdd sg13_lv_pmos w=320u l=0.5u ng=8 as=109p ad=60.8p ps=645u pd=323u
-xm6b outn ib vdd vdd sg13_lv_pmos w=320u l=0.5u ng=8 as=109p ad=60.8p ps=645u pd=323u
+xm6a outp ib vdd vdd sg13_lv_pmos w=320u l=0.5u ng=20 as=70.4p ad=70.4p ps=393u pd=393u
+xm6b outn ib vdd vdd sg13_lv_pmos w=320u l=0.5u ng=20 as=70.4p ad=70.4p ps=393u pd=393u
 
 * Miller compensation
 * 1.18 pF sets GBW to 125 MHz at ss_hot. The 0.97k puts the zero in the left
@@ -74,11 +76,11 @@ xcsb outn cms cap_cmim w=10u l=10u
 * The 1k gate resistor lets the stability testbench split the CM loop at the
 * gate by current injection at cms and cmg. Both node names must survive into
 * the extracted netlist.
-xmct ctail ib vdd vdd sg13_lv_pmos w=80u l=0.5u ng=2 as=27.2p ad=15.2p ps=161u pd=80.8u
+xmct ctail ib vdd vdd sg13_lv_pmos w=80u l=0.5u ng=5 as=17.6p ad=17.6p ps=98.2u pd=98.2u
 xrg cms cmg vss rppd w=1u l=3.6u
 * 50 uA each, wide for headroom at ss_cold like the main pair
-xmc1 cmx cmg ctail ctail sg13_lv_pmos w=60u l=0.3u ng=2 as=20.4p ad=20.4p ps=121u pd=121u
-xmc2 cmy vcm ctail ctail sg13_lv_pmos w=60u l=0.3u ng=2 as=20.4p ad=20.4p ps=121u pd=121u
+xmc1 cmx cmg ctail ctail sg13_lv_pmos w=60u l=0.3u ng=4 as=20.4p ad=11.4p ps=123u pd=61.5u
+xmc2 cmy vcm ctail ctail sg13_lv_pmos w=60u l=0.3u ng=4 as=20.4p ad=11.4p ps=123u pd=61.5u
 
 * load reference, half of each load and cascode
 * The 3.7k lifts the cascode gate by 0.18 V over the diode, the same trick as
