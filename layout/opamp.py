@@ -78,7 +78,7 @@ def mos(kind, w, l, ng, drain, gate, source):
         rect("Metal1", x - 0.1, -1.0, x + 0.1, 0.3)
 
     # drain strips up through via1 to a metal2 bar
-    middle = finger / 2
+    middle = finger - 0.3
     rect("Metal2", x0, middle - 0.25, x0 + slot, middle + 0.25)
     for x in strips[1::2]:
         rect("Metal1", x - 0.13, middle - 0.2, x + 0.13, middle + 0.2)
@@ -124,8 +124,34 @@ def gap():
     row_x += 4.0
 
 
-# second-stage sinks, first-stage loads and the load reference
 nmos = "nmos"
+pmos = "pmos"
+
+# Current sources from ib, symmetric about the bias diode. Every finger of
+# this mirror is 16 um wide like the diode, because the kit's PMOS model
+# loses current per width quickly above 14 um a finger.
+start = well_start()
+tap("ntap1", "vdd", 16)
+mos(pmos, 80, 0.5, 5, "outp", "ib", "vdd")
+mos(pmos, 80, 0.5, 5, "outn", "ib", "vdd")
+mos(pmos, 80, 0.5, 5, "outp", "ib", "vdd")
+mos(pmos, 80, 0.5, 5, "outn", "ib", "vdd")
+tap("ntap1", "vdd", 16)
+mos(pmos, 80, 0.5, 5, "tail", "ib", "vdd")
+mos(pmos, 4, 0.5, 1, "pcas", "ib", "vdd")
+mos(pmos, 16, 0.5, 1, "ib", "ib", "vdd")
+mos(pmos, 80, 0.5, 5, "ctail", "ib", "vdd")
+mos(pmos, 80, 0.5, 5, "tail", "ib", "vdd")
+tap("ntap1", "vdd", 16)
+mos(pmos, 80, 0.5, 5, "outn", "ib", "vdd")
+mos(pmos, 80, 0.5, 5, "outp", "ib", "vdd")
+mos(pmos, 80, 0.5, 5, "outn", "ib", "vdd")
+mos(pmos, 80, 0.5, 5, "outp", "ib", "vdd")
+tap("ntap1", "vdd", 16)
+well_end(start)
+gap()
+
+# second-stage sinks, first-stage loads and the load reference
 tap("ptap1", "vss", 24)
 mos(nmos, 40, 0.4, 2, "outp", "o1a", "vss")
 mos(nmos, 40, 0.4, 2, "outn", "o1b", "vss")
@@ -147,31 +173,6 @@ mos(nmos, 16, 0.5, 1, "ya", "cmb", "vss")
 mos(nmos, 40, 0.4, 2, "outn", "o1b", "vss")
 mos(nmos, 40, 0.4, 2, "outp", "o1a", "vss")
 tap("ptap1", "vss", 24)
-gap()
-
-# Current sources from ib, symmetric about the bias diode. Every finger of
-# this mirror is 16 um wide like the diode, because the kit's PMOS model
-# loses current per width quickly above 14 um a finger.
-pmos = "pmos"
-start = well_start()
-tap("ntap1", "vdd", 16)
-mos(pmos, 80, 0.5, 5, "outp", "ib", "vdd")
-mos(pmos, 80, 0.5, 5, "outn", "ib", "vdd")
-mos(pmos, 80, 0.5, 5, "outp", "ib", "vdd")
-mos(pmos, 80, 0.5, 5, "outn", "ib", "vdd")
-tap("ntap1", "vdd", 16)
-mos(pmos, 80, 0.5, 5, "tail", "ib", "vdd")
-mos(pmos, 4, 0.5, 1, "pcas", "ib", "vdd")
-mos(pmos, 16, 0.5, 1, "ib", "ib", "vdd")
-mos(pmos, 80, 0.5, 5, "ctail", "ib", "vdd")
-mos(pmos, 80, 0.5, 5, "tail", "ib", "vdd")
-tap("ntap1", "vdd", 16)
-mos(pmos, 80, 0.5, 5, "outn", "ib", "vdd")
-mos(pmos, 80, 0.5, 5, "outp", "ib", "vdd")
-mos(pmos, 80, 0.5, 5, "outn", "ib", "vdd")
-mos(pmos, 80, 0.5, 5, "outp", "ib", "vdd")
-tap("ntap1", "vdd", 16)
-well_end(start)
 gap()
 
 # input pair, start-up helpers and cascodes in the tail well, common centroid
@@ -214,9 +215,9 @@ for x1, x2 in wells:
 
 # Passive row above the bus
 
-nets = ["vdd", "vss", "ib", "vcm", "inp", "inn", "outp", "outn", "tail", "da", "db",
-        "o1a", "o1b", "pcas", "cmx", "cmy", "cmb", "cmc", "ya", "yb", "xd1", "xd2",
-        "ctail", "cms", "cmg", "ccaz", "ccbz"]
+nets = ["o1a", "o1b", "outp", "outn", "da", "db", "ya", "yb", "tail", "inp", "inn",
+        "cmx", "cmy", "cmb", "cmc", "xd1", "xd2", "ctail", "ib", "pcas", "vcm",
+        "cmg", "cms", "ccaz", "ccbz", "vss", "vdd"]
 pitch = 1.3
 bus_bottom = row_height + 4.0
 track = {net: bus_bottom + k * pitch for k, net in enumerate(nets)}
@@ -267,19 +268,19 @@ def miller_zero_mirror():
     resistor(1, 3.5, 1, "ccbz", "outn", horizontal=True)
 
 
-miller_zero()
-capacitor(28, "ccaz", "o1a")
-resistor(0.5, 38.5, 10, "outp", "cms")
-capacitor(10, "outp", "cms")
-resistor(1, 3.6, 1, "cms", "cmg", horizontal=True)
-resistor(1, 14, 1, "cmx", "cmb", horizontal=True)
 resistor(1, 25.75, 6, "pcas", "vss")
 capacitor(18, "pcas", "vss")
+resistor(1, 14, 1, "cmx", "cmb", horizontal=True)
 resistor(1, 14, 1, "cmy", "cmc", horizontal=True)
-capacitor(10, "outn", "cms")
-resistor(0.5, 38.5, 10, "outn", "cms")
+resistor(1, 3.6, 1, "cms", "cmg", horizontal=True)
+resistor(0.5, 38.5, 10, "outp", "cms")
+capacitor(10, "outp", "cms")
+miller_zero()
+capacitor(28, "ccaz", "o1a")
 capacitor(28, "ccbz", "o1b")
 miller_zero_mirror()
+capacitor(10, "outn", "cms")
+resistor(0.5, 38.5, 10, "outn", "cms")
 
 # Bus
 
@@ -299,7 +300,7 @@ for net, x, y, layer in columns:
 
 labels = ["inp", "inn", "outp", "outn", "vcm", "ib", "vdd", "vss", "cms", "cmg"]
 for net, (low, high) in ends.items():
-    half = 0.5 if net in ("vdd", "vss") else 0.25
+    half = 0.5 if net in ("vdd", "vss") else 0.15
     rect("Metal4", low - 0.3, track[net] - half, high + 0.3, track[net] + half)
     if net in labels:
         top.shapes(index["Metal4.text"]).insert(pya.DText(net, low, track[net]))
