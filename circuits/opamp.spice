@@ -16,8 +16,8 @@ xmt tail ib vdd vdd sg13_lv_pmos w=160u l=0.5u ng=10 as=35.2p ad=35.2p ps=196u p
 * 90 uA each at gm/Id 15 (tt). Headroom at ss_cold, 1.08 V:
 * vcm 0.433 + Vsg 0.508 + Vdsat(tail) 0.128 = 1.069 V.
 * Bodies sit on the tail to remove the body effect from Vsg.
-xm1a da inp tail tail sg13_lv_pmos w=120u l=0.5u ng=8 as=31.8p ad=22.8p ps=184u pd=123u
-xm1b db inn tail tail sg13_lv_pmos w=120u l=0.5u ng=8 as=31.8p ad=22.8p ps=184u pd=123u
+xm1a da inp tail tail sg13_lv_pmos w=120u l=0.5u ng=12 as=28.8p ad=22.8p ps=166u pd=125u
+xm1b db inn tail tail sg13_lv_pmos w=120u l=0.5u ng=12 as=28.8p ad=22.8p ps=166u pd=125u
 
 * start-up helpers
 * One tenth of the pair, about 9 uA each in normal operation. If the inputs are
@@ -29,8 +29,8 @@ xmhb db vcm tail tail sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=4.08p ps=25.4u 
 * input cascodes
 * Short and as wide as the pair. The lv NMOS loads leave too little gain in the
 * first stage, so we cascode both sides to reach 60 dB into the filter's 10k loads.
-xm2a o1a pcas da tail sg13_lv_pmos w=120u l=0.3u ng=8 as=31.8p ad=22.8p ps=184u pd=123u
-xm2b o1b pcas db tail sg13_lv_pmos w=120u l=0.3u ng=8 as=31.8p ad=22.8p ps=184u pd=123u
+xm2a o1a pcas da tail sg13_lv_pmos w=120u l=0.3u ng=12 as=28.8p ad=22.8p ps=166u pd=125u
+xm2b o1b pcas db tail sg13_lv_pmos w=120u l=0.3u ng=12 as=28.8p ad=22.8p ps=166u pd=125u
 
 * cascode gate, 5 uA into 40k, 0.5 pF to ground
 * About vcm/2, so it scales with vcm over the resistor corners and keeps both the

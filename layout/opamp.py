@@ -78,11 +78,11 @@ def mos(kind, w, l, ng, drain, gate, source):
         rect("Metal1", x - 0.1, -1.0, x + 0.1, 0.3)
 
     # drain strips up through via1 to a metal2 bar
-    middle = finger - 0.3
-    rect("Metal2", x0, middle - 0.25, x0 + slot, middle + 0.25)
+    drain_y = finger - 0.3
+    rect("Metal2", x0, drain_y - 0.25, x0 + slot, drain_y + 0.25)
     for x in strips[1::2]:
-        rect("Metal1", x - 0.13, middle - 0.2, x + 0.13, middle + 0.2)
-        square("Via1", x, middle, 0.095)
+        rect("Metal1", x - 0.13, drain_y - 0.2, x + 0.13, drain_y + 0.2)
+        square("Via1", x, drain_y, 0.095)
 
     # gates joined by a contacted poly bar
     gates = [x + 0.19 for x in strips[:-1]]
@@ -94,8 +94,8 @@ def mos(kind, w, l, ng, drain, gate, source):
 
     stack(x0 + 0.4, -1.2, 1, 3)
     column(source, x0 + 0.4, -1.2, "Metal3")
-    stack(x0 + 1.2, middle, 2, 3)
-    column(drain, x0 + 1.2, middle, "Metal3")
+    stack(x0 + 1.2, drain_y, 2, 3)
+    column(drain, x0 + 1.2, drain_y, "Metal3")
     stack(x0 + 2.0, finger + 0.62, 1, 3)
     column(gate, x0 + 2.0, finger + 0.62, "Metal3")
 
@@ -175,24 +175,25 @@ mos(nmos, 40, 0.4, 2, "outp", "o1a", "vss")
 tap("ptap1", "vss", 24)
 gap()
 
-# input pair, start-up helpers and cascodes in the tail well, common centroid
+# input pair, start-up helpers and cascodes in the tail well, common centroid,
+# with fingers of 10 um
 start = well_start()
 tap("ntap1", "tail", 16)
 mos(pmos, 15, 0.5, 1, "tail", "tail", "tail")
-mos(pmos, 60, 0.3, 4, "o1a", "pcas", "da")
-mos(pmos, 60, 0.3, 4, "o1b", "pcas", "db")
-mos(pmos, 60, 0.5, 4, "da", "inp", "tail")
-mos(pmos, 60, 0.5, 4, "db", "inn", "tail")
+mos(pmos, 60, 0.3, 6, "o1a", "pcas", "da")
+mos(pmos, 60, 0.3, 6, "o1b", "pcas", "db")
+mos(pmos, 60, 0.5, 6, "da", "inp", "tail")
+mos(pmos, 60, 0.5, 6, "db", "inn", "tail")
 tap("ntap1", "tail", 16)
 mos(pmos, 6, 0.5, 1, "da", "vcm", "tail")
 mos(pmos, 6, 0.5, 1, "db", "vcm", "tail")
 mos(pmos, 6, 0.5, 1, "db", "vcm", "tail")
 mos(pmos, 6, 0.5, 1, "da", "vcm", "tail")
 tap("ntap1", "tail", 16)
-mos(pmos, 60, 0.5, 4, "db", "inn", "tail")
-mos(pmos, 60, 0.5, 4, "da", "inp", "tail")
-mos(pmos, 60, 0.3, 4, "o1b", "pcas", "db")
-mos(pmos, 60, 0.3, 4, "o1a", "pcas", "da")
+mos(pmos, 60, 0.5, 6, "db", "inn", "tail")
+mos(pmos, 60, 0.5, 6, "da", "inp", "tail")
+mos(pmos, 60, 0.3, 6, "o1b", "pcas", "db")
+mos(pmos, 60, 0.3, 6, "o1a", "pcas", "da")
 mos(pmos, 15, 0.5, 1, "tail", "tail", "tail")
 tap("ntap1", "tail", 16)
 well_end(start)
@@ -287,12 +288,12 @@ resistor(0.5, 38.5, 10, "outn", "cms")
 ends = {}
 for net, x, y, layer in columns:
     level = track[net]
-    width = 0.2 if layer == "Metal3" else 0.4
+    half = 0.2 if layer == "Metal3" else 0.4
     if layer == "Metal3":
-        rect(layer, x - width, y, x + width, level + 0.2)
+        rect(layer, x - half, y, x + half, level + 0.2)
         square("Via3", x, level, 0.095)
     else:
-        rect(layer, x - width, y, x + width, level)
+        rect(layer, x - half, y, x + half, level)
         square("Via4", x, level, 0.095)
         square("Metal5", x, level, 0.2)
     low, high = ends.get(net, (x, x))
