@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 CONFIG := signoff/ladder.toml
 CORNER ?= tt
 
-.PHONY: all run build rtl gds synth trim test unit signoff trim-mismatch clean
+.PHONY: all run build rtl gds plot synth trim test unit signoff trim-mismatch clean
 
 all: run
 
@@ -26,6 +26,11 @@ gds: build/gds/opamp.gds
 build/gds/opamp.gds: layout/opamp.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/opamp.py -rd output=$@
+
+# picture for the README
+plot: build/gds/opamp.gds
+	klayout -zz -r layout/plot.py -rd source=$< -rd output=doc/opamp_layout.png \
+		-rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 synth:
 	$(TCLSH) scripts/synth.tcl
