@@ -5,8 +5,8 @@
 * bias input
 * 20 uA sunk by the bias block. This 16u/0.5u diode is the unit of every PMOS
 * source below, and every finger of that mirror is 16 um wide like it. Junction
-* figures follow the drawn fingers: each group of fingers has its own diffusion
-* with sources at both ends.
+* figures follow the drawn fingers, where each group of fingers has its own
+* diffusion with two end strips.
 xmb ib ib vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 
 * tail, 10 units for 200 uA
