@@ -7,20 +7,38 @@ CONFIG := signoff/ladder.toml
 CORNER ?= tt
 GDS ?= build/gds/opamp.gds
 
-.PHONY: all run build rtl synth trim test unit signoff trim-mismatch layout-rules clean
+.PHONY: all run build rtl gds extracted plot synth trim test unit signoff trim-mismatch crossings layout-rules clean
 
 all: run
 
 run: build
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
-build: rtl
+build: rtl extracted
 
 rtl: build/rtl/counter.vvp
 
 build/rtl/counter.vvp: rtl/counter.sv rtl/counter_cosim.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ rtl/counter_cosim.sv rtl/counter.sv
+
+gds: build/gds/opamp.gds
+
+build/gds/opamp.gds: layout/opamp.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/opamp.py -rd output=$@
+
+# Magic's extraction with the fingers of each transistor merged, for the filter's benches
+extracted: build/extracted/opamp_merged.spice
+
+build/extracted/opamp_merged.spice: build/gds/opamp.gds circuits/opamp.spice scripts/merge_fingers.tcl
+	signoff extract signoff/opamp.toml opamp
+	$(TCLSH) scripts/merge_fingers.tcl build/extracted/opamp.spice $@
+
+# picture for the README
+plot: build/gds/opamp.gds
+	klayout -zz -r layout/plot.py -rd source=$< -rd output=doc/opamp_layout.png \
+		-rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 synth:
 	$(TCLSH) scripts/synth.tcl
