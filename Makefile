@@ -28,12 +28,12 @@ build/gds/opamp.gds: layout/opamp.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/opamp.py -rd output=$@
 
-# Magic's extraction with the fingers of each transistor merged, for the filter's benches
-extracted: build/extracted/opamp_merged.spice
+# Magic's extraction, reduced for the filter's benches
+extracted: build/extracted/opamp_reduced.spice
 
-build/extracted/opamp_merged.spice: build/gds/opamp.gds circuits/opamp.spice scripts/merge_fingers.tcl
+build/extracted/opamp_reduced.spice: build/gds/opamp.gds circuits/opamp.spice scripts/reduce_netlist.tcl
 	signoff extract signoff/opamp.toml opamp
-	$(TCLSH) scripts/merge_fingers.tcl build/extracted/opamp.spice $@
+	$(TCLSH) scripts/reduce_netlist.tcl build/extracted/opamp.spice $@
 
 # picture for the README
 plot: build/gds/opamp.gds

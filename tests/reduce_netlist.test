@@ -1,12 +1,12 @@
-# Finger merging of the extracted op-amp netlist
+# Finger merging and wiring-capacitor floor of the extracted op-amp netlist
 
 package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set script [file join $root scripts merge_fingers.tcl]
+set script [file join $root scripts reduce_netlist.tcl]
 set cases [file join $root tests cases]
-set scratch [file join $root build test merge_fingers]
+set scratch [file join $root build test reduce_netlist]
 file mkdir $scratch
 
 # Returns {status cards}, where cards are the output's lines without the comment.
@@ -55,6 +55,21 @@ test merge-1.3 {other cards pass unchanged} -body {
     lassign [merge [file join $cases fingers.spice]] status lines
     list [lsearch -inline $lines {C0 *}] [lindex $lines 1] [lindex $lines end]
 } -result {{C0 a vss 1.5f} {.subckt pair a b g vss} {.ends pair}}
+
+# 0.099f goes, 0.1f and 1e-16 stay (the floor is 0.1 fF), and a cmim is no wiring capacitor.
+test merge-1.4 {wiring capacitors under 0.1 fF dropped} -body {
+    lassign [merge [file join $cases fingers.spice]] status lines
+    lmap name {C1 C2 C3 X6} { expr {[card $lines $name] ne ""} }
+} -result {0 1 1 1}
+
+test merge-1.5 {the header counts what was dropped} -body {
+    set output [file join $::scratch out.spice]
+    exec [info nameofexecutable] $::script [file join $::cases fingers.spice] $output
+    set file [open $output]
+    gets $file line
+    close $file
+    regexp {6 fingers in 4 transistors, 1 wiring capacitors under 0.1 fF dropped \(0.10 of 1.8 fF\)} $line
+} -result 1
 
 test merge-2.1 {missing input fails} -body {
     lindex [merge [file join $scratch none.spice]] 0
