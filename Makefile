@@ -58,18 +58,31 @@ unit: build
 signoff: build
 	signoff run $(CONFIG)
 
-# The project's tests, then the sign-off, then what stays open.
+# The project's tests, our layout rules, the sign-off of every configuration, then what stays open.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: build
-	@mkdir -p build; \
+	@set -o pipefail; mkdir -p build; \
 	$(TCLSH) tests/all.tcl | tee build/unit.log; \
 	read passed failed < <(sed -n 's/^\([0-9]*\) passed, \([0-9]*\) failed$$/\1 \2/p' build/unit.log | tail -1); \
 	if [ -z "$$passed" ]; then passed=0; failed=1; fi; \
-	if signoff run $(CONFIG) 2>&1 | tee build/signoff.log; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	if $(MAKE) -s layout-rules 2>&1 | tee build/layout_rules.log; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		if signoff run $$config 2>&1 | tee build/signoff-$$name.log; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	echo "$$passed passed, $$failed failed"; \
 	[ "$$failed" -eq 0 ]
 
-# Outside CI: the whole circuit with three fixed-seed mismatch samples at each corner (about 50 minutes on 8 cores)
+# Outside CI: the crossings of the specification's ranges, each block's shortest bench and the whole trim bench
+CROSSINGS := ff_hot_low,ss_hot_bcs,ff_wcs,ss_cold_bcs
+crossings: build
+	for bench in capbank_ac comparator_tran stability release testsw_loop power noise trim; do \
+		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; \
+	done
+
+# Outside CI: the whole circuit with three fixed-seed mismatch samples at each corner
 trim-mismatch: build
 	signoff sim $(CONFIG) trim --samples 3
 	signoff sim $(CONFIG) trim --samples 3 --corner ss_cold,ss_hot,ff_cold
