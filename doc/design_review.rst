@@ -80,3 +80,80 @@ shows the case, or the pending row that stands for it until that part is built.
      - A mismatch term in the prediction budget. The trim bench runs with three fixed-seed mismatch
        samples at each corner outside CI.
      - ``make trim-mismatch``, recorded in the run records.
+
+Review of the first complete circuit
+------------------------------------
+
+A later reading of the specification, the plan and the landed circuits and benches found the cases
+below, before the op-amp was drawn. Each changed the circuit, a bench or the way the filter is
+simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The ``stability`` bench broke only INT5, but INT3 and INT4 have the largest integrating
+       capacitors and so the highest feedback factors, and INT3 limits the Miller zero.
+     - serious
+     - The bench breaks the differential and the common-mode loop of each of the five integrators in
+       its own network and loads, prints every margin, and gives the worst of the five as
+       ``pm_dm_deg`` and ``pm_cm_deg``.
+     - Rows ``stability_dm`` and ``stability_cm`` at the four corners.
+   * - The ``release`` bench held and released a copy of INT4 and INT5 with its own bias, while the
+       latch is worst for INT1, whose inputs sit nearest vdd.
+     - serious
+     - Three whole filters in their bench frame (vcm, input driver, loads) have all ten op-amp outputs
+       held at vdd, at vss, or held while iref starts 5 us late, and are released.
+     - Rows ``release_high``, ``release_low`` and ``release_late_iref`` at the four corners.
+   * - The comparator had a class-A gain stage between its pair and its inverters, which is not the
+       specified topology.
+     - serious
+     - A PMOS pair with a mirror load drives the first inverter directly. An NMOS under the mirror
+       opens when the comparator is parked, so it draws no current in filter mode.
+     - Rows ``comparator_phase`` (shorter output phase above 150 ns at 2.8 MHz), ``comparator_edges``,
+       ``comparator_parked`` and ``comparator_idle`` at the four corners.
+   * - ``opamp_ol``, ``capbank_ac``, ``comparator_tran`` and ``testsw_loop`` carried figures that the
+       design notes quoted, yet no configuration ran them.
+     - minor
+     - Each is a bench of a configuration with rows of its own. The op-amp's bench is in
+       ``signoff/opamp.toml``.
+     - Rows ``dc_gain`` and ``unity_gain`` of the op-amp, the ``bank_*``, ``comparator_*`` and
+       ``testsw_*`` rows.
+   * - The trim script took counts above the counter's full scale of 1023.
+     - minor
+     - Such a count is refused with exit status 2 and a message that names the full scale.
+     - ``tests/trim.test`` (1023 taken, 1024 and 5000 refused).
+   * - The extracted op-amp can multiply the cost of the whole-circuit benches, because Magic gives
+       every finger a device of its own, while the trim bench already took about 15 minutes a corner.
+     - serious
+     - We timed the benches as soon as LVS matched. Fingers stay at 16 um or less (the kit's PMOS
+       model loses current on wider fingers), so the drawn op-amp has 141 of them. The benches
+       simulate Magic's extraction with each transistor's fingers merged and the wiring capacitors
+       under 0.1 fF left out, which keeps 99.5 % of the wiring capacitance. A CPU table of every bench
+       and fault is kept in the run records.
+     - ``tests/reduce_netlist.test``, the CPU table in the run records, CI's time.
+   * - A fault reruns its row at every corner and sample after all other checks, so a fault aimed at
+       the trim or psrr rows costs a whole-filter transient for each corner and sample.
+     - serious
+     - The circuit fault (Miller zero resistors drawn 0.5 um long) is caught by the AC-only
+       ``stability`` bench, and the layout fault (a missing drain via) by LVS in the op-amp's own
+       configuration. The fault that must move a model figure comes with the model.
+     - The two ``[[fault]]`` entries; the model's fault stands in the pending list.
+   * - Letting a row met on the schematic go pending after extraction would weaken it.
+     - serious
+     - Every row is simulated with the extracted op-amp in all five positions and must still be met.
+     - CI.
+   * - Crossings run on the schematic op-amp miss the circuit that is signed off.
+     - serious
+     - The crossings were run after the op-amp went back into the filter.
+     - The crossing records in the run records.
+   * - The trim bank spanned exactly 25.00 % either way at tt and a little less at the cap corners,
+       because the kit's cap corners scale a cmim's area term and not its edge term.
+     - serious
+     - Steps of Cnom/56 give 27.6 % either way, with C(14) and the synthesised values unchanged, and
+       the trim script's law follows the bank.
+     - Rows ``bank_range``, ``bank_step``, ``bank_monotonic`` and ``bank_law`` at the four corners.
