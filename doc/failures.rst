@@ -77,6 +77,34 @@ Loop bench measures
    inside ``.control``. The loop bench measures in the control section from B-source nodes, and its
    frequency window was widened to 13 us so that 20 periods at 1.86 MHz (ss_cold) fit.
 
+Layout and extraction
+---------------------
+
+PMOS fingers of 40 um drew a tenth of the current
+   The first layout had 68 fingers of up to 40 um, and ``opamp_ol`` drew 0.243 mA instead of
+   2.45 mA, on the schematic too. The kit's PMOS model loses current per width on fingers wider
+   than about 14 um (1.75 uA/um at 14 um, 1.17 at 20 um and 0.07 at 40 um, single fingers at tt).
+   PMOS fingers are now 16 um or less, with one finger width across each mirror.
+
+DRC errors on via3 landings and the bus
+   162 V3.c1 errors and one M4.b error, because the Metal3 columns ended at the via3 centre and the
+   vdd and vss tracks were 0.2 um apart. Each column now runs 0.2 um past its via and the bus pitch
+   is 1.3 um.
+
+Unity-gain frequency of 108.8 MHz at ss_hot, extracted
+   The new fingering cost about 3 MHz on the schematic, and wiring and junctions about 2 more. The
+   wells and tracks were reordered, drains are taken at the finger tops and the pair and cascodes
+   use 10 um fingers, which gives 110.4 MHz against the 110 MHz floor.
+
+Trim bench over 40 minutes with the extracted op-amp
+   Magic gives each of the 141 fingers a device of its own, and the count deck alone ran past the
+   bench's 40-minute time-out at tt. Merging the fingers of each transistor was not enough: the
+   ``stability`` bench still took 4 min 46 s against 32 s on the schematic. About 150 wiring
+   capacitors under 0.1 fF, 0.5 % of the 1063 fF in all, made the operating point and every
+   analysis several times slower. ``scripts/reduce_netlist.tcl`` merges the fingers and leaves
+   those capacitors out, and the benches simulate its netlist. The ``stability`` bench then takes
+   49 s and the trim bench 15.6 minutes at tt.
+
 Counter and trim
 ----------------
 
