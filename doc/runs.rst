@@ -1,15 +1,16 @@
 Run records
 ===========
 
-Runs too long for CI are make targets, and their results are kept here, misses included. Every
-figure below is from the schematics of all blocks (no layout is extracted yet).
+Runs too long for CI are make targets, and their results are kept here, misses included. Each
+section says whether its figures come from the schematic op-amp or the extracted one.
 
 Whole circuit with mismatch
 ---------------------------
 
 ``make trim-mismatch`` runs the trim bench (count at 27 C, ``make trim``, the filter at the corner)
-with three fixed-seed mismatch samples at each corner, through ``signoff sim``. Recorded on the
-circuit of this landing. Every sample met every row of the trim bench.
+with three fixed-seed mismatch samples at each corner, through ``signoff sim``. The table below was
+recorded on the schematic op-amp, before the op-amp was drawn and before the trim bank's steps
+became Cnom/56. Every sample met every row of the trim bench.
 
 .. list-table::
    :header-rows: 1
@@ -56,25 +57,46 @@ The run took 50 minutes on 8 cores (19 for tt, 31 for the other three corners).
 Crossings
 ---------
 
-These were run once outside CI, on copies of the block benches with other model sections. The
-``testsw_loop`` runs used the bench one revision before the committed one, whose later edits changed
-its wiring of the on-resistance copy and its comparisons, not what it measures.
+The crossings were run once outside CI by ``make crossings``, after the drawn op-amp went back into
+the filter, so every figure below is from the extracted op-amp (reduced as the benches use it) and
+the schematics of the other blocks. The run used ``benches/crossings.toml``, which adds four corners
+to the sign-off configuration: ff at 1.08 V and 85 C with typical passives (ff_hot_low), ss at
+1.08 V and 85 C with bcs passives (ss_hot_bcs), ff at 1.32 V and 27 C with wcs passives (ff_wcs),
+and ss at 1.08 V and -40 C with bcs passives (ss_cold_bcs). The slow and cold corner with wcs
+passives is ss_cold of the sign-off run itself. Every row of every bench was met at all four
+crossings, so no crossing became a row of its own.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Crossing
-     - Result
+     - Worst figure over the four crossings
+     - Where
+   * - ``trim``
+     - f3dB 1.971 to 2.030 MHz, prediction error 1.15 %, attenuation 48.52 dB, THD -90.3 dB,
+       passband gain -0.164 dB, start-up 1 us (counts 443, 545, 368 and 545, codes 14, 26, 5, 26)
+     - prediction and f3dB at ss_cold_bcs, THD at ss_hot_bcs
    * - ``stability``
-     - ff at 1.08 V and 85 C, ss at 85 C with bcs passives, ff with wcs passives
-     - differential margin at least 62.5 deg, common-mode margin at least 49.5 deg
+     - every integrator at least 60 deg differential and 45 deg common-mode
+     - all four
    * - ``release``
-     - the same three
-     - every output back at vcm
+     - every output back within 50 mV of vcm, at most 0.17 us after release
+     - ff_wcs
+   * - ``comparator_tran``
+     - shorter output phase above 150 ns, no extra edges, parked high
+     - all four
    * - ``testsw_loop``
-     - ss and ff at 27 C, ff with wcs passives at 1.32 V
-     - amplitude 0.164, 0.093 and 0.076 V per side, frequency pull below 0.05 %, start-up within
-       1.5 us
+     - switch Ron 0.10 % of its resistor, pull -0.108 %, start-up 4 us, amplitude 0.208 V per side
+     - ss_cold_bcs, start-up at ff_hot_low
+   * - ``capbank_ac``
+     - range 27.58 %, largest step 1.82 %, law within 0.06 %
+     - ff_wcs
+   * - ``power``
+     - 7.91 mW (the limit is set at tt only)
+     - ff_wcs, 1.32 V
+   * - ``noise``
+     - 166.2 uV rms at 85 C
+     - ss_hot_bcs
 
-The trim bank, the comparator and the whole trim bench have not been run at the crossings yet.
+The trim bench took 15 minutes for each crossing, run side by side on four cores, and the block
+benches 9 minutes in all.
