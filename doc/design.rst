@@ -1,9 +1,10 @@
 Design notes
 ============
 
-The synthesis figures come from ``make synth``. Circuit figures come from the schematics of every
-block (nothing is extracted yet), in the bench named beside each; "the sign-off run" is
-``signoff run signoff/ladder.toml`` on this landing.
+The synthesis figures come from ``make synth``. Circuit figures come from the bench named beside
+each, and say whether the op-amp in them was the schematic or the extracted layout; the other
+blocks are always schematics. "The sign-off run" is ``signoff run signoff/ladder.toml`` on this
+landing, which simulates the extracted op-amp in all five positions.
 
 Prototype
 ---------
@@ -82,6 +83,32 @@ ss_hot) in ``opamp_ol``. In the ``stability`` bench of the sign-off run INT5, wh
 of differential margin. Two small PMOS devices gated by vcm beside the input pair keep the first
 stage biased when both inputs sit near vdd, so the filter recovers from a start with every output
 at a rail.
+
+Op-amp layout
+-------------
+
+The op-amp is drawn by ``layout/opamp.py`` with the kit's PCells, and ``make gds`` writes it to
+``build/gds/opamp.gds``. Every transistor sits in one row. The input pair, its start-up helpers and
+its cascodes share the tail's n-well, placed symmetrically about the well's centre (cascode, pair,
+helpers, then the mirror image) with a dummy at each end. The CMFB pair has a well of its own on
+ctail, arranged the same way. The PMOS mirrors use 16 um fingers throughout, because the kit's PMOS
+model loses current per width on wider fingers (see the failure log), and each NMOS load shares its
+finger width with its reference. Above the row runs a Metal4 bus with one track for each net, and
+above the bus sit the passives: the cascode-gate resistor and capacitor, the CMFB resistors, the
+sense resistors in ten segments each, and the Miller capacitors with their zero resistors mirrored
+about the centre. Every port and the probed nets cms and cmg are labelled on Metal4.
+
+The block is about 29,200 um2 with 141 fingers, dummies included. ``signoff run signoff/opamp.toml``
+judges its DRC in the kit's deck, its LVS and its open-loop rows on Magic's extraction
+(capacitance only). Our own script (``make layout-rules``) measures LU.b and the wide-metal spacing
+rules on the same GDS. Its wide-metal check does not shield a line by its own edge, so it also flags
+two wide Metal1 lines 0.20 um apart, which the kit's deck passes in our tests.
+
+Magic gives each finger a device of its own. For the filter's benches ``make extracted`` merges the
+fingers of each transistor and leaves out wiring capacitors under 0.1 fF (0.5 % of about 1060 fF),
+because those tiny capacitors made every whole-filter analysis several times slower. The result,
+``build/extracted/opamp_reduced.spice``, is the op-amp that every bench of ``signoff/ladder.toml``
+simulates.
 
 Test loop and trim
 ------------------
