@@ -34,7 +34,7 @@ each one peaks at the output level over frequency (equal swing), and V5 is doubl
 6 dB of the terminations. The scales are 1.014, 1.099, 1.485, 1.649 and 2.000.
 
 The impedance level R* = 20 kOhm was chosen for the plan's resistor-noise allocation of about
-110 uV rms. The ``noise`` bench of the sign-off run gives 164.9 uV rms in all, op-amps included
+110 uV rms. The ``noise`` bench of the sign-off run gives 167.6 uV rms in all, extracted op-amps included
 (differential, 10 Hz to 2 MHz, tt, 85 C). Per side, at code 14:
 
 .. list-table::
@@ -67,10 +67,12 @@ span exactly 25 % at tt and a little less at the cap corners, because the kit's 
 the area term of a cmim and not its edge term. The fixed part keeps C(14) at 0.975806 Cnom, so the
 synthesised values did not move. In ``capbank_ac`` (schematic, three banks from 0.19 to 8.5 pF,
 every code) the range is at least 27.58 %, the largest step 1.82 % and the ratio C(code)/C(14)
-follows the trim script's law within 0.06 % at every corner. A phase-lead rppd in series with each integrating capacitor (R C = 0.99 ns, from the
-op-amp's 161 MHz GBW at tt in ``opamp_ol``) cancels most of the op-amps' excess phase. The
-ideal-op-amp ladder gives 2.000 MHz and 48.0 dB (``make synth``), and the transistor filter at tt
-gives 1.994 MHz at code 14 and 48.6 dB (``trim`` bench of the sign-off run).
+follows the trim script's law within 0.06 % at every corner.
+
+A phase-lead rppd in series with each integrating capacitor (R C = 0.99 ns, from the op-amp's
+161 MHz GBW at tt in ``opamp_ol`` on the first schematic) cancels most of the op-amps' excess phase.
+The ideal-op-amp ladder gives 2.000 MHz and 48.0 dB (``make synth``), and the filter at tt with the
+extracted op-amp gives 1.995 MHz at code 14 and 48.6 dB (``trim`` bench of the sign-off run).
 
 Op-amp
 ------
@@ -78,9 +80,12 @@ Op-amp
 The op-amp is a two-stage Miller amplifier with a PMOS input pair, cascoded first stage and a
 resistive common-mode sense. The common-mode voltage is 0.40 V at tt, low enough for the PMOS pair
 at ss_cold and 1.08 V (0.433 + 0.508 + 0.128 = 1.069 V) and for the NMOS switches that sit on the
-virtual grounds. It draws 1.165 mA, and reaches 69.8 dB and 161 MHz at tt (67.9 dB and 124 MHz at
-ss_hot) in ``opamp_ol``. In the ``stability`` bench of the sign-off run INT5, whose feedback factor is lowest and which drives the ADC, keeps at least 63.5 deg
-of differential margin. Two small PMOS devices gated by vcm beside the input pair keep the first
+virtual grounds. Drawn and extracted it reaches 69.5 dB and 146 MHz at tt, and 67.4 dB and
+110.4 MHz at ss_hot, into the INT5 load (``opamp_ol`` in ``signoff run signoff/opamp.toml``). The
+``stability`` bench breaks the differential and the common-mode loop of each of the five
+integrators in its own network. In the sign-off run the least differential margin is 65.4 deg
+(ff_cold) and the least common-mode margin 54.9 deg (ss_hot), with INT3 and INT5, whose loops are
+the fastest against their second poles, the tightest. Two small PMOS devices gated by vcm beside the input pair keep the first
 stage biased when both inputs sit near vdd, so the filter recovers from a start with every output
 at a rail.
 
@@ -116,10 +121,18 @@ Test loop and trim
 With test high, INT4 loses its input from INT3, and INT5 loses its termination and the INT3
 feedforward. A crossed rppd of 490 kOhm per side in eight segments gives the INT4-INT5 loop a net Q
 near -16 (from the growth rate in a scratch copy of ``testsw_loop`` with the limiter tied off), and a PMOS limiter across INT5
-holds the amplitude at 0.08 to 0.20 V per side (``testsw_loop`` over the corners and crossings). The loop
+holds the amplitude at 0.04 to 0.21 V per side (``testsw_loop`` over the corners and crossings,
+extracted op-amp). The loop
 runs at f3dB / sqrt(L4 C5*) = 1.133 f3dB. The comparator squares it and the counter counts both
 edges in 100 us, so f3dB(14) = K count / 200 us. K is 0.883 in the prototype and 0.898 with the
 transistors, which also absorbs the loop's own excess phase.
+
+The comparator is a PMOS differential pair with a mirror load, whose output drives two inverters.
+With no bias current in filter mode its pair output is pulled high and an NMOS under the mirror
+opens, so the output is parked high and the comparator draws under 2 nA. On a 2.8 MHz sine of
+90 mV per side, faster and smaller than the fastest loop (ff_cold counts 546 edges, a 2.73 MHz
+loop), its shorter output phase is at least 176.8 ns, so the counter's two-flop synchroniser sees
+every edge (``comparator_tran``, schematic, four corners).
 
 The trim script picks the code whose predicted f3dB is nearest the target, and refuses a part
 (exit status 2) unless that prediction lies within 4.5 % of the target. The 8 % limit less the 3 %
@@ -152,8 +165,8 @@ so the prediction carries every difference between the loop and the filter.
    * - Total
      - 3.0 %, limit 3 %
 
-The matched sign-off run gives at most 0.93 % (ss_cold). K was fitted on the tt run, so the tt
+The sign-off run with the extracted op-amp gives at most 0.95 % (ss_cold). K was fitted on the tt run, so the tt
 figure is no independent check of the prediction, while the other three corners are. In the mismatch
-record (three fixed-seed samples at each corner) mismatch moved the measured f3dB by at most 0.1 %
+record on the schematic op-amp (three fixed-seed samples at each corner) mismatch moved the measured f3dB by at most 0.1 %
 and the count by one step, and the worst prediction error was 0.94 %, so the resistors and
 capacitors keep their sizes. Three samples a corner show the size of the term, not its tail.
