@@ -84,8 +84,8 @@ virtual grounds. Drawn and extracted it reaches 69.5 dB and 146 MHz at tt, and 6
 110.4 MHz at ss_hot, into the INT5 load (``opamp_ol`` in ``signoff run signoff/opamp.toml``). The
 ``stability`` bench breaks the differential and the common-mode loop of each of the five
 integrators in its own network. In the sign-off run the least differential margin is 65.4 deg
-(ff_cold) and the least common-mode margin 54.9 deg (ss_hot), with INT3 and INT5, whose loops are
-the fastest against their second poles, the tightest. Two small PMOS devices gated by vcm beside the input pair keep the first
+(ff_cold) and the least common-mode margin 54.9 deg (ss_hot). On the schematic INT3 and INT5 were
+the tightest of the five at every corner. Two small PMOS devices gated by vcm beside the input pair keep the first
 stage biased when both inputs sit near vdd, so the filter recovers from a start with every output
 at a rail.
 
