@@ -100,3 +100,84 @@ crossings, so no crossing became a row of its own.
 
 The trim bench took 15 minutes for each crossing, run side by side on four cores, and the block
 benches 9 minutes in all.
+
+CPU table
+---------
+
+Every bench and fault of CI, from ``signoff run`` of both configurations on this landing (8 cores,
+extracted op-amp in every bench of the filter). Minutes are wall time of each run on one core, read
+from the run folders; a run is one ngspice deck or, for ``trim``, the command bench with its count
+and filter decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or fault
+     - Runs
+     - Minutes a run
+     - Core-minutes
+     - Cores
+   * - ``trim`` (four corners)
+     - 4
+     - 12.4 to 16.8
+     - 56
+     - 1 each
+   * - ``psrr`` (ten mismatch samples at four corners)
+     - 40
+     - 0.5 to 2.4
+     - 33
+     - 1 each
+   * - ``testsw_loop``
+     - 4
+     - 3.5 to 5.5
+     - 18
+     - 1 each
+   * - ``stability``
+     - 4
+     - 0.8 to 2.3
+     - 6
+     - 1 each
+   * - ``release``
+     - 4
+     - 0.9 to 1.3
+     - 4.5
+     - 1 each
+   * - ``comparator_tran``
+     - 4
+     - 0.8
+     - 3
+     - 1 each
+   * - ``power``, ``noise``, ``capbank_ac``
+     - 6
+     - under 0.2
+     - 0.3
+     - 1 each
+   * - fault ``miller_zero_short`` (``make extracted`` in a copy, then ``stability`` at four corners)
+     - 4
+     - up to 2.3
+     - 8
+     - 1 each
+   * - ``signoff/opamp.toml``: DRC, LVS, extraction, ``opamp_ol`` at four corners and the layout fault
+     - 4 simulations
+     - under 0.3
+     - 0.5
+     - 1 to 4
+   * - Project tests (``tests/all.tcl``) and ``make build``
+     - 1
+     - 0.7
+     - 0.7
+     - 1
+
+The sign-off of the filter took 22.1 minutes (17.4 for the rows, 4.6 for the fault) and that of
+the op-amp 0.3 minutes, so CI takes about 24 minutes with installation. The longest single run, the
+``trim`` bench at ff_cold, sets the length of the row check, and the other benches fill the
+remaining cores beside it.
+
+Simulating Magic's extraction unreduced (141 devices for the fingers and 404 wiring capacitors in
+each op-amp) ran the ``trim`` bench past its 40-minute time-out at tt. With the fingers merged
+the ``stability`` bench took 4.8 minutes, and with the wiring capacitors under 0.1 fF left out as
+well it took 0.8 minutes, against 0.5 on the schematic op-amp. The ``trim`` bench at tt then took
+15.6 minutes extracted against 12.3 on the schematic (single runs beside other work).
+
+Outside CI, ``make crossings`` took 15 minutes for the four ``trim`` runs side by side and 9 minutes
+for the block benches, and ``make trim-mismatch`` runs twelve ``trim`` runs on eight cores.
