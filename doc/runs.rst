@@ -4,8 +4,8 @@ Run records
 Runs too long for CI are make targets, and their results are kept here, misses included. Each
 section says whether its figures come from the schematic op-amp or the extracted one.
 
-Whole circuit with mismatch
----------------------------
+Whole circuit with mismatch, schematic op-amp
+---------------------------------------------
 
 ``make trim-mismatch`` runs the trim bench (count at 27 C, ``make trim``, the filter at the corner)
 with three fixed-seed mismatch samples at each corner, through ``signoff sim``. The table below was
@@ -53,6 +53,56 @@ became Cnom/56. Every sample met every row of the trim bench.
 
 Passband gain stayed between -0.13 and -0.07 dB and the loop settled within 2 us in every sample.
 The run took 50 minutes on 8 cores (19 for tt, 31 for the other three corners).
+
+Whole circuit with mismatch, extracted op-amp
+---------------------------------------------
+
+``make trim-mismatch`` was run again after the op-amp went back into the filter, on the circuit of
+this landing (extracted op-amp, trim bank in steps of Cnom/56, the new comparator). Every sample
+met every row of the trim bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Counts
+     - Code
+     - f3dB (MHz)
+     - Prediction error
+     - Attenuation
+     - THD
+   * - tt
+     - 443 to 444
+     - 14
+     - 1.9913 to 1.9968
+     - 0.11 to 0.35 %
+     - 48.53 to 48.67 dB
+     - -101.1 to -100.1 dB
+   * - ss_cold
+     - 366 to 367
+     - 4
+     - 2.0330 to 2.0388
+     - 1.03 to 1.07 %
+     - 48.52 to 48.66 dB
+     - -104.1 to -102.6 dB
+   * - ss_hot
+     - 366 to 367
+     - 4
+     - 2.0019 to 2.0069
+     - 0.48 to 0.55 %
+     - 48.55 to 48.69 dB
+     - -97.4 to -96.7 dB
+   * - ff_cold
+     - 546 to 547
+     - 26
+     - 2.0258 to 2.0311
+     - 0.77 to 1.00 %
+     - 48.50 to 48.55 dB
+     - -104.5 to -103.3 dB
+
+Passband gain stayed between -0.09 and -0.04 dB and the loop settled within 2 us in every sample.
+The run took 59 minutes on 8 cores, partly beside other work. Its first command also runs the four
+corners without mismatch, which adds four ``trim`` runs to the twelve samples.
 
 Crossings
 ---------
