@@ -168,5 +168,5 @@ so the prediction carries every difference between the loop and the filter.
 The sign-off run with the extracted op-amp gives at most 0.95 % (ss_cold). K was fitted on the tt run, so the tt
 figure is no independent check of the prediction, while the other three corners are. In the mismatch
 record on the schematic op-amp (three fixed-seed samples at each corner) mismatch moved the measured f3dB by at most 0.1 %
-and the count by one step, and the worst prediction error was 0.94 %, so the resistors and
-capacitors keep their sizes. Three samples a corner show the size of the term, not its tail.
+and the count by one step, and the worst prediction error was 0.94 %. The same record on the
+extracted op-amp gives at most 1.07 % (ss_cold), so the resistors and capacitors keep their sizes. Three samples a corner show the size of the term, not its tail.
