@@ -66,7 +66,7 @@ test: build
 	$(TCLSH) tests/all.tcl | tee build/unit.log; \
 	read passed failed < <(sed -n 's/^\([0-9]*\) passed, \([0-9]*\) failed$$/\1 \2/p' build/unit.log | tail -1); \
 	if [ -z "$$passed" ]; then passed=0; failed=1; fi; \
-	if $(MAKE) -s layout-rules 2>&1 | tee build/layout_rules.log; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	if [ -n "$(PYTHON_EXE)" ] && $(PYTHON_EXE) scripts/layout_rules.py $(GDS) 2>&1 | tee build/layout_rules.log; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		if signoff run $$config 2>&1 | tee build/signoff-$$name.log; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
@@ -84,8 +84,7 @@ crossings: build
 
 # Outside CI: the whole circuit with three fixed-seed mismatch samples at each corner
 trim-mismatch: build
-	signoff sim $(CONFIG) trim --samples 3
-	signoff sim $(CONFIG) trim --samples 3 --corner ss_cold,ss_hot,ff_cold
+	signoff sim $(CONFIG) trim --samples 3 --corner tt,ss_cold,ss_hot,ff_cold
 
 clean:
 	rm -rf build

@@ -125,6 +125,12 @@ Trim constant from the prototype
 Benches and measurements
 ------------------------
 
+A failed sign-off counted as passed in make test
+   The test target piped ``signoff run`` into ``tee`` without ``pipefail``, so the pipe's status was
+   tee's and a run that ended SIGNOFF FAIL would still have been counted as passed. The recipe now
+   sets ``pipefail``, and it calls the layout rule script directly instead of a recursive make, which
+   ``make -n test`` had run in full.
+
 Stability operating point from zero at ss_cold
    With the five integrators in one deck, gmin and source stepping failed in 10 of the 20 AC runs at
    ss_cold, and ngspice fell back to a transient operating point without saying so in the figures.
