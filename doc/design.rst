@@ -84,8 +84,9 @@ virtual grounds. Drawn and extracted it reaches 69.5 dB and 146 MHz at tt, and 6
 110.4 MHz at ss_hot, into the INT5 load (``opamp_ol`` in ``signoff run signoff/opamp.toml``). The
 ``stability`` bench breaks the differential and the common-mode loop of each of the five
 integrators in its own network. In the sign-off run the least differential margin is 65.4 deg
-(ff_cold) and the least common-mode margin 54.9 deg (ss_hot). On the schematic INT3 and INT5 were
-the tightest of the five at every corner. Two small PMOS devices gated by vcm beside the input pair keep the first
+(ff_cold) and the least common-mode margin 54.9 deg (ss_hot). On the schematic INT5 had the least
+common-mode margin at every corner, and INT5 or INT3 the least differential margin at every corner
+but ss_cold, where INT2 did. Two small PMOS devices gated by vcm beside the input pair keep the first
 stage biased when both inputs sit near vdd, so the filter recovers from a start with every output
 at a rail.
 
@@ -129,7 +130,8 @@ transistors, which also absorbs the loop's own excess phase.
 
 The comparator is a PMOS differential pair with a mirror load, whose output drives two inverters.
 With no bias current in filter mode its pair output is pulled high and an NMOS under the mirror
-opens, so the output is parked high and the comparator draws under 2 nA. On a 2.8 MHz sine of
+opens, so the output is parked high and the comparator draws under 2 nA at the four corners (25 nA
+at ff, 1.08 V and 85 C, a crossing). On a 2.8 MHz sine of
 90 mV per side, faster and smaller than the fastest loop (ff_cold counts 546 edges, a 2.73 MHz
 loop), its shorter output phase is at least 176.8 ns, so the counter's two-flop synchroniser sees
 every edge (``comparator_tran``, schematic, four corners).

@@ -101,8 +101,10 @@ met every row of the trim bench.
      - -104.5 to -103.3 dB
 
 Passband gain stayed between -0.09 and -0.04 dB and the loop settled within 2 us in every sample.
-The run took 59 minutes on 8 cores, partly beside other work. Its first command also runs the four
-corners without mismatch, which adds four ``trim`` runs to the twelve samples.
+The run took 59 minutes on 8 cores, partly beside other work. It was made by two ``signoff sim``
+commands, each of which also ran its corners without mismatch, so three corners ran twice. The make
+target now lists the four corners in one command, which should save those three runs (not run
+again since).
 
 Crossings
 ---------
@@ -224,11 +226,12 @@ with the last eleven minutes of ``make trim-mismatch`` running beside it, and en
 ``trim`` bench at ff_cold, sets the length of the row check, and the other benches fill the
 remaining cores beside it.
 
-Simulating Magic's extraction unreduced (141 devices for the fingers and 404 wiring capacitors in
-each op-amp) ran the ``trim`` bench past its 40-minute time-out at tt. With the fingers merged
+Simulating Magic's extraction unreduced (a device for each finger, 125 fingers in the layout of
+that time, and about 400 wiring capacitors in each op-amp) ran the ``trim`` bench past its
+40-minute time-out at tt. With the fingers merged
 the ``stability`` bench took 4.8 minutes, and with the wiring capacitors under 0.1 fF left out as
 well it took 0.8 minutes, against 0.5 on the schematic op-amp. The ``trim`` bench at tt then took
 15.6 minutes extracted against 12.3 on the schematic (single runs beside other work).
 
 Outside CI, ``make crossings`` took 15 minutes for the four ``trim`` runs side by side and 9 minutes
-for the block benches, and ``make trim-mismatch`` runs twelve ``trim`` runs on eight cores.
+for the block benches, and ``make trim-mismatch`` runs twelve ``trim`` samples and the four corners on eight cores.

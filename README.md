@@ -26,7 +26,7 @@ Each integrator's capacitor is a trim bank, C(code) = Cnom (0.725806 + code/56),
 |---|---|---|
 | vinp, vinn | input | differential input, common mode at vcm, 0.6 Vpp differential full scale |
 | voutp, voutn | output | differential output into the ADC (2 pF per side) |
-| vcm | output | common-mode voltage made inside (0.402 V at tt in the `power` bench of the sign-off run, schematic), for the input driver |
+| vcm | output | common-mode voltage made inside (0.402 V at tt in the `power` bench of the sign-off run, extracted op-amp), for the input driver |
 | trim4 .. trim0 | input | static trim code, vdd or vss |
 | test | input | high: INT4 and INT5 run as the test oscillator |
 | iref | input | 20 uA reference current pushed into the pin |
@@ -114,7 +114,7 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make crossings` | outside CI: each block's bench and the whole trim bench at the crossings of `benches/crossings.toml`, recorded in `doc/runs.rst` |
 | `make trim-mismatch` | outside CI: the whole circuit with three mismatch samples at each corner, recorded in `doc/runs.rst` |
 
-CI runs `.ci/run`, which installs what is missing and calls `make test`. It takes about 25 minutes on 8 cores, as the CPU table in `doc/runs.rst` shows.
+CI runs `.ci/run`, which installs what is missing and calls `make test`. The sign-off of the filter takes about 22 minutes on 8 cores, as the CPU table in `doc/runs.rst` shows.
 
 ## Files
 
