@@ -222,7 +222,7 @@ and filter decks.
 
 The sign-off of the filter took 22.1 minutes (17.4 for the rows, 4.6 for the fault) and that of
 the op-amp 0.3 minutes. The whole of ``.ci/run`` on a clean clone of this landing, with nothing
-else running, took 27 minutes (19.7 for the filter's rows and 5.6 for its fault) and ended
+else running, took 26 minutes (19.7 for the filter's rows and 5.6 for its fault) and ended
 106 passed, 0 failed. The longest single run, the
 ``trim`` bench at ff_cold, sets the length of the row check, and the other benches fill the
 remaining cores beside it.

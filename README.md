@@ -114,7 +114,7 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make crossings` | outside CI: each block's bench and the whole trim bench at the crossings of `benches/crossings.toml`, recorded in `doc/runs.rst` |
 | `make trim-mismatch` | outside CI: the whole circuit with three mismatch samples at each corner, recorded in `doc/runs.rst` |
 
-CI runs `.ci/run`, which installs what is missing and calls `make test`. The sign-off of the filter takes about 22 minutes on 8 cores, as the CPU table in `doc/runs.rst` shows.
+CI runs `.ci/run`, which installs what is missing and calls `make test`. The whole of CI takes about 26 minutes on 8 cores, as the CPU table in `doc/runs.rst` shows.
 
 ## Files
 
