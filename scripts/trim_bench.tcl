@@ -4,6 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts trim.tcl]
 source [file join $root scripts waveform.tcl]
+source [file join $root scripts bench_lib.tcl]
 
 namespace eval bench {
     variable test_rise 4e-6
@@ -12,42 +13,6 @@ namespace eval bench {
     variable target 2e6
     variable tone_frequency 500e3
     variable tone_amplitude 0.3
-}
-
-proc bench::fail {message} {
-    puts stderr "trim bench: $message"
-    exit 1
-}
-
-proc bench::setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set; run this bench through signoff" }
-    return $::env($name)
-}
-
-# Runs one deck in the run folder and returns its log; any ngspice error fails the bench.
-proc bench::simulate {folder name text} {
-    set deck [file join $folder $name.sp]
-    set file [open $deck w]
-    puts $file $text
-    close $file
-    set log [file join $folder $name.log]
-    set status [catch {exec ngspice -b $name.sp < /dev/null > $log 2>@1} message]
-    set file [open $log]
-    set output [read $file]
-    close $file
-    set bad [regexp -all -inline -line {^.*(?:[Ee]rror|Timestep too small|simulation\(s\) aborted|mismatched XSPICE|Unable to open).*$} $output]
-    if {$status || [llength $bad] > 0} {
-        fail "ngspice failed on $name.sp: [lindex [concat $bad [list $message]] 0] (see $log)"
-    }
-    return $output
-}
-
-# Reads 'name = number' from a log; a missing or unparsed figure fails the bench.
-proc bench::figure {output name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
-        fail "the log has no figure '$name'"
-    }
-    return $value
 }
 
 proc bench::deck_head {title header netlist} {

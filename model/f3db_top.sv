@@ -1,0 +1,36 @@
+// The ladder model at code 14 under the -3 dB meter; ladder_parameters.svh is written by the model bench
+`timescale 1ns / 1ps
+`include "ladder_parameters.svh"
+
+module f3db_top;
+
+    real  vin;
+    real  vout;
+    logic comp;
+
+    ladder_model #(`LADDER_PARAMETERS) ladder (
+        .vin  (vin),
+        .trim (5'd14),
+        .test (1'b0),
+        .vout (vout),
+        .comp (comp)
+    );
+
+    f3db_meter #(
+        .AMPLITUDE (0.1),
+        .LOW_HZ    (1.0e6),
+        .HIGH_HZ   (3.0e6)
+    ) meter (
+        .stimulus (vin),
+        .response (vout)
+    );
+
+    initial begin
+        wait (meter.done);
+        if (meter.failed) $fatal(1, "f3db_top: the model's -3 dB frequency was not found");
+        $display("model_f3db_mhz = %.6f", meter.f3db_hz / 1e6);
+        $display("model_passband_db = %.6f", 20.0 * $ln(meter.reference_amplitude / 0.1) / $ln(10.0));
+        $finish;
+    end
+
+endmodule
