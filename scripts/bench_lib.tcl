@@ -18,14 +18,19 @@ proc bench::simulate {folder name text} {
     set file [open $deck w]
     puts $file $text
     close $file
+    # ngspice's notes on stderr would split the figures on stdout, so they go to a file of their own
     set log [file join $folder $name.log]
+    set notes [file join $folder $name.notes]
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $name.sp < /dev/null > $log 2>@1} message]
+    set status [catch {exec ngspice -b $name.sp < /dev/null > $log 2> $notes} message]
     cd $here
-    set file [open $log]
-    set output [read $file]
-    close $file
+    set output ""
+    foreach path [list $log $notes] {
+        set file [open $path]
+        append output [read $file] \n
+        close $file
+    }
     set bad [regexp -all -inline -line {^.*(?:[Ee]rror|Timestep too small|simulation\(s\) aborted|mismatched XSPICE|Unable to open).*$} $output]
     if {$status || [llength $bad] > 0} {
         fail "ngspice failed on $name.sp: [lindex [concat $bad [list $message]] 0] (see $log)"
