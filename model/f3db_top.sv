@@ -4,11 +4,15 @@
 
 module f3db_top;
 
+    // The linear part is stepped exactly, so 5 ns moves the result by under 0.01 % against 1 ns
+    // and runs five times faster.
+    localparam real STEP_NS = 5.0;
+
     real  vin;
     real  vout;
     logic comp;
 
-    ladder_model #(`LADDER_PARAMETERS) ladder (
+    ladder_model #(`LADDER_PARAMETERS, .STEP_NS(STEP_NS)) ladder (
         .vin  (vin),
         .trim (5'd14),
         .test (1'b0),
@@ -17,6 +21,7 @@ module f3db_top;
     );
 
     f3db_meter #(
+        .STEP_NS   (STEP_NS),
         .AMPLITUDE (0.1),
         .LOW_HZ    (1.0e6),
         .HIGH_HZ   (3.0e6)

@@ -110,65 +110,93 @@ echo \"transistor_f3db_mhz = \$&f3db_mhz\"
 .end"
 }
 
-# run folder and inputs
-set folder [bench::setting SIGNOFF_DIR]
-set header [bench::setting SIGNOFF_HEADER]
-set netlist [bench::setting SIGNOFF_NETLIST]
-file mkdir $folder
+# Model parameters from the block runs' log; a missing or unparsed figure is an error.
+proc model::parameters {output} {
+    variable resistors
+    variable banks
+    variable wire_sum
+    variable loop_amplitude
+    set result [dict create]
+    foreach {name file instance} $resistors {
+        dict set result $name [number $output resistor_$name]
+    }
+    dict set result RNEG [expr {8 * [dict get $result RSEG]}]
+    dict unset result RSEG
+    foreach {name nominal} $banks {
+        dict set result $name [number $output bank_$name]
+    }
+    dict set result OPAMP_GAIN_DB [number $output opamp_dc_gain_db]
+    dict set result OPAMP_UGF_HZ [number $output opamp_ugf_hz]
+    dict set result CSUM [expr {[number $output opamp_input_f] + $wire_sum}]
+    dict set result LOOP_AMPLITUDE $loop_amplitude
+    return $result
+}
 
-# block runs
-set blocks [bench::simulate $folder blocks [model::block_deck $header $netlist]]
-set parameters [dict create]
-foreach {name file instance} $model::resistors {
-    dict set parameters $name [bench::figure $blocks resistor_$name]
+proc model::number {output name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
+        error "the block runs gave no figure '$name'"
+    }
+    return $value
 }
-dict set parameters RNEG [expr {8 * [dict get $parameters RSEG]}]
-dict unset parameters RSEG
-foreach {name nominal} $model::banks {
-    dict set parameters $name [bench::figure $blocks bank_$name]
-}
-set opamp_gain_db [bench::figure $blocks opamp_dc_gain_db]
-set opamp_ugf_hz [bench::figure $blocks opamp_ugf_hz]
-set opamp_input [bench::figure $blocks opamp_input_f]
-dict set parameters OPAMP_GAIN_DB $opamp_gain_db
-dict set parameters OPAMP_UGF_HZ $opamp_ugf_hz
-dict set parameters CSUM [expr {$opamp_input + $model::wire_sum}]
-dict set parameters LOOP_AMPLITUDE $model::loop_amplitude
 
-# the model
-set file [open [file join $folder ladder_parameters.svh] w]
-puts $file "// written by scripts/model_bench.tcl from the block runs in blocks.log"
-puts $file "`define LADDER_PARAMETERS \\"
-set names [dict keys $parameters]
-foreach name $names {
-    set tail [expr {$name eq [lindex $names end] ? "" : ", \\"}]
-    puts $file [format "    .%s(%.9g)%s" $name [dict get $parameters $name] $tail]
+proc model::write_parameters {path parameters} {
+    set file [open $path w]
+    puts $file "// written by scripts/model_bench.tcl from the block runs at the corner"
+    puts $file "`define LADDER_PARAMETERS \\"
+    set names [dict keys $parameters]
+    foreach name $names {
+        set tail [expr {$name eq [lindex $names end] ? "" : ", \\"}]
+        puts $file [format "    .%s(%.9g)%s" $name [dict get $parameters $name] $tail]
+    }
+    close $file
 }
-close $file
 
-set model_log [file join $folder model.log]
-set sources [lmap name {ladder_model.sv f3db_meter.sv f3db_top.sv} { file join $root model $name }]
-if {[catch {exec iverilog -g2012 -I $folder -o [file join $folder model.vvp] {*}$sources 2>@1} message]} {
-    bench::fail "iverilog failed: $message"
+proc model::error_pct {model transistor} {
+    if {$transistor <= 0} { error "no transistor -3 dB frequency" }
+    expr {abs($model - $transistor) / $transistor * 100.0}
 }
-if {[catch {exec vvp -n [file join $folder model.vvp] > $model_log 2>@1} message]} {
-    bench::fail "the model run failed (see $model_log)"
-}
-set file [open $model_log]
-set model_output [read $file]
-close $file
-set model_mhz [bench::figure $model_output model_f3db_mhz]
 
-# the transistors
-set filter [bench::simulate $folder filter [model::filter_deck $header $netlist]]
-if {[string match -nocase "*transient op*" $filter]} {
-    bench::fail "the filter's operating point converged only through the transient fallback"
-}
-set transistor_mhz [bench::figure $filter transistor_f3db_mhz]
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    # run folder and inputs
+    set folder [bench::setting SIGNOFF_DIR]
+    set header [bench::setting SIGNOFF_HEADER]
+    set netlist [bench::setting SIGNOFF_NETLIST]
+    file mkdir $folder
 
-set error_pct [expr {abs($model_mhz - $transistor_mhz) / $transistor_mhz * 100.0}]
-foreach {name value} [list f3db_error_pct $error_pct model_f3db_mhz $model_mhz \
-        transistor_f3db_mhz $transistor_mhz opamp_ugf_mhz [expr {$opamp_ugf_hz / 1e6}] \
-        opamp_dc_gain_db $opamp_gain_db opamp_input_ff [expr {$opamp_input * 1e15}]] {
-    puts [format "%s = %.6g" $name $value]
+    # block runs
+    set blocks [bench::simulate $folder blocks [model::block_deck $header $netlist]]
+    if {[catch {model::parameters $blocks} parameters]} { bench::fail $parameters }
+    set opamp_gain_db [dict get $parameters OPAMP_GAIN_DB]
+    set opamp_ugf_hz [dict get $parameters OPAMP_UGF_HZ]
+    set opamp_input [bench::figure $blocks opamp_input_f]
+
+    # the model
+    model::write_parameters [file join $folder ladder_parameters.svh] $parameters
+
+    set model_log [file join $folder model.log]
+    set sources [lmap name {ladder_model.sv f3db_meter.sv f3db_top.sv} { file join $root model $name }]
+    if {[catch {exec iverilog -g2012 -I $folder -o [file join $folder model.vvp] {*}$sources 2>@1} message]} {
+        bench::fail "iverilog failed: $message"
+    }
+    if {[catch {exec vvp -n [file join $folder model.vvp] > $model_log 2>@1} message]} {
+        bench::fail "the model run failed (see $model_log)"
+    }
+    set file [open $model_log]
+    set model_output [read $file]
+    close $file
+    set model_mhz [bench::figure $model_output model_f3db_mhz]
+
+    # the transistors
+    set filter [bench::simulate $folder filter [model::filter_deck $header $netlist]]
+    if {[string match -nocase "*transient op*" $filter]} {
+        bench::fail "the filter's operating point converged only through the transient fallback"
+    }
+    set transistor_mhz [bench::figure $filter transistor_f3db_mhz]
+
+    set error_pct [model::error_pct $model_mhz $transistor_mhz]
+    foreach {name value} [list f3db_error_pct $error_pct model_f3db_mhz $model_mhz \
+            transistor_f3db_mhz $transistor_mhz opamp_ugf_mhz [expr {$opamp_ugf_hz / 1e6}] \
+            opamp_dc_gain_db $opamp_gain_db opamp_input_ff [expr {$opamp_input * 1e15}]] {
+        puts [format "%s = %.6g" $name $value]
+    }
 }
