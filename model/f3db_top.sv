@@ -1,4 +1,4 @@
-// The ladder model at code 14 under the -3 dB meter; ladder_parameters.svh is written by the model bench
+// The ladder model at the code given by +code=N under the -3 dB meter; ladder_parameters.svh is written by the model bench
 `timescale 1ns / 1ps
 `include "ladder_parameters.svh"
 
@@ -11,10 +11,13 @@ module f3db_top;
     real  vin;
     real  vout;
     logic comp;
+    logic [4:0] code;
+
+    initial if (!$value$plusargs("code=%d", code)) $fatal(1, "f3db_top: no +code=N");
 
     ladder_model #(`LADDER_PARAMETERS, .STEP_NS(STEP_NS)) ladder (
         .vin  (vin),
-        .trim (5'd14),
+        .trim (code),
         .test (1'b0),
         .vout (vout),
         .comp (comp)

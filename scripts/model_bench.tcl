@@ -31,7 +31,8 @@ namespace eval model {
 
 # Op-amp open loop into the INT5 load, every ladder resistor alone with 0.1 V across it, and
 # every trim bank at the code with its plate b at vcm.
-proc model::block_deck {header netlist} {
+# A temperature, where given, overrides the corner's (the tester counts at 27 C).
+proc model::block_deck {header netlist {temperature ""}} {
     variable resistors
     variable banks
     variable code
@@ -45,6 +46,7 @@ proc model::block_deck {header netlist} {
 
     set lines {}
     lappend lines "* model bench: block runs at the corner" ".include $header" ".include $netlist"
+    if {$temperature ne ""} { lappend lines ".temp $temperature" }
     lappend lines {*}[spice_source::parameter_lines $ladder {}]
     lappend lines {*}[spice_source::parameter_lines $testsw $testsw_values]
     lappend lines ".include $root/benches/opamp_load.spice"
@@ -178,7 +180,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {exec iverilog -g2012 -I $folder -o [file join $folder model.vvp] {*}$sources 2>@1} message]} {
         bench::fail "iverilog failed: $message"
     }
-    if {[catch {exec vvp -n [file join $folder model.vvp] > $model_log 2>@1} message]} {
+    if {[catch {exec vvp -n [file join $folder model.vvp] +code=$model::code > $model_log 2>@1} message]} {
         bench::fail "the model run failed (see $model_log)"
     }
     set file [open $model_log]

@@ -24,7 +24,7 @@ proc start {name sources args} {
         dict set runs $name [list compile $message]
         return
     }
-    set channel [open "|vvp -n [file join $folder run.vvp] 2>@1"]
+    set channel [open "|vvp -n [file join $folder run.vvp] +code=14 2>@1"]
     dict set runs $name [list running $channel]
 }
 

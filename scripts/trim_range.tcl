@@ -1,0 +1,83 @@
+#!/usr/bin/env tclsh
+# Trim over the whole bank through the model at one corner: f3dB at every code, the count at
+# 27 C at a spread of codes, and the f3dB that the trim script predicts from the code-14 count.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts bench_lib.tcl]
+source [file join $root scripts spice_source.tcl]
+source [file join $root scripts model_bench.tcl]
+source [file join $root scripts trim.tcl]
+
+namespace eval range {
+    variable count_codes {0 4 8 12 14 16 20 24 28 31}
+    variable target 2e6
+}
+
+# Compiles a model top with the parameters in folder and returns the executable.
+proc range::compile {folder top parameters} {
+    global root
+    file mkdir $folder
+    model::write_parameters [file join $folder ladder_parameters.svh] $parameters
+    set sources [list [file join $root model ladder_model.sv] [file join $root model f3db_meter.sv] \
+        [file join $root model $top]]
+    set executable [file join $folder [file rootname $top].vvp]
+    if {[catch {exec iverilog -g2012 -I $folder -o $executable {*}$sources 2>@1} message]} {
+        bench::fail "iverilog failed on $top: $message"
+    }
+    return $executable
+}
+
+proc range::run {executable code name} {
+    if {[catch {exec vvp -n $executable +code=$code 2>@1} output]} {
+        bench::fail "the model failed at code $code: $output"
+    }
+    return [bench::figure $output $name]
+}
+
+set folder [bench::setting SIGNOFF_DIR]
+set header [bench::setting SIGNOFF_HEADER]
+set netlist [bench::setting SIGNOFF_NETLIST]
+file mkdir $folder
+
+# block runs at the corner and at 27 C
+set corner_log [bench::simulate $folder blocks [model::block_deck $header $netlist]]
+set room_log [bench::simulate $folder blocks_27c [model::block_deck $header $netlist 27]]
+foreach {name log} [list corner $corner_log room $room_log] {
+    if {[catch {model::parameters $log} parameters]} { bench::fail $parameters }
+    set executable($name) [range::compile [file join $folder $name] \
+        [expr {$name eq "corner" ? "f3db_top.sv" : "count_top.sv"}] $parameters]
+}
+
+# counts at 27 C
+set counts [dict create]
+foreach code $range::count_codes {
+    dict set counts $code [expr {int([range::run $executable(room) $code model_count])}]
+}
+set count14 [dict get $counts 14]
+if {[catch {exec tclsh [file join $root scripts trim.tcl] $count14 $range::target 2>@1} chosen]} {
+    bench::fail "the trim script refused count $count14: $chosen"
+}
+
+# f3dB at every code against the prediction
+set table [open [file join $folder trim_range.csv] w]
+puts $table "code,f3db_model_mhz,f3db_predicted_mhz,prediction_error_pct,count_27c"
+set worst 0.0
+set lowest 1e9
+set highest 0.0
+for {set code 0} {$code < 32} {incr code} {
+    set f3db [range::run $executable(corner) $code model_f3db_mhz]
+    set predicted [expr {[trim::predict $count14 $code] / 1e6}]
+    set error [expr {($predicted - $f3db) / $f3db * 100.0}]
+    set worst [expr {max($worst, abs($error))}]
+    set lowest [expr {min($lowest, $f3db)}]
+    set highest [expr {max($highest, $f3db)}]
+    if {$code == $chosen} { set chosen_f3db $f3db }
+    set count [expr {[dict exists $counts $code] ? [dict get $counts $code] : ""}]
+    puts $table [format "%d,%.5f,%.5f,%.3f,%s" $code $f3db $predicted $error $count]
+}
+close $table
+
+foreach {name value} [list count_27c $count14 code $chosen f3db_at_code_mhz $chosen_f3db \
+        f3db_code0_mhz $highest f3db_code31_mhz $lowest worst_prediction_error_pct $worst] {
+    puts [format "%s = %.6g" $name $value]
+}
