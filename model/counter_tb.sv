@@ -189,6 +189,20 @@ module counter_tb;
         repeat (5) @(negedge clk);
         window("restart", -1.0);
 
+        // reset while ready is asserted
+        @(negedge clk);
+        begin : reset_ready
+            logic [9:0] counted;
+            counted = count;
+            rst_n = 1'b0;
+            #0.001;
+            check("reset_ready_clears", count === 10'd0 && ready === 1'b0 && counted > 10'd0,
+                  $sformatf("count %0d before reset, %0d and ready %b right after", counted,
+                            count, ready));
+        end
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+
         // reset half way through a window
         @(negedge clk);
         start = 1'b1;
@@ -202,7 +216,7 @@ module counter_tb;
             counted = count;
             rst_n = 1'b0;
             #0.001;
-            check("reset_clears", count === 10'd0 && ready === 1'b0 && counted > 10'd0,
+            check("reset_window_clears", count === 10'd0 && ready === 1'b0 && counted > 10'd0,
                   $sformatf("count %0d before reset, %0d and ready %b right after", counted,
                             count, ready));
         end

@@ -54,12 +54,11 @@ proc counter_bench::simulate {work name sources} {
     set log [file join $work $name.log]
     set here [pwd]
     cd $root
-    set status [catch {
-        exec iverilog -g2012 -I model -o $image {*}$sources >& [file join $work $name.compile.log]
-    } message]
+    set compile_log [file join $work $name.compile.log]
+    set status [catch {exec iverilog -g2012 -I model -o $image {*}$sources >& $compile_log} message]
     cd $here
     if {$status} {
-        error "iverilog failed on $name: $message"
+        error "iverilog failed on $name: $message (see $compile_log)"
     }
     set started [clock seconds]
     set status [catch {exec vvp -n $image >& $log} message]
