@@ -7,7 +7,7 @@ CONFIG := signoff/ladder.toml
 CORNER ?= tt
 GDS ?= build/gds/opamp.gds
 
-.PHONY: all run build rtl gds extracted plot synth trim test unit signoff trim-mismatch crossings layout-rules clean
+.PHONY: all run build rtl gds extracted plot synth trim test unit signoff trim-mismatch crossings layout-rules record-trim-range clean
 
 all: run
 
@@ -85,6 +85,11 @@ crossings: build
 # Outside CI: the whole circuit with three fixed-seed mismatch samples at each corner
 trim-mismatch: build
 	signoff sim $(CONFIG) trim --samples 3 --corner tt,ss_cold,ss_hot,ff_cold
+
+# Outside CI: f3dB over the whole bank and the trim script's prediction, through the model
+record-trim-range: build
+	signoff sim benches/model_records.toml trim_range --corner tt,ss_cold,ss_hot,ff_cold
+	$(TCLSH) scripts/trim_range_table.tcl doc/records/trim_range.csv
 
 clean:
 	rm -rf build

@@ -141,8 +141,12 @@ simulated.
      - serious
      - The circuit fault (Miller zero resistors drawn 0.5 um long) is caught by the AC-only
        ``stability`` bench, and the layout fault (a missing drain via) by LVS in the op-amp's own
-       configuration. The fault that must move a model figure comes with the model.
-     - The two ``[[fault]]`` entries; the model's fault stands in the pending list.
+       configuration. The model and the transistors move together under a circuit fault, so the
+       model bench prints the op-amp's unity-gain frequency and DC gain that it took, bounded by
+       the op-amp's budget (110 MHz and 60 dB), and a tail of five units instead of ten is caught
+       there.
+     - The ``[[fault]]`` entries ``miller_zero_short``, ``tail_half`` and the op-amp's
+       ``layout_drain_via``; rows ``model_opamp_ugf`` and ``model_opamp_gain``.
    * - Letting a row met on the schematic go pending after extraction would weaken it.
      - serious
      - Every row is simulated with the extracted op-amp in all five positions and must still be met.
@@ -157,3 +161,21 @@ simulated.
      - Steps of Cnom/56 give 27.6 % either way, with C(14) and the synthesised values unchanged, and
        the trim script's law follows the bank.
      - Rows ``bank_range``, ``bank_step``, ``bank_monotonic`` and ``bank_law`` at the four corners.
+   * - The locked counter rows read ``counter.failures`` and ``counter.unknown_outputs``, so both
+       figures must come from one bench named ``counter``.
+     - minor
+     - One command bench runs the self-checking bench around the model and the Icarus reset test,
+       and prints both figures.
+     - Rows ``counter_bench`` and ``counter_reset``.
+   * - A comparator delay-match row would guard nothing, because a count of both edges does not
+       depend on the duty cycle. What matters is that each output phase outlasts a clock period.
+     - minor
+     - No delay-match row. The shorter output phase must stay above 150 ns at the fastest loop
+       (2.8 MHz, the bcs case at code 14).
+     - Row ``comparator_phase`` at the four corners.
+   * - The datasheet's plots of the response at the four corners and of the noise density had no
+       record to be drawn from.
+     - minor
+     - Both are long records (``make record-response`` and ``make record-noise``), kept in the run
+       records, and the datasheet's plots are drawn from them.
+     - The long records in the run records.

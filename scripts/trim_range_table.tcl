@@ -1,0 +1,30 @@
+#!/usr/bin/env tclsh
+# Gathers the trim_range runs of the four corners into one table: tclsh scripts/trim_range_table.tcl OUTPUT
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set runs [file join $root build signoff model_records.sim.trim_range spec trim_range]
+set corners {tt ss_cold ss_hot ff_cold}
+
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh scripts/trim_range_table.tcl OUTPUT"
+    exit 2
+}
+set output [open [lindex $argv 0] w]
+puts $output "# trim over the bank through the model, written by scripts/trim_range_table.tcl (make record-trim-range)"
+puts $output "corner,code,f3db_model_mhz,f3db_predicted_mhz,prediction_error_pct,count_27c"
+foreach corner $corners {
+    set path [file join $runs $corner trim_range.csv]
+    if {![file readable $path]} {
+        puts stderr "trim_range_table: no run at $corner ($path)"
+        exit 1
+    }
+    set file [open $path]
+    set lines [split [string trim [read $file]] \n]
+    close $file
+    if {[llength $lines] != 33} {
+        puts stderr "trim_range_table: $path has [llength $lines] lines, not 33"
+        exit 1
+    }
+    foreach line [lrange $lines 1 end] { puts $output "$corner,$line" }
+}
+close $output
