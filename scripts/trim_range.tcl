@@ -54,9 +54,10 @@ foreach code $range::count_codes {
     dict set counts $code [expr {int([range::run $executable(room) $code model_count])}]
 }
 set count14 [dict get $counts 14]
-if {[catch {exec tclsh [file join $root scripts trim.tcl] $count14 $range::target 2>@1} chosen]} {
+if {[catch {exec tclsh [file join $root scripts trim.tcl] $count14 $range::target 2> [file join $folder trim.log]} chosen]} {
     bench::fail "the trim script refused count $count14: $chosen"
 }
+if {![string is integer -strict $chosen]} { bench::fail "the trim script printed '$chosen'" }
 
 # f3dB at every code against the prediction
 set table [open [file join $folder trim_range.csv] w]
