@@ -154,3 +154,36 @@ THD read 0.15 dB wrong on a known signal
    Rounding put the last sample a hair past the end of the whole-period window, so the correlation
    covered one step less than whole periods and the fundamental leaked into the harmonics. The window
    now keeps samples within a millionth of a period of either end.
+
+Model, counter flow and records
+-------------------------------
+
+Block-run figures split by ngspice's notes
+   At ss_hot the block runs needed gmin stepping, and ngspice's note about it landed in the middle
+   of a figure line, because stdout and stderr shared one log file. The command benches now write
+   ngspice's stderr to a file of its own and search both for errors.
+
+Tail fault refused by the extraction's LVS
+   The first version of the tail fault tied the second tail half's drain to vdd in the layout only,
+   and ``signoff extract`` stops on an LVS mismatch before it extracts. The patch now ties that half
+   off in the schematic too, as a designer who meant it would, so the extraction runs and the op-amp
+   loses half its tail current.
+
+First-order test of the -3 dB meter 0.25 % off
+   The meter takes the gain against 100 kHz, where a 1.99 MHz first-order section is already
+   0.011 dB down, so its -3.0103 dB point lies 0.25 % above the corner frequency. The test now
+   expects fc sqrt(1 + 2 (100 kHz / fc)^2), which the meter meets within 0.01 %.
+
+Trim-range record read the trim script's message as the code
+   The record took the trim script's stderr with its stdout, so the code read "14" followed by the
+   script's message. Its stderr now goes to a log of its own and the code must be a whole number.
+
+Counter flow added 101 hold buffers
+   A 0.5 ns clock uncertainty that also applied to hold, plus a 0.2 ns hold margin, made the stock
+   flow's repair add 101 buffers. The SDC now gives 0.5 ns for setup and 0.1 ns for hold with a
+   0.1 ns hold margin, and the routed counter has 27 repair buffers.
+
+No slack for each corner in the stock flow's reports
+   The finish report gives one merged setup figure, and this OpenSTA's ``report_worst_slack`` takes
+   no corner. A hook after the final report writes ``report_checks`` for each corner, and the flow
+   bench takes the worst of both.
