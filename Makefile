@@ -7,7 +7,7 @@ CONFIG := signoff/ladder.toml
 CORNER ?= tt
 GDS ?= build/gds/opamp.gds
 
-.PHONY: all run build rtl gds extracted plot synth trim test unit signoff trim-mismatch crossings layout-rules record-trim-range clean
+.PHONY: all run build rtl gds extracted plot synth trim test unit signoff trim-mismatch crossings layout-rules record-trim-range plots datasheet-table clean
 
 all: run
 
@@ -90,6 +90,19 @@ trim-mismatch: build
 record-trim-range: build
 	signoff sim benches/model_records.toml trim_range --corner tt,ss_cold,ss_hot,ff_cold
 	$(TCLSH) scripts/trim_range_table.tcl doc/records/trim_range.csv
+
+# Datasheet plots from the long records; matplotlib in a venv of its own
+PLOT_PYTHON := build/plot-venv/bin/python
+$(PLOT_PYTHON):
+	python3 -m venv build/plot-venv
+	build/plot-venv/bin/pip install -q matplotlib
+
+plots: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) scripts/plots.py doc/plots
+
+# The datasheet's table from the last sign-off run (make test or make signoff first); RUN names it
+datasheet-table:
+	$(TCLSH) scripts/datasheet_table.tcl doc/datasheet.md "$(RUN)"
 
 clean:
 	rm -rf build

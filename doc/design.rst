@@ -172,3 +172,56 @@ figure is no independent check of the prediction, while the other three corners 
 record on the schematic op-amp (three fixed-seed samples at each corner) mismatch moved the measured f3dB by at most 0.1 %
 and the count by one step, and the worst prediction error was 0.94 %. The same record on the
 extracted op-amp gives at most 1.07 % (ss_cold), so the resistors and capacitors keep their sizes. Three samples a corner show the size of the term, not its tail.
+
+Real-number model
+-----------------
+
+``model/ladder_model.sv`` is the filter in event-driven SystemVerilog with real numbers, for a
+system simulation around the IP and for the counter's testbench. It holds fifteen states in
+differential units: the voltage on each trimmed capacitor, each op-amp output and each summing
+node. The task ``derive`` is the leapfrog written out, one line per summing node, with the same
+straight and crossed couplings as ``circuits/ladder.spice``. Each op-amp is a single pole set by its
+DC gain and unity-gain frequency, each integrator has its phase-lead resistor in series with its
+capacitor, every trimmed capacitor follows the bank's law from its value at code 14, and each summing
+node carries the op-amp's input capacitance plus the estimated 20 fF of wiring. In test mode INT4
+loses its input, INT5 loses its termination and feedforward and gains the crossed 490 kOhm, and a
+Van der Pol conductance stands in for the limiter, sized so that it cancels the negative resistor at
+the given amplitude. The comparator is the sign of the output.
+
+Because the equations are linear, the model reads their matrix column by column from unit probes
+of ``derive`` and steps them exactly, with the matrix exponential over one step and the input held.
+That keeps the summing nodes, whose time constants are a few picoseconds, stable at any step, so the
+-3 dB measurement runs at 5 ns and the counter's testbench at 2 ns. The limiter is added once a step.
+
+The ``model`` bench takes every parameter from block runs at the corner, with the netlist that
+signoff hands over: the extracted op-amp open loop into the INT5 load (DC gain, unity-gain
+frequency, input capacitance at 2 MHz), every ladder resistor alone in its own rppd geometry, read
+from the circuit files, and every trim bank at code 14. The meter in ``model/f3db_meter.sv`` drives
+tones, fits a sine and a cosine over whole windows until two windows agree to 1 ppm, takes the gain
+against 100 kHz and finds the -3.0103 dB point by regula falsi. The transistors' -3 dB frequency at
+code 14 comes from an AC run of the whole filter in the same bench.
+
+The model and the transistors move together under most circuit slips, so the model row alone
+cannot catch them. The bench therefore prints the op-amp's figures that it took, held by the op-amp's
+own budget of 110 MHz and 60 dB into the INT5 load, and the planted tail fault (five units instead of
+ten) drops the unity-gain frequency to 84 MHz at tt while the model still agrees with the
+transistors within 0.21 % (a single run of ``signoff sim`` on a patched copy).
+
+Counter
+-------
+
+``rtl/counter.sv`` synchronises the comparator in two flops and counts both edges of the
+synchronised signal for exactly 1000 cycles after start rises, then asserts ready. Its testbench
+(``model/counter_tb.sv``) runs it against the model in test mode with design values
+(``model/nominal_parameters.svh``) at codes 0, 14 and 31, and compares each count with twice the
+loop frequency that the bench measures from the model's zero crossings over the same 100 us. It also
+resets the counter in the middle of a window, starts it a second time, and feeds it a square wave
+whose edges fall exactly on the clock's rising edges. The reset test holds rst_n low with unknown and
+toggling inputs and checks every output bit for x or z. Note that a start that is already high when
+rst_n is released opens a window at the first clock, and a comparator held high then counts as one
+edge, so the tester keeps start low through reset.
+
+The counter goes through the stock OpenROAD flow for the kit (``scripts/counter_flow.tcl``,
+``flow/counter``) with a 100 ns clock, both the slow and the fast library, a 5 % derate on every
+path and a 0.1 ns hold margin. A hook after the final report writes each corner's worst paths, and
+the bench takes the worst setup and hold slack over both.
