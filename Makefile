@@ -88,3 +88,23 @@ trim-mismatch: build
 
 clean:
 	rm -rf build
+
+# Outside CI: long records on the transistors with the extracted op-amp, kept in doc/records
+RECORDS := build/records
+THD_BENCHES := thd_500k_150m thd_500k_300m thd_500k_450m thd_500k_600m \
+	thd_100k_300m thd_300k_300m thd_1m_300m thd_1m5_300m thd_1m9_300m
+.PHONY: records record-response record-noise record-thd
+
+records: record-response record-noise record-thd
+
+record-response: build
+	signoff sim $(CONFIG) trim --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out $(RECORDS)/response
+	$(TCLSH) scripts/records.tcl response $(RECORDS)/response doc/records
+
+record-noise: build
+	signoff sim $(CONFIG) noise --corner tt --out $(RECORDS)/noise
+	$(TCLSH) scripts/records.tcl noise $(RECORDS)/noise doc/records
+
+record-thd: build
+	signoff sim benches/records.toml $(THD_BENCHES) --corner tt -j 2 --out $(RECORDS)/thd
+	$(TCLSH) scripts/records.tcl thd $(RECORDS)/thd doc/records

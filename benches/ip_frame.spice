@@ -3,7 +3,8 @@
 * Parameters a deck may set before including this file:
 * code (trim code), ttest (test rises), vkick (differential DC input held until test rises),
 * ripple (peak-to-peak square ripple on the supply), tramp (supply ramp),
-* tone (peak differential amplitude of the 500 kHz input)
+* tone (peak differential amplitude of the input tone)
+* A deck sets tone_frequency (500 kHz here) after including this file, since the later .param wins.
 
 * supply through 1 ohm and 1 nH, from a ramp, with optional 1 MHz digital-like ripple
 vsupply supply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -27,7 +28,8 @@ vtestin testin 0 dc 0 pwl(0 0 {ttest} 0 {ttest + 1n} 1)
 btest test 0 v = v(vdd) * v(testin)
 
 * input driver: 200 ohm per side around the IP's own vcm
-vsignal signal 0 dc 0 ac 1 sin(0 {tone} 500k)
+.param tone_frequency=500k
+vsignal signal 0 dc 0 ac 1 sin(0 {tone} {tone_frequency})
 vkickin kick 0 dc {vkick} pwl(0 {vkick} {ttest} {vkick} {ttest + 1n} 0)
 bdrivep drivep 0 v = v(vcm) + (v(signal) + v(kick)) / 2
 bdriven driven 0 v = v(vcm) - (v(signal) + v(kick)) / 2

@@ -16,6 +16,7 @@ celadon-ladder differential output noise, 10 Hz to 2 MHz, code 14
 set num_threads=1
 op
 noise v(voutp, voutn) vsignal dec 40 10 2meg
+wrdata noise_density.txt noise1.onoise_spectrum
 setplot noise2
 let vn_uv = onoise_total * 1e6
 print vn_uv

@@ -123,6 +123,7 @@ set num_threads=1
 op
 ac dec 100 10k 40meg
 let response = db(v(voutp) - v(voutn))
+wrdata response.txt response
 meas ac gain_db find response at=100k
 let relative = response - gain_db
 meas ac f3db when relative=-3.0103 fall=1
