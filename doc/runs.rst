@@ -219,6 +219,21 @@ and filter decks.
      - 0.7
      - 0.7
      - 1
+   * - Outside CI: ``make record-response`` (``trim`` at four corners)
+     - 4
+     - 15.1 to 20.3
+     - 69
+     - 1 each
+   * - Outside CI: ``make record-thd`` (nine tones at tt)
+     - 9
+     - 0.9 to 3.3
+     - 13.5
+     - 1 each, two at a time
+   * - Outside CI: ``make record-noise``
+     - 1
+     - 0.1
+     - 0.1
+     - 1
 
 The sign-off of the filter took 22.1 minutes (17.4 for the rows, 4.6 for the fault) and that of
 the op-amp 0.3 minutes. The whole of ``.ci/run`` on a clean clone of this landing, with nothing
@@ -236,3 +251,244 @@ well it took 0.8 minutes, against 0.5 on the schematic op-amp. The ``trim`` benc
 
 Outside CI, ``make crossings`` took 15 minutes for the four ``trim`` runs side by side and 9 minutes
 for the block benches, and ``make trim-mismatch`` runs twelve ``trim`` samples and the four corners on eight cores.
+
+Long records
+------------
+
+These records were made once outside CI on the circuit of this landing. Every run simulated the
+extracted op-amp in all five integrators (Magic's extraction reduced by ``make extracted``, the
+netlist ``build/extracted/opamp_reduced.spice``) and the schematics of the bias block, trim banks,
+test switches and comparator. Each make target runs ``signoff sim`` into a folder under
+``build/records`` and then ``scripts/records.tcl``, which reads the run folders and writes small CSV
+files to ``doc/records``. The first line of each file names the target that made it.
+
+Response after trim
+~~~~~~~~~~~~~~~~~~~
+
+``make record-response`` runs the trim bench at tt, ss_cold, ss_hot and ff_cold in one command
+(``signoff sim signoff/ladder.toml trim --corner tt,ss_cold,ss_hot,ff_cold``). The bench's filter
+deck writes its AC response (differential gain in dB, 100 points a decade from 10 kHz to 40 MHz)
+with ``wrdata``, and ``response.csv`` keeps every third point. The bench's figures of the same run
+are in ``response_figures.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Count
+     - Code
+     - f3dB (MHz)
+     - Prediction error
+     - Attenuation
+     - THD
+     - Passband gain
+   * - tt
+     - 444
+     - 14
+     - 1.9945
+     - 0.05 %
+     - 48.62 dB
+     - -100.7 dB
+     - -0.103 dB
+   * - ss_cold
+     - 367
+     - 4
+     - 2.0364
+     - 0.95 %
+     - 48.61 dB
+     - -104.2 dB
+     - -0.089 dB
+   * - ss_hot
+     - 367
+     - 4
+     - 2.0048
+     - 0.60 %
+     - 48.65 dB
+     - -97.2 dB
+     - -0.095 dB
+   * - ff_cold
+     - 546
+     - 26
+     - 2.0290
+     - 0.93 %
+     - 48.49 dB
+     - -104.0 dB
+     - -0.114 dB
+
+Every row of the trim bench was met, with the same figures as the last sign-off run to the digits
+that run reports. To check that
+the ``wrdata`` line changes nothing, the tt filter deck of this run was run again without it. It
+printed the same gain, f3dB and attenuation to six digits and wrote a byte-identical tone record,
+and it took about 50 s either way. The make target's collecting step failed in this
+run because the collector had been renamed while the simulations ran, so ``scripts/records.tcl
+response`` was then run by hand on the same run folder.
+
+Shape against the ideal response
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``shape_tt.csv`` compares the tt response of that run with the ideal leapfrog of the synthesis
+script (the state equations at a 2.000 MHz f3dB). The measured gain is taken relative to its own
+value at 100 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt, extracted op-amp
+     - Ideal
+   * - f3dB
+     - 1.9945 MHz
+     - 2.0000 MHz
+   * - Gain at 1 MHz
+     - +0.028 dB
+     - -0.002 dB
+   * - Gain at 1.5 MHz
+     - -0.082 dB
+     - -0.165 dB
+   * - Gain at 2 MHz
+     - -3.082 dB
+     - -3.010 dB
+   * - Largest deviation from the ideal up to 2 MHz
+     - 0.095 dB
+     -
+   * - Least attenuation from 4 MHz
+     - 48.62 dB
+     - 48.00 dB
+   * - First notch
+     - 3.933 MHz, 69 dB down
+     - 3.951 MHz
+   * - Second notch
+     - 6.348 MHz, 87 dB down
+     - 6.392 MHz
+
+The passband is slightly flatter than the ideal one. The gain rises to +0.033 dB near 1.18 MHz and
+lies up to 0.095 dB above the ideal near 1.7 MHz. The trim error does not explain this,
+since the ideal moved to the measured f3dB deviates by 0.111 dB, so the shape itself differs. We have
+not traced the difference to a block. Both notches are low, by 0.44 % and 0.70 % against the ideal
+at 2 MHz and by 0.17 % and 0.43 % against the ideal moved to 1.9945 MHz. A notch's frequency is the
+vertex of a parabola through the three points around the least gain in power, and its depth is that
+of the deepest grid point, so the true notch is deeper.
+
+Output noise density
+~~~~~~~~~~~~~~~~~~~~
+
+``make record-noise`` runs the noise bench through ``signoff sim signoff/ladder.toml noise --corner
+tt``. The row's ``at = {temp = 85}`` applies there too (the deck of the run has ``.temp 85``). The
+bench writes ``onoise_spectrum`` with ``wrdata``, so ``noise.csv`` has the differential output noise
+density at code 14 on the bench's own sweep, 40 points a decade from 10 Hz to 1.995 MHz, the last
+point of that grid below 2 MHz. The record does not reach 40 MHz, since the bench's sweep was left
+as it is. The integrated figure was 167.56 uV, the same to ten digits as the deck without the
+``wrdata`` line gave when it was run again in the same folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - Density (nV/rtHz)
+   * - 10 Hz
+     - 10026
+   * - 100 Hz
+     - 3171
+   * - 1 kHz
+     - 1006
+   * - 10 kHz
+     - 327
+   * - 100 kHz
+     - 129
+   * - 500 kHz
+     - 94
+   * - 1 MHz
+     - 92
+   * - 1.995 MHz
+     - 98
+
+Flicker noise sets the density up to about 100 kHz (it falls by a factor of 3.2 a decade) and
+carries 35 % of the noise power from 10 Hz to 2 MHz, as the trapezoidal sum of the record gives.
+Above it the density stays between 92 and 98 nV/rtHz up to the band edge.
+
+THD on the transistors
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make record-thd`` runs nine command benches of ``benches/records.toml``, which includes the
+sign-off configuration and adds one bench for each tone (``scripts/thd_bench.tcl FREQUENCY
+AMPLITUDE``), through ``signoff sim benches/records.toml ... --corner tt``. Each bench sets the
+filter to code 14, the code that the tt trim gave in the response run, and runs an operating point
+and a transient of the bench frame. The tone's amplitude is given in V peak differential. The
+record starts after at least 6 us, rounded up to whole periods, and is at least 8 us and two whole
+periods long. The step is at most 2.5 ns and at least 800 points a period. THD is taken from
+harmonics 2 to 7 by ``waveform::thd_db``. The first and second halves of every window gave the same
+THD within 0.01 dB, so every tone had settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone at 500 kHz
+     - Output fundamental
+     - THD
+   * - 0.15 V
+     - 0.148 V
+     - -113.9 dB
+   * - 0.3 V
+     - 0.297 V
+     - -100.7 dB
+   * - 0.45 V
+     - 0.445 V
+     - -90.7 dB
+   * - 0.6 V
+     - 0.593 V
+     - -76.0 dB
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone at 0.3 V
+     - Gain
+     - THD
+   * - 100 kHz
+     - -0.103 dB
+     - -110.3 dB
+   * - 300 kHz
+     - -0.101 dB
+     - -105.6 dB
+   * - 500 kHz
+     - -0.096 dB
+     - -100.7 dB
+   * - 1 MHz
+     - -0.075 dB
+     - -94.5 dB
+   * - 1.5 MHz
+     - -0.184 dB
+     - -93.1 dB
+   * - 1.9 MHz
+     - -1.986 dB
+     - -94.8 dB
+
+The 500 kHz tone at 0.3 V is the trim bench's own case and gave -100.7 dB as the trim bench did at
+tt. THD grows by about 13 dB for each doubling of the amplitude up to 0.3 V and faster beyond,
+reaching -76.0 dB at 0.6 V peak, which is twice the full scale. Against frequency it grows up to
+1 MHz and then stays between -93 and -95 dB. From 1 MHz the harmonics fall at 2 MHz and above, where the filter
+attenuates them, so these figures say less about the op-amps' own linearity.
+
+Every record took the time below (wall minutes, beside other work on the same machine). The four
+``trim`` runs ran side by side on four cores, and the THD benches two at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Runs
+     - Wall minutes of the target
+     - Cores
+   * - ``make record-response``
+     - 4
+     - 20.4
+     - 4
+   * - ``make record-noise``
+     - 1
+     - 0.1
+     - 1
+   * - ``make record-thd``
+     - 9
+     - 7.7
+     - 2
+
