@@ -7,7 +7,7 @@ CONFIG := signoff/ladder.toml
 CORNER ?= tt
 GDS ?= build/gds/opamp.gds
 
-.PHONY: all run build rtl gds extracted plot synth trim test unit signoff trim-mismatch crossings layout-rules record-trim-range plots datasheet-table clean
+.PHONY: all run build rtl gds extracted plot synth trim test unit signoff trim-mismatch crossings layout-rules plots datasheet-table clean
 
 all: run
 
@@ -86,11 +86,6 @@ crossings: build
 trim-mismatch: build
 	signoff sim $(CONFIG) trim --samples 3 --corner tt,ss_cold,ss_hot,ff_cold
 
-# Outside CI: f3dB over the whole bank and the trim script's prediction, through the model
-record-trim-range: build
-	signoff sim benches/model_records.toml trim_range --corner tt,ss_cold,ss_hot,ff_cold
-	$(TCLSH) scripts/trim_range_table.tcl doc/records/trim_range.csv
-
 # Datasheet plots from the long records; matplotlib in a venv of its own
 PLOT_PYTHON := build/plot-venv/bin/python
 $(PLOT_PYTHON):
@@ -111,9 +106,9 @@ clean:
 RECORDS := build/records
 THD_BENCHES := thd_500k_150m thd_500k_300m thd_500k_450m thd_500k_600m \
 	thd_100k_300m thd_300k_300m thd_1m_300m thd_1m5_300m thd_1m9_300m
-.PHONY: records record-response record-noise record-thd
+.PHONY: records record-response record-noise record-thd record-trim-range
 
-records: record-response record-noise record-thd
+records: record-response record-noise record-thd record-trim-range
 
 record-response: build
 	signoff sim $(CONFIG) trim --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out $(RECORDS)/response
@@ -126,3 +121,8 @@ record-noise: build
 record-thd: build
 	signoff sim benches/records.toml $(THD_BENCHES) --corner tt -j 2 --out $(RECORDS)/thd
 	$(TCLSH) scripts/records.tcl thd $(RECORDS)/thd doc/records
+
+# f3dB over the whole bank and the trim script's prediction, through the model at each corner
+record-trim-range: build
+	signoff sim benches/model_records.toml trim_range --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out $(RECORDS)/trim_range
+	$(TCLSH) scripts/trim_range_table.tcl $(RECORDS)/trim_range doc/records/trim_range.csv

@@ -102,6 +102,18 @@ module counter_tb;
 
     // Tester sequence for one code: 0.1 V held in filter mode, then test rises and the input
     // drops to zero, and the loop gets 20 us to reach its amplitude counted any start.
+    // Asserts rst_n for three clocks; count and ready must clear at once.
+    task automatic reset_clears(input string name);
+        logic [9:0] counted;
+        counted = count;
+        rst_n = 1'b0;
+        #0.001;
+        check(name, count === 10'd0 && ready === 1'b0 && counted > 10'd0,
+              $sformatf("count %0d before reset, %0d and ready %b right after", counted, count, ready));
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+    endtask
+
     task automatic start_loop(input int code);
         test = 1'b0;
         vin = 0.1;
@@ -191,17 +203,7 @@ module counter_tb;
 
         // reset while ready is asserted
         @(negedge clk);
-        begin : reset_ready
-            logic [9:0] counted;
-            counted = count;
-            rst_n = 1'b0;
-            #0.001;
-            check("reset_ready_clears", count === 10'd0 && ready === 1'b0 && counted > 10'd0,
-                  $sformatf("count %0d before reset, %0d and ready %b right after", counted,
-                            count, ready));
-        end
-        repeat (3) @(negedge clk);
-        rst_n = 1'b1;
+        reset_clears("reset_ready_clears");
 
         // reset half way through a window
         @(negedge clk);
@@ -211,17 +213,7 @@ module counter_tb;
         start = 1'b0;
         repeat (490) @(posedge clk);
         #30;
-        begin : reset_assert
-            logic [9:0] counted;
-            counted = count;
-            rst_n = 1'b0;
-            #0.001;
-            check("reset_window_clears", count === 10'd0 && ready === 1'b0 && counted > 10'd0,
-                  $sformatf("count %0d before reset, %0d and ready %b right after", counted,
-                            count, ready));
-        end
-        repeat (3) @(negedge clk);
-        rst_n = 1'b1;
+        reset_clears("reset_window_clears");
         begin : reset_release
             bit idle;
             idle = 1'b1;

@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts waveform.tcl]
+source [file join $root scripts bench_lib.tcl]
 
 namespace eval thd {
     variable code 14
@@ -10,37 +11,6 @@ namespace eval thd {
     variable window 8e-6
     variable max_step 2.5e-9
     variable points_per_period 800
-}
-
-proc thd::fail {message} {
-    puts stderr "thd bench: $message"
-    exit 1
-}
-
-proc thd::setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set; run this bench through signoff" }
-    return $::env($name)
-}
-
-# Runs the deck in the run folder; any ngspice error fails the bench.
-proc thd::simulate {folder name text} {
-    set deck [file join $folder $name.sp]
-    set file [open $deck w]
-    puts $file $text
-    close $file
-    set log [file join $folder $name.log]
-    set status [catch {exec ngspice -b $name.sp < /dev/null > $log 2>@1} message]
-    set file [open $log]
-    set output [read $file]
-    close $file
-    set bad [regexp -all -inline -line {^.*(?:[Ee]rror|Timestep too small|simulation\(s\) aborted|Unable to open).*$} $output]
-    if {$status || [llength $bad] > 0} {
-        fail "ngspice failed on $name.sp: [lindex [concat $bad [list $message]] 0] (see $log)"
-    }
-    if {[string match -nocase "*transient op*" $output]} {
-        fail "the operating point converged only through the transient fallback (see $log)"
-    }
-    return $output
 }
 
 # Whole periods throughout: the settling time and the window are rounded up to whole periods,
@@ -82,17 +52,20 @@ wrdata tone.txt tone
 }
 
 if {[llength $argv] != 2 || ![string is double -strict [lindex $argv 0]] || ![string is double -strict [lindex $argv 1]]} {
-    thd::fail "usage: thd_bench.tcl FREQUENCY AMPLITUDE"
+    bench::fail "usage: thd_bench.tcl FREQUENCY AMPLITUDE"
 }
 lassign $argv frequency amplitude
 
-set folder [thd::setting SIGNOFF_DIR]
-set header [thd::setting SIGNOFF_HEADER]
-set netlist [thd::setting SIGNOFF_NETLIST]
+set folder [bench::setting SIGNOFF_DIR]
+set header [bench::setting SIGNOFF_HEADER]
+set netlist [bench::setting SIGNOFF_NETLIST]
 cd $folder
 
 lassign [thd::timing $frequency] step start periods stop
-thd::simulate $folder tone [thd::deck $header $netlist $frequency $amplitude $step $stop]
+set output [bench::simulate $folder tone [thd::deck $header $netlist $frequency $amplitude $step $stop]]
+if {[string match -nocase "*transient op*" $output]} {
+    bench::fail "the operating point converged only through the transient fallback"
+}
 lassign [waveform::read tone.txt] times values
 set thd_db [waveform::thd_db $times $values $frequency $start $periods]
 set fundamental [waveform::harmonic $times $values $frequency 1 $start $periods]
