@@ -23,11 +23,13 @@ module f3db_top;
         .comp (comp)
     );
 
+    // Codes 0 to 31 over the corners put f3dB between 1.2 and 3.3 MHz. The response stays below
+    // -40 dB beyond the stopband edge, so the bracket holds one crossing.
     f3db_meter #(
         .STEP_NS   (STEP_NS),
         .AMPLITUDE (0.1),
-        .LOW_HZ    (1.0e6),
-        .HIGH_HZ   (3.0e6)
+        .LOW_HZ    (0.8e6),
+        .HIGH_HZ   (4.0e6)
     ) meter (
         .stimulus (vin),
         .response (vout)
