@@ -492,3 +492,59 @@ Every record took the time below (wall minutes, beside other work on the same ma
      - 7.7
      - 2
 
+
+Trim over the bank through the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make record-trim-range`` runs ``scripts/trim_range.tcl`` through ``signoff sim
+benches/model_records.toml`` at the four corners. At each corner it makes the model bench's block
+runs twice, at the corner and at 27 C (the extracted op-amp, every ladder resistor and every trim
+bank), runs the real-number model in test mode at 27 C for the count at ten codes, and finds the
+model's -3 dB frequency at the corner at all 32 codes. The trim script then turns the code-14 count
+into a code, and its prediction is set against the model at every code. ``trim_range.csv`` holds
+the table, and every figure in it comes from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Count at 27 C
+     - Code
+     - Model f3dB at that code
+     - Prediction error there
+     - f3dB, code 0 to 31
+     - Worst prediction error over the bank
+   * - tt
+     - 444
+     - 14
+     - 1.994 MHz
+     - -0.03 %
+     - 2.699 to 1.514 MHz
+     - 0.68 % (code 0)
+   * - ss_cold
+     - 369
+     - 5
+     - 1.984 MHz
+     - -0.02 %
+     - 2.232 to 1.257 MHz
+     - 0.50 %
+   * - ss_hot
+     - 369
+     - 5
+     - 1.959 MHz
+     - 1.23 %
+     - 2.206 to 1.238 MHz
+     - 2.05 % (code 31)
+   * - ff_cold
+     - 547
+     - 26
+     - 2.025 MHz
+     - -0.55 %
+     - 3.351 to 1.882 MHz
+     - 1.45 %
+
+Every corner trims inside the 8 % band, and the prediction stays within 3 % over the whole bank.
+The model counts 369 at the ss corners where the transistors count 367 (``make record-response``),
+which moves its code from 4 to 5. The error grows towards the ends of the bank because the loop's
+and the filter's excess phase scale differently with the capacitors. The run took about 10 minutes
+on four cores (32 model runs of -3 dB and 10 of the count at each corner).
