@@ -545,6 +545,6 @@ the table, and every figure in it comes from the model.
 
 Every corner trims inside the 8 % band, and the prediction stays within 3 % over the whole bank.
 The model counts 369 at the ss corners where the transistors count 367 (``make record-response``),
-which moves its code from 4 to 5. The error grows towards the ends of the bank because the loop's
-and the filter's excess phase scale differently with the capacitors. The run took about 10 minutes
+which moves its code from 4 to 5. The error grows towards the ends of the bank, away from code 14
+where the count is taken, and most at ss_hot; its cause was not traced. The run took about 10 minutes
 on four cores (32 model runs of -3 dB and 10 of the count at each corner).
