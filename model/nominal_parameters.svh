@@ -1,6 +1,6 @@
 // Design values of the ladder for the logic's testbenches, not a corner and not a block run
 // Ladder and lead resistors and the code-14 capacitors are the synthesis values of the ladder's
-// schematic, per side. The op-amp, summing node and test loop figures are the design targets.
+// schematic, per side. The op-amp, summing node and test loop figures are round typical values.
 `ifndef NOMINAL_PARAMETERS_SVH
 `define NOMINAL_PARAMETERS_SVH
 

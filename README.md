@@ -98,7 +98,7 @@ A planted layout fault (a drain via left off) is caught by its LVS, and a plante
 
 ## Building and testing
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, Tcl 8.6 with tcltest, GNU make, KLayout, Magic and Netgen, a Python with the klayout module in `$PYTHON_EXE`, and the sign-off command `signoff`. `signoff` is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list in `signoff/pending`.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, Tcl 8.6 with tcltest, GNU make, patch, KLayout, Magic and Netgen, a Python with the klayout module in `$PYTHON_EXE`, OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD and Yosys (for the counter's flow), and the sign-off command `signoff`. `signoff` is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -113,6 +113,9 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make CORNER=ss_hot` | the whole circuit at another corner |
 | `make crossings` | outside CI: each block's bench and the whole trim bench at the crossings of `benches/crossings.toml`, recorded in `doc/runs.rst` |
 | `make trim-mismatch` | outside CI: the whole circuit with three mismatch samples at each corner, recorded in `doc/runs.rst` |
+| `make records` | outside CI: the long records (`record-response`, `record-noise`, `record-thd` on the transistors, `record-trim-range` through the model), written to `doc/records` and described in `doc/runs.rst` |
+| `make plots` | the datasheet's plots in `doc/plots` from `doc/records` (matplotlib in a venv of its own under `build/`) |
+| `make datasheet-table RUN="..."` | the datasheet's table of every row at every corner, from the last sign-off run |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`. The whole of CI takes about 26 minutes on 8 cores, as the CPU table in `doc/runs.rst` shows.
 
@@ -123,8 +126,10 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`. The who
 | `circuits/` | one SPICE subcircuit per block, and the ladder top |
 | `layout/` | the op-amp's layout script and its picture script |
 | `rtl/` | the counter and its d_cosim wrapper |
+| `model/` | the real-number model of the filter, its -3 dB meter, and the counter's testbench and reset test |
+| `flow/` | the counter's configuration, SDC and report hook for the stock OpenROAD flow |
 | `benches/` | ngspice benches, the shared bench frame and the crossing corners |
-| `scripts/` | the synthesis, the trim script, the whole-circuit trim bench, the extraction reduction and the layout rule script |
+| `scripts/` | the synthesis, the trim script, the command benches (trim, model, counter, counter flow, records), the extraction reduction, the layout rule script and the datasheet's table and plots |
 | `signoff/` | the sign-off configurations of the filter and the op-amp, the locked limits and the pending list |
 | `tests/` | the project's own tests, their cases and the planted faults |
-| `doc/` | design notes, the design review, run records and the failure log |
+| `doc/` | the [datasheet](doc/datasheet.md), design notes, the design review, run records and their tables (`doc/records`), plots and the failure log |
