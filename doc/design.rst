@@ -204,8 +204,15 @@ code 14 comes from an AC run of the whole filter in the same bench.
 The model and the transistors move together under most circuit slips, so the model row alone
 cannot catch them. The bench therefore prints the op-amp's figures that it took, held by the op-amp's
 own budget of 110 MHz and 60 dB into the INT5 load, and the planted tail fault (five units instead of
-ten) drops the unity-gain frequency to 84 MHz at tt while the model still agrees with the
-transistors within 0.21 % (a single run of ``signoff sim`` on a patched copy).
+ten) drops the unity-gain frequency to 63.9 to 116.7 MHz, under 110 MHz at three corners, while the
+model still agrees with the transistors within 0.30 % at every corner (the fault's run in the CI
+sign-off of commit a9a7476).
+
+In that sign-off the model's -3 dB frequency at code 14 lies within 0.04 % of the transistors' at
+tt, 0.30 % at ss_cold, 0.01 % at ss_hot and 0.25 % at ff_cold, where the transistors give 1.995,
+1.658, 1.631 and 2.484 MHz. The largest omissions are the test switches' on-resistance and the
+op-amps' output resistance and second poles. Over the whole bank the model shows how the trim
+behaves (``make record-trim-range`` in the run records).
 
 Counter
 -------

@@ -156,10 +156,10 @@ benches 9 minutes in all.
 CPU table
 ---------
 
-Every bench and fault of CI, from ``signoff run`` of both configurations on this landing (8 cores,
-extracted op-amp in every bench of the filter). Minutes are wall time of each run on one core, read
-from the run folders; a run is one ngspice deck or, for ``trim``, the command bench with its count
-and filter decks.
+Every bench and fault of CI, from ``signoff run`` of both configurations in ``.ci/run`` on a clean
+clone of commit a9a7476 (8 cores, extracted op-amp in every bench of the filter). Minutes are wall
+time of each run on one core, read from the times of the files in its run folder; a run is one
+ngspice deck or one command bench with all its decks and Icarus runs.
 
 .. list-table::
    :header-rows: 1
@@ -171,54 +171,80 @@ and filter decks.
      - Cores
    * - ``trim`` (four corners)
      - 4
-     - 12.4 to 16.8
-     - 56
+     - 12.8 to 17.7
+     - 58
      - 1 each
    * - ``psrr`` (ten mismatch samples at four corners)
      - 40
-     - 0.5 to 2.4
-     - 33
+     - 0.6 to 2.3
+     - 34
      - 1 each
    * - ``testsw_loop``
      - 4
-     - 3.5 to 5.5
-     - 18
+     - 3.6 to 6.3
+     - 20
      - 1 each
    * - ``stability``
      - 4
-     - 0.8 to 2.3
+     - 0.7 to 2.3
      - 6
      - 1 each
    * - ``release``
      - 4
-     - 0.9 to 1.3
-     - 4.5
+     - 1.1 to 1.4
+     - 5
      - 1 each
    * - ``comparator_tran``
      - 4
-     - 0.8
-     - 3
+     - 0.9 to 1.1
+     - 4
      - 1 each
+   * - ``model`` (block runs, the model in Icarus, the filter's AC at code 14)
+     - 4
+     - 0.2 to 0.5
+     - 1.2
+     - 1 each
+   * - ``counter`` (testbench on the model and reset test in Icarus)
+     - 1
+     - 1.7
+     - 1.7
+     - 1
+   * - ``counter_flow`` (stock OpenROAD flow)
+     - 1
+     - 1.3
+     - 1.5
+     - up to 2
    * - ``power``, ``noise``, ``capbank_ac``
      - 6
-     - under 0.2
-     - 0.3
+     - under 0.3
+     - 0.4
      - 1 each
    * - fault ``miller_zero_short`` (``make extracted`` in a copy, then ``stability`` at four corners)
      - 4
-     - up to 2.3
+     - 5.5 in all
      - 8
      - 1 each
+   * - fault ``tail_half`` (``make extracted`` in a copy, then ``model`` at four corners)
+     - 4
+     - 0.8 in all
+     - 1.5
+     - 1 each
+   * - fault ``counter_rising_only`` (``make rtl`` in a copy, then ``counter``)
+     - 1
+     - 1.8
+     - 1.8
+     - 1
    * - ``signoff/opamp.toml``: DRC, LVS, extraction, ``opamp_ol`` at four corners and the layout fault
      - 4 simulations
      - under 0.3
      - 0.5
      - 1 to 4
-   * - Project tests (``tests/all.tcl``) and ``make build``
+   * - Project tests (``tests/all.tcl``, whose model tests run six Icarus runs side by side), timed
+       alone after the CI run, without ``make build``
      - 1
-     - 0.7
-     - 0.7
-     - 1
+     - 1.2
+     - 2
+     - 1 to 6
    * - Outside CI: ``make record-response`` (``trim`` at four corners)
      - 4
      - 15.1 to 20.3
@@ -234,13 +260,17 @@ and filter decks.
      - 0.1
      - 0.1
      - 1
+   * - Outside CI: ``make record-trim-range`` (model over the bank at four corners)
+     - 4
+     - about 9
+     - 36
+     - 1 each
 
-The sign-off of the filter took 22.1 minutes (17.4 for the rows, 4.6 for the fault) and that of
-the op-amp 0.3 minutes. The whole of ``.ci/run`` on a clean clone of this landing, with nothing
-else running, took 26 minutes (19.7 for the filter's rows and 5.6 for its fault) and ended
-106 passed, 0 failed. The longest single run, the
-``trim`` bench at ff_cold, sets the length of the row check, and the other benches fill the
-remaining cores beside it.
+The filter's rows took 19.6 minutes and its three faults 5.5 minutes, and the op-amp's sign-off
+under half a minute. The whole of ``.ci/run`` on that clean clone, with nothing else running, took
+26.6 minutes and ended 146 passed, 0 failed, with SIGNOFF PASS for both configurations. The
+longest single run, the ``trim`` bench at ff_cold, sets the length of the row check, and the other
+benches fill the remaining cores beside it.
 
 Simulating Magic's extraction unreduced (a device for each finger, 125 fingers in the layout of
 that time, and about 400 wiring capacitors in each op-amp) ran the ``trim`` bench past its

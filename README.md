@@ -37,7 +37,7 @@ The counter (`rtl/counter.sv`) has the ports clk, rst_n, start, comp, count[9:0]
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/ladder.toml` on this landing, at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). The op-amp is the extracted layout in all five integrators (Magic's capacitance-only extraction, reduced as `make extracted` describes), and the bias block, trim banks, test switches and comparator are schematics. The source column says "extracted op-amp" for that. The trim rows come from the whole circuit: the count at 27 C with the counter running in Icarus, `make trim`, then the filter at the corner with that code.
+The [datasheet](doc/datasheet.md) has every row at every corner with its margin, and the plots. Every figure below comes from one run of `signoff run signoff/ladder.toml` in `.ci/run` on a clean clone of this landing (commit a9a7476), at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). The op-amp is the extracted layout in all five integrators (Magic's capacitance-only extraction, reduced as `make extracted` describes), and the bias block, trim banks, test switches and comparator are schematics. The source column says "extracted op-amp" for that. The trim rows come from the whole circuit: the count at 27 C with the counter running in Icarus, `make trim`, then the filter at the corner with that code.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
@@ -60,6 +60,10 @@ Every figure below comes from one run of `signoff run signoff/ladder.toml` on th
 | comparator's shorter output phase at 2.8 MHz | at least 150 ns | 176.8 ns | tt | schematic |
 | test-switch Ron against its resistor | at most 0.5 % | 0.24 % | ss_cold | extracted op-amp |
 | limiter frequency pull | within 0.3 % | -0.089 % | ss_cold | extracted op-amp |
+| real-number model's f3dB against the transistors' at code 14 | at most 3 % | 0.30 % | ss_cold | model against extracted op-amp |
+| op-amp DC gain and unity-gain frequency that the model took | at least 60 dB and 110 MHz | 67.4 dB and 112.5 MHz | ss_hot | extracted op-amp |
+| counter testbench failures on the model, unknown outputs after reset | 0 | 0 and 0 | | RTL on the model |
+| counter route violations, setup and hold slack (slow and fast libraries, 5 % derate) | 0, at least 0 ns | 0, 78.3 ns, 0.102 ns | | routed counter, stock flow |
 
 The count and code found at each corner in that run:
 
@@ -72,7 +76,7 @@ The count and code found at each corner in that run:
 
 The two ss corners share a count because the tester counts at 27 C. K of the trim script was fitted on a tt run, so the tt prediction error is no independent check; the other three corners are. The crossings of the specification's ranges (fast and hot at low supply, each process against the opposite passives, slow and cold) were run once outside CI and met every row; they are recorded in `doc/runs.rst`.
 
-The real-number model, the counter's own bench, reset test and flow, two of the four planted faults and the datasheet are not built yet. They stand in `signoff/pending`, so the run ends SIGNOFF OPEN.
+Every row of the specification is built and met, the pending list is empty, and both configurations end SIGNOFF PASS. The four planted faults are caught: the Miller zero resistors drawn short by the stability row (45.6 deg at ff_cold), a tail of five units instead of ten by the model bench's op-amp row (63.9 MHz at ss_hot and under 110 MHz at three corners, while the model row itself stays within 0.30 % at every corner, because the model takes the same op-amp), rising comparator edges counted alone by the counter's testbench (6 failures), and a missing drain via by the op-amp's LVS.
 
 ### The drawn op-amp
 
@@ -87,7 +91,7 @@ The real-number model, the counter's own bench, reset test and flow, two of the 
 | ss_hot | 67.4 dB | 110.4 MHz |
 | ff_cold | 71.5 dB | 201.0 MHz |
 
-A planted layout fault (a drain via left off) is caught by its LVS, and a planted circuit fault (Miller zero resistors drawn too short) by the stability row of the filter. `make layout-rules` measures LU.b and the wide-metal spacing rules on the same GDS with our own script (worst N+ distance to a substrate tie 7.1 um, no spacing violation).
+A planted layout fault (a drain via left off) is caught by its LVS, and two planted circuit faults (Miller zero resistors drawn too short, half the tail) by the stability row and the model bench's op-amp row of the filter. `make layout-rules` measures LU.b and the wide-metal spacing rules on the same GDS with our own script (worst N+ distance to a substrate tie 7.1 um, no spacing violation).
 
 ## Trimming a part
 
@@ -117,7 +121,7 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make plots` | the datasheet's plots in `doc/plots` from `doc/records` (matplotlib in a venv of its own under `build/`) |
 | `make datasheet-table RUN="..."` | the datasheet's table of every row at every corner, from the last sign-off run |
 
-CI runs `.ci/run`, which installs what is missing and calls `make test`. The whole of CI takes about 26 minutes on 8 cores, as the CPU table in `doc/runs.rst` shows.
+CI runs `.ci/run`, which installs what is missing and calls `make test`. The whole of CI took 26.6 minutes on 8 cores on this landing, as the CPU table in `doc/runs.rst` shows.
 
 ## Files
 

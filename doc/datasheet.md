@@ -48,9 +48,163 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot 
 
 The summary gives the worst figure over the four corners. The full table after it has every row at every corner, with its margin to the limit.
 
-SUMMARY
+Every figure in the two tables comes from the sign-off run in `.ci/run` on a clean clone of commit a9a7476, at the four corners, which ended SIGNOFF PASS for the filter and for the op-amp.
+
+| quantity | limit | worst figure | where | source |
+|---|---|---|---|---|
+| -3 dB frequency after trim | 1.84 to 2.16 MHz | 2.036 MHz (range 1.995 to 2.036) | ss_cold | transistors, op-amp extracted |
+| attenuation, 4 to 40 MHz | at least 40 dB | 48.49 dB | ff_cold | transistors, op-amp extracted |
+| output noise, 10 Hz to 2 MHz | at most 200 uV rms | 167.6 uV | tt, 85 C | transistors, op-amp extracted |
+| supply rejection at 1 MHz | at least 40 dB | 56.9 dB | ff_cold, mismatch sample 6 of 10 | transistors, op-amp extracted |
+| THD, 500 kHz, 0.6 Vpp | at most -50 dB | -97.2 dB | ss_hot | transistors, op-amp extracted |
+| error of f3dB predicted from the count | at most 3 % | 0.95 % | ss_cold | transistors, op-amp extracted |
+| power in filter mode | at most 8 mW | 7.01 mW | tt | transistors, op-amp extracted |
+| passband gain at 100 kHz after trim | -0.5 to 0.5 dB | -0.114 dB | ff_cold | transistors, op-amp extracted |
+| phase margin, worst of five integrators | at least 60 deg (CM 45 deg) | 65.4 deg (CM 54.9 deg) | ff_cold (CM ss_hot) | transistors, op-amp extracted |
+| model's f3dB against the transistors', code 14 | at most 3 % | 0.30 % | ss_cold | model against transistors |
+| counter testbench failures, unknown outputs after reset | 0 | 0 and 0 | | RTL on the model |
+| counter route violations, setup and hold slack | 0, at least 0 ns | 0, 78.3 ns, 0.102 ns | slow and fast libraries, 5 % derate | routed counter, stock flow |
+| THD at tt (stretch) | at most -60 dB | -100.7 dB | tt | transistors, op-amp extracted |
+| attenuation (stretch) | at least 45 dB | 48.49 dB | ff_cold | transistors, op-amp extracted |
 
 <!-- table written by scripts/datasheet_table.tcl -->
+Rows of the sign-off run in .ci/run on a clean clone of commit a9a7476 (2026-12-24), worst sample of each corner where a row has samples.
+
+| Row | Corner | Value | Unit | Limit | Margin | Source |
+|---|---|---|---|---|---|---|
+| f3db | tt | 1.995 | MHz | >= 1.84, <= 2.16 | 0.155 | transistors, op-amp extracted |
+| f3db | ss_cold | 2.036 | MHz | >= 1.84, <= 2.16 | 0.124 | transistors, op-amp extracted |
+| f3db | ss_hot | 2.005 | MHz | >= 1.84, <= 2.16 | 0.155 | transistors, op-amp extracted |
+| f3db | ff_cold | 2.029 | MHz | >= 1.84, <= 2.16 | 0.131 | transistors, op-amp extracted |
+| attenuation | tt | 48.62 | dB | >= 40 | 8.62 | transistors, op-amp extracted |
+| attenuation | ss_cold | 48.61 | dB | >= 40 | 8.61 | transistors, op-amp extracted |
+| attenuation | ss_hot | 48.65 | dB | >= 40 | 8.65 | transistors, op-amp extracted |
+| attenuation | ff_cold | 48.49 | dB | >= 40 | 8.49 | transistors, op-amp extracted |
+| noise | tt temp=85 | 167.6 | uV | <= 200 | 32.4 | transistors, op-amp extracted, .noise |
+| psrr | tt | 57.99 | dB | >= 40 | 18 | transistors, op-amp extracted, 10 mismatch samples |
+| psrr | ss_cold | 57.78 | dB | >= 40 | 17.8 | transistors, op-amp extracted, 10 mismatch samples |
+| psrr | ss_hot | 58.05 | dB | >= 40 | 18.1 | transistors, op-amp extracted, 10 mismatch samples |
+| psrr | ff_cold | 56.91 | dB | >= 40 | 16.9 | transistors, op-amp extracted, 10 mismatch samples |
+| thd | tt | -100.7 | dB | <= -50 | 50.7 | transistors, op-amp extracted |
+| thd | ss_cold | -104.2 | dB | <= -50 | 54.2 | transistors, op-amp extracted |
+| thd | ss_hot | -97.22 | dB | <= -50 | 47.2 | transistors, op-amp extracted |
+| thd | ff_cold | -104 | dB | <= -50 | 54 | transistors, op-amp extracted |
+| prediction | tt | 0.04863 | % | <= 3 | 2.95 | transistors, op-amp extracted |
+| prediction | ss_cold | 0.9544 | % | <= 3 | 2.05 | transistors, op-amp extracted |
+| prediction | ss_hot | 0.6043 | % | <= 3 | 2.4 | transistors, op-amp extracted |
+| prediction | ff_cold | 0.9295 | % | <= 3 | 2.07 | transistors, op-amp extracted |
+| power | tt | 7.015 | mW | <= 8 | 0.985 | transistors, op-amp extracted |
+| thd_stretch | tt | -100.7 | dB | <= -60 (stretch) | 40.7 | transistors, op-amp extracted |
+| attenuation_stretch | tt | 48.62 | dB | >= 45 (stretch) | 3.62 | transistors, op-amp extracted |
+| attenuation_stretch | ss_cold | 48.61 | dB | >= 45 (stretch) | 3.61 | transistors, op-amp extracted |
+| attenuation_stretch | ss_hot | 48.65 | dB | >= 45 (stretch) | 3.65 | transistors, op-amp extracted |
+| attenuation_stretch | ff_cold | 48.49 | dB | >= 45 (stretch) | 3.49 | transistors, op-amp extracted |
+| function_typical | tt | -0.1027 | dB | >= -0.5, <= 0.5 | 0.397 | transistors, op-amp extracted |
+| function | tt | -0.1027 | dB | >= -0.5, <= 0.5 | 0.397 | transistors, op-amp extracted |
+| function | ss_cold | -0.08882 | dB | >= -0.5, <= 0.5 | 0.411 | transistors, op-amp extracted |
+| function | ss_hot | -0.09543 | dB | >= -0.5, <= 0.5 | 0.405 | transistors, op-amp extracted |
+| function | ff_cold | -0.1141 | dB | >= -0.5, <= 0.5 | 0.386 | transistors, op-amp extracted |
+| stability_dm | tt | 67.42 | deg | >= 60 | 7.42 | transistors, op-amp extracted |
+| stability_dm | ss_cold | 71.36 | deg | >= 60 | 11.4 | transistors, op-amp extracted |
+| stability_dm | ss_hot | 69.6 | deg | >= 60 | 9.6 | transistors, op-amp extracted |
+| stability_dm | ff_cold | 65.41 | deg | >= 60 | 5.41 | transistors, op-amp extracted |
+| stability_cm | tt | 56 | deg | >= 45 | 11 | transistors, op-amp extracted |
+| stability_cm | ss_cold | 59.26 | deg | >= 45 | 14.3 | transistors, op-amp extracted |
+| stability_cm | ss_hot | 54.88 | deg | >= 45 | 9.88 | transistors, op-amp extracted |
+| stability_cm | ff_cold | 55.02 | deg | >= 45 | 10 | transistors, op-amp extracted |
+| oscillator_startup | tt | 1 | us | <= 20 | 19 | transistors, op-amp extracted |
+| oscillator_startup | ss_cold | 2 | us | <= 20 | 18 | transistors, op-amp extracted |
+| oscillator_startup | ss_hot | 2 | us | <= 20 | 18 | transistors, op-amp extracted |
+| oscillator_startup | ff_cold | 0 | us | <= 20 | 20 | transistors, op-amp extracted |
+| model | tt | 0.03594 | % | <= 3 | 2.96 | model against transistors |
+| model | ss_cold | 0.2959 | % | <= 3 | 2.7 | model against transistors |
+| model | ss_hot | 0.01355 | % | <= 3 | 2.99 | model against transistors |
+| model | ff_cold | 0.2539 | % | <= 3 | 2.75 | model against transistors |
+| counter_bench | tt | 0 |  | <= 0 | 0 | RTL on the model |
+| counter_reset | tt | 0 |  | <= 0 | 0 | RTL on the model |
+| counter_route | tt | 0 |  | <= 0 | 0 | routed counter, stock flow |
+| counter_setup | tt | 78.3 | ns | >= 0 | 78.3 | routed counter, stock flow |
+| counter_hold | tt | 0.102 | ns | >= 0 | 0.102 | routed counter, stock flow |
+| release_high | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_high | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_high | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_high | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_low | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_low | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_low | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_low | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_late_iref | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_late_iref | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_late_iref | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_late_iref | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| bank_range | tt | 27.61 | % | >= 25 | 2.61 | trim bank schematic |
+| bank_range | ss_cold | 27.58 | % | >= 25 | 2.58 | trim bank schematic |
+| bank_range | ss_hot | 27.58 | % | >= 25 | 2.58 | trim bank schematic |
+| bank_range | ff_cold | 27.61 | % | >= 25 | 2.61 | trim bank schematic |
+| bank_step | tt | 1.781 | % | <= 2 | 0.219 | trim bank schematic |
+| bank_step | ss_cold | 1.82 | % | <= 2 | 0.18 | trim bank schematic |
+| bank_step | ss_hot | 1.82 | % | <= 2 | 0.18 | trim bank schematic |
+| bank_step | ff_cold | 1.792 | % | <= 2 | 0.208 | trim bank schematic |
+| bank_monotonic | tt | 1.781 | % | >= 0 | 1.78 | trim bank schematic |
+| bank_monotonic | ss_cold | 1.772 | % | >= 0 | 1.77 | trim bank schematic |
+| bank_monotonic | ss_hot | 1.772 | % | >= 0 | 1.77 | trim bank schematic |
+| bank_monotonic | ff_cold | 1.734 | % | >= 0 | 1.73 | trim bank schematic |
+| bank_law | tt | 5.259e-07 | % | <= 0.5 | 0.5 | trim bank schematic |
+| bank_law | ss_cold | 0.04707 | % | <= 0.5 | 0.453 | trim bank schematic |
+| bank_law | ss_hot | 0.04707 | % | <= 0.5 | 0.453 | trim bank schematic |
+| bank_law | ff_cold | 0.05734 | % | <= 0.5 | 0.443 | trim bank schematic |
+| comparator_phase | tt | 176.8 | ns | >= 150 | 26.8 | comparator schematic |
+| comparator_phase | ss_cold | 177.9 | ns | >= 150 | 27.9 | comparator schematic |
+| comparator_phase | ss_hot | 178.4 | ns | >= 150 | 28.4 | comparator schematic |
+| comparator_phase | ff_cold | 177.4 | ns | >= 150 | 27.4 | comparator schematic |
+| comparator_edges | tt | 0 |  | >= 0, <= 0 | 0 | comparator schematic |
+| comparator_edges | ss_cold | 0 |  | >= 0, <= 0 | 0 | comparator schematic |
+| comparator_edges | ss_hot | 0 |  | >= 0, <= 0 | 0 | comparator schematic |
+| comparator_edges | ff_cold | 0 |  | >= 0, <= 0 | 0 | comparator schematic |
+| comparator_parked | tt | 1 |  | >= 1 | 0 | comparator schematic |
+| comparator_parked | ss_cold | 1 |  | >= 1 | 0 | comparator schematic |
+| comparator_parked | ss_hot | 1 |  | >= 1 | 0 | comparator schematic |
+| comparator_parked | ff_cold | 1 |  | >= 1 | 0 | comparator schematic |
+| comparator_idle | tt | 1.069 | nA | <= 100 | 98.9 | comparator schematic |
+| comparator_idle | ss_cold | 0.1949 | nA | <= 100 | 99.8 | comparator schematic |
+| comparator_idle | ss_hot | 1.009 | nA | <= 100 | 99 | comparator schematic |
+| comparator_idle | ff_cold | 1.722 | nA | <= 100 | 98.3 | comparator schematic |
+| testsw_ron_int4 | tt | 0.04863 | % | <= 0.5 | 0.451 | transistors, op-amp extracted |
+| testsw_ron_int4 | ss_cold | 0.2386 | % | <= 0.5 | 0.261 | transistors, op-amp extracted |
+| testsw_ron_int4 | ss_hot | 0.169 | % | <= 0.5 | 0.331 | transistors, op-amp extracted |
+| testsw_ron_int4 | ff_cold | 0.02503 | % | <= 0.5 | 0.475 | transistors, op-amp extracted |
+| testsw_ron_termination | tt | 0.04379 | % | <= 0.5 | 0.456 | transistors, op-amp extracted |
+| testsw_ron_termination | ss_cold | 0.2148 | % | <= 0.5 | 0.285 | transistors, op-amp extracted |
+| testsw_ron_termination | ss_hot | 0.1521 | % | <= 0.5 | 0.348 | transistors, op-amp extracted |
+| testsw_ron_termination | ff_cold | 0.02255 | % | <= 0.5 | 0.477 | transistors, op-amp extracted |
+| testsw_pull | tt | -0.006942 | % | >= -0.3, <= 0.3 | 0.293 | transistors, op-amp extracted |
+| testsw_pull | ss_cold | -0.08862 | % | >= -0.3, <= 0.3 | 0.211 | transistors, op-amp extracted |
+| testsw_pull | ss_hot | -0.0002269 | % | >= -0.3, <= 0.3 | 0.3 | transistors, op-amp extracted |
+| testsw_pull | ff_cold | -0.02325 | % | >= -0.3, <= 0.3 | 0.277 | transistors, op-amp extracted |
+| testsw_startup | tt | 0.5 | us | <= 20 | 19.5 | transistors, op-amp extracted |
+| testsw_startup | ss_cold | 1.5 | us | <= 20 | 18.5 | transistors, op-amp extracted |
+| testsw_startup | ss_hot | 0.5 | us | <= 20 | 19.5 | transistors, op-amp extracted |
+| testsw_startup | ff_cold | 0 | us | <= 20 | 20 | transistors, op-amp extracted |
+| testsw_amplitude | tt | 0.1273 | V | <= 0.25 | 0.123 | transistors, op-amp extracted |
+| testsw_amplitude | ss_cold | 0.1959 | V | <= 0.25 | 0.0541 | transistors, op-amp extracted |
+| testsw_amplitude | ss_hot | 0.1276 | V | <= 0.25 | 0.122 | transistors, op-amp extracted |
+| testsw_amplitude | ff_cold | 0.1311 | V | <= 0.25 | 0.119 | transistors, op-amp extracted |
+| model_opamp_ugf | tt | 139.4 | MHz | >= 110 | 29.4 | model against transistors |
+| model_opamp_ugf | ss_cold | 198.5 | MHz | >= 110 | 88.5 | model against transistors |
+| model_opamp_ugf | ss_hot | 112.5 | MHz | >= 110 | 2.52 | model against transistors |
+| model_opamp_ugf | ff_cold | 207.1 | MHz | >= 110 | 97.1 | model against transistors |
+| model_opamp_gain | tt | 69.5 | dB | >= 60 | 9.5 | model against transistors |
+| model_opamp_gain | ss_cold | 74.15 | dB | >= 60 | 14.2 | model against transistors |
+| model_opamp_gain | ss_hot | 67.36 | dB | >= 60 | 7.36 | model against transistors |
+| model_opamp_gain | ff_cold | 71.52 | dB | >= 60 | 11.5 | model against transistors |
+| dc_gain | tt | 69.5 | dB | >= 60 | 9.5 | op-amp extracted |
+| dc_gain | ss_cold | 74.15 | dB | >= 60 | 14.2 | op-amp extracted |
+| dc_gain | ss_hot | 67.36 | dB | >= 60 | 7.36 | op-amp extracted |
+| dc_gain | ff_cold | 71.52 | dB | >= 60 | 11.5 | op-amp extracted |
+| unity_gain | tt | 146.2 | MHz | >= 110 | 36.2 | op-amp extracted |
+| unity_gain | ss_cold | 191.1 | MHz | >= 110 | 81.1 | op-amp extracted |
+| unity_gain | ss_hot | 110.4 | MHz | >= 110 | 0.418 | op-amp extracted |
+| unity_gain | ff_cold | 201 | MHz | >= 110 | 91 | op-amp extracted |
 <!-- end of table -->
 
 ### Response after trim
@@ -105,11 +259,11 @@ The script predicts f3dB(14) = 0.898 count / 200 us and scales it by the bank's 
 
 ![f3dB against code and the count against f3dB, through the model](plots/trim.png)
 
-TRIM
+The plot comes from `make record-trim-range`, which runs the model with the block values of each corner over the whole bank. The model counts 444 at tt and 369 at the ss corners (the transistors count 367 there), and the code that the script picks puts the model's f3dB at 1.959 to 2.025 MHz. The prediction stays within 2.05 % of the model over the whole bank at every corner, and within 1.23 % at the codes picked.
 
 ## Power-up and modes
 
-The filter needs no power-up sequence. From a supply ramp the bias and the five op-amps start on their own, and the whole filter returns to vcm within 20 us after all ten op-amp outputs were held at either rail or when iref arrives 5 us after vdd (rows `release_high`, `release_low` and `release_late_iref` at the four corners). In filter mode the comparator has no bias current, its output is parked high and it draws under 100 nA.
+The filter needs no power-up sequence. From a supply ramp the bias and the five op-amps start on their own, and the whole filter returns to vcm within 20 us after all ten op-amp outputs were held at either rail or when iref arrives 5 us after vdd (rows `release_high`, `release_low` and `release_late_iref` at the four corners). In filter mode the comparator has no bias current, its output is parked high and it draws under 2 nA at the four corners (row `comparator_idle`, limit 100 nA).
 
 With test high, INT4 loses its input from INT3, INT5 loses its termination and the INT3 feedforward, and a crossed negative resistor and a limiter close across INT5. The loop reaches a steady amplitude within 2 us at every corner. The counter's outputs are 0 while rst_n is low. Keep start low while rst_n is released, because a start that is already high opens a window at the first clock.
 
@@ -117,14 +271,31 @@ With test high, INT4 loses its input from INT3, INT5 loses its termination and t
 
 `model/ladder_model.sv` models the filter for system simulation in an event-driven simulator (Icarus Verilog here). Its ports are `vin` and `vout` (differential, real), `trim[4:0]`, `test` and `comp`, and every parameter must be given. The `model` bench fills them from block runs at each corner and compares the model's -3 dB frequency at code 14 with the transistors'.
 
-MODEL
+| corner | model | transistors | difference | op-amp DC gain | op-amp unity-gain frequency |
+|---|---|---|---|---|---|
+| tt | 1.9942 MHz | 1.9949 MHz | 0.04 % | 69.5 dB | 139.4 MHz |
+| ss_cold | 1.6532 MHz | 1.6581 MHz | 0.30 % | 74.2 dB | 198.5 MHz |
+| ss_hot | 1.6308 MHz | 1.6310 MHz | 0.01 % | 67.4 dB | 112.5 MHz |
+| ff_cold | 2.4772 MHz | 2.4835 MHz | 0.25 % | 71.5 dB | 207.1 MHz |
+
+The op-amp figures are the ones the model took, from the extracted op-amp open loop into the INT5 load with the bias of the bench. The model steps its linear part exactly, so a 5 ns step moves its -3 dB frequency by under 0.01 % against 1 ns (tt, one run each), and the counter's testbench uses 2 ns. It leaves out the test switches' on-resistance and the op-amps' output resistance and second poles, and its limiter is a Van der Pol conductance sized for a 0.26 V differential peak, not the PMOS limiter itself.
 
 ## Counter
 
-COUNTER
+The counter counts both edges of the comparator, so the count does not depend on its duty cycle. Each comparator phase must outlast one clock period for the two-flop synchroniser; the shortest phase is 176.8 ns on a 2.8 MHz sine (row `comparator_phase`), faster than the fastest loop at code 14 (546 edges, 2.73 MHz, ff_cold). count[9:0] holds up to 1023, and the highest count through the model is 730 (ff_cold, code 0).
+
+| check | figure |
+|---|---|
+| testbench on the model, codes 0, 14 and 31, reset in a window, second start, comparator edges on clock edges | 0 failures |
+| outputs unknown during or after reset with unknown and toggling inputs | 0 |
+| route violations after the stock flow's detailed routing | 0 |
+| worst setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, 5 % derate, 100 ns clock | 78.3 ns |
+| worst hold slack, same corners, 0.1 ns hold margin | 0.102 ns |
+
+The routed counter has 156 cells with 26 flops (a single run of `signoff sim signoff/ladder.toml counter_flow` while it was built).
 
 ## Layout
 
 ![op-amp layout](opamp_layout.png)
 
-OPAMP
+The op-amp is drawn by `layout/opamp.py` with the kit's PCells (29,208 um2, 141 fingers with dummies) and placed five times. Its own sign-off (`signoff/opamp.toml`, same run) has zero DRC errors, an LVS match, and on Magic's extraction a DC gain of 67.4 to 74.2 dB and a unity-gain frequency of 110.4 to 201.0 MHz into the INT5 load. Our own script measures a worst N+ distance to a substrate tie of 7.1 um (LU.b) and no wide-metal spacing violation.
