@@ -187,3 +187,22 @@ No slack for each corner in the stock flow's reports
    The finish report gives one merged setup figure, and this OpenSTA's ``report_worst_slack`` takes
    no corner. A hook after the final report writes ``report_checks`` for each corner, and the flow
    bench takes the worst of both.
+
+Noise density record found no spectrum
+   Right after ``noise`` the current plot is ``noise2``, which holds only the integrated figures, so
+   ``wrdata`` of ``onoise_spectrum`` found nothing. The bench now writes
+   ``noise1.onoise_spectrum``.
+
+Noise record refused a sweep that stops short of 2 MHz
+   ngspice's ``.noise`` sweep ends at 1.995 MHz, the last grid point below the stop frequency, while
+   the AC sweep reaches its stop. The record's collector now asks for at least 1.9 MHz.
+
+Notch depth from a parabola was meaningless
+   On a synthetic response the vertex of a parabola through three grid points gave a depth far
+   below the true one. The depth now comes from the deepest grid point, and only the notch
+   frequency from the parabola.
+
+Response record's collector missing after a rename
+   The collector script was renamed while the four-corner trim run of ``make record-response`` was
+   running, so the target's second step failed. The collector was run by hand on the same run
+   folder, and the target names the new script.

@@ -239,12 +239,12 @@ ngspice deck or one command bench with all its decks and Icarus runs.
      - under 0.3
      - 0.5
      - 1 to 4
-   * - Project tests (``tests/all.tcl``, whose model tests run six Icarus runs side by side), timed
+   * - Project tests (``tests/all.tcl``, whose model tests run seven Icarus runs side by side), timed
        alone after the CI run, without ``make build``
      - 1
      - 1.2
      - 2
-     - 1 to 6
+     - 1 to 7
    * - Outside CI: ``make record-response`` (``trim`` at four corners)
      - 4
      - 15.1 to 20.3
