@@ -74,15 +74,15 @@ def thd(output):
     amplitude = table("thd_amplitude.csv")
     frequency = table("thd_frequency.csv")
     fig, (left, right) = plt.subplots(1, 2, figsize=(6.4, 3.2), dpi=100, sharey=True)
-    left.plot([2 * number(row, "amplitude_v") for row in amplitude],
+    left.plot([number(row, "amplitude_v") for row in amplitude],
               [number(row, "thd_db") for row in amplitude], "o-")
-    left.set_xlabel("amplitude (V peak-to-peak differential)")
+    left.set_xlabel("amplitude (V peak, differential)")
     left.set_ylabel("THD (dB)")
     left.set_title("500 kHz", fontsize=9)
     right.semilogx([number(row, "frequency_khz") for row in frequency],
                    [number(row, "thd_db") for row in frequency], "o-")
     right.set_xlabel("frequency (kHz)")
-    right.set_title("0.6 V peak-to-peak", fontsize=9)
+    right.set_title("0.3 V peak (0.6 V peak-to-peak)", fontsize=9)
     for axes in (left, right):
         axes.grid(True, which="both", alpha=0.3)
         axes.axhline(-60.0, color="grey", linestyle=":")
