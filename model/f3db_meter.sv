@@ -1,7 +1,8 @@
 // -3 dB frequency of a real-number filter model, measured with sine tones as a lab would.
-// Each tone runs in windows of whole periods until two windows give the same amplitude, the
-// gain is taken against a tone at REFERENCE_HZ, and the -3.0103 dB crossing between LOW_HZ and
-// HIGH_HZ is found by regula falsi on log frequency. Any failure sets failed and never a figure.
+// Each tone runs in windows of about whole periods, each fitted with a sine and a cosine, until
+// two windows give the same amplitude. The gain is taken against a tone at REFERENCE_HZ, and the
+// -3.0103 dB crossing between LOW_HZ and HIGH_HZ is found by regula falsi on log frequency. Any
+// failure sets failed and never a figure.
 `timescale 1ns / 1ps
 
 module f3db_meter #(
