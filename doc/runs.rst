@@ -268,7 +268,9 @@ ngspice deck or one command bench with all its decks and Icarus runs.
 
 The filter's rows took 19.6 minutes and its three faults 5.5 minutes, and the op-amp's sign-off
 under half a minute. The whole of ``.ci/run`` on that clean clone, with nothing else running, took
-26.6 minutes and ended 146 passed, 0 failed, with SIGNOFF PASS for both configurations. The
+26.6 minutes and ended 146 passed, 0 failed, with SIGNOFF PASS for both configurations. A second
+run on commit 6b7cd79, after comment, plot and pending-list changes only, took 27.9 minutes (20.4
+for the filter's rows, 5.8 for its faults) with the same result. The
 longest single run, the ``trim`` bench at ff_cold, sets the length of the row check, and the other
 benches fill the remaining cores beside it.
 
