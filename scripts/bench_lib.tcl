@@ -38,10 +38,64 @@ proc bench::simulate {folder name text} {
     return $output
 }
 
-# Reads 'name = number' from a log; a missing or unparsed figure fails the bench.
-proc bench::figure {output name} {
+# Reads 'name = number' from a log; a missing or unparsed figure is an error.
+proc bench::value {output name} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
-        fail "the log has no figure '$name'"
+        error "the log has no figure '$name'"
     }
     return $value
+}
+
+# The same, failing the bench.
+proc bench::figure {output name} {
+    if {[catch {value $output $name} result]} { fail $result }
+    return $result
+}
+
+# vvp exits 0 after $error and after running out of events, so a log must also hold no
+# FATAL or ERROR line and must end with the testbench's own $finish.
+proc bench::check_icarus_log {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set bad [regexp -all -inline -line {^(?:FATAL|ERROR|Error|VVP error).*$} $text]
+    if {[llength $bad] > 0} {
+        error "[lindex $bad 0] (see $path)"
+    }
+    if {![regexp -line {\$finish called} $text]} {
+        error "the simulation stopped before its end (see $path)"
+    }
+}
+
+# Compiles sources with iverilog in folder; returns the image. A failure is an error.
+proc bench::icarus_compile {folder name sources {includes {}}} {
+    file mkdir $folder
+    set image [file join $folder $name.vvp]
+    set compile_log [file join $folder $name.compile.log]
+    set flags [lmap include $includes { string cat -I $include }]
+    if {[catch {exec iverilog -g2012 {*}$flags -o $image {*}$sources >& $compile_log} message]} {
+        error "iverilog failed on $name: $message (see $compile_log)"
+    }
+    return $image
+}
+
+# Runs an image with vvp into folder/log.log; returns the log's path. A failure is an error.
+proc bench::icarus_run {folder log image {plusargs {}}} {
+    set log [file join $folder $log.log]
+    if {[catch {exec vvp -n $image {*}$plusargs >& $log} message]} {
+        error "vvp failed on [file tail $image]: $message (see $log)"
+    }
+    check_icarus_log $log
+    return $log
+}
+
+proc bench::icarus {folder name sources {includes {}} {plusargs {}}} {
+    icarus_run $folder $name [icarus_compile $folder $name $sources $includes] $plusargs
+}
+
+proc bench::read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
 }

@@ -4,6 +4,7 @@
 namespace eval counter_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
+source [file join $counter_bench::root scripts bench_lib.tcl]
 
 # Reads one 'name = count' line from a log. The figure must stand exactly once and be a
 # whole number, so a garbled or repeated line never reads as a pass.
@@ -32,44 +33,6 @@ proc counter_bench::read_log {path name} {
     return [figure $text $name]
 }
 
-# vvp exits 0 after $error and after running out of events, so the log must also hold no
-# FATAL or ERROR line and must end with the bench's own $finish.
-proc counter_bench::check_log {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set bad [regexp -all -inline -line {^(?:FATAL|ERROR|Error|VVP error).*$} $text]
-    if {[llength $bad] > 0} {
-        error "[lindex $bad 0] (see $path)"
-    }
-    if {![regexp -line {\$finish called} $text]} {
-        error "the simulation stopped before its end (see $path)"
-    }
-}
-
-# Compiles one testbench with the counter and runs it; returns the path of its log.
-proc counter_bench::simulate {work name sources} {
-    variable root
-    set image [file join $work $name.vvp]
-    set log [file join $work $name.log]
-    set here [pwd]
-    cd $root
-    set compile_log [file join $work $name.compile.log]
-    set status [catch {exec iverilog -g2012 -I model -o $image {*}$sources >& $compile_log} message]
-    cd $here
-    if {$status} {
-        error "iverilog failed on $name: $message (see $compile_log)"
-    }
-    set started [clock seconds]
-    set status [catch {exec vvp -n $image >& $log} message]
-    puts stderr "$name took [expr {[clock seconds] - $started}] s, log in $log"
-    if {$status} {
-        error "vvp failed on $name: $message (see $log)"
-    }
-    check_log $log
-    return $log
-}
-
 proc counter_bench::run {} {
     if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
         error "SIGNOFF_DIR is not set; run this bench through signoff"
@@ -77,8 +40,12 @@ proc counter_bench::run {} {
     set work [file normalize $::env(SIGNOFF_DIR)]
     file mkdir $work
 
-    set bench [simulate $work counter_tb {model/counter_tb.sv model/ladder_model.sv rtl/counter.sv}]
-    set reset [simulate $work counter_reset_tb {model/counter_reset_tb.sv rtl/counter.sv}]
+    variable root
+    set model [file join $root model]
+    set counter [file join $root rtl counter.sv]
+    set bench [bench::icarus $work counter_tb [list [file join $model counter_tb.sv] \
+        [file join $model ladder_model.sv] $counter] [list $model]]
+    set reset [bench::icarus $work counter_reset_tb [list [file join $model counter_reset_tb.sv] $counter]]
 
     set failures [read_log $bench failures]
     set unknown [read_log $reset unknown_outputs]

@@ -120,25 +120,18 @@ proc model::parameters {output} {
     variable loop_amplitude
     set result [dict create]
     foreach {name file instance} $resistors {
-        dict set result $name [number $output resistor_$name]
+        dict set result $name [bench::value $output resistor_$name]
     }
     dict set result RNEG [expr {8 * [dict get $result RSEG]}]
     dict unset result RSEG
     foreach {name nominal} $banks {
-        dict set result $name [number $output bank_$name]
+        dict set result $name [bench::value $output bank_$name]
     }
-    dict set result OPAMP_GAIN_DB [number $output opamp_dc_gain_db]
-    dict set result OPAMP_UGF_HZ [number $output opamp_ugf_hz]
-    dict set result CSUM [expr {[number $output opamp_input_f] + $wire_sum}]
+    dict set result OPAMP_GAIN_DB [bench::value $output opamp_dc_gain_db]
+    dict set result OPAMP_UGF_HZ [bench::value $output opamp_ugf_hz]
+    dict set result CSUM [expr {[bench::value $output opamp_input_f] + $wire_sum}]
     dict set result LOOP_AMPLITUDE $loop_amplitude
     return $result
-}
-
-proc model::number {output name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
-        error "the block runs gave no figure '$name'"
-    }
-    return $value
 }
 
 proc model::write_parameters {path parameters} {
@@ -151,6 +144,12 @@ proc model::write_parameters {path parameters} {
         puts $file [format "    .%s(%.9g)%s" $name [dict get $parameters $name] $tail]
     }
     close $file
+}
+
+# the model and a top of model/
+proc model::sources {top} {
+    global root
+    lmap name [list ladder_model.sv f3db_meter.sv $top] { file join $root model $name }
 }
 
 proc model::error_pct {model transistor} {
@@ -170,23 +169,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {model::parameters $blocks} parameters]} { bench::fail $parameters }
     set opamp_gain_db [dict get $parameters OPAMP_GAIN_DB]
     set opamp_ugf_hz [dict get $parameters OPAMP_UGF_HZ]
-    set opamp_input [bench::figure $blocks opamp_input_f]
+    set opamp_input [expr {[dict get $parameters CSUM] - $model::wire_sum}]
 
     # the model
     model::write_parameters [file join $folder ladder_parameters.svh] $parameters
 
-    set model_log [file join $folder model.log]
-    set sources [lmap name {ladder_model.sv f3db_meter.sv f3db_top.sv} { file join $root model $name }]
-    if {[catch {exec iverilog -g2012 -I $folder -o [file join $folder model.vvp] {*}$sources 2>@1} message]} {
-        bench::fail "iverilog failed: $message"
+    if {[catch {bench::icarus $folder model [model::sources f3db_top.sv] [list $folder] \
+            [list +code=$model::code]} model_log]} {
+        bench::fail $model_log
     }
-    if {[catch {exec vvp -n [file join $folder model.vvp] +code=$model::code > $model_log 2>@1} message]} {
-        bench::fail "the model run failed (see $model_log)"
-    }
-    set file [open $model_log]
-    set model_output [read $file]
-    close $file
-    set model_mhz [bench::figure $model_output model_f3db_mhz]
+    set model_mhz [bench::figure [bench::read_file $model_log] model_f3db_mhz]
 
     # the transistors
     set filter [bench::simulate $folder filter [model::filter_deck $header $netlist]]

@@ -13,25 +13,22 @@ namespace eval range {
     variable target 2e6
 }
 
-# Compiles a model top with the parameters in folder and returns the executable.
+# Writes the parameters into folder and compiles a model top there; returns the image.
 proc range::compile {folder top parameters} {
-    global root
     file mkdir $folder
     model::write_parameters [file join $folder ladder_parameters.svh] $parameters
-    set sources [list [file join $root model ladder_model.sv] [file join $root model f3db_meter.sv] \
-        [file join $root model $top]]
-    set executable [file join $folder [file rootname $top].vvp]
-    if {[catch {exec iverilog -g2012 -I $folder -o $executable {*}$sources 2>@1} message]} {
-        bench::fail "iverilog failed on $top: $message"
+    if {[catch {bench::icarus_compile $folder [file rootname $top] [model::sources $top] [list $folder]} image]} {
+        bench::fail $image
     }
-    return $executable
+    return $image
 }
 
-proc range::run {executable code name} {
-    if {[catch {exec vvp -n $executable +code=$code 2>@1} output]} {
-        bench::fail "the model failed at code $code: $output"
+proc range::run {image code name} {
+    set folder [file dirname $image]
+    if {[catch {bench::icarus_run $folder [file rootname [file tail $image]]_$code $image [list +code=$code]} log]} {
+        bench::fail "the model failed at code $code: $log"
     }
-    return [bench::figure $output $name]
+    return [bench::figure [bench::read_file $log] $name]
 }
 
 set folder [bench::setting SIGNOFF_DIR]
@@ -44,14 +41,14 @@ set corner_log [bench::simulate $folder blocks [model::block_deck $header $netli
 set room_log [bench::simulate $folder blocks_27c [model::block_deck $header $netlist 27]]
 foreach {name log} [list corner $corner_log room $room_log] {
     if {[catch {model::parameters $log} parameters]} { bench::fail $parameters }
-    set executable($name) [range::compile [file join $folder $name] \
+    set image($name) [range::compile [file join $folder $name] \
         [expr {$name eq "corner" ? "f3db_top.sv" : "count_top.sv"}] $parameters]
 }
 
 # counts at 27 C
 set counts [dict create]
 foreach code $range::count_codes {
-    dict set counts $code [expr {int([range::run $executable(room) $code model_count])}]
+    dict set counts $code [expr {int([range::run $image(room) $code model_count])}]
 }
 set count14 [dict get $counts 14]
 if {[catch {exec tclsh [file join $root scripts trim.tcl] $count14 $range::target 2> [file join $folder trim.log]} chosen]} {
@@ -66,7 +63,7 @@ set worst 0.0
 set lowest 1e9
 set highest 0.0
 for {set code 0} {$code < 32} {incr code} {
-    set f3db [range::run $executable(corner) $code model_f3db_mhz]
+    set f3db [range::run $image(corner) $code model_f3db_mhz]
     set predicted [expr {[trim::predict $count14 $code] / 1e6}]
     set error [expr {($predicted - $f3db) / $f3db * 100.0}]
     set worst [expr {max($worst, abs($error))}]

@@ -44,15 +44,15 @@ test counter_bench-figure-absent {a missing log fails} -body {
 # simulation logs
 
 test counter_bench-log-clean {a finished log passes} -body {
-    counter_bench::check_log [case failing]
+    bench::check_icarus_log [case failing]
 } -result {}
 
 test counter_bench-log-fatal {a FATAL line fails} -body {
-    counter_bench::check_log [case fatal]
+    bench::check_icarus_log [case fatal]
 } -returnCodes error -match glob -result {FATAL: *trim or test is unknown*}
 
 test counter_bench-log-unfinished {a log without the final finish fails} -body {
-    counter_bench::check_log [case cut]
+    bench::check_icarus_log [case cut]
 } -returnCodes error -match glob -result {*stopped before its end*}
 
 # environment

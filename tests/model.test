@@ -157,7 +157,7 @@ test model-3.4 {a missing or garbled block-run figure is an error} -body {
     append log "opamp_dc_gain_db = 70\nopamp_ugf_hz = 1.4e8\nopamp_input_f = 4.8e-13\n"
     list [catch {model::parameters [string map {"= 70" "= seventy"} $log]} message] $message \
         [catch {model::parameters [string map {"opamp_ugf_hz = 1.4e8" ""} $log]} message] $message
-} -result {1 {the block runs gave no figure 'opamp_dc_gain_db'} 1 {the block runs gave no figure 'opamp_ugf_hz'}}
+} -result {1 {the log has no figure 'opamp_dc_gain_db'} 1 {the log has no figure 'opamp_ugf_hz'}}
 
 foreach name [dict keys $runs] { finish $name }
 file delete -force $work
