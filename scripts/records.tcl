@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts synth.tcl]
+source [file join $root scripts waveform.tcl]
 
 namespace eval records {
     variable corners {tt ss_cold ss_hot ff_cold}
@@ -25,23 +26,10 @@ proc records::read_text {path} {
     return $text
 }
 
-# Reads the first two columns of a wrdata file; every line must hold two numbers.
+# The first two columns of a wrdata file, through the trim bench's own reader.
 proc records::read_columns {path} {
-    set first {}
-    set second {}
-    set number 0
-    foreach line [split [read_text $path] \n] {
-        incr number
-        if {[string trim $line] eq ""} { continue }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] < 2 || ![string is double -strict [lindex $fields 0]] || ![string is double -strict [lindex $fields 1]]} {
-            fail "line $number of $path is not two numbers: $line"
-        }
-        lappend first [lindex $fields 0]
-        lappend second [lindex $fields 1]
-    }
-    if {[llength $first] < 16} { fail "$path holds [llength $first] points, too few" }
-    list $first $second
+    if {[catch {waveform::read $path} columns]} { fail $columns }
+    return $columns
 }
 
 # 'name = number' from a log; a missing figure fails.
