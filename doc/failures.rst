@@ -206,3 +206,9 @@ Response record's collector missing after a rename
    The collector script was renamed while the four-corner trim run of ``make record-response`` was
    running, so the target's second step failed. The collector was run by hand on the same run
    folder, and the target names the new script.
+
+Model's -3 dB search lost the crossing at ff_cold, code 0
+   The trim-range record's first run stopped at ff_cold, because bcs passives at code 0 put the
+   model's f3dB at 3.35 MHz, above the meter's bracket of 1 to 3 MHz, and the meter rightly refused
+   to report a figure. The bracket is now 0.8 to 4 MHz, which holds f3dB at every code and corner
+   while the response stays far below -3 dB up to 4 MHz.

@@ -26,7 +26,7 @@ Each integrator's capacitor is a trim bank, C(code) = Cnom (0.725806 + code/56),
 |---|---|---|
 | vinp, vinn | input | differential input, common mode at vcm, 0.6 Vpp differential full scale |
 | voutp, voutn | output | differential output into the ADC (2 pF per side) |
-| vcm | output | common-mode voltage made inside (0.402 V at tt in the `power` bench of the sign-off run, extracted op-amp), for the input driver |
+| vcm | output | common-mode voltage made inside (0.402 V at tt in the `power` bench of the sign-off run below, extracted op-amp), for the input driver |
 | trim4 .. trim0 | input | static trim code, vdd or vss |
 | test | input | high: INT4 and INT5 run as the test oscillator |
 | iref | input | 20 uA reference current pushed into the pin |
@@ -82,7 +82,7 @@ Every row of the specification is built and met, the pending list is empty, and 
 
 ![op-amp layout](doc/opamp_layout.png)
 
-`layout/opamp.py` draws the op-amp with the kit's PCells (29,208 um2, 141 fingers with dummies). `signoff run signoff/opamp.toml` on this landing passes with zero DRC errors, an LVS match and its open-loop rows on Magic's extraction:
+`layout/opamp.py` draws the op-amp with the kit's PCells (29,208 um2, 141 fingers with dummies). `signoff run signoff/opamp.toml` in the same CI run passes with zero DRC errors, an LVS match and its open-loop rows on Magic's extraction:
 
 | corner | DC gain (at least 60 dB) | unity-gain frequency (at least 110 MHz) |
 |---|---|---|

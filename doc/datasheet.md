@@ -12,7 +12,7 @@ The figures below say where they come from. "Transistors, op-amp extracted" mean
 |---|---|---|
 | vinp, vinn | input | differential input, common mode at vcm |
 | voutp, voutn | output | differential output into the ADC |
-| vcm | output | common-mode voltage made inside, for the input driver |
+| vcm | output | common-mode voltage made inside (0.402 V at tt in the `power` bench of the sign-off run named under Performance, op-amp extracted), for the input driver |
 | trim4 .. trim0 | input | static trim code, at vdd or vss |
 | test | input | high: INT4 and INT5 run as the test oscillator, the comparator is biased |
 | iref | input | 20 uA reference current pushed into the pin |
@@ -253,9 +253,11 @@ The script predicts f3dB(14) = 0.898 count / 200 us and scales it by the bank's 
 
 | quantity | value |
 |---|---|
-| bank range around mid-scale | 27.6 % either way |
-| step between codes | 1.78 % of Cnom |
-| count at tt, code 14 | 444 (transistors, op-amp extracted) |
+| bank range around mid-scale | 27.6 % either way, 27.58 % at least (row `bank_range`, trim bank schematic) |
+| largest step between codes | 1.82 % of mid-scale (row `bank_step`, trim bank schematic) |
+| count at tt, code 14 | 444 (row `f3db`'s run, transistors, op-amp extracted) |
+
+The rows named here come from the sign-off run above.
 
 ![f3dB against code and the count against f3dB, through the model](plots/trim.png)
 
