@@ -121,7 +121,7 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make plots` | the datasheet's plots in `doc/plots` from `doc/records` (matplotlib in a venv of its own under `build/`) |
 | `make datasheet-table RUN="..."` | the datasheet's table of every row at every corner, from the last sign-off run |
 
-CI runs `.ci/run`, which installs what is missing and calls `make test`. The whole of CI took 26.6 and 27.9 minutes in two clean-clone runs on 8 cores on this landing, as the CPU table in `doc/runs.rst` shows.
+CI runs `.ci/run`, which installs what is missing and calls `make test`. The whole of CI took 26.6, 27.9 and about 29 minutes in three clean-clone runs on 8 cores on this landing, the last on its final code, as the CPU table in `doc/runs.rst` shows.
 
 ## Files
 
