@@ -272,8 +272,8 @@ under half a minute. The whole of ``.ci/run`` on that clean clone, with nothing 
 run on commit 6b7cd79, after comment, plot and pending-list changes only, took 27.9 minutes (20.4
 for the filter's rows, 5.8 for its faults) with the same result, and a third on commit d88aad2,
 after the command benches came to share one Icarus runner, took about 29 minutes (22.4 for the
-rows, 5.3 for the faults), again 146 passed, 0 failed. The runs differ by the other work on the
-machine, not by their benches. The
+rows, 5.3 for the faults), again 146 passed, 0 failed, with nothing else running. Why it took longer than the first two
+was not traced, and it leaves a minute under the 30-minute aim. The
 longest single run, the ``trim`` bench at ff_cold, sets the length of the row check, and the other
 benches fill the remaining cores beside it.
 
