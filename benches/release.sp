@@ -25,7 +25,7 @@ rdriven driven vinn 200
 cadcp voutp 0 2p
 cadcn voutn 0 2p
 ccmp cmp_out 0 5f
-xdut vinp vinn voutp voutn vcm 0 vdd vdd vdd 0 0 iref cmp_out vdd 0 ladder
+xdut vinp vinn voutp voutn vcm 0 vdd vdd vdd 0 0 0 iref cmp_out vdd 0 ladder
 
 shold1p xdut.y1p rail hold 0 holdsw
 shold1n xdut.y1n rail hold 0 holdsw
