@@ -9,7 +9,12 @@
 .include ../circuits/capbank.spice
 .include ../circuits/testsw.spice
 .include ../circuits/comparator.spice
+.include ../circuits/branch.spice
+.include ../circuits/leadseg.spice
 .param vdd=1.2
+
+* passband mode of every copy, 1 for the 10 MHz mode
+.param band10=0
 
 * The bench frame once per copy, since its own file names its nodes globally:
 * input driver of 200 ohm around vcm, ADC and counter loads, code 14, test low.
@@ -25,7 +30,8 @@ rdriven driven vinn 200
 cadcp voutp 0 2p
 cadcn voutn 0 2p
 ccmp cmp_out 0 5f
-xdut vinp vinn voutp voutn vcm 0 vdd vdd vdd 0 0 0 iref cmp_out vdd 0 ladder
+bband bw10 0 v = v(vdd) * band10
+xdut vinp vinn voutp voutn vcm 0 vdd vdd vdd 0 0 bw10 iref cmp_out vdd 0 ladder
 
 shold1p xdut.y1p rail hold 0 holdsw
 shold1n xdut.y1n rail hold 0 holdsw
@@ -102,5 +108,33 @@ let err_late_mv = err_late[last] / 1m
 print release_high_ok release_low_ok late_iref_ok
 print settle_high_us settle_low_us settle_late_us
 print err_high_mv err_low_mv err_late_mv
+
+* the same in the 10 MHz mode, where the op-amps run from the self-biased reference
+alterparam band10=1
+reset
+tran 10n 26u 0 20n
+
+* worst distance of the ten outputs from vcm, in each copy
+foreach copy high low late
+  let err_{$copy} = 0 * time
+  foreach node xdut.y1p xdut.y1n xdut.y2p xdut.y2n xdut.y3p xdut.y3n xdut.y4p xdut.y4n voutp voutn
+    let d = abs(v(x{$copy}.{$node}) - v(x{$copy}.vcm))
+    let err_{$copy} = (err_{$copy} + d + abs(err_{$copy} - d)) / 2
+  end
+end
+
+let last = length(time) - 1
+let release_high_10m_ok = err_high[last] lt 0.05
+let release_low_10m_ok = err_low[last] lt 0.05
+let late_iref_10m_ok = err_late[last] lt 0.05
+let settle_high_10m_us = (vecmax(time * (err_high gt 0.05)) - 5u) / 1u
+let settle_low_10m_us = (vecmax(time * (err_low gt 0.05)) - 5u) / 1u
+let settle_late_10m_us = (vecmax(time * (err_late gt 0.05)) - 6u) / 1u
+let err_high_10m_mv = err_high[last] / 1m
+let err_low_10m_mv = err_low[last] / 1m
+let err_late_10m_mv = err_late[last] / 1m
+print release_high_10m_ok release_low_10m_ok late_iref_10m_ok
+print settle_high_10m_us settle_low_10m_us settle_late_10m_us
+print err_high_10m_mv err_low_10m_mv err_late_10m_mv
 .endc
 .end

@@ -212,3 +212,21 @@ Model's -3 dB search lost the crossing at ff_cold, code 0
    model's f3dB at 3.35 MHz, above the meter's bracket of 1 to 3 MHz, and the meter rightly refused
    to report a figure. The bracket is now 0.8 to 4 MHz, which holds f3dB at every code and corner
    while the response stays far below -3 dB up to 4 MHz.
+
+10 MHz mode
+-----------
+
+Passband peaking of 1.3 dB in the first 10 MHz network
+   The first cut kept the 2 MHz mode's lead resistors, less a little for INT2 to INT4, and peaked
+   1.3 dB at 7.5 MHz (tt, ``mode_ratio``'s deck with the AC sweep of both modes). The peaking did
+   not move with the predistortion, so it was phase, not gain. Inside the filter the op-amps'
+   unity gain read 111 MHz into the 10 MHz mode's loads, against 139 MHz into the 2 MHz load, and
+   the branch switches add up to 1 pF on a summing node, so the lag term about doubles. Each
+   integrator now has a lead segment of its own that the 2 MHz mode shorts, which brings every
+   lead to about twice the 2 MHz value. The 10 MHz response at tt then lies within 0.03 dB of the
+   2 MHz response scaled by five up to 0.9 f3dB.
+
+Operating point of the 10 MHz mode failed at ff_cold
+   Gmin and source stepping both failed, and the transient fallback stopped on a time step too
+   small. The bench frame now gives the ten outputs and ten summing nodes a nodeset at 0.4 V, after
+   which source stepping converges at every corner.
