@@ -43,8 +43,10 @@ plot: build/gds/opamp.gds
 synth:
 	$(TCLSH) scripts/synth.tcl
 
+# make trim COUNT=N TARGET=HZ [MODE=2m|10m]; 2m unless the command line gives MODE (the environment does not)
+MODE := 2m
 trim:
-	@$(TCLSH) scripts/trim.tcl "$(COUNT)" "$(TARGET)"
+	@$(TCLSH) scripts/trim.tcl "$(COUNT)" "$(TARGET)" "$(MODE)"
 
 # LU.b and wide-metal spacing measured by our own script
 layout-rules:
@@ -104,14 +106,16 @@ clean:
 
 # Outside CI: long records on the transistors with the extracted op-amp, kept in doc/records
 RECORDS := build/records
+# cores for the four-corner records; make record-trim-range RECORD_JOBS=2 on a smaller machine
+RECORD_JOBS := 4
 THD_BENCHES := thd_500k_150m thd_500k_300m thd_500k_450m thd_500k_600m \
 	thd_100k_300m thd_300k_300m thd_1m_300m thd_1m5_300m thd_1m9_300m
-.PHONY: records record-response record-noise record-thd record-trim-range
+.PHONY: records record-response record-noise record-thd record-trim-law record-trim-range record-offset
 
-records: record-response record-noise record-thd record-trim-range
+records: record-response record-noise record-thd record-trim-law record-trim-range record-offset
 
 record-response: build
-	signoff sim $(CONFIG) trim --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out $(RECORDS)/response
+	signoff sim $(CONFIG) trim --corner tt,ss_cold,ss_hot,ff_cold -j $(RECORD_JOBS) --out $(RECORDS)/response
 	$(TCLSH) scripts/records.tcl response $(RECORDS)/response doc/records
 
 record-noise: build
@@ -122,7 +126,21 @@ record-thd: build
 	signoff sim benches/records.toml $(THD_BENCHES) --corner tt -j 2 --out $(RECORDS)/thd
 	$(TCLSH) scripts/records.tcl thd $(RECORDS)/thd doc/records
 
+# f3dB at every code on the transistors at tt, and the trim law's fixed term fitted to it
+record-trim-law: build
+	signoff sim benches/records.toml trim_law --corner tt --out $(RECORDS)/trim_law
+	$(TCLSH) scripts/trim_law_fit.tcl table $(RECORDS)/trim_law doc/records/trim_law.csv
+
+# Output offset and common mode at tt over 30 fixed-seed mismatch samples, in the mode MODE (2m
+# unless given; 10m sets the frame's bw10 once benches/ip_frame.spice takes it)
+OFFSET_AT_2m :=
+OFFSET_AT_10m := --at bw10=1
+record-offset: build
+	@case "$(MODE)" in 2m|10m) ;; *) echo "record-offset: MODE must be 2m or 10m, got '$(MODE)'" >&2; exit 2;; esac
+	signoff sim benches/records.toml offset --corner tt --samples 30 $(OFFSET_AT_$(MODE)) -j $(RECORD_JOBS) --out $(RECORDS)/offset_$(MODE)
+	$(TCLSH) scripts/offset_table.tcl $(MODE) $(RECORDS)/offset_$(MODE) doc/records/offset.csv
+
 # f3dB over the whole bank and the trim script's prediction, through the model at each corner
 record-trim-range: build
-	signoff sim benches/model_records.toml trim_range --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out $(RECORDS)/trim_range
+	signoff sim benches/model_records.toml trim_range --corner tt,ss_cold,ss_hot,ff_cold -j $(RECORD_JOBS) --out $(RECORDS)/trim_range
 	$(TCLSH) scripts/trim_range_table.tcl $(RECORDS)/trim_range doc/records/trim_range.csv

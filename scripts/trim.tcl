@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Trim code from the tester's count: tclsh scripts/trim.tcl COUNT TARGET
+# Trim code from the tester's count: tclsh scripts/trim.tcl COUNT TARGET [MODE]
+# MODE 2m (the default) trims for the 2 MHz mode, 10m picks the code for the 10 MHz mode.
 
 namespace eval trim {
     # f3dB over the loop frequency. The prototype gives sqrt(L4 C5*) = 0.883, and the typical
@@ -14,6 +15,17 @@ namespace eval trim {
     # bank law, the same as circuits/capbank.spice
     variable bank_fixed 0.725806
     variable bank_step [expr {1 / 56.0}]
+
+    # What the op-amps and the ladder add to the bank that does not scale with the code, in the
+    # bank's unit: f3dB ~ 1 / (bank(code) + bank_extra). Fitted at tt on the transistors over all
+    # 32 codes (make record-trim-law, doc/records/trim_law.csv), where the bank law alone was
+    # 0.62 % off at code 0 and 0.44 % at code 31. It is negative: f3dB moves with the code a little
+    # more than the bank's capacitance does.
+    variable bank_extra -0.017848
+
+    # 10 MHz f3dB over 2 MHz f3dB at the same code and count
+    variable modes {2m 10m}
+    variable k10 5.0 ;# the design ratio, until fitted at tt on the 10 MHz circuit
 }
 
 proc trim::fail {message} {
@@ -28,21 +40,37 @@ proc trim::bank {code} {
     expr {$bank_fixed + $code * $bank_step}
 }
 
+# 2 MHz f3dB at a code from the count at code 14
 proc trim::predict {count code} {
     variable k
     variable window
     variable code_measured
+    variable bank_extra
     set f3db_measured [expr {$k * $count / $window}]
-    expr {$f3db_measured * [bank $code_measured] / [bank $code]}
+    expr {$f3db_measured * ([bank $code_measured] + $bank_extra) / ([bank $code] + $bank_extra)}
 }
 
-# Returns the code for COUNT and TARGET, or exits 2 with a message.
+# f3dB in a mode at a code from the count at code 14
+proc trim::predict_mode {count code mode} {
+    variable k10
+    switch -- $mode {
+        2m { predict $count $code }
+        10m { expr {[predict $count $code] * $k10} }
+        default { error "no mode '$mode'" }
+    }
+}
+
+# Returns the code for COUNT, TARGET and MODE (2m where it is left out), or exits 2 with a message.
 proc trim::main {argv} {
     # argument checks
-    if {[llength $argv] != 2} {
-        trim::fail "usage: tclsh scripts/trim.tcl COUNT TARGET"
+    if {[llength $argv] != 2 && [llength $argv] != 3} {
+        trim::fail "usage: tclsh scripts/trim.tcl COUNT TARGET \[MODE\], MODE one of $trim::modes (2m if left out)"
     }
-    lassign $argv count_text target
+    lassign $argv count_text target mode
+    if {[llength $argv] == 2} { set mode 2m }
+    if {$mode ni $trim::modes} {
+        trim::fail "MODE must be one of $trim::modes, got '$mode'"
+    }
 
     # scan %d keeps a leading zero decimal, where expr would read octal
     if {![regexp {^[0-9]+$} $count_text]} {
@@ -65,17 +93,19 @@ proc trim::main {argv} {
     # nearest code
     set best 0
     for {set code 1} {$code <= $trim::code_max} {incr code} {
-        if {abs([trim::predict $count $code] - $target) < abs([trim::predict $count $best] - $target)} {
+        if {abs([trim::predict_mode $count $code $mode] - $target) < abs([trim::predict_mode $count $best $mode] - $target)} {
             set best $code
         }
     }
-    set predicted [expr {[trim::predict $count $best]}]
+    set predicted [expr {[trim::predict_mode $count $best $mode]}]
     set error [expr {$predicted / $target - 1.0}]
-    puts stderr [format "trim: count %d, f3dB at code %d %.4g Hz, code %d predicts %.4g Hz (%+.2f%%)" \
-        $count $trim::code_measured [trim::predict $count $trim::code_measured] $best $predicted [expr {100 * $error}]]
+    set label [expr {$mode eq "2m" ? "" : "$mode mode "}]
+    puts stderr [format "trim: count %d, %sf3dB at code %d %.4g Hz, code %d predicts %.4g Hz (%+.2f%%)" \
+        $count $label $trim::code_measured [trim::predict_mode $count $trim::code_measured $mode] $best $predicted [expr {100 * $error}]]
 
     # The f3dB limit is 8 % and the prediction may be 3 % off, so a part predicted
-    # further than 4.5 % from TARGET is refused rather than trimmed.
+    # further than 4.5 % from TARGET is refused rather than trimmed. The 10 MHz mode keeps
+    # the same bound until its own prediction is fitted.
     if {abs($error) > $trim::tolerance} {
         trim::fail [format "code %d leaves the prediction %+.2f%% from TARGET, beyond %.1f%%" \
             $best [expr {100 * $error}] [expr {100 * $trim::tolerance}]]

@@ -6,11 +6,12 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root scripts trim.tcl]
 
-# Returns {status stdout}. stderr is dropped, and exec's note about a failed
+# Returns {status stdout}. stderr is kept in ::stderr_text, and exec's note about a failed
 # child is taken off stdout.
+set stderr_file [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] trim_test.[pid].err]
 proc trim {args} {
     set status 0
-    if {[catch {exec [info nameofexecutable] $::script {*}$args 2>/dev/null} output options]} {
+    if {[catch {exec [info nameofexecutable] $::script {*}$args 2> $::stderr_file} output options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
             return -options $options $output
@@ -18,20 +19,32 @@ proc trim {args} {
         set status [lindex $code 2]
         regsub {\n?child process exited abnormally$} $output {} output
     }
+    set file [open $::stderr_file]
+    set ::stderr_text [read $file]
+    close $file
     list $status $output
 }
 
-# Hand arithmetic for the expected codes, with c(n) = 0.725806 + n/56, c(14) = 0.975806
-# and f(n) = 0.898 COUNT / 200 us x c(14) / c(n). The counts are those of the typical
-# transistor run (444) and the same count scaled by the plan's bcs and wcs ratios.
-#   444: f(14) = 1.99356 MHz, f(13) = 1.94533 / 0.957949 = 2.03072, so code 14
-#   549: f(14) = 2.46501 MHz, f(26) = 2.40537 / 1.190092 = 2.02117, f(27) = 2.40537 / 1.207949 = 1.99129, so code 27
-#   367: f(14) = 1.64783 MHz, f(4) = 1.60796 / 0.797235 = 2.01692, f(5) = 1.60796 / 0.815092 = 1.97273, so code 4
+# A refusal: {2 {} 1} when the script exits 2, prints no code and says why on stderr.
+proc refused {args} {
+    lassign [trim {*}$args] status output
+    list $status $output [regexp {(?n)^trim: \S.*$} $::stderr_text]
+}
+
+# Hand arithmetic for the expected codes, with the bank law and its fixed term fitted at tt on the
+# transistors (make record-trim-law): c(n) = 0.725806 + n/56 - 0.017848 = 0.707958 + n/56,
+# c(14) = 0.957958, and f(n) = 0.898 COUNT / 200 us x c(14) / c(n). The counts are those of the
+# typical transistor run (444) and the same count scaled by the plan's bcs and wcs ratios.
+#   444: f(14) = 1.99356 MHz, f(13) = 1.90975 / 0.940101 = 2.03143, so code 14
+#   549: f(14) = 2.46501 MHz, f(26) = 2.36138 / 1.172244 = 2.01441, f(27) = 2.36138 / 1.190101 = 1.98418, so code 26
+#   367: f(14) = 1.64783 MHz, f(4) = 1.57855 / 0.779387 = 2.02538, f(5) = 1.57855 / 0.797244 = 1.98001, so code 5
 
 test trim-1.1 {tt count} -body { trim 444 2e6 } -result {0 14}
-test trim-1.2 {bcs count} -body { trim 549 2e6 } -result {0 27}
-test trim-1.3 {wcs count} -body { trim 367 2e6 } -result {0 4}
+test trim-1.2 {bcs count} -body { trim 549 2e6 } -result {0 26}
+test trim-1.3 {wcs count} -body { trim 367 2e6 } -result {0 5}
 test trim-1.4 {TARGET in plain notation} -body { trim 444 2000000 } -result {0 14}
+test trim-1.5 {MODE 2m is the default} -body { trim 444 2e6 2m } -result {0 14}
+test trim-1.6 {MODE 2m at the bcs count} -body { trim 549 2e6 2m } -result {0 26}
 
 # leading zeros are decimal, never octal (0489 is no octal number)
 test trim-2.1 {0277 as 277} -body {
@@ -42,46 +55,111 @@ test trim-2.3 {0489 as 489} -body {
     expr {[trim 0489 2e6] eq [trim 489 2e6]}
 } -result 1
 
-# input rules
+# input rules, each refused with exit 2 and a message
 set number 0
 foreach bad {0 -5 3.5 {} abc} {
-    test trim-3.[incr number] "COUNT '$bad' refused" -body { trim $bad 2e6 } -result {2 {}}
+    test trim-3.[incr number] "COUNT '$bad' refused" -body { refused $bad 2e6 } -result {2 {} 1}
 }
-foreach bad {0 -5 {} abc} {
-    test trim-3.[incr number] "TARGET '$bad' refused" -body { trim 453 $bad } -result {2 {}}
+foreach bad {0 -5 {} abc Inf} {
+    test trim-3.[incr number] "TARGET '$bad' refused" -body { refused 453 $bad } -result {2 {} 1}
 }
-test trim-3.[incr number] {no arguments} -body { trim } -result {2 {}}
-test trim-3.[incr number] {TARGET missing} -body { trim 453 } -result {2 {}}
-test trim-3.[incr number] {three arguments} -body { trim 453 2e6 1 } -result {2 {}}
+test trim-3.[incr number] {no arguments} -body { refused } -result {2 {} 1}
+test trim-3.[incr number] {TARGET missing} -body { refused 453 } -result {2 {} 1}
+test trim-3.[incr number] {four arguments} -body { refused 453 2e6 2m 1 } -result {2 {} 1}
 
 # Limits of +-4.5 % at the bank ends:
-#   code 31: f = 0.898 x 0.975806 / 1.279377 x COUNT / 200 us = 0.684919 COUNT / 200 us
-#     610 gives 2.08900 MHz (+4.45 %), 611 gives 2.09243 MHz (+4.62 %)
-#   code 0: f = 0.898 x 0.975806 / 0.725806 x COUNT / 200 us = 1.207311 COUNT / 200 us
-#     317 gives 1.91359 MHz (-4.32 %), 316 gives 1.90755 MHz (-4.62 %)
-test trim-4.1 {code 31, just inside} -body { trim 610 2e6 } -result {0 31}
-test trim-4.2 {code 31, just outside} -body { trim 611 2e6 } -result {2 {}}
-test trim-4.3 {code 31, far outside} -body { trim 640 2e6 } -result {2 {}}
-test trim-4.4 {code 0, just inside} -body { trim 317 2e6 } -result {0 0}
-test trim-4.5 {code 0, just outside} -body { trim 316 2e6 } -result {2 {}}
-
-# The counter holds 1023 at most, so a larger count is no reading of it. At TARGET
-# 3.5 MHz, code 31 predicts 0.684919 x 1023 / 200 us = 3.50336 MHz (+0.10 %) and
-# would take 1024 (+0.20 %) if the full scale were not checked first.
-test trim-6.1 {full scale accepted} -body { trim 1023 3.5e6 } -result {0 31}
-test trim-6.2 {above full scale refused} -body { trim 1024 3.5e6 } -result {2 {}}
-test trim-6.3 {far above full scale refused} -body { trim 5000 3.5e6 } -result {2 {}}
-test trim-6.4 {the refusal names the full scale} -body {
-    catch {exec [info nameofexecutable] $::script 1024 3.5e6} message
-    string match {*above the counter's full scale of 1023*} $message
+#   code 31: f = 0.898 x 0.957958 / 1.261529 x COUNT / 200 us = 0.681907 COUNT / 200 us
+#     612 gives 2.08664 MHz (+4.33 %), 613 gives 2.09005 MHz (+4.50 %, a hair beyond)
+#   code 0: f = 0.898 x 0.957958 / 0.707958 x COUNT / 200 us = 1.215109 COUNT / 200 us
+#     315 gives 1.91380 MHz (-4.31 %), 314 gives 1.90772 MHz (-4.61 %)
+test trim-4.1 {code 31, just inside} -body { trim 612 2e6 } -result {0 31}
+test trim-4.2 {code 31, just outside} -body { refused 613 2e6 } -result {2 {} 1}
+test trim-4.3 {code 31, far outside} -body { refused 640 2e6 } -result {2 {} 1}
+test trim-4.4 {code 0, just inside} -body { trim 315 2e6 } -result {0 0}
+test trim-4.5 {code 0, just outside} -body { refused 314 2e6 } -result {2 {} 1}
+test trim-4.6 {the refusal names the bound} -body {
+    refused 613 2e6
+    string match {*beyond 4.5%*} $::stderr_text
 } -result 1
 
-test trim-5.1 {through make from the project root} -body {
+# The counter holds 1023 at most, so a larger count is no reading of it. At TARGET
+# 3.5 MHz, code 31 predicts 0.681907 x 1023 / 200 us = 3.48796 MHz (-0.34 %) and
+# would take 1024 (-0.25 %) if the full scale were not checked first.
+test trim-6.1 {full scale accepted} -body { trim 1023 3.5e6 } -result {0 31}
+test trim-6.2 {above full scale refused} -body { refused 1024 3.5e6 } -result {2 {} 1}
+test trim-6.3 {far above full scale refused} -body { refused 5000 3.5e6 } -result {2 {} 1}
+test trim-6.4 {the refusal names the full scale} -body {
+    refused 1024 3.5e6
+    string match {*above the counter's full scale of 1023*} $::stderr_text
+} -result 1
+
+# The 10 MHz mode: the code whose 2 MHz prediction times K10 = 5.0 lies nearest TARGET.
+#   444: 5 f(14) = 9.9678 MHz, 5 f(13) = 10.1571, so code 14
+#   549: 5 f(26) = 10.0720 MHz (+0.72 %), 5 f(27) = 9.9209 (-0.79 %), so code 26
+#   367: 5 f(4) = 10.1269 MHz, 5 f(5) = 9.9001, so code 5
+#   444 at 9.8 MHz: 5 f(15) = 9.7854 MHz, 5 f(14) = 9.9678, so code 15
+test trim-7.1 {10m, tt count} -body { trim 444 1e7 10m } -result {0 14}
+test trim-7.2 {10m, bcs count} -body { trim 549 1e7 10m } -result {0 26}
+test trim-7.10 {10m, a TARGET off the design ratio} -body { trim 444 9.8e6 10m } -result {0 15}
+test trim-7.3 {10m, wcs count} -body { trim 367 1e7 10m } -result {0 5}
+test trim-7.4 {10m names its mode} -body {
+    trim 444 1e7 10m
+    string match {*10m mode*} $::stderr_text
+} -result 1
+# the same bounds: code 31 gives 10.4332 MHz at 612 (+4.33 %) and 10.4502 at 613 (+4.50 %),
+# code 0 gives 9.5690 MHz at 315 (-4.31 %) and 9.5386 at 314 (-4.61 %)
+test trim-7.5 {10m, code 31 just inside} -body { trim 612 1e7 10m } -result {0 31}
+test trim-7.6 {10m, code 31 just outside} -body { refused 613 1e7 10m } -result {2 {} 1}
+test trim-7.7 {10m, code 0 just inside} -body { trim 315 1e7 10m } -result {0 0}
+test trim-7.8 {10m, code 0 just outside} -body { refused 314 1e7 10m } -result {2 {} 1}
+test trim-7.9 {10m, a 2 MHz TARGET is far outside} -body { refused 444 2e6 10m } -result {2 {} 1}
+
+# every input refused in the 2 MHz mode is refused in the 10 MHz mode
+set number 0
+foreach bad {0 -5 3.5 {} abc 1024} {
+    test trim-8.[incr number] "10m, COUNT '$bad' refused" -body { refused $bad 1e7 10m } -result {2 {} 1}
+}
+foreach bad {0 -5 {} abc Inf} {
+    test trim-8.[incr number] "10m, TARGET '$bad' refused" -body { refused 453 $bad 10m } -result {2 {} 1}
+}
+
+# any other MODE
+set number 0
+foreach bad {{} 2M 10M 2 10 5m 20m 2MHz abc} {
+    test trim-9.[incr number] "MODE '$bad' refused" -body { refused 444 2e6 $bad } -result {2 {} 1}
+}
+test trim-9.[incr number] {the refusal names the modes} -body {
+    refused 444 2e6 5m
+    string match {*MODE must be one of 2m 10m*} $::stderr_text
+} -result 1
+
+# through make from the project root, as the tester and the trim bench run it
+proc make_trim {args} {
     set here [pwd]
     cd $::root
-    set status [catch {exec make -s trim COUNT=444 TARGET=2e6 2>/dev/null} output]
+    set status [catch {exec make -s trim {*}$args 2>/dev/null} output options]
     cd $here
+    if {$status} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
     list $status $output
-} -result {0 14}
+}
 
+test trim-5.1 {through make from the project root} -body {
+    make_trim COUNT=444 TARGET=2e6
+} -result {0 14}
+test trim-5.2 {make, MODE=2m as the default} -body {
+    make_trim COUNT=549 TARGET=2e6 MODE=2m
+} -result {0 26}
+test trim-5.3 {make, MODE=10m} -body {
+    make_trim COUNT=444 TARGET=9.8e6 MODE=10m
+} -result {0 15}
+# make reports the script's exit 2 as its own exit 2
+test trim-5.4 {make, another MODE refused} -body {
+    make_trim COUNT=444 TARGET=2e6 MODE=5m
+} -result {2 {}}
+
+file delete -force $stderr_file
 cleanupTests
