@@ -239,6 +239,33 @@ module counter_tb;
         use_square = 1'b1;
         repeat (8) @(posedge clk);
         window("clock_edge", 500.0);
+
+        // start held high while rst_n is released opens no window: with the square wave on comp,
+        // an open window would count within a few cycles. Only a fall and a new rise opens one.
+        begin : start_through_reset
+            bit idle;
+            @(negedge clk);
+            start = 1'b1;
+            rst_n = 1'b0;
+            repeat (3) @(negedge clk);
+            rst_n = 1'b1;
+            idle = 1'b1;
+            repeat (50) begin
+                @(posedge clk);
+                #1;
+                if (count !== 10'd0 || ready !== 1'b0) idle = 1'b0;
+            end
+            @(negedge clk);
+            start = 1'b0;
+            repeat (5) begin
+                @(posedge clk);
+                #1;
+                if (count !== 10'd0 || ready !== 1'b0) idle = 1'b0;
+            end
+            check("start_high_through_reset", idle,
+                  "count 0 and ready 0 for 50 cycles with start high from reset, and after it fell");
+        end
+        window("start_after_reset", 500.0);
         use_square = 1'b0;
 
         $display("checks = %0d", checks);

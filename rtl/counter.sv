@@ -3,6 +3,9 @@
 // A rising start clears the count and opens a window of exactly 1000 clk cycles, in which
 // every rising and falling edge adds one. When the window closes, ready is asserted and
 // count holds until the next start or reset.
+// start is edge-only: a window opens at a clock edge that finds start high after one, since
+// reset, that found it low. A start held high through reset opens nothing until it falls and
+// rises again.
 
 module counter (
     input  logic       clk,
@@ -16,7 +19,7 @@ module counter (
     localparam int unsigned WINDOW = 1000;
 
     logic       comp_meta, comp_sync, comp_last;
-    logic       start_last;
+    logic       start_low;
     logic       running;
     logic [9:0] cycles;
 
@@ -36,14 +39,15 @@ module counter (
     // counting window
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            start_last <= 1'b0;
+            // cleared by reset, so a start already high is no edge
+            start_low  <= 1'b0;
             running    <= 1'b0;
             cycles     <= '0;
             count      <= '0;
             ready      <= 1'b0;
         end else begin
-            start_last <= start;
-            if (start && !start_last) begin
+            start_low  <= !start;
+            if (start && start_low) begin
                 running <= 1'b1;
                 cycles  <= '0;
                 count   <= '0;
