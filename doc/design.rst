@@ -136,7 +136,11 @@ at ff, 1.08 V and 85 C, a crossing). On a 2.8 MHz sine of
 loop), its shorter output phase is at least 176.8 ns, so the counter's two-flop synchroniser sees
 every edge (``comparator_tran``, schematic, four corners).
 
-The trim script picks the code whose predicted f3dB is nearest the target, and refuses a part
+The trim script scales f3dB(14) to each code by (bank(14) + X) / (bank(code) + X), with the bank's
+law bank(code) = 0.725806 + code/56 and a fixed term X = -0.017848 fitted at tt on the transistors
+over all 32 codes (``make record-trim-law``): the op-amps and lead resistors make f3dB move with the
+code a little more than the bank does, 0.62 % at code 0 and 0.44 % at code 31 against the bank's law
+alone. The trim script picks the code whose predicted f3dB is nearest the target, and refuses a part
 (exit status 2) unless that prediction lies within 4.5 % of the target. The 8 % limit less the 3 %
 allowed for the prediction leaves that much, so a refused part is one that the code could not
 bring inside the limit with certainty.
@@ -224,9 +228,12 @@ synchronised signal for exactly 1000 cycles after start rises, then asserts read
 loop frequency that the bench measures from the model's zero crossings over the same 100 us. It also
 resets the counter in the middle of a window, starts it a second time, and feeds it a square wave
 whose edges fall exactly on the clock's rising edges. The reset test holds rst_n low with unknown and
-toggling inputs and checks every output bit for x or z. Note that a start that is already high when
-rst_n is released opens a window at the first clock, and a comparator held high then counts as one
-edge, so the tester keeps start low through reset.
+toggling inputs and checks every output bit for x or z. start is edge-only: its flop holds "start
+was low at the last clock" and resets to 0, so a window opens only after the counter has seen start
+low since reset, and a start held high through reset opens nothing until it falls and rises again
+(a case of the testbench). A comparator that is high when rst_n is released passes the synchroniser
+in three clocks and would count as one edge in a window opened within them; the tester starts 20 us
+after test rises.
 
 The counter goes through the stock OpenROAD flow for the kit (``scripts/counter_flow.tcl``,
 ``flow/counter``) with a 100 ns clock, both the slow and the fast library, a 5 % derate on every

@@ -179,3 +179,21 @@ simulated.
      - Both are long records (``make record-response`` and ``make record-noise``), kept in the run
        records, and the datasheet's plots are drawn from them.
      - The long records in the run records.
+   * - The trim script scaled f3dB by the bank's law alone, so the prediction through the model
+       moved by 1.0 to 1.1 % from code 0 to code 31 and reached 2.05 % at ss_hot, code 31, and
+       -1.45 % at ff_cold, code 0.
+     - serious
+     - A fixed term X in f3dB ~ 1 / (bank(code) + X), fitted at tt on the transistors over all 32
+       codes (X = -0.017848, within 0.02 % at every code). What is left at ss_hot (1.6 % at every
+       code) is the count's 27 C against the filter's 85 C, which no law of the code can follow.
+     - ``make record-trim-law`` (``trim_law.csv``), ``make record-trim-range`` (``trim_range.csv``),
+       ``tests/trim.test`` (codes of the tt, bcs and wcs counts and the limits at codes 0 and 31
+       under the new law).
+   * - A start held high while rst_n was released opened a window at the first clock, because the
+       counter's last-start flop reset to 0, so the datasheet asked the tester to keep start low
+       through reset.
+     - minor
+     - start is edge-only: the flop now holds "start was low at the last clock" and resets to 0, so a
+       window opens only after the counter has seen start low, and the datasheet says so.
+     - ``model/counter_tb.sv`` case ``start_high_through_reset`` and the window after it (rows
+       ``counter_bench``); the old counter fails that case.

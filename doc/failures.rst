@@ -178,6 +178,28 @@ Trim-range record read the trim script's message as the code
    The record took the trim script's stderr with its stdout, so the code read "14" followed by the
    script's message. Its stderr now goes to a log of its own and the code must be a whole number.
 
+Trim-law fit fell back to a transient operating point at code 13
+   The first run of ``make record-trim-law`` used the model bench's filter deck at every code, and
+   at tt and code 13 dynamic gmin, true gmin and source stepping all failed from zero, so ngspice
+   found the operating point only through its transient fallback, which the bench refuses. The
+   fit's deck now starts the outputs, the integrator outputs and the summing nodes near vcm with
+   ``.nodeset``, as the stability bench does, and every code converges by gmin stepping (code 13
+   gave the same f3dB to six digits either way). The offset deck starts the same way.
+
+Trim prediction through the model stays above 1 % at ss_hot
+   The fixed term of the trim law was meant to bring the prediction within 1 % of the model at every
+   code and corner. It took the slope out (under 0.07 % from code 0 to 31 at tt, ss_hot and
+   ff_cold), but at ss_hot the prediction is 1.60 % off already at code 14, where the law is 1 for
+   any term: the count is taken at 27 C, the filter's f3dB falls 1.36 % from ss_cold to ss_hot, and
+   the model counts 369 where the transistors count 367. No law of the code alone can reach it; it
+   stays within the prediction row's 3 %, and is recorded in the run records.
+
+Hand arithmetic of the 10 MHz trim tests picked the farther code
+   For count 549 at 10 MHz the first test expected code 27 (9.921 MHz, -0.79 %) though code 26
+   (10.072 MHz, +0.72 %) lies nearer, and the script rightly printed 26. The test expects 26, and a
+   TARGET off the design ratio (9.8 MHz, code 15) was added so that a test tells the 10 MHz mode's
+   arithmetic from the 2 MHz mode's.
+
 Counter flow added 101 hold buffers
    A 0.5 ns clock uncertainty that also applied to hold, plus a 0.2 ns hold margin, made the stock
    flow's repair add 101 buffers. The SDC now gives 0.5 ns for setup and 0.1 ns for hold with a

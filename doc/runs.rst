@@ -528,6 +528,25 @@ Every record took the time below (wall minutes, beside other work on the same ma
      - 2
 
 
+Trim law on the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make record-trim-law`` runs ``scripts/trim_law_fit.tcl`` (bench ``trim_law`` of
+``benches/records.toml``) at tt: an operating point and an AC run of the whole filter at each of the
+32 codes (the model bench's filter deck, with the operating point started near vcm), and the
+least-squares fit of X in f3dB ~ 1 / (bank(code) + X), where bank(code) = 0.725806 + code/56 is the
+trim script's bank law. ``trim_law.csv`` holds f3dB at every code, the bank law alone and the law
+with X, each scaled from code 14.
+
+The fit gives X = -0.017848 of the bank's unit (1.9 % of bank(14)). The bank law alone was
+-0.62 % off at code 0 and +0.44 % at code 31; with X the law stays within 0.02 % of the
+transistors at every code. X is negative: f3dB moves with the code a little more than the bank's
+capacitance does, which no parasitic capacitance in parallel with the bank would give, so X stands
+for the op-amps and the lead resistors together and is a fitted figure, not a capacitor. The bank
+itself follows its law within 0.06 % (``bank_law``). The trim script takes X as ``bank_extra``.
+The run (32 AC runs on one core, 5.4 minutes) was made once on branch ``trimlaw`` on the circuit of
+commit 331fdef.
+
 Trim over the bank through the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -539,6 +558,10 @@ model's -3 dB frequency at the corner at all 32 codes. The trim script then turn
 into a code, and its prediction is set against the model at every code. ``trim_range.csv`` holds
 the table, and every figure in it comes from the model.
 
+The table below is from the run of ``make record-trim-range RECORD_JOBS=2`` on branch ``trimlaw``
+with the trim script of commit 2499772, whose law has the fixed term X. The model's figures are the same as in the run before,
+made with the bank law alone; only the predictions moved.
+
 .. list-table::
    :header-rows: 1
 
@@ -548,38 +571,89 @@ the table, and every figure in it comes from the model.
      - Model f3dB at that code
      - Prediction error there
      - f3dB, code 0 to 31
-     - Worst prediction error over the bank
+     - Prediction error over the bank (bank law alone before)
    * - tt
      - 444
      - 14
      - 1.994 MHz
      - -0.03 %
      - 2.699 to 1.514 MHz
-     - 0.68 % (code 0)
+     - -0.04 to -0.02 % (-0.68 to +0.42 %)
    * - ss_cold
      - 369
      - 5
      - 1.984 MHz
-     - -0.02 %
+     - +0.35 %
      - 2.232 to 1.257 MHz
-     - 0.50 %
+     - +0.06 to +0.44 % (-0.20 to +0.50 %)
    * - ss_hot
      - 369
      - 5
      - 1.959 MHz
-     - 1.23 %
+     - +1.60 %
      - 2.206 to 1.238 MHz
-     - 2.05 % (code 31)
+     - +1.60 to +1.61 % (+0.96 to +2.05 %)
    * - ff_cold
      - 547
      - 26
      - 2.025 MHz
-     - -0.55 %
+     - -0.88 %
      - 3.351 to 1.882 MHz
-     - 1.45 %
+     - -0.89 to -0.82 % (-1.45 to -0.45 %)
 
-Every corner trims inside the 8 % band, and the prediction stays within 3 % over the whole bank.
-The model counts 369 at the ss corners where the transistors count 367 (``make record-response``),
-which moves its code from 4 to 5. The error grows towards the ends of the bank, away from code 14
-where the count is taken, and most at ss_hot; its cause was not traced. The run took about 10 minutes
-on four cores (32 model runs of -3 dB and 10 of the count at each corner).
+The fixed term takes out the error's slope over the bank: at tt, ss_hot and ff_cold the error now
+moves by under 0.07 % from code 0 to code 31, where it moved by 1.0 to 1.1 %. What is left at each
+corner is the error at code 14, where the law is 1 whatever X is: the count is taken at 27 C, and
+the filter at ss_hot runs at 85 C, where the model's f3dB at code 14 lies 1.36 % below ss_cold's
+(the rppd drift and the op-amps' GBW drift of the prediction budget), and the model counts 369 at
+the ss corners where the transistors count 367 (``make record-response``), which adds 0.5 %. So
+the prediction through the model stays within 1 % at every code at tt, ss_cold and ff_cold, and not
+at ss_hot, where it is 1.60 to 1.61 % at every code; no law of the code alone can move that, since
+the script knows no temperature. The prediction row's limit is 3 %. ss_cold keeps a slope of 0.38 %
+over the bank, because its own fixed term is smaller than tt's. The ss corners now trim to code 5
+(code 4 under the bank law alone). The run took 14.3 minutes on two cores.
+The response record above was made with the bank law alone and is not rerun here: with the fixed
+term its count of 367 at the ss corners trims to code 5 instead of 4 (count 546 at ff_cold stays at
+code 26), so the next sign-off run's ``f3db`` and ``prediction`` rows at ss_cold and ss_hot are
+figures at code 5.
+
+Output offset
+~~~~~~~~~~~~~
+
+``make record-offset`` runs the deck ``benches/offset.sp`` (bench ``offset`` of
+``benches/records.toml``) through ``signoff sim ... --corner tt --samples 30``, which draws 30
+mismatch samples with the fixed seeds 1 to 30 and loads the kit's ``_mismatch`` model sections. The
+deck is an operating point of the whole filter in the bench frame ``benches/ip_frame.spice`` at
+code 14, filter mode, no tone and no DC kick, so both inputs sit at the IP's own vcm through the
+200 Ohm drivers. It prints the differential output offset (voutp - voutn), the output common mode
+and vcm. ``scripts/offset_table.tcl`` collects the samples into ``offset.csv`` (mean, sample sigma
+and worst absolute offset of each mode) and refuses a sample whose operating point came only from the
+transient fallback. The mode is a parameter of the frame: ``make record-offset MODE=10m`` sets
+``bw10 = 1`` with ``--at``, which signoff refuses until ``ip_frame.spice`` uses ``bw10``; the
+table keeps each mode's row.
+
+The run of the 2 MHz mode (``make record-offset RECORD_JOBS=2`` on branch ``trimlaw`` with the deck
+of commit 2499772 on the circuit of 331fdef, schematic of the filter with the extracted op-amp, 1.8
+minutes on two cores) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Samples
+     - Offset, mean
+     - Offset, sigma
+     - Worst absolute offset
+     - Output common mode, mean
+     - Output common mode, sigma
+   * - 2 MHz
+     - 30 at tt
+     - +0.79 mV
+     - 6.68 mV
+     - 14.06 mV
+     - 0.4029 V
+     - 8.1 mV
+
+The output common mode follows vcm, whose own mean over the samples is 0.4024 V with a sigma of
+8.2 mV. Every sample's operating point converged without the transient fallback (29 of the 30
+through source stepping, from the deck's start near vcm). The 10 MHz mode has not been run.

@@ -112,12 +112,12 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make extracted` | Magic's extraction of the op-amp through `signoff extract`, with each transistor's fingers merged and wiring capacitors under 0.1 fF left out (0.5 % of its wiring capacitance), which the filter's benches simulate |
 | `make layout-rules` | LU.b and the wide-metal spacing rules measured on the op-amp's GDS by `scripts/layout_rules.py` |
 | `make plot` | the layout picture in `doc/opamp_layout.png` |
-| `make trim COUNT=N TARGET=F` | the trim code for a count |
+| `make trim COUNT=N TARGET=F` | the trim code for a count (`MODE=10m` for the 10 MHz mode, with its ratio K10 = 5.0 not yet fitted) |
 | `make synth` | the ladder synthesis and its component values |
 | `make CORNER=ss_hot` | the whole circuit at another corner |
 | `make crossings` | outside CI: each block's bench and the whole trim bench at the crossings of `benches/crossings.toml`, recorded in `doc/runs.rst` |
 | `make trim-mismatch` | outside CI: the whole circuit with three mismatch samples at each corner, recorded in `doc/runs.rst` |
-| `make records` | outside CI: the long records (`record-response`, `record-noise`, `record-thd` on the transistors, `record-trim-range` through the model), written to `doc/records` and described in `doc/runs.rst` |
+| `make records` | outside CI: the long records (`record-response`, `record-noise`, `record-thd`, `record-trim-law` and `record-offset` on the transistors, `record-trim-range` through the model), written to `doc/records` and described in `doc/runs.rst` |
 | `make plots` | the datasheet's plots in `doc/plots` from `doc/records` (matplotlib in a venv of its own under `build/`) |
 | `make datasheet-table RUN="..."` | the datasheet's table of every row at every corner, from the last sign-off run |
 

@@ -25,7 +25,7 @@ The counter (`rtl/counter.sv`) is placed in the digital domain beside the filter
 |---|---|---|
 | clk | input | tester clock, 10 MHz |
 | rst_n | input | asynchronous reset, active low |
-| start | input | a rising edge clears the count and opens a window of exactly 1000 clock cycles |
+| start | input | a rising edge clears the count and opens a window of exactly 1000 clock cycles; edge-only, so a start held high through reset opens none |
 | comp | input | cmp_out, synchronised in two flops |
 | count[9:0] | output | rising plus falling comparator edges in the window, held until the next start |
 | ready | output | asserted when the window closes |
@@ -211,7 +211,7 @@ Rows of the sign-off run in .ci/run on a clean clone of commit a9a7476 (2026-12-
 
 ![magnitude response at the four corners after trim](plots/response.png)
 
-Each corner was trimmed as a tester would: the count at 27 C and code 14, the trim script, then the filter at the corner with that code (`make record-response`, transistors, op-amp extracted).
+Each corner was trimmed as a tester would: the count at 27 C and code 14, the trim script, then the filter at the corner with that code (`make record-response`, transistors, op-amp extracted). The record was made with the bank's law alone, before the fixed term X of the trim law (see Trim), which moves the ss corners to code 5.
 
 | corner | count | code | f3dB | attenuation from 4 MHz | passband gain at 100 kHz |
 |---|---|---|---|---|---|
@@ -242,6 +242,17 @@ THD at tt and code 14 (`make record-thd`, transistors, op-amp extracted), amplit
 |---|---|---|---|---|---|---|
 | THD | -110.3 dB | -105.6 dB | -100.7 dB | -94.5 dB | -93.1 dB | -94.8 dB |
 
+### DC offset
+
+Operating point of the whole filter at tt in the 2 MHz mode, code 14, filter mode, both inputs at vcm through the bench's 200 Ohm drivers, over 30 fixed-seed mismatch samples (`make record-offset`, run once with the deck of commit 2499772; schematic of the filter with the extracted op-amp; `doc/records/offset.csv`):
+
+| quantity | mean | sigma | worst of 30 |
+|---|---|---|---|
+| differential output offset, voutp - voutn | +0.79 mV | 6.68 mV | 14.06 mV |
+| output common mode | 0.4029 V | 8.1 mV | |
+
+The output common mode follows vcm (mean 0.4024 V, sigma 8.2 mV over the same samples). The 10 MHz mode has not been recorded yet.
+
 ## Trim
 
 1. Hold a differential DC input of 0.1 V and raise test, with trim at code 14 (01110) and the part at 27 C.
@@ -249,7 +260,7 @@ THD at tt and code 14 (`make record-thd`, transistors, op-amp extracted), amplit
 3. Run `make trim COUNT=<count> TARGET=2e6`. It prints the code, or exits with status 2 when the part cannot be trimmed.
 4. Drive the code on trim4 .. trim0 and lower test.
 
-The script predicts f3dB(14) = 0.898 count / 200 us and scales it by the bank's law, C(code) = Cnom (0.725806 + code/56). It picks the code whose prediction lies nearest TARGET. It refuses a count that is not a whole number above 0, a count above the counter's full scale of 1023, and a part whose best prediction lies more than 4.5 % from TARGET (the 8 % limit less the 3 % that the prediction may be off).
+The script predicts f3dB(14) = 0.898 count / 200 us and scales it to each code by (bank(14) + X) / (bank(code) + X), where bank(code) = 0.725806 + code/56 is the bank's law, C(code) = Cnom bank(code), and X = -0.017848 is what the op-amps and the lead resistors add that does not scale with the code, fitted at tt on the transistors over all 32 codes (`make record-trim-law`, `doc/records/trim_law.csv`). With X the law lies within 0.02 % of the transistors' f3dB at every code at tt, where the bank's law alone was 0.62 % off at code 0. It picks the code whose prediction lies nearest TARGET. It refuses a count that is not a whole number above 0, a count above the counter's full scale of 1023, and a part whose best prediction lies more than 4.5 % from TARGET (the 8 % limit less the 3 % that the prediction may be off).
 
 | quantity | value |
 |---|---|
@@ -257,17 +268,19 @@ The script predicts f3dB(14) = 0.898 count / 200 us and scales it by the bank's 
 | largest step between codes | 1.82 % of mid-scale (row `bank_step`, trim bank schematic) |
 | count at tt, code 14 | 444 (row `f3db`'s run, transistors, op-amp extracted) |
 
-The rows named here come from the sign-off run above.
+`make trim COUNT=<count> TARGET=1e7 MODE=10m` gives the code for the 10 MHz mode, whose prediction is the 2 MHz one times K10 = 5.0, the design ratio until K10 is fitted on the 10 MHz circuit; it refuses the same inputs and any MODE other than 2m and 10m. Without MODE the script trims for the 2 MHz mode as above.
+
+The rows named here come from the sign-off run above, which used the bank's law without X. With X the ss corners' count of 367 trims to code 5 instead of 4, so the next sign-off run's `f3db` and `prediction` figures at ss_cold and ss_hot are figures at code 5.
 
 ![f3dB against code and the count against f3dB, through the model](plots/trim.png)
 
-The plot comes from `make record-trim-range`, which runs the model with the block values of each corner over the whole bank. The model counts 444 at tt and 369 at the ss corners (the transistors count 367 there), and the code that the script picks puts the model's f3dB at 1.959 to 2.025 MHz. The prediction stays within 2.05 % of the model over the whole bank at every corner, and within 1.23 % at the codes picked.
+The plot comes from `make record-trim-range`, which runs the model with the block values of each corner over the whole bank. The model counts 444 at tt and 369 at the ss corners (the transistors count 367 there), and the code that the script picks (14, 5, 5 and 26) puts the model's f3dB at 1.959 to 2.025 MHz. Over the whole bank the prediction stays within 0.04 % of the model at tt, 0.44 % at ss_cold and 0.89 % at ff_cold. At ss_hot it is 1.60 to 1.61 % at every code, because the count is taken at 27 C and the filter at 85 C runs about 1 % slower than the count foretells, which no law of the code can follow, and because the model counts 0.5 % above the transistors there (run of `make record-trim-range` with the trim script of commit 2499772, see the run records).
 
 ## Power-up and modes
 
 The filter needs no power-up sequence. From a supply ramp the bias and the five op-amps start on their own, and the whole filter returns to vcm within 20 us after all ten op-amp outputs were held at either rail or when iref arrives 5 us after vdd (rows `release_high`, `release_low` and `release_late_iref` at the four corners). In filter mode the comparator has no bias current, its output is parked high and it draws under 2 nA at the four corners (row `comparator_idle`, limit 100 nA).
 
-With test high, INT4 loses its input from INT3, INT5 loses its termination and the INT3 feedforward, and a crossed negative resistor and a limiter close across INT5. The loop reaches a steady amplitude within 2 us at every corner. The counter's outputs are 0 while rst_n is low. Keep start low while rst_n is released, because a start that is already high opens a window at the first clock.
+With test high, INT4 loses its input from INT3, INT5 loses its termination and the INT3 feedforward, and a crossed negative resistor and a limiter close across INT5. The loop reaches a steady amplitude within 2 us at every corner. The counter's outputs are 0 while rst_n is low. start is edge-only: a window opens at a clock edge that finds start high after one, since reset, that found it low, so a start that is already high while rst_n is released opens no window until it falls and rises again.
 
 ## Real-number model
 
@@ -288,7 +301,7 @@ The counter counts both edges of the comparator, so the count does not depend on
 
 | check | figure |
 |---|---|
-| testbench on the model, codes 0, 14 and 31, reset in a window, second start, comparator edges on clock edges | 0 failures |
+| testbench on the model, codes 0, 14 and 31, reset in a window, second start, comparator edges on clock edges, start held high through reset | 0 failures |
 | outputs unknown during or after reset with unknown and toggling inputs | 0 |
 | route violations after the stock flow's detailed routing | 0 |
 | worst setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, 5 % derate, 100 ns clock | 78.3 ns |
