@@ -12,9 +12,8 @@ namespace eval law {
     for {set code 0} {$code <= $trim::code_max} {incr code} { lappend codes $code }
 }
 
-# Least squares of f3dB(code) x (bank(code) + X) = f3dB(14) x (bank(14) + X) over the codes, for X,
-# in units of the bank's capacitance at code 0 with every switch off plus nothing (as trim::bank).
-# With r = f3dB(14) / f3dB(code): (r - 1) X = bank(code) - r bank(14).
+# Least squares of f3dB(code) x (bank(code) + X) = f3dB(14) x (bank(14) + X) over the codes, for X
+# in the unit of trim::bank (Cnom). With r = f3dB(14) / f3dB(code): (r - 1) X = bank(code) - r bank(14).
 proc law::fit {f3db} {
     set reference [dict get $f3db $trim::code_measured]
     set top 0.0
