@@ -134,7 +134,7 @@ record-trim-law: build
 # Output offset and common mode at tt over 30 fixed-seed mismatch samples, in the mode MODE (2m
 # unless given; 10m sets the frame's bw10 once benches/ip_frame.spice takes it)
 OFFSET_AT_2m :=
-OFFSET_AT_10m := --at bw10=1
+OFFSET_AT_10m := --at bw10mode=1
 record-offset: build
 	@case "$(MODE)" in 2m|10m) ;; *) echo "record-offset: MODE must be 2m or 10m, got '$(MODE)'" >&2; exit 2;; esac
 	signoff sim benches/records.toml offset --corner tt --samples 30 $(OFFSET_AT_$(MODE)) -j $(RECORD_JOBS) --out $(RECORDS)/offset_$(MODE)

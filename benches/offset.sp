@@ -8,11 +8,12 @@ celadon-ladder output offset and common mode in filter mode, inputs at vcm, code
 .include ../circuits/capbank.spice
 .include ../circuits/testsw.spice
 .include ../circuits/comparator.spice
+.include ../circuits/branch.spice
+.include ../circuits/leadseg.spice
 * Filter mode (test low), no tone and no kick, so both inputs sit at the IP's own vcm.
-* The mode is a parameter of the frame: bw10 = 0 is the 2 MHz mode. Once ip_frame takes bw10,
-* make record-offset MODE=10m sets bw10 = 1 on the command line (signoff sim --at bw10=1), and
-* that later .param wins over this one.
-.param vdd=1.2 code=14 ttest=1 vkick=0 ripple=0 tramp=1u tone=0 bw10=0
+* The frame's bw10mode picks the passband mode. make record-offset MODE=10m sets it to 1 on the
+* command line (signoff sim --at bw10mode=1), which lands after the frame's own default.
+.param vdd=1.2 code=14 ttest=1 vkick=0 ripple=0 tramp=1u tone=0
 .include ip_frame.spice
 .options method=gear reltol=1e-4
 
