@@ -21,7 +21,7 @@ vground vss 0 0
 
 * bias, test rises at 4 us
 iref vdd iref dc 20u
-xbias iref ib1 ib2 ib3 ib4 ib5 ibc vcm test vdd vss bias
+xbias iref ib1 ib2 ib3 ib4 ib5 ibc vcm test vss en10 en10b vdd vss bias
 vpark1 ib1 vdd 0
 vpark2 ib2 vdd 0
 vpark3 ib3 vdd 0

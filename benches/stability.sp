@@ -20,7 +20,7 @@
 * supply, bias in filter mode
 vsup vdd 0 {vdd}
 iref vdd iref dc 20u
-xbias iref ib1 ib2 ib3 ib4 ib5 ibc vcm 0 vdd 0 bias
+xbias iref ib1 ib2 ib3 ib4 ib5 ibc vcm 0 0 en10 en10b vdd 0 bias
 
 * The far ends of resistors and banks stand for other integrators' outputs and
 * virtual grounds, which sit at vcm. A buffer holds them there so that the bias

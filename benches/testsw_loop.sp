@@ -22,7 +22,7 @@ testsw_loop: test switches, Ron and the INT4/INT5 oscillator at code 14
 .subckt loop vdd vss test vcm x5p x5n kick=0.1
 * bias, unused sinks parked on the supply
 iref vdd iref dc 20u
-xbias iref ib1 ib2 ib3 ib4 ib5 ibc vcm test vdd vss bias
+xbias iref ib1 ib2 ib3 ib4 ib5 ibc vcm test vss en10 en10b vdd vss bias
 vpark1 ib1 vdd 0
 vpark2 ib2 vdd 0
 vpark3 ib3 vdd 0
