@@ -55,27 +55,31 @@ xcv vcm vss cap_cmim w=57.7u l=57.7u
 
 * constant-gm reference for the 10 MHz mode
 * A beta multiplier. xmr1 is the reference device, a PMOS of the op-amp input
-* pair's type and length at the pair's current density (27u for the sink's
-* current against 120u for 4.4 times it in the op-amp), in 9 um fingers like
-* the pair's 10 um. xmr2 is four of it with the rppd in its source, and its
-* body on its source as the pair has its body on the tail. The loop holds
-* Vsg1 - Vsg2 = I R, so gm1 = k / R (k = 1.15 here), and the pair's gm follows
-* 1/R as the ladder's conductances do; wt = gm/Cc then follows 1/(R C).
-* 3.41 kOhm (13 um) gives 21.9 uA at tt: the op-amp's unity-gain frequency
-* peaks near 24 uA (its cascode gate, ib/4 into 40k, pushes the pair into
-* triode above that), and this keeps ss_hot below its peak, where it still tracks.
-xmr1 ra ra vdd vdd sg13_lv_pmos w=27u l=0.5u ng=3 as=6.48p ad=6.48p ps=37.4u pd=37.4u
-xmr2 rt ra rs rs sg13_lv_pmos w=108u l=0.5u ng=12 as=23.2p ad=20.5p ps=131u pd=113u
-xrr vdd rs vss rppd w=1u l=13u
+* pair's type and length at the pair's current density (13.5u for 11 uA against
+* 120u for the 96 uA of each pair device), and xmr2 is four of it with the rppd
+* in its source, its body on its source as the pair has its body on the tail.
+* The loop holds Vsg1 - Vsg2 = I R, so gm1 = k / R (k = 1.15 here), and the
+* pair's gm, mirrored at the same density, follows 1/R as the ladder's
+* conductances do; wt = gm/Cc then follows 1/(R C).
+* 6.75 kOhm (26 um) gives 21.9 uA a sink at tt. The op-amp's unity-gain
+* frequency peaks near 24 uA (its cascode gate, ib/4 into 40k, pushes the pair
+* towards triode above that), and this level keeps ss_hot below its peak,
+* where it still tracks. The reference runs at half the sinks' current to
+* cost the 2 MHz mode 13 uA (it runs in both modes).
+xmr1 ra ra vdd vdd sg13_lv_pmos w=13.5u l=0.5u ng=3 as=3.24p ad=3.24p ps=19.4u pd=19.4u
+xmr2 rt ra rs rs sg13_lv_pmos w=54u l=0.5u ng=12 as=11.6p ad=10.3p ps=68.2u pd=58.6u
+xrr vdd rs vss rppd w=1u l=26u
 * NMOS side: the 2 MHz reference diode (rt, rn) and one of its sinks (into ra)
-* again, so the five sinks mirror the reference 1:1 with the same cascode trick.
+* again at half width, one 4 um finger like each finger of the sinks, so the
+* five sinks mirror the reference 2:1 with the same cascode trick (20k for the
+* 0.2 V lift at half the current).
 * The diode must sit on the rppd side: with the diode on xmr1 the loop gain at
 * the operating point is 1 + gm R, and that point is unstable.
-xrrn rt rn vss rppd w=1u l=38.4u
-xmrc2 rn rt rc2 vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xmrn2 rc2 rn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xmrc1 ra rt rc1 vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xmrn1 rc1 rn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xrrn rt rn vss rppd w=0.5u l=38.4u
+xmrc2 rn rt rc2 vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrn2 rc2 rn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrc1 ra rt rc1 vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrn1 rc1 rn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * start-up
 * With no current rn sits at vss, xmss is off and the long PMOS (tens of nA)
