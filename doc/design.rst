@@ -116,6 +116,116 @@ because those tiny capacitors made every whole-filter analysis several times slo
 ``build/extracted/opamp_reduced.spice``, is the op-amp that every bench of ``signoff/ladder.toml``
 simulates.
 
+Bias and the 10 MHz mode's reference
+------------------------------------
+
+The bias block sinks 20 uA from each op-amp's ib pin through cascoded NMOS mirrors of the bench
+reference current iref, sinks the comparator's 20 uA in test mode, and makes vcm from 20 uA into 20
+kOhm. For the 10 MHz mode it also makes en10 = bw10 and not test (with en10b), and it holds a
+constant-gm reference that biases the five op-amps while en10 is high. The five op-amp sinks keep
+their devices; only their gates move, on two buses that transmission gates connect to the iref
+mirror (en10 low) or to the reference (en10 high). No current flows in a gate, so in the 2 MHz mode
+the sinks carry exactly the current they did: 20.22 uA at tt in ``bias_modes``, and on commit
+06d6b84 ``stability``, ``comparator_tran``, ``testsw_loop`` and ``opamp_ol`` of
+``signoff/opamp.toml`` give the same figures as before to the last digit printed (least margins 65.4
+and 54.9 deg, 110.42 MHz at ss_hot). The comparator sink and vcm stay on iref in both modes.
+
+The reference is a beta multiplier: a PMOS of the input pair's type and length (13.5u/0.5u) as a
+diode, four of it with a 6.75 kOhm rppd in their source, and an NMOS mirror that is the iref
+diode and one sink again at half width. The loop holds Vsg1 - Vsg2 = I R, so the reference
+device's gm is k/R, and the sinks copy its current 2:1 into the op-amps, whose input devices then
+run at the reference device's current density (0.81 uA/um at tt). The pair's gm, and with it
+wt = gm/Cc, therefore follows 1/(R_rppd C_cmim) over process and temperature as the ladder's
+1/RC does. The diode must sit on the device without the resistor: on the other one the loop
+gain at the operating point is 1 + gm R and the point is unstable (failure log).
+
+Its level is set by the op-amp, not by the power budget. The op-amp's cascode gate is ib/4 into
+40 kOhm, so more bias lowers the input pair's drain while raising its source by less, and the
+unity-gain frequency peaks near 24 uA (164 MHz at tt, 124 MHz at ss_hot into the INT5 load) and
+falls beyond: at 30 uA, the 1.5 times that the plan asked for, it is 128 MHz at tt with 57 dB.
+The reference gives 22.0 uA a sink at tt (1.09 times the 2 MHz mode), 14.6 at ss_cold, 22.4 at
+ss_hot and 20.7 at ff_cold, which keeps ss_hot below its peak where it still tracks.
+``opamp_ol10`` (extracted op-amp, schematic bias, four corners, ``signoff sim`` on commit
+06d6b84) measures one op-amp on each mode's bias into the 10 MHz mode's INT5 load (R55 and R45
+with their R/4 branches, 2.2 kOhm per side, ADC and feedforward capacitors) and its DC gain into
+INT2's load (1.76 kOhm per side), and the tracking figure wt R C with a 20k ladder rppd and a
+Miller cmim measured at the corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sink, uA
+     - Unity gain, MHz
+     - wt R C, 10 MHz mode
+     - wt R C, 2 MHz bias
+     - GBW at 10 MHz R C, 10 MHz mode / 2 MHz bias
+     - DC gain INT5 / INT2 load, dB
+   * - tt
+     - 22.0
+     - 150.6
+     - 22.35 (1.000)
+     - 21.05 (1.000)
+     - 22.23 / 21.65
+     - 63.0 / 61.9
+   * - ss_cold
+     - 14.6
+     - 125.7
+     - 22.33 (0.999)
+     - 33.11 (1.573)
+     - 22.18 / 26.61
+     - 69.1 / 67.9
+   * - ss_hot
+     - 22.4
+     - 114.4
+     - 20.76 (0.929)
+     - 19.36 (0.920)
+     - 21.17 / 20.45
+     - 61.0 / 59.8
+   * - ff_cold
+     - 20.7
+     - 199.3
+     - 23.73 (1.062)
+     - 23.41 (1.112)
+     - 23.15 / 23.02
+     - 65.8 / 64.7
+
+Normalised by the passives, wt spreads 0.93 to 1.06 of its tt value in the 10 MHz mode against
+0.92 to 1.57 on the 2 MHz mode's bias, and the gain-bandwidth in the band (|A| f at 10 MHz, which
+is the wt in eps) 0.95 to 1.04 against 0.95 to 1.23. The raw unity-gain frequency still spans 114
+to 199 MHz, because 1/RC itself moves from 0.82 to 1.25 of tt. What remains is the op-amp's own
+tail mirror: its tail sits 0.14 V (ss_cold) to 0.53 V (ff_cold) below vdd, so the pair gets 4.0 to
+4.63 times the sink current against 4.43 at tt, which the reference cannot see. By the plan's
+sensitivity (f3dB falls about 0.36 eps) a 7 % low wt at ss_hot moves f3dB by about 0.9 % with
+eps = 0.34, inside the 2.5 % allocated to the eps spread. In the 10 MHz mode the open-loop phase
+margin is 71 to 80 deg, and in a private copy of ``stability`` with bw10 high and an R/4 branch
+beside every leapfrog resistor (with 0.26 pF of switch per 5 kOhm at the summing node, no
+predistortion, 2 MHz lead resistors) the least margins are 67.9 deg differential (INT5, ff_cold)
+and 56.5 deg common mode (INT5, ss_hot).
+
+The reference runs in both modes. A bw10 toggle then only moves the two buses: in
+``bias_modes`` the sinks are within 1 % of their new value 57 ns after either edge at every
+corner, and the start-up lies outside the 5 us mode switch. Start-up happens once, from the
+supply, whatever bw10 says. It costs the 2 MHz mode the reference's 2 x 11 uA: 7.04 mW at tt
+against 7.01 (a private copy of the ladder with the new bias in ``power``; 7.63 mW in the 10 MHz
+mode, limit 12). Noise at tt and 85 C stays 167.56 uV, the release bench passes at the four
+corners in both modes, and three mismatch samples of ``psrr`` at tt give at least 60.8 dB against
+61.4 dB before (the same private copy; the added devices change every mismatch draw, so the
+samples do not pair up).
+
+Start-up: while rn is low a long PMOS holds sn high and a small NMOS pulls the diode node down,
+which turns the loop on; once the reference runs sn sits 6 to 15 mV above vss. In ``bias_modes``
+(extracted op-amp, schematic bias, ``signoff sim`` at four corners on commit dca70ab; supply 0 to
+vdd in 10 us, iref 5 us after the supply, five op-amps and the comparator as loads, 5 pF on each of
+en10 and en10b) the reference reaches 90 % of its value at 5.9 to 7.3 us, when vdd is 0.74 to 0.79
+V, and lies within 1 % of it from 9.3 to 9.5 us on, before the ramp ends, with en10 high and with
+en10 low at all four corners; with en10 high the op-amps are biased before iref arrives. In these
+runs the reference also starts without the kick (in weak inversion its loop gain is the width ratio,
+4), so the kick was shown on its own: with 0.5 uA drawn from the reference's diode node to hold it
+off, the reference stays at 0.25 nA at ss_cold without the kick and starts with it (design runs in
+build/design, not kept). en10 and en10b swing to within 0.1 uV of either rail and settle within 1 %
+in 11 to 24 ns into 5 pF.
+
 Test loop and trim
 ------------------
 

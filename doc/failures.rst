@@ -34,6 +34,38 @@ Starved PMOS reference branch at ss_cold
    A 10 kOhm cascode resistor (or a long NMOS cascode in the sink) left the PMOS reference branch's
    sink out of saturation at ss_cold. The resistor went back to 7.5 kOhm with 8/0.5 um devices.
 
+Half again as much bias made the op-amp slower
+   The 10 MHz mode's plan asked for 1.5 times the 2 MHz mode's sink current. With ideal sinks into
+   the INT5 load the extracted op-amp's unity-gain frequency peaks near 24 uA (164 MHz at tt,
+   124 MHz at ss_hot) and at 30 uA falls to 128 MHz with 57 dB at tt: its cascode gate is ib/4
+   into 40 kOhm, so the input pair's drain rises with the bias faster than its source, and the pair
+   runs out of drain-source voltage (0.08 V at 30 uA). The op-amp is signed off, so the
+   constant-gm reference sets 22.0 uA at tt, where ss_hot still lies below its peak and tracks,
+   and neither the reference nor the fallback boost can buy the wt that the plan expected.
+
+Constant-gm reference with its diode on the wrong device
+   A version with the diode on the device that carries the rppd, and the other device feeding
+   the mirror, settled at 2.6 uA with the start-up device half on at tt and ran to 96 uA at
+   ff_cold. Its loop gain at the operating point is 1 + gm R, so that point is unstable. The diode
+   is on the device without the rppd, where the loop gain is 1 / (1 + gm R).
+
+A start-up check that could not fail
+   In every supply ramp the reference started at the same moment with and without its start-up
+   device, even with a 1 ms ramp: in weak inversion its loop gain is the width ratio, 4, so the
+   zero state is unstable in the model. The start-up is now shown against 0.5 uA drawn from the
+   reference's diode node: without it the reference stays at 0.25 nA at ss_cold, with it it starts.
+
+Open-loop AC at ss_hot that depended on unrelated elements
+   With the 1 F coupling capacitors of ``opamp_load.spice``, the gain of the op-amp on an ideal
+   20 uA sink rose to 110 dB at 300 MHz at ss_hot, and its unity-gain frequency read 97.2 MHz in
+   one deck and 111.9 MHz after a resistor elsewhere was added; the same measure of the unchanged
+   2 MHz bias in a deck of its own found no crossing at tt and ss_cold. The sparse solver's pivots
+   are the cause: ``.options pivrel=0.1`` (or 1 mF coupling) gives 111.9 MHz whatever else is in the
+   deck. The new ``opamp_ol10`` uses 1 mF, pivrel 0.1 and the gain against the op-amp's own input.
+   ``opamp_load.spice`` keeps its method, since the rows that read it (``model_opamp_ugf``,
+   ``unity_gain``) are signed off on it; ``opamp_ol`` still gives 110.42 MHz at ss_hot with the new
+   bias, but the model bench's block deck should be checked once the ladder wires the new bias.
+
 Trim bank, test switches and comparator
 ---------------------------------------
 
