@@ -11,8 +11,8 @@
 + cnom_cint1=2.4073p cnom_cint2=5.9423p cnom_cint3=8.4641p cnom_cint4=5.2281p cnom_cint5=2.4769p
 + cnom_ca13=0.1871p cnom_ca31=0.4011p cnom_ca35=0.6054p cnom_ca53=1.0973p
 + rlead1=420 rlead2=170 rlead3=120 rlead4=195 rlead5=410
-+ ft10=170e6 rsource=200
-+ lead10_1=650 lead10_2=170 lead10_3=115 lead10_4=180 lead10_5=450
++ ft10=250e6 rsource=200
++ lead10_1=393 lead10_2=88 lead10_3=58 lead10_4=89 lead10_5=242
 
 * bias and common mode
 xbias iref ib1 ib2 ib3 ib4 ib5 ibc vcm test bw10 en10 en10b vdd vss bias
@@ -25,8 +25,9 @@ xop4 gn4 gp4 y4p y4n vcm ib4 vdd vss opamp
 xop5 gn5 gp5 voutp voutn vcm ib5 vdd vss opamp
 
 * lead resistors in two parts, the base and a segment that the 2 MHz mode shorts
-* The 10 MHz mode needs about twice the lead: the op-amps' unity gain falls into the heavier
-* load and the branch switches add to every summing node, and the lag term grows with both.
+* The 10 MHz mode needs 1.5 to 2 times the lead, because the branch switches add up to 1 pF
+* to a summing node and the lag term grows with it. Set at tt, where the 10 MHz response
+* then lies within 0.06 dB of the 2 MHz response scaled in frequency up to f3dB.
 * The base takes up the shunt's Ron at tt (17.6 ohm) so that the 2 MHz mode keeps its lead.
 .param ronlead=17.6
 .param base1={rlead1 - lead10_1*ronlead/(lead10_1 + ronlead)}
@@ -114,8 +115,9 @@ xtest y3p y3n gn4 gp4 f5p f5n gp5 gn5 voutp voutn test vcm vdd vss testsw r4={r4
 * In parallel every resistor into integrator i falls to R/m_i with m_i = 5 (1 + eps_i), where
 * eps_i = SumG_i/(C_i wt) is how far the op-amp slows that integrator at tt. SumG_i is the
 * 10 MHz mode's, so eps_i = 5 a_i/(1 - 5 a_i) with a_i the same ratio over the 2 MHz network.
-* ft10 is the op-amps' unity gain in the 10 MHz mode as the whole filter sees it at tt, set
-* where the mode ratio at code 14 comes out at 5.
+* ft10 is fitted at tt so that the mode ratio at code 14 comes out at 5. It lies above the
+* op-amps' unity gain inside the filter (146 MHz), because the lead resistors, set for phase,
+* also lift each integrator's gain near the band edge.
 * The input branch also takes up the 200 ohm source that the passband gain is specified with.
 .param wt10={6.2832*ft10}
 .param m1={5/(1 - 5*(1/r1in + 1/r11 + 1/r12)/(0.975806*cnom_cint1*wt10))}
