@@ -25,7 +25,8 @@ namespace eval trim {
 
     # 10 MHz f3dB over 2 MHz f3dB at the same code and count
     variable modes {2m 10m}
-    variable k10 5.0 ;# the design ratio, until fitted at tt on the 10 MHz circuit
+    # fitted at tt: the 10 MHz f3dB measured at code 14 over the 2 MHz prediction there
+    variable k10 5.015
 }
 
 proc trim::fail {message} {

@@ -73,7 +73,7 @@ wrdata loop.txt loop
 .end"
 }
 
-# filter mode at the corner with the code: AC figures and a 500 kHz tone
+# filter mode at the corner with the code: AC figures and a 500 kHz tone, then the 10 MHz mode's AC
 proc bench::filter_deck {header netlist code} {
     variable tone_frequency
     variable tone_amplitude
@@ -102,6 +102,24 @@ tran 2.5n 14u 0 2.5n
 linearize v(voutp) v(voutn)
 let tone = v(voutp) - v(voutn)
 wrdata tone.txt tone
+
+* 10 MHz mode at the same code
+alterparam bw10mode=1
+reset
+op
+ac dec 100 100k 400meg
+let response = db(v(voutp) - v(voutn))
+wrdata response_10m.txt response
+meas ac gain_100k_10m find response at=100k
+meas ac gain_10m_db find response at=500k
+let relative = response - gain_100k_10m
+meas ac f3db_10m when relative=-3.0103 fall=1
+meas ac peak_10m_db max relative from=20meg to=200meg
+let f3db_10m_mhz = f3db_10m / 1e6
+let atten_10m_db = -peak_10m_db
+echo \"gain_10m_db = \$&gain_10m_db\"
+echo \"f3db_10m_mhz = \$&f3db_10m_mhz\"
+echo \"atten_10m_db = \$&atten_10m_db\"
 .endc
 .end"
 }
@@ -147,8 +165,17 @@ set thd_db [waveform::thd_db $times $values $bench::tone_frequency 6e-6 4]
 set predicted_mhz [expr {[trim::predict $count $code] / 1e6}]
 set error_pct [expr {abs($predicted_mhz - $f3db_mhz) / $f3db_mhz * 100.0}]
 
+# 10 MHz mode with the same code
+set f3db_10m_mhz [bench::figure $output f3db_10m_mhz]
+set atten_10m_db [bench::figure $output atten_10m_db]
+set gain_10m_db [bench::figure $output gain_10m_db]
+set predicted_10m_mhz [expr {[trim::predict_mode $count $code 10m] / 1e6}]
+set error_10m_pct [expr {abs($predicted_10m_mhz - $f3db_10m_mhz) / $f3db_10m_mhz * 100.0}]
+
 foreach {name value} [list count $count code $code startup_us [expr {$startup * 1e6}] \
         loop_amplitude_mv [expr {$swing / 2.0 * 1e3}] predicted_mhz $predicted_mhz f3db_mhz $f3db_mhz \
-        atten_db $atten_db gain_db $gain_db prediction_error_pct $error_pct thd_db $thd_db] {
+        atten_db $atten_db gain_db $gain_db prediction_error_pct $error_pct thd_db $thd_db \
+        f3db_10m_mhz $f3db_10m_mhz predicted_10m_mhz $predicted_10m_mhz \
+        prediction_10m_error_pct $error_10m_pct atten_10m_db $atten_10m_db gain_10m_db $gain_10m_db] {
     puts [format "%s = %.6g" $name $value]
 }

@@ -93,25 +93,25 @@ test trim-6.4 {the refusal names the full scale} -body {
     string match {*above the counter's full scale of 1023*} $::stderr_text
 } -result 1
 
-# The 10 MHz mode: the code whose 2 MHz prediction times K10 = 5.0 lies nearest TARGET.
-#   444: 5 f(14) = 9.9678 MHz, 5 f(13) = 10.1571, so code 14
-#   549: 5 f(26) = 10.0720 MHz (+0.72 %), 5 f(27) = 9.9209 (-0.79 %), so code 26
-#   367: 5 f(4) = 10.1269 MHz, 5 f(5) = 9.9001, so code 5
-#   444 at 9.8 MHz: 5 f(15) = 9.7854 MHz, 5 f(14) = 9.9678, so code 15
+# The 10 MHz mode: the code whose 2 MHz prediction times K10 = 5.015 lies nearest TARGET.
+#   444: f(14) = 9.9977 MHz, f(13) = 10.1876, f(15) = 9.8147, so code 14
+#   549: f(26) = 10.1023 MHz (+1.02 %), f(27) = 9.9507 (-0.49 %), so code 27
+#   367: f(4) = 10.1573 MHz, f(5) = 9.9298, so code 5
+#   444 at 9.8 MHz: f(15) = 9.8147 MHz, f(14) = 9.9977, so code 15
 test trim-7.1 {10m, tt count} -body { trim 444 1e7 10m } -result {0 14}
-test trim-7.2 {10m, bcs count} -body { trim 549 1e7 10m } -result {0 26}
-test trim-7.10 {10m, a TARGET off the design ratio} -body { trim 444 9.8e6 10m } -result {0 15}
+test trim-7.2 {10m, bcs count} -body { trim 549 1e7 10m } -result {0 27}
+test trim-7.10 {10m, a TARGET off the fitted ratio} -body { trim 444 9.8e6 10m } -result {0 15}
 test trim-7.3 {10m, wcs count} -body { trim 367 1e7 10m } -result {0 5}
 test trim-7.4 {10m names its mode} -body {
     trim 444 1e7 10m
     string match {*10m mode*} $::stderr_text
 } -result 1
-# the same bounds: code 31 gives 10.4332 MHz at 612 (+4.33 %) and 10.4502 at 613 (+4.50 %),
-# code 0 gives 9.5690 MHz at 315 (-4.31 %) and 9.5386 at 314 (-4.61 %)
-test trim-7.5 {10m, code 31 just inside} -body { trim 612 1e7 10m } -result {0 31}
-test trim-7.6 {10m, code 31 just outside} -body { refused 613 1e7 10m } -result {2 {} 1}
-test trim-7.7 {10m, code 0 just inside} -body { trim 315 1e7 10m } -result {0 0}
-test trim-7.8 {10m, code 0 just outside} -body { refused 314 1e7 10m } -result {2 {} 1}
+# the same bounds: code 31 gives 10.4474 MHz at 611 (+4.47 %) and 10.4645 at 612 (+4.65 %),
+# code 0 gives 9.5672 MHz at 314 (-4.33 %) and 9.5368 at 313 (-4.63 %)
+test trim-7.5 {10m, code 31 just inside} -body { trim 611 1e7 10m } -result {0 31}
+test trim-7.6 {10m, code 31 just outside} -body { refused 612 1e7 10m } -result {2 {} 1}
+test trim-7.7 {10m, code 0 just inside} -body { trim 314 1e7 10m } -result {0 0}
+test trim-7.8 {10m, code 0 just outside} -body { refused 313 1e7 10m } -result {2 {} 1}
 test trim-7.9 {10m, a 2 MHz TARGET is far outside} -body { refused 444 2e6 10m } -result {2 {} 1}
 
 # every input refused in the 2 MHz mode is refused in the 10 MHz mode
