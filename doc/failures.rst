@@ -284,3 +284,11 @@ Operating point of the 10 MHz mode failed at ff_cold
    Gmin and source stepping both failed, and the transient fallback stopped on a time step too
    small. The bench frame now gives the ten outputs and ten summing nodes a nodeset at 0.4 V, after
    which source stepping converges at every corner.
+
+Planted branch gate on the wrong polarity slipped past the mode ratio
+   With both R21 branches switched by en10b, the 2 MHz mode gains a branch and the 10 MHz mode
+   loses one, and ``mode_ratio``'s deck gave a ratio of 4.83 at tt, inside 4.75 to 5.25, because
+   both modes' f3dB moved down together. The passband gain moved to +4.4 dB and -9.9 dB. The
+   fault stays, and the short deck's passband gain in the 10 MHz mode is now a row of its own
+   (``mode_gain_10m``), which catches it. A branch pair left out (R34) moves the ratio to 3.87 at
+   tt, and ``mode_ratio`` catches that one.
