@@ -22,7 +22,21 @@ namespace eval sheet {
         counter "RTL on the model"
         counter_flow "routed counter, stock flow"
         opamp_ol "op-amp extracted"
+        mode_ratio "transistors, op-amp extracted"
+        thd_10m "transistors, op-amp extracted"
+        mode_switch "transistors, op-amp extracted"
+        psrr_10m "transistors, op-amp extracted, 10 mismatch samples"
     }
+
+    # the 10 MHz mode's rows get a table of their own
+    variable begin_10m "<!-- 10 MHz table written by scripts/datasheet_table.tcl -->"
+    variable end_10m "<!-- end of 10 MHz table -->"
+}
+
+# rows of the 10 MHz mode: named for it, or read from its own decks
+proc sheet::is_10m {row} {
+    set name [dict get $row name]
+    expr {[string match *_10m $name] || [string match mode_* $name]}
 }
 
 # [[spec]] tables of a TOML file: name, figure, min, max, unit, stretch, in file order.
@@ -130,9 +144,9 @@ proc sheet::table {rows values run} {
     return $lines
 }
 
-proc sheet::replace {path lines} {
-    variable begin
-    variable end
+proc sheet::replace {path lines {begin ""} {end ""}} {
+    if {$begin eq ""} { set begin $sheet::begin }
+    if {$end eq ""} { set end $sheet::end }
     set file [open $path]
     set text [read $file]
     close $file
@@ -157,7 +171,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             [sheet::rows [file join $root signoff ladder.toml]] [sheet::rows [file join $root signoff opamp.toml]]]
         set values [dict merge [sheet::values [file join $root build signoff ladder spec values.csv]] \
             [sheet::values [file join $root build signoff opamp spec values.csv]]]
-        sheet::replace $datasheet [sheet::table $rows $values $run]
+        set rows_2m [lmap row $rows { expr {[sheet::is_10m $row] ? [continue] : $row} }]
+        set rows_10m [lmap row $rows { expr {[sheet::is_10m $row] ? $row : [continue]} }]
+        sheet::replace $datasheet [sheet::table $rows_2m $values $run]
+        sheet::replace $datasheet [sheet::table $rows_10m $values $run] $sheet::begin_10m $sheet::end_10m
     } message]} {
         puts stderr $message
         exit 1

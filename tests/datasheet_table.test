@@ -77,5 +77,11 @@ test sheet-2.3 {a datasheet without markers fails} -body {
     sheet::replace [write sheet.md "no table here\n"] {x}
 } -returnCodes error -match glob -result {*no table markers*}
 
+test sheet-5.1 {the 10 MHz mode's rows go to their own table} -body {
+    lmap name {f3db f3db_10m mode_ratio mode_switch_rise release_high_10m psrr} {
+        sheet::is_10m [dict create name $name]
+    }
+} -result {0 1 1 1 1 0}
+
 file delete -force $work
 cleanupTests
