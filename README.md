@@ -2,6 +2,14 @@
 
 celadon-ladder is an anti-alias low-pass filter IP in IHP SG13G2 that sits ahead of the ADC on the serial analog pixel output of an image sensor. It is a fifth-order inverse Chebyshev filter with its -3 dB point at 2 MHz and at least 40 dB of rejection from 4 MHz up. The filter is a fully differential active-RC leapfrog simulation of a doubly terminated LC ladder, built from five two-stage Miller op-amps, rppd resistors and cmim capacitors on a 1.08 to 1.32 V supply. The op-amp is drawn, and the filter is signed off with its extracted layout in all five integrators.
 
+A static pin, bw10, switches the filter to a 10 MHz passband (40 dB from 20 MHz): a switched branch beside every ladder resistor divides it by about five, the capacitors and trim banks stay as they are, and the op-amps then run from a constant-gm reference so that their speed follows the ladder's RC. One trim code serves both modes.
+
+| test | bw10 | mode |
+|---|---|---|
+| 0 | 0 | filter, 2 MHz passband |
+| 0 | 1 | filter, 10 MHz passband |
+| 1 | x | test oscillator on the 2 MHz network, counted after start |
+
 Its time constant is trimmed by a 5-bit capacitor code. In test mode the fourth and fifth integrators become a two-integrator oscillator, a comparator squares it, and a counter counts its edges over 1000 cycles of the tester's 10 MHz clock. `make trim COUNT=N TARGET=2e6` turns that count into the code, which the tester then applies to the static trim pins.
 
 ## Block diagram
@@ -14,6 +22,8 @@ Its time constant is trimmed by a 5-bit capacitor code. In test mode the fourth 
                 +---- Ca ---+---- Ca ---+---- Ca ---+---- Ca ----+
  test -------------------------> testsw: opens INT3->INT4, INT3->INT5 and the
                                  termination, closes -Rneg and the limiter on INT5
+ bw10 -----------------------> en10 = bw10 and not test: a branch beside every resistor (R/5),
+                                 a lead segment per integrator, op-amps on the constant-gm reference
  iref --> bias --> five op-amps (drawn), comparator, vcm    comparator (pair + 2 inverters) --> cmp_out
  clk, rst_n, start --> counter (SystemVerilog) <-- cmp_out  --> count[9:0], ready
 ```
@@ -29,6 +39,7 @@ Each integrator's capacitor is a trim bank, C(code) = Cnom (0.725806 + code/56),
 | vcm | output | common-mode voltage made inside (0.402 V at tt in the `power` bench of the sign-off run below, extracted op-amp), for the input driver |
 | trim4 .. trim0 | input | static trim code, vdd or vss |
 | test | input | high: INT4 and INT5 run as the test oscillator |
+| bw10 | input | static; high: 10 MHz passband (ignored while test is high) |
 | iref | input | 20 uA reference current pushed into the pin |
 | cmp_out | output | comparator output in test mode, to the counter |
 | vdd, vss | supply | 1.08 to 1.32 V |
@@ -98,7 +109,7 @@ A planted layout fault (a drain via left off) is caught by its LVS, and two plan
 1. Hold a differential DC input of 0.1 V, raise test, and wait 20 us for the loop to settle.
 2. Start the counter and read count when ready is asserted, 100 us later.
 3. Run `make trim COUNT=<count> TARGET=2e6`. It prints the code, or exits with status 2 when the part cannot be trimmed to within 4.5 % of TARGET.
-4. Drive the code on trim4 .. trim0 and lower test.
+4. Drive the code on trim4 .. trim0 and lower test. The same code serves the 10 MHz mode, whose f3dB the script predicts as K10 = 5.015 times its 2 MHz prediction (K10 fitted at tt on the transistors). `make trim COUNT=<count> TARGET=1e7 MODE=10m` prints the code whose 10 MHz prediction lies nearest 10 MHz, for a part that runs only in that mode.
 
 ## Building and testing
 
@@ -112,7 +123,7 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make extracted` | Magic's extraction of the op-amp through `signoff extract`, with each transistor's fingers merged and wiring capacitors under 0.1 fF left out (0.5 % of its wiring capacitance), which the filter's benches simulate |
 | `make layout-rules` | LU.b and the wide-metal spacing rules measured on the op-amp's GDS by `scripts/layout_rules.py` |
 | `make plot` | the layout picture in `doc/opamp_layout.png` |
-| `make trim COUNT=N TARGET=F` | the trim code for a count (`MODE=10m` for the 10 MHz mode, with its ratio K10 = 5.0 not yet fitted) |
+| `make trim COUNT=N TARGET=F` | the trim code for a count (`MODE=10m` for the code whose 10 MHz prediction lies nearest TARGET) |
 | `make synth` | the ladder synthesis and its component values |
 | `make CORNER=ss_hot` | the whole circuit at another corner |
 | `make crossings` | outside CI: each block's bench and the whole trim bench at the crossings of `benches/crossings.toml`, recorded in `doc/runs.rst` |
@@ -127,7 +138,7 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`. The who
 
 | folder | contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit per block, and the ladder top |
+| `circuits/` | one SPICE subcircuit per block (op-amp, bias, trim bank, test switches, comparator, 10 MHz branch, lead segment), and the ladder top |
 | `layout/` | the op-amp's layout script and its picture script |
 | `rtl/` | the counter and its d_cosim wrapper |
 | `model/` | the real-number model of the filter, its -3 dB meter, and the counter's testbench and reset test |
