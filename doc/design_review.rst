@@ -197,3 +197,52 @@ simulated.
        window opens only after the counter has seen start low, and the datasheet says so.
      - ``model/counter_tb.sv`` case ``start_high_through_reset`` and the window after it (rows
        ``counter_bench``); the old counter fails that case.
+   * - The locked stability rows said "each integrator" while the benches print the worst of the
+       five, the figure the corners were worked on.
+     - minor
+     - The lock names the worst of the five integrators. The project's copy was refreshed from the
+       lock, and ``signoff lock`` passes.
+     - The ``lock`` check of ``signoff run``.
+   * - The datasheet gave no DC offset.
+     - minor
+     - ``make record-offset`` runs 30 fixed-seed mismatch samples of the whole filter's operating
+       point at tt in either mode, and the datasheet gives mean and sigma.
+     - ``make record-offset`` and ``make record-offset MODE=10m`` (``offset.csv``).
+   * - The op-amp's unity gain stood only 0.4 % over its row at ss_hot, so any change to the op-amp
+       or its bias could break it.
+     - minor
+     - The op-amp is unchanged, and the 10 MHz bias moves only the gates of the sinks' mirrors, so
+       the 2 MHz mode's sinks are the devices and voltages of before.
+     - Rows ``unity_gain`` (op-amp configuration) and ``model_opamp_ugf`` at the four corners.
+   * - With A = wt/s a ladder five times faster runs each integrator slow by eps = SumG/(C wt), up
+       to 0.45 on INT1 at ss_hot. No lead resistor acts on it, and the count, made in the 2 MHz
+       network, never sees it.
+     - serious
+     - Each integrator's branches are predistorted by (1 + eps_i) at tt, and in the 10 MHz mode the
+       op-amps run from a constant-gm reference on an rppd, so wt follows the ladder's RC. The
+       reference runs in both modes and has a start-up device.
+     - Rows ``mode_ratio`` (4.96 to 5.01 at the four corners before CI), ``f3db_10m`` and
+       ``prediction_10m``. The release rows in the 10 MHz mode show the reference's start-up from
+       a supply ramp.
+   * - The lag term (1 + Csum/C + Rlead SumG)/wt grows in the 10 MHz mode, and the branch switches
+       add capacitance to every summing node, so the 2 MHz leads leave the band edge peaked.
+     - serious
+     - A lead segment for each integrator that the 2 MHz mode shorts. The branch switches have
+       2 % Ron at ss_cold, and each branch is drawn shorter by its Ron at tt. With the 2 MHz leads
+       alone the first cut peaked 1.3 dB, as the failure log records.
+     - Rows ``attenuation_10m``, ``stability_dm_10m``, ``stability_cm_10m`` and ``f3db_10m``.
+   * - prediction_10m and mode_ratio were tighter than their own allocations.
+     - serious
+     - prediction_10m is 5 % and mode_ratio 4.75 to 5.25, and f3db_10m stays at 8 %.
+     - The rows as set in ``signoff/ladder.toml``.
+   * - CI went past 30 minutes, because the trim bench already took 12.8 to 17.7 minutes a corner
+       before any row of the 10 MHz mode was added.
+     - serious
+     - The trim bench's count was made cheaper first with its figures unchanged. Only the 10 MHz
+       AC after trim stays inside it, and the 10 MHz tone, mode ratio, supply rejection and mode
+       switch are short decks of their own.
+     - The CPU table in the run records and CI's time on a clean clone.
+   * - A single-pole op-amp model measured into the 2 MHz load would miss 3 % in the 10 MHz mode.
+     - serious
+     - The model takes the op-amp into each mode's load, and the summing nodes with the branches on.
+     - Row ``model_10m`` at the four corners.

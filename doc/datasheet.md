@@ -244,14 +244,16 @@ THD at tt and code 14 (`make record-thd`, transistors, op-amp extracted), amplit
 
 ### DC offset
 
-Operating point of the whole filter at tt in the 2 MHz mode, code 14, filter mode, both inputs at vcm through the bench's 200 Ohm drivers, over 30 fixed-seed mismatch samples (`make record-offset`, run once with the deck of commit 2499772; schematic of the filter with the extracted op-amp; `doc/records/offset.csv`):
+Operating point of the whole filter at tt, code 14, filter mode, both inputs at vcm through the bench's 200 Ohm drivers, over 30 fixed-seed mismatch samples in each mode (`make record-offset MODE=2m` and `MODE=10m`, run once each on the circuit with the 10 MHz branches and the constant-gm bias; schematic of the filter with the extracted op-amp; `doc/records/offset.csv`):
 
-| quantity | mean | sigma | worst of 30 |
-|---|---|---|---|
-| differential output offset, voutp - voutn | +0.79 mV | 6.68 mV | 14.06 mV |
-| output common mode | 0.4029 V | 8.1 mV | |
+| mode | quantity | mean | sigma | worst of 30 |
+|---|---|---|---|---|
+| 2 MHz | differential output offset, voutp - voutn | -0.77 mV | 7.94 mV | 17.2 mV |
+| 2 MHz | output common mode | 0.4030 V | 10.3 mV | |
+| 10 MHz | differential output offset, voutp - voutn | -0.78 mV | 8.34 mV | 17.9 mV |
+| 10 MHz | output common mode | 0.4031 V | 10.3 mV | |
 
-The output common mode follows vcm (mean 0.4024 V, sigma 8.2 mV over the same samples). The 10 MHz mode has not been recorded yet.
+The output common mode follows vcm (mean 0.4024 V over the same samples). The mismatch draws differ from the first record of the 2 MHz mode (sigma 6.68 mV), which was made before the branches and the reference were added, because every added device changes the draws.
 
 ## Trim
 
