@@ -116,6 +116,15 @@ A missing counter image passed silently
 A control vector named ``ready`` printed four values
    It collides with the digital node of the same name. The vector was renamed ``ready_end``.
 
+Count fell to 443 when the tester's clock became digital
+   With the clock, reset and start as XSPICE events and the old 10 ns maximum step, the trim
+   bench counted 443 at tt instead of 444. The old analog clock's breakpoints, four every 100 ns,
+   had been keeping the time steps short; without them the loop's steps grew to about 5 ns, and
+   Gear-2 ran the 2.2 MHz loop a further 2.8e-4 slow, which moved the edge at the window's end
+   35 ns later, past the counter's last sampling edge. The count deck now holds the step to 4 ns,
+   which leaves the loop 0.90e-3 slow against a converged run (0.5 ns steps) where the old deck's
+   was 1.20e-3 slow, and counts 444 again (``doc/runs.rst``, CPU table).
+
 Trim constant from the prototype
    With K = 0.883 from sqrt(L4 C5*) the first whole-circuit run at tt counted 444, chose code 13
    and measured 2.028 MHz against a prediction of 1.993 MHz (1.7 %), because the op-amps' excess

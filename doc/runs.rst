@@ -169,10 +169,10 @@ ngspice deck or one command bench with all its decks and Icarus runs.
      - Minutes a run
      - Core-minutes
      - Cores
-   * - ``trim`` (four corners)
+   * - ``trim`` (four corners), from the run ``build/runs/trim_after`` below
      - 4
-     - 12.8 to 17.7
-     - 58
+     - 9.1 to 11.0
+     - 40
      - 1 each
    * - ``psrr`` (ten mismatch samples at four corners)
      - 40
@@ -286,6 +286,134 @@ well it took 0.8 minutes, against 0.5 on the schematic op-amp. The ``trim`` benc
 
 Outside CI, ``make crossings`` took 15 minutes for the four ``trim`` runs side by side and 9 minutes
 for the block benches, and ``make trim-mismatch`` runs twelve ``trim`` samples and the four corners on eight cores.
+
+Trim bench with the tester in XSPICE
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench's count deck (27 C, code 14, test rising at 4 us, the window from 24 us to 124 us)
+is the longest run of CI. In it the tester's 10 MHz clock was an analog pulse with 1 ns edges and
+reset and start were ramps, all through an ``adc_bridge``. Each of the clock's four breakpoints
+every 100 ns cut the next step to a tenth and the integration order to one, the ten
+``dac_bridge`` outputs of the count set two more at every count, and the counter's 1 ns output
+delay made d_cosim cut the analog step back at every count too. At tt the deck took 82,857
+accepted and 25,871 rejected time points and 370,329 Newton iterations, 70 % of its time in
+device loads (``rusage``). Its count deck now has:
+
+- the clock, rst_n and start as a ``d_source`` file that the bench writes into the run folder,
+  with their edges at the times at which the old analog sources crossed vdd / 2 (the clock rises
+  at 50.5 ns and every 100 ns after), feeding the Icarus counter directly with no analog edges;
+- the comparator output through its own ``adc_bridge`` as before (threshold vdd / 2, 0.1 ns);
+- the count and ready read from the counter's digital nodes at the end, with no ``dac_bridge``,
+  and a d_cosim output delay of 100 ns, longer than any step, so that a new count does not cut the
+  analog step back (ready still comes 1.9 us before the end);
+- the frame's ripple source, which is zero here, moved past the end by ``alter``, since its 1 ns
+  edges were still breakpoints every 0.5 us;
+- two saved vectors instead of fourteen, and ``rusage`` in the log;
+- a maximum step of 4 ns in place of 10 ns.
+
+The last item is needed for the count. Without the clock's breakpoints the loop's steps grew to
+about 5 ns, and with the old 10 ns maximum the deck counted 443 at tt (failure log). Gear-2 slows a
+sampled oscillation by about (2/9)(2 pi f h)^2, and the count rests on the loop's phase 120 us after
+test rises, so runs of 34 us at tt and ff_cold measured the loop's half-period against the maximum
+step and against a converged value (extrapolated from 1 ns and 0.5 ns at tt, from 2 ns and 1 ns at
+ff_cold). The error is the half-period's, and the phase at the window's end is that error over
+120 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - tt: error, phase at the end
+     - ff_cold: error, phase at the end
+     - Newton iterations, tt, 34 us
+   * - old deck (analog clock, 10 ns)
+     - 1.20e-3, 144 ns
+     - 1.42e-3, 171 ns
+     - 93,843
+   * - XSPICE tester, 10 ns
+     - 1.48e-3, 178 ns
+     -
+     - 77,433
+   * - XSPICE tester, 4 ns (the bench)
+     - 0.90e-3, 108 ns
+     - 1.25e-3, 150 ns
+     - 74,254
+   * - XSPICE tester, 2 ns
+     - 0.24e-3, 29 ns
+     - 0.35e-3, 42 ns
+     - 95,543
+   * - XSPICE tester, 1 ns
+     - 0.06e-3, 7 ns
+     - 0.09e-3, 11 ns
+     - 137,299
+
+At 4 ns the loop is closer to the converged one than in the old deck at both corners (at ss it is
+0.63e-3, 76 ns), and the deck is the cheapest of those measured. The whole bench was then run once
+with ``signoff sim signoff/ladder.toml trim --corner tt,ss_cold,ss_hot,ff_cold -j 3 --out
+build/runs/trim_after`` (three corners side by side, ff_cold after them, beside other work on the
+machine). The figures before are those of ``make record-response`` (``doc/records/
+response_figures.csv``, four corners side by side). Both runs simulate the extracted op-amp
+(reduced by ``make extracted``) and the schematics of the bias block, trim banks, test switches and
+comparator. Minutes are wall time from the times of the files in each corner's folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Count, before / after
+     - Code, before / after
+     - f3dB (MHz), before / after
+     - Minutes, before / after
+   * - tt
+     - 444 / 444
+     - 14 / 14
+     - 1.99453 / 1.99453
+     - 18.5 / 10.7
+   * - ss_cold
+     - 367 / 367
+     - 4 / 4
+     - 2.03636 / 2.03636
+     - 15.5 / 9.3
+   * - ss_hot
+     - 367 / 367
+     - 4 / 4
+     - 2.00481 / 2.00481
+     - 15.1 / 9.1
+   * - ff_cold
+     - 546 / 547
+     - 26 / 26
+     - 2.02898 / 2.02898
+     - 20.3 / 11.0
+
+The codes are the same, so the filter deck is the same, and attenuation, passband gain and THD
+agree to every digit the bench prints, as do start-up and, at tt and ss, the prediction. The count
+at ff_cold moved by one. A full run of the old count deck at ff_cold, with its events printed, put
+the 547th comparator edge 4.1 ns after the counter's last sampling edge (123.8508 us); the new deck
+puts it 15.9 ns before it, and the converged loop, 150 ns faster at that point, about 166 ns before.
+546 was an edge lost to the old deck's integration error, and 547 is the converged count. With it
+the prediction at ff_cold reads 2.0138 MHz against 2.0101 before, and its error 0.75 % against
+0.93 %. The loop amplitude, half the peak-to-peak swing of the saved points, moved by 0.007 % at
+tt, 0.03 % at ss and 0.02 % at ff_cold (254.667, 328.641 and 187.354 mV), in each case towards the
+value of the 1 ns runs (254.75 mV at tt), as the loop is now integrated more finely.
+
+At the counted interval's ends the 4 ns deck leaves these edges nearest the sampling edges: at tt
+66 ns before the end, at ss 84 ns after it, at ff_cold 16 ns before it. Moved by the remaining phase
+error, the converged loop keeps 444, 367 and 547, but its 368th edge at ss falls only about 8 ns
+after the end. A count of 368 would give code 5, so the ss code rests on the loop's phase to
+about 10 ns over 120 us, 1e-4 of its frequency, which only steps of about 1 ns resolve, at one and
+a half times the old deck's iterations.
+
+Against the old deck the count deck takes 22 % fewer Newton iterations at tt (290,417 against
+370,329) and 19 % fewer at ff_cold (345,537 against 426,675). A run of the old bench at tt on the
+same day beside other work took 11.6 minutes (10.9 for the count deck), and the new bench 10.7
+beside two other corners and other work, so wall times here depend on the machine's load. About 70
+time points within 20 ns of each comparator edge, 60 % of all, are the analog comparator
+switching, which the deck keeps. ngspice lowers trtol from 7 to 1 whenever a circuit has XSPICE
+devices, and the count deck keeps that: with trtol 7 (``set xtrtol=7``) a 34 us run at 4 ns took
+28 % fewer iterations (53,749) and moved the loop's frequency by only 4e-5, and at 2 ns it cost
+what the bench costs now (73,956) with a quarter of its phase error. That would change the error
+control, so it is not made here. ss_cold and ss_hot run the same count deck (27 C, the same process
+and supply), which a bench shared between corners could run once.
 
 Long records
 ------------

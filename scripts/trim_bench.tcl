@@ -23,6 +23,26 @@ proc bench::deck_head {title header netlist} {
 .options method=gear reltol=1e-4"
 }
 
+# The tester's clock, reset and start for the count deck, as a d_source file: a line for each
+# time with the states of clock, rst_n and start. The times are those at which the old deck's
+# analog sources with 1 ns edges crossed vdd / 2 (the old bridges added 0.1 to 0.6 ns): the
+# 10 MHz clock rises at 50.5 ns and every 100 ns after, rst_n rises at 1.0005 us and start
+# 0.5 ns after START. Times are whole picoseconds.
+proc bench::tester_file {path start stop} {
+    set reset_ps 1000500
+    set start_ps [expr {round($start * 1e12) + 500}]
+    set stop_ps [expr {round($stop * 1e12)}]
+    set times [list 0 $reset_ps $start_ps]
+    for {set edge 50500} {$edge <= $stop_ps} {incr edge 50000} { lappend times $edge }
+    set channel [open $path w]
+    puts $channel "* time clock rst_n start"
+    foreach time [lsort -integer -unique $times] {
+        set clock [expr {$time >= 50500 && ($time - 50500) / 50000 % 2 == 0}]
+        puts $channel [format "%de-12 %ds %ds %ds" $time $clock [expr {$time >= $reset_ps}] [expr {$time >= $start_ps}]]
+    }
+    close $channel
+}
+
 # test mode at 27 C: the loop, the comparator and the counter
 proc bench::count_deck {header netlist} {
     variable test_rise
@@ -30,40 +50,52 @@ proc bench::count_deck {header netlist} {
     variable window
     set start [expr {$test_rise + $count_delay}]
     set stop [expr {$start + $window + 2e-6}]
+    tester_file tester.txt $start $stop
     return "[deck_head {* trim bench: count at 27 C and code 14} $header $netlist]
 .temp 27
 .param code=14 ttest=$test_rise vkick=0.1 ripple=0 tramp=1u tone=0
 .include $::root/benches/ip_frame.spice
 
-* tester clock, reset and start with 1 ns edges
-vclock clock_a 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-vreset reset_a 0 pwl(0 0 1u 0 1.001u {vdd})
-vstart start_a 0 pwl(0 0 $start 0 [expr {$start + 1e-9}] {vdd})
+* tester clock, reset and start as digital events, which set no analog breakpoints
+atester \[clock rst_n start\] tester
+.model tester d_source(input_file=\"tester.txt\")
 
-* counter in Icarus
-aadc \[clock_a reset_a start_a cmp_out\] \[clock rst_n start comp\] adc
-.model adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=0.1n fall_delay=0.1n)
+* comparator into the counter in Icarus
+acomp \[cmp_out\] \[comp\] comp_bridge
+.model comp_bridge adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=0.1n fall_delay=0.1n)
+* The counter's outputs are read only at the end. d_cosim cuts the analog step back to each
+* new count unless the output delay covers the step, so the delay is longer than any step
+* (ready still comes 1.9 us before the end).
 acounter \[clock rst_n start comp\] \[ready c9 c8 c7 c6 c5 c4 c3 c2 c1 c0\] counter_model
-.model counter_model d_cosim simulation=\"ivlng\" sim_args=\[\"counter.vvp\"\]
-adac \[ready c9 c8 c7 c6 c5 c4 c3 c2 c1 c0\] \[qready q9 q8 q7 q6 q5 q4 q3 q2 q1 q0\] dac
-.model dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=0.1n t_fall=0.1n)
+.model counter_model d_cosim simulation=\"ivlng\" sim_args=\[\"counter.vvp\"\] delay=100n
 
-.save v(voutp) v(voutn) v(cmp_out) v(qready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9)
+.save v(voutp) v(voutn)
 
 .control
 set num_threads=1
-tran 5n $stop 0 10n
-let last = length(time) - 1
+* The frame's ripple source is zero here, but its 1 ns edges would still be breakpoints.
+alter @vripple\[pulse\] = \[ 0 0 1 1n 1n 0.499u 1u \]
+* The loop runs at 1.8 to 2.7 MHz, and Gear-2 slows a sampled oscillation by about
+* (2/9) (2 pi f h)^2. The count rests on the phase 120 us after test rises, so the step is
+* held to 4 ns (90 to 140 steps a period), which keeps that error below the old deck's (0.9e-3
+* against 1.2e-3 at tt), whose clock breakpoints kept the steps short (doc/runs.rst). rusage
+* puts the time points and iterations in the log.
+tran 5n $stop 0 4n
+rusage all
 let count = 0
 let unknown = 0
 let weight = 1
+* the counter's digital nodes, each through a vector, since c\$bit followed by an index would
+* index the variable bit
 foreach bit 0 1 2 3 4 5 6 7 8 9
-  let level = v(q\$bit)\[last\]
+  let bits = c\$bit
+  let level = bits\[length(bits) - 1\]
   let count = count + weight * (level gt 0.75)
   let unknown = unknown + ((level gt 0.25) and (level lt 0.75))
   let weight = 2 * weight
 end
-let ready_end = v(qready)\[last\] gt 0.75
+let bits = ready
+let ready_end = bits\[length(bits) - 1\] gt 0.75
 echo \"count = \$&count\"
 echo \"ready_end = \$&ready_end\"
 echo \"unknown_outputs = \$&unknown\"
