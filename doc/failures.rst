@@ -155,7 +155,7 @@ Count fell to 443 when the tester's clock became digital
    Gear-2 ran the 2.2 MHz loop a further 2.8e-4 slow, which moved the edge at the window's end
    35 ns later, past the counter's last sampling edge. The count deck now holds the step to 4 ns,
    which leaves the loop 0.90e-3 slow against a converged run (0.5 ns steps) where the old deck's
-   was 1.20e-3 slow, and counts 444 again (``doc/runs.rst``, CPU table).
+   was 1.20e-3 slow, and counts 444 again (run records, CPU table).
 
 Trim constant from the prototype
    With K = 0.883 from sqrt(L4 C5*) the first whole-circuit run at tt counted 444, chose code 13

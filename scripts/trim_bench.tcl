@@ -23,11 +23,9 @@ proc bench::deck_head {title header netlist} {
 .options method=gear reltol=1e-4"
 }
 
-# The tester's clock, reset and start for the count deck, as a d_source file: a line for each
-# time with the states of clock, rst_n and start. The times are those at which the old deck's
-# analog sources with 1 ns edges crossed vdd / 2 (the old bridges added 0.1 to 0.6 ns): the
-# 10 MHz clock rises at 50.5 ns and every 100 ns after, rst_n rises at 1.0005 us and start
-# 0.5 ns after START. Times are whole picoseconds.
+# tester's clock, reset and start as a d_source file, one line per event in whole picoseconds
+# The edges sit where analog sources with 1 ns edges would cross vdd / 2: the 10 MHz clock rises
+# at 50.5 ns and every 100 ns after, rst_n at 1.0005 us, and start 0.5 ns after START.
 proc bench::tester_file {path start stop} {
     set reset_ps 1000500
     set start_ps [expr {round($start * 1e12) + 500}]
@@ -75,11 +73,9 @@ acounter \[clock rst_n start comp\] \[ready c9 c8 c7 c6 c5 c4 c3 c2 c1 c0\] coun
 set num_threads=1
 * The frame's ripple source is zero here, but its 1 ns edges would still be breakpoints.
 alter @vripple\[pulse\] = \[ 0 0 1 1n 1n 0.499u 1u \]
-* The loop runs at 1.8 to 2.7 MHz, and Gear-2 slows a sampled oscillation by about
-* (2/9) (2 pi f h)^2. The count rests on the phase 120 us after test rises, so the step is
-* held to 4 ns (90 to 140 steps a period), which keeps that error below the old deck's (0.9e-3
-* against 1.2e-3 at tt), whose clock breakpoints kept the steps short (doc/runs.rst). rusage
-* puts the time points and iterations in the log.
+* Gear-2 slows a sampled oscillation by about (2/9) (2 pi f h)^2, and the count rests on the
+* loop's phase 120 us after test rises. A 4 ns step (90 to 140 a period) keeps the loop within
+* 0.9e-3 of a converged run at tt. rusage puts the time points and iterations in the log.
 tran 5n $stop 0 4n
 rusage all
 let count = 0
