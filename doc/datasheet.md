@@ -1,6 +1,6 @@
 # celadon-ladder datasheet
 
-celadon-ladder is a fifth-order inverse Chebyshev anti-alias low-pass filter for IHP SG13G2, made to sit ahead of the pixel ADC of an image sensor. Its -3 dB point is 2 MHz and it rejects at least 40 dB from 4 MHz to 40 MHz. It is a fully differential active-RC leapfrog of a doubly terminated LC ladder with five two-stage Miller op-amps, rppd resistors and cmim capacitors, and it runs from 1.08 to 1.32 V over -40 to 85 C.
+celadon-ladder is a fifth-order inverse Chebyshev anti-alias low-pass filter for IHP SG13G2, made to sit ahead of the pixel ADC of an image sensor. Its -3 dB point is 2 MHz and it rejects at least 40 dB from 4 MHz to 40 MHz. With bw10 high it runs the same response five times faster, -3 dB at 10 MHz and at least 40 dB from 20 MHz to 200 MHz, on the same trim code. It is a fully differential active-RC leapfrog of a doubly terminated LC ladder with five two-stage Miller op-amps, rppd resistors and cmim capacitors, and it runs from 1.08 to 1.32 V over -40 to 85 C.
 
 Every integrating and feedforward capacitor is a trim bank on one static 5-bit code. A production tester finds the code without an analog tone: in test mode the fourth and fifth integrators run as an oscillator, a comparator squares it, and the counter counts its edges over 1000 cycles of the tester's 10 MHz clock. The trim script turns that count into the code.
 
@@ -15,6 +15,7 @@ The figures below say where they come from. "Transistors, op-amp extracted" mean
 | vcm | output | common-mode voltage made inside (0.402 V at tt in the `power` bench of the sign-off run named under Performance, op-amp extracted), for the input driver |
 | trim4 .. trim0 | input | static trim code, at vdd or vss |
 | test | input | high: INT4 and INT5 run as the test oscillator, the comparator is biased |
+| bw10 | input | static; high: 10 MHz passband, ignored while test is high |
 | iref | input | 20 uA reference current pushed into the pin |
 | cmp_out | output | comparator output in test mode, to the counter; parked high in filter mode |
 | vdd, vss | supply | analog supply and ground |
@@ -270,7 +271,7 @@ The script predicts f3dB(14) = 0.898 count / 200 us and scales it to each code b
 | largest step between codes | 1.82 % of mid-scale (row `bank_step`, trim bank schematic) |
 | count at tt, code 14 | 444 (row `f3db`'s run, transistors, op-amp extracted) |
 
-`make trim COUNT=<count> TARGET=1e7 MODE=10m` gives the code for the 10 MHz mode, whose prediction is the 2 MHz one times K10 = 5.0, the design ratio until K10 is fitted on the 10 MHz circuit; it refuses the same inputs and any MODE other than 2m and 10m. Without MODE the script trims for the 2 MHz mode as above.
+The code from the 2 MHz trim serves the 10 MHz mode as well. `make trim COUNT=<count> TARGET=1e7 MODE=10m` gives the code whose 10 MHz prediction, the 2 MHz one times K10 = 5.015 (fitted at tt on the transistors, `trim` bench at tt), lies nearest TARGET, for a part that runs only in the 10 MHz mode. It refuses the same inputs and any MODE other than 2m and 10m. Without MODE the script trims for the 2 MHz mode as above.
 
 The rows named here come from the sign-off run above, which used the bank's law without X. With X the ss corners' count of 367 trims to code 5 instead of 4, so the next sign-off run's `f3db` and `prediction` figures at ss_cold and ss_hot are figures at code 5.
 
@@ -283,6 +284,25 @@ The plot comes from `make record-trim-range`, which runs the model with the bloc
 The filter needs no power-up sequence. From a supply ramp the bias and the five op-amps start on their own, and the whole filter returns to vcm within 20 us after all ten op-amp outputs were held at either rail or when iref arrives 5 us after vdd (rows `release_high`, `release_low` and `release_late_iref` at the four corners). In filter mode the comparator has no bias current, its output is parked high and it draws under 2 nA at the four corners (row `comparator_idle`, limit 100 nA).
 
 With test high, INT4 loses its input from INT3, INT5 loses its termination and the INT3 feedforward, and a crossed negative resistor and a limiter close across INT5. The loop reaches a steady amplitude within 2 us at every corner. The counter's outputs are 0 while rst_n is low. start is edge-only: a window opens at a clock edge that finds start high after one, since reset, that found it low, so a start that is already high while rst_n is released opens no window until it falls and rises again.
+
+## 10 MHz mode
+
+| test | bw10 | mode |
+|---|---|---|
+| 0 | 0 | filter, 2 MHz passband |
+| 0 | 1 | filter, 10 MHz passband |
+| 1 | x | test oscillator on the 2 MHz network |
+
+The ladder top makes en10 = bw10 and not test, so the test loop, the count and the trim code always belong to the 2 MHz network. With en10 high:
+
+- every ladder resistor has a branch in parallel (`circuits/branch.spice`, an rppd and an NMOS switch at the summing-node end) that brings it to R/m_i, where m_i = 5 (1 + eps_i) is predistorted for how far the op-amp slows integrator i at tt (eps_i is 0.25 on INT1, the largest). The input branch also takes up the 200 Ohm source. Each switch has 2 % of its branch's resistance at ss_cold, and the rppd is drawn shorter by the switch's resistance at tt.
+- each integrator's lead resistor gains a segment (`circuits/leadseg.spice`) that the 2 MHz mode shorts, because the branch switches load the summing nodes and the lag term grows.
+- the five op-amps run from a constant-gm reference on an rppd in the bias block (22 uA a sink at tt against 20 uA from iref), so their unity gain follows the ladder's 1/RC over process and temperature. The reference runs in both modes, so a toggle of bw10 only moves the sinks' gates, and it starts from the supply with a start-up device of its own.
+
+The capacitors and trim banks are the same in both modes. Trim is done once, in the 2 MHz mode (see Trim); the script predicts the 10 MHz f3dB as K10 times the 2 MHz prediction, K10 = 5.015 fitted at tt.
+
+<!-- 10 MHz table written by scripts/datasheet_table.tcl -->
+<!-- end of 10 MHz table -->
 
 ## Real-number model
 
