@@ -226,6 +226,40 @@ off, the reference stays at 0.25 nA at ss_cold without the kick and starts with 
 build/design, not kept). en10 and en10b swing to within 0.1 uV of either rail and settle within 1 %
 in 11 to 24 ns into 5 pF.
 
+The 10 MHz network
+------------------
+
+We make the ladder five times faster by its conductances, not its capacitors. Every resistor has
+a branch in parallel (``branch``: an rppd and an NMOS switch at the summing-node end, where the
+source sits near vcm), and en10 closes all of them at once. A second trim bank of one fifth would
+need units below the kit's smallest cmim and would raise kT/C noise, so the banks stay as they are
+and one code serves both modes.
+
+A five times faster ladder on the same op-amps runs every integrator slow by
+eps_i = SumG_i/(C_i wt), which no lead resistor touches. The branches into integrator i therefore
+bring each resistor to R/m_i with m_i = 5 (1 + eps_i) at tt. Since SumG_i itself grows with m_i,
+eps_i = 5 a_i/(1 - 5 a_i), where a_i is the same ratio over the 2 MHz network. The ladder top
+computes m_i from the op-amps' speed ft10, which we fitted on the whole filter at tt so that the
+mode ratio at code 14 is 5.00 (ft10 = 250 MHz; the op-amps' unity gain inside the filter reads
+146 MHz, and the leads, set for phase, lift each integrator's gain near the band edge). This
+gives eps_i from 0.04 (INT3) to 0.25 (INT1). What is left over corners is the spread of wt, which
+the constant-gm reference takes out: over the four corners the mode ratio at code 14 lies at 4.96
+to 5.01 (``mode_ratio`` at the four corners, transistors with the op-amp extracted, run before the
+CI run).
+
+The switches are sized for 2 % of their branch at ss_cold (8.6 kOhm um there), which puts 70 to
+150 um on a branch and up to about 1 pF on a summing node. That capacitance and the op-amps'
+speed into the heavier load set the lag term (1 + Csum/C + Rlead SumG)/wt, and with the 2 MHz
+leads the first cut peaked 1.3 dB at the band edge. Each integrator has a lead segment
+(``leadseg``) between its bank and the summing node, which the 2 MHz mode shorts with a 100 um
+NMOS. The base resistor is shorter by that switch's 17.6 Ohm at tt, so the 2 MHz mode keeps its
+lead. The segments (393, 88, 58, 89 and 242 Ohm) were set at tt, where the 10 MHz response lies
+within 0.06 dB of the 2 MHz response scaled by the mode ratio up to f3dB.
+
+In the 2 MHz mode the open branches and the segments' shunts add their junctions to the summing
+nodes. The 2 MHz rows take that up: at tt and code 14 f3dB moved from 1.9945 to 1.9974 MHz and the
+phase margins stay above 65 deg differential and 54 deg common mode.
+
 Test loop and trim
 ------------------
 
