@@ -3,7 +3,7 @@
 * supply and bias
 vsup vdd 0 {vdd}
 iref vdd iref dc 20u
-xbias iref vdd vdd vdd ib4 ib5 vdd vcm 0 vdd 0 bias
+xbias iref vdd vdd vdd ib4 ib5 vdd vcm 0 0 en10 en10b vdd 0 bias
 evcm vfar 0 vcm 0 1
 
 * open loop, DC feedback through 1 kH and signal through 1 F

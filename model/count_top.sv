@@ -19,6 +19,7 @@ module count_top;
         .vin  (vin),
         .trim (code),
         .test (test),
+        .bw10 (1'b0),
         .vout (vout),
         .comp (comp)
     );

@@ -34,6 +34,7 @@ module counter_tb;
         .vin  (vin),
         .trim (trim),
         .test (test),
+        .bw10 (1'b0),
         .vout (vout),
         .comp (model_comp)
     );

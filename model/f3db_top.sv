@@ -1,12 +1,22 @@
-// The ladder model at the code given by +code=N under the -3 dB meter; ladder_parameters.svh is written by the model bench
+// The ladder model at the code given by +code=N under the -3 dB meter, in the 2 MHz mode or with
+// BW10 = 1 in the 10 MHz mode; ladder_parameters.svh is written by the model bench
 `timescale 1ns / 1ps
 `include "ladder_parameters.svh"
 
-module f3db_top;
+module f3db_top #(
+    parameter bit BW10 = 1'b0
+);
 
-    // The linear part is stepped exactly, so 5 ns moves the result by under 0.01 % against 1 ns
-    // and runs five times faster.
-    localparam real STEP_NS = 5.0;
+    // The linear part is stepped exactly, but the input is held over each step. At 2 MHz, 5 ns
+    // moves the result by under 0.01 % against 1 ns and runs five times faster. The 10 MHz mode
+    // moved by 0.13 % at 5 ns and by 0.02 % at 2 ns, so it takes 2 ns.
+    localparam real STEP_NS = BW10 ? 2.0 : 5.0;
+
+    // Codes 0 to 31 over the corners put f3dB between 1.2 and 3.3 MHz, five times that in the
+    // 10 MHz mode. The response stays below -40 dB beyond the stopband edge, so the bracket
+    // holds one crossing.
+    localparam real LOW_HZ = BW10 ? 4.0e6 : 0.8e6;
+    localparam real HIGH_HZ = BW10 ? 20.0e6 : 4.0e6;
 
     real  vin;
     real  vout;
@@ -19,17 +29,16 @@ module f3db_top;
         .vin  (vin),
         .trim (code),
         .test (1'b0),
+        .bw10 (BW10),
         .vout (vout),
         .comp (comp)
     );
 
-    // Codes 0 to 31 over the corners put f3dB between 1.2 and 3.3 MHz. The response stays below
-    // -40 dB beyond the stopband edge, so the bracket holds one crossing.
     f3db_meter #(
         .STEP_NS   (STEP_NS),
         .AMPLITUDE (0.1),
-        .LOW_HZ    (0.8e6),
-        .HIGH_HZ   (4.0e6)
+        .LOW_HZ    (LOW_HZ),
+        .HIGH_HZ   (HIGH_HZ)
     ) meter (
         .stimulus (vin),
         .response (vout)

@@ -68,12 +68,13 @@ proc bench::check_icarus_log {path} {
 }
 
 # Compiles sources with iverilog in folder; returns the image. A failure is an error.
-proc bench::icarus_compile {folder name sources {includes {}}} {
+# options go to iverilog as they are (-P top.NAME=VALUE sets a parameter of the top).
+proc bench::icarus_compile {folder name sources {includes {}} {options {}}} {
     file mkdir $folder
     set image [file join $folder $name.vvp]
     set compile_log [file join $folder $name.compile.log]
     set flags [lmap include $includes { string cat -I $include }]
-    if {[catch {exec iverilog -g2012 {*}$flags -o $image {*}$sources >& $compile_log} message]} {
+    if {[catch {exec iverilog -g2012 {*}$flags {*}$options -o $image {*}$sources >& $compile_log} message]} {
         error "iverilog failed on $name: $message (see $compile_log)"
     }
     return $image
@@ -89,8 +90,8 @@ proc bench::icarus_run {folder log image {plusargs {}}} {
     return $log
 }
 
-proc bench::icarus {folder name sources {includes {}} {plusargs {}}} {
-    icarus_run $folder $name [icarus_compile $folder $name $sources $includes] $plusargs
+proc bench::icarus {folder name sources {includes {}} {plusargs {}} {options {}}} {
+    icarus_run $folder $name [icarus_compile $folder $name $sources $includes $options] $plusargs
 }
 
 proc bench::read_file {path} {

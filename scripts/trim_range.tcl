@@ -37,10 +37,10 @@ set netlist [bench::setting SIGNOFF_NETLIST]
 file mkdir $folder
 
 # block runs at the corner and at 27 C
-set corner_log [bench::simulate $folder blocks [model::block_deck $header $netlist]]
-set room_log [bench::simulate $folder blocks_27c [model::block_deck $header $netlist 27]]
-foreach {name log} [list corner $corner_log room $room_log] {
-    if {[catch {model::parameters $log} parameters]} { bench::fail $parameters }
+set corner_logs [model::block_runs $folder $header $netlist]
+set room_logs [model::block_runs $folder $header $netlist 27]
+foreach {name logs} [list corner $corner_logs room $room_logs] {
+    if {[catch {model::parameters $logs} parameters]} { bench::fail $parameters }
     set image($name) [range::compile [file join $folder $name] \
         [expr {$name eq "corner" ? "f3db_top.sv" : "count_top.sv"}] $parameters]
 }

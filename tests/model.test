@@ -78,6 +78,12 @@ start doubled $ladder_sources
 parameters_file missing [string map {".CINT3(8.2594e-12), " ""} $design]
 start missing $ladder_sources
 
+# the same in the 10 MHz mode, and with one branch left out
+parameters_file wide $design
+start wide $ladder_sources -Pf3db_top.BW10=1
+parameters_file wide_missing [string map {".RB23(6147.0), " ""} $design]
+start wide_missing $ladder_sources -Pf3db_top.BW10=1
+
 # the ladder with a patched copy of the model
 set patched [file join $work patched]
 file mkdir $patched
@@ -133,6 +139,17 @@ test model-2.4 {a missing parameter stops the model} -body {
     list [expr {$status != 0}] [string match "*integrating capacitor is missing*" $output]
 } -result {1 1}
 
+test model-2.5 {the ladder as designed in the 10 MHz mode lies within 1 % of 10 MHz} -body {
+    lassign [finish wide] status output
+    set value [figure $output model_f3db_mhz]
+    expr {$status == 0 && $value ne "" && abs($value / 10.0 - 1) < 0.01}
+} -result 1
+
+test model-2.6 {a missing branch stops the model once bw10 is high} -body {
+    lassign [finish wide_missing] status output
+    list [expr {$status != 0}] [string match "*bw10 is high and a 10 MHz branch is missing*" $output]
+} -result {1 1}
+
 test model-3.1 {error against the transistors, model above and below} -body {
     list [format %.3f [model::error_pct 2.06 2.0]] [format %.3f [model::error_pct 1.94 2.0]]
 } -result {3.000 3.000}
@@ -141,23 +158,94 @@ test model-3.2 {no transistor figure is an error} -body {
     model::error_pct 2.0 0
 } -returnCodes error -result {no transistor -3 dB frequency}
 
-test model-3.3 {block-run figures become model parameters} -body {
-    set log {}
-    foreach {name file instance} $model::resistors { append log "resistor_$name = 1000\n" }
-    foreach {name nominal} $model::banks { append log "bank_$name = 1e-12\n" }
-    append log "opamp_dc_gain_db = 70\nopamp_ugf_hz = 1.4e8\nopamp_input_f = 4.8e-13\n"
-    set parameters [model::parameters $log]
-    list [dict get $parameters RNEG] [format %.3g [dict get $parameters CSUM]] [dict exists $parameters RSEG]
-} -result {8000 5e-13 0}
+# Block-run logs with every figure the parameters need: resistors of 1k, banks of 1 pF with
+# 10 fF more on their switch side, branches of 5k with 100 fF on and 30 fF off, segments of
+# 20 and 400 ohm, 0.5 pF into the op-amps, 0.3 pF from each test switch, 5 fF from each resistor.
+# The op-amp's open-circuit run follows the fit's own form exactly.
+proc opamp_log {gain ugf zero pole2 rout rout_dc corner} {
+    set pi [expr {acos(-1)}]
+    set log "opamp_input_f = 6e-13\n"
+    foreach {point frequency} $model::fit_hz {
+        set w [expr {2 * $pi * $frequency}]
+        # A0 (1 + j w/wz) / ((1 + j w/wp1) (1 + j w/wp2)), with wp1 = wu / A0
+        set wp1 [expr {2 * $pi * $ugf / $gain}]
+        lassign [list 1.0 [expr {$frequency / $zero}]] nr ni
+        lassign [list 1.0 [expr {$w / $wp1}]] ar ai
+        lassign [list 1.0 [expr {$frequency / $pole2}]] br bi
+        set dr [expr {$ar * $br - $ai * $bi}]
+        set di [expr {$ar * $bi + $ai * $br}]
+        set d2 [expr {$dr * $dr + $di * $di}]
+        append log "voc_re_$point = [expr {$gain * ($nr * $dr + $ni * $di) / $d2}]\n"
+        append log "voc_im_$point = [expr {$gain * ($ni * $dr - $nr * $di) / $d2}]\n"
+        # Ro + Rx / (1 + j f/fx)
+        set rx [expr {$rout_dc - $rout}]
+        set u [expr {$frequency / $corner}]
+        append log "zout_re_$point = [expr {$rout + $rx / (1 + $u * $u)}]\n"
+        append log "zout_im_$point = [expr {-$rx * $u / (1 + $u * $u)}]\n"
+    }
+    return $log
+}
 
-test model-3.4 {a missing or garbled block-run figure is an error} -body {
-    set log {}
-    foreach {name file instance} $model::resistors { append log "resistor_$name = 1000\n" }
-    foreach {name nominal} $model::banks { append log "bank_$name = 1e-12\n" }
-    append log "opamp_dc_gain_db = 70\nopamp_ugf_hz = 1.4e8\nopamp_input_f = 4.8e-13\n"
-    list [catch {model::parameters [string map {"= 70" "= seventy"} $log]} message] $message \
-        [catch {model::parameters [string map {"opamp_ugf_hz = 1.4e8" ""} $log]} message] $message
-} -result {1 {the log has no figure 'opamp_dc_gain_db'} 1 {the log has no figure 'opamp_ugf_hz'}}
+proc block_logs {} {
+    set blocks {}
+    foreach {name file instance} $model::resistors { append blocks "resistor_$name = 1000\n" }
+    foreach {name nominal} $model::banks { append blocks "bank_$name = 1e-12\n" }
+    append blocks "opamp_dc_gain_db = 70\nopamp_ugf_hz = 1.4e8\nopamp_input_f = 4.8e-13\n"
+    set nodes {}
+    foreach {name file instance} $model::resistors { append nodes "resistor_${name}_f = 5e-15\n" }
+    foreach {name instance} $model::branches {
+        append nodes "branch_${name}_10m_ohm = 5000\nbranch_${name}_10m_f = 1e-13\n"
+        append nodes "branch_${name}_2m_ohm = 1e10\nbranch_${name}_2m_f = 3e-14\n"
+    }
+    foreach {index instance} $model::segments {
+        foreach {mode ohm} {2m 20 10m 400} {
+            append nodes "segment_SEG${index}_${mode}_ohm = $ohm\nsegment_SEG${index}_${mode}_f = 4e-14\n"
+            append nodes "segment_SEG${index}_${mode}_k_f = 2e-14\n"
+        }
+    }
+    foreach {name nominal} $model::banks { append nodes "bank_${name}_f = 1.01e-12\n" }
+    append nodes "testsw_s4_f = 3e-13\ntestsw_s5_f = 3e-13\n"
+    dict create blocks $blocks nodes $nodes opamp_10m [opamp_log 1000 1.2e8 1.2e8 2.2e8 160 2400 1.5e5]
+}
+
+test model-3.3 {block-run figures become model parameters} -body {
+    set parameters [model::parameters [block_logs]]
+    list [dict get $parameters RNEG] [dict exists $parameters RSEG] [dict get $parameters RSOURCE] \
+        [dict get $parameters RSEG1] [dict get $parameters RSEG1_10M] [dict get $parameters RB11] \
+        [dict get $parameters OPAMP_UGF_HZ]
+} -result {8000 0 200 20 400 5000 1.4e8}
+
+# INT1: 480 fF op-amp, 20 fF wiring, 40 fF segment, three resistors at 5 fF, three branches
+# (30 or 100 fF), Ca13's 10 fF; INT4 also the test switches' 300 fF. Behind each bank its own
+# 10 fF and the segment's 20 fF.
+test model-3.4 {summing nodes add up in each mode} -body {
+    set parameters [model::parameters [block_logs]]
+    lmap name {CSUM1 CSUM1_10M CSUM4 CSUM4_10M CK1 CK1_10M} {
+        format %.1f [expr {[dict get $parameters $name] * 1e15}]
+    }
+} -result {655.0 985.0 905.0 1165.0 30.0 30.0}
+
+test model-3.5 {the 10 MHz op-amp's fit returns the op-amp it was made from} -body {
+    set fit [model::opamp_fit [opamp_log 1000 1.2e8 1.2e8 2.2e8 160 2400 1.5e5]]
+    set expected {GAIN_DB 60 UGF_HZ 1.2e8 ZERO_HZ 1.2e8 POLE2_HZ 2.2e8 ROUT 160 ROUT_DC 2400 ROUT_HZ 1.5e5}
+    set worst 0.0
+    foreach {name value} $expected {
+        set worst [expr {max($worst, abs([dict get $fit $name] / $value - 1))}]
+    }
+    expr {$worst < 0.005}
+} -result 1
+
+test model-3.6 {an output resistance that does not fall is refused} -body {
+    model::opamp_fit [opamp_log 1000 1.2e8 1.2e8 2.2e8 160 100 1.5e5]
+} -returnCodes error -result {the op-amp's output resistance does not fall from DC to mid band}
+
+test model-3.7 {a missing or garbled block-run figure is an error} -body {
+    set logs [block_logs]
+    set garbled [dict replace $logs blocks [string map {"= 70" "= seventy"} [dict get $logs blocks]]]
+    set missing [dict replace $logs nodes [string map {"testsw_s5_f = 3e-13" ""} [dict get $logs nodes]]]
+    list [catch {model::parameters $garbled} message] $message \
+        [catch {model::parameters $missing} message] $message
+} -result {1 {the log has no figure 'opamp_dc_gain_db'} 1 {the log has no figure 'testsw_s5_f'}}
 
 foreach name [dict keys $runs] { finish $name }
 file delete -force $work
