@@ -181,42 +181,131 @@ Real-number model
 -----------------
 
 ``model/ladder_model.sv`` is the filter in event-driven SystemVerilog with real numbers, for a
-system simulation around the IP and for the counter's testbench. It holds fifteen states in
-differential units: the voltage on each trimmed capacitor, each op-amp output and each summing
-node. The task ``derive`` is the leapfrog written out, one line per summing node, with the same
-straight and crossed couplings as ``circuits/ladder.spice``. Each op-amp is a single pole set by its
-DC gain and unity-gain frequency, each integrator has its phase-lead resistor in series with its
-capacitor, every trimmed capacitor follows the bank's law from its value at code 14, and each summing
-node carries the op-amp's input capacitance plus the estimated 20 fF of wiring. In test mode INT4
-loses its input, INT5 loses its termination and feedforward and gains the crossed 490 kOhm, and a
-Van der Pol conductance stands in for the limiter, sized so that it cancels the negative resistor at
-the given amplitude. The comparator is the sign of the output.
+system simulation around the IP and for the counter's testbench. In the 2 MHz mode it holds
+fifteen states in differential units: the voltage on each trimmed capacitor, each op-amp output
+and each summing node. The task ``derive`` is the leapfrog written out, one line per summing node,
+with the same straight and crossed couplings as ``circuits/ladder.spice``. Each op-amp is a single
+pole set by its DC gain and unity-gain frequency into its load, each integrator has its lead
+(the base resistor plus the segment that the 2 MHz mode shunts) in series with its capacitor,
+every trimmed capacitor follows the bank's law from its value at code 14, and the input resistor
+is driven through the frame's 200 ohm source. In test mode INT4 loses its input, INT5 loses its
+termination and feedforward and gains the crossed 490 kOhm, and a Van der Pol conductance stands
+in for the limiter, sized so that it cancels the negative resistor at the given amplitude. The
+comparator is the sign of the output.
 
-Because the equations are linear, the model reads their matrix column by column from unit probes
-of ``derive`` and steps them exactly, with the matrix exponential over one step and the input held.
-That keeps the summing nodes, whose time constants are a few picoseconds, stable at any step, so the
--3 dB measurement runs at 5 ns and the counter's testbench at 2 ns. The limiter is added once a step.
+Because the equations are linear, the model writes them as C dx/dt = G x + B u, reads G and B
+column by column from unit probes of ``derive``, solves through the LU factors of C (the
+feedforward capacitors couple an output with a summing node) and steps the result exactly, with
+the matrix exponential over one step and the input held. That keeps the summing nodes, whose
+time constants are a few picoseconds, stable at any step, so the -3 dB measurement runs at 5 ns
+and the counter's testbench at 2 ns. The limiter is added once a step.
 
-The ``model`` bench takes every parameter from block runs at the corner, with the netlist that
-signoff hands over: the extracted op-amp open loop into the INT5 load (DC gain, unity-gain
-frequency, input capacitance at 2 MHz), every ladder resistor alone in its own rppd geometry, read
-from the circuit files, and every trim bank at code 14. The meter in ``model/f3db_meter.sv`` drives
-tones, fits a sine and a cosine over whole windows until two windows agree to 1 ppm, takes the gain
-against 100 kHz and finds the -3.0103 dB point by regula falsi. The transistors' -3 dB frequency at
-code 14 comes from an AC run of the whole filter in the same bench.
+Each summing node carries everything that hangs on it, each measured alone at vcm: the op-amp's
+input, 20 fF of estimated wiring, the ladder resistors' own capacitance, the 10 MHz branches in
+the state of the mode, the lead segment's end, what the feedforward banks add on their switch side
+besides their coupling, and on INT4 and INT5 the test switches (400 and 600 fF at tt, which the
+first model left out). The integrating bank's switch side and the segment's other end form a node
+of their own between bank and segment. In the 2 MHz mode the shunted segment (about 16 ohm) joins
+that node to the summing node.
 
-The model and the transistors move together under most circuit slips, so the model row alone
+The 10 MHz mode
+~~~~~~~~~~~~~~~
+
+The ``bw10`` input switches the model as ``en10`` switches the circuit: bw10 high and test low.
+Every ladder resistor then gets its branch in parallel, each lead gets its open segment, the
+summing nodes take their capacitance with the branches on, and the model grows to 35 states. The
+op-amp can no longer be a single pole measured into one load, because each integrator's load is
+now 1.5 to 3 kOhm per side and differs from the others. Instead each op-amp is its open-circuit
+gain behind its output impedance:
+
+    A(s) = A0 (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2)),    Zout(s) = Ro + Rx / (1 + s/wx)
+
+It drives an output node of 50 fF of wiring (plus the frame's 2 pF ADC load on vout), so every
+load, including the neighbours' branches, is applied in the model and the second pole that Ro
+makes with the load comes out by itself. By Thevenin's theorem this is exact for any linear load,
+and only the two fits are approximations. We checked what each part is worth with a short AC
+solution of the same equations in Python on the tt block runs (an exploration, not kept in the
+project): the zero and second pole moved the 10 MHz f3dB by 1.5 %, the low-frequency part of Zout
+by 0.3 %, and the node behind each bank by 0.5 %. The 2 MHz mode keeps its single pole, since
+there the same details moved f3dB by under 0.05 %, and so the counter's testbench keeps its speed
+(1.4 minutes).
+
+The ``model`` bench takes the 10 MHz parameters from block runs at the corner, in decks of their
+own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - ``RB1IN`` to ``RB55``
+     - each branch alone, both ends at vcm from a bias block in the 10 MHz mode, gate high; the
+       real part of the admittance at 10 MHz, so the switch's Ron is included
+   * - ``RSEG1_10M`` to ``RSEG5_10M``, ``RSEG1`` to ``RSEG5``
+     - each lead segment alone, shunt open and closed
+   * - ``CSUM*``, ``CK*`` in each mode
+     - the imaginary part of every element's admittance at 10 MHz from the node's end, as above;
+       the test switches driven differentially, since their shared gate sees no differential
+       signal
+   * - ``OPAMP_*_10M``
+     - one op-amp open loop with no load in the bias block's 10 MHz mode: A0 and Ro + Rx at
+       1 kHz, wx from Zout at 1 MHz, the unity-gain frequency at 10 MHz, Ro at 20 MHz, and the zero
+       and second pole from the complex gain at 50 MHz (``model::opamp_fit``); the input
+       capacitance at 10 MHz
+   * - ``OPAMP_GAIN_DB``, ``OPAMP_UGF_HZ``, ``RLEAD1`` to ``RLEAD5``, the banks
+     - unchanged from the 2 MHz runs: the op-amp into the INT5 load, the resistors at DC
+
+The op-amp figures come from whatever bias block the netlist holds, so the constant-gm reference
+will be picked up when it replaces the plain boost. The transistors' 10 MHz f3dB comes from a deck
+of its own, the frame with ``bw10mode=1``. The model runs at 2 ns there, since the held input
+moved the 10 MHz figure by 0.13 % at 5 ns and by 0.02 % at 2 ns (tt, against 1 ns).
+
+The model and the transistors move together under most circuit slips, so the model rows alone
 cannot catch them. The bench therefore prints the op-amp's figures that it took, held by the op-amp's
 own budget of 110 MHz and 60 dB into the INT5 load, and the planted tail fault (five units instead of
 ten) drops the unity-gain frequency to 63.9 to 116.7 MHz, under 110 MHz at three corners, while the
 model still agrees with the transistors within 0.30 % at every corner (the fault's run in the CI
-sign-off of commit a9a7476).
+sign-off of commit a9a7476, before the 10 MHz mode). The deck that measures the op-amp into the
+INT5 load is unchanged, so ``model_opamp_ugf`` reads the same 112.5 MHz at ss_hot.
 
-In that sign-off the model's -3 dB frequency at code 14 lies within 0.04 % of the transistors' at
-tt, 0.30 % at ss_cold, 0.01 % at ss_hot and 0.25 % at ff_cold, where the transistors give 1.995,
-1.658, 1.631 and 2.484 MHz. The largest omissions are the test switches' on-resistance and the
-op-amps' output resistance and second poles. Over the whole bank the model shows how the trim
-behaves (``make record-trim-range`` in the run records).
+The run ``build/runs/model_final`` (all four corners, extracted op-amp, the other blocks from
+their schematics, the plain 10 MHz boost of today's bias block) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2 MHz model / transistors (MHz)
+     - Error
+     - 10 MHz model / transistors (MHz)
+     - Error
+   * - tt
+     - 1.9996 / 1.9976
+     - 0.10 %
+     - 9.9970 / 9.9907
+     - 0.06 %
+   * - ss_cold
+     - 1.6489 / 1.6514
+     - 0.15 %
+     - 7.8945 / none
+     - not measured
+   * - ss_hot
+     - 1.6319 / 1.6278
+     - 0.26 %
+     - 8.0806 / 8.0598
+     - 0.26 %
+   * - ff_cold
+     - 2.4892 / 2.4893
+     - 0.003 %
+     - 12.597 / 12.594
+     - 0.02 %
+
+At ss_cold the transistors' 10 MHz operating point converges only through the transient
+fallback, into a state with every node near zero, so the bench prints no 10 MHz error there and
+``model_10m`` fails at that corner (see the failure log). A deck without the frame's nodeset
+reached the operating point by source stepping and gave 7.852 MHz, 0.54 % under the model's
+figure. Over the whole bank the model shows how the trim behaves (``make record-trim-range`` in
+the run records, made before the 10 MHz mode).
 
 Counter
 -------

@@ -252,3 +252,49 @@ Operating point of the 10 MHz mode failed at ff_cold
    Gmin and source stepping both failed, and the transient fallback stopped on a time step too
    small. The bench frame now gives the ten outputs and ten summing nodes a nodeset at 0.4 V, after
    which source stepping converges at every corner.
+
+Model bench stopped on the bias block's new ports
+   Since the 10 MHz first cut the bias block has bw10, en10 and en10b, while
+   ``benches/opamp_load.spice`` still gave it the old port list, so ngspice stopped on too few
+   nodes and the model bench (and ``opamp_ol``) gave no figure at all. The load deck now ties bw10
+   low and gives en10 and en10b nodes of their own.
+
+Extra elements moved the op-amp's unity-gain figure
+   The first 10 MHz block runs sat in the same deck as the op-amp's open loop into the INT5 load,
+   and its unity-gain frequency at tt read 126.4 MHz instead of 149.6 MHz. The 1 kH and 1 F of that
+   loop lose accuracy in a larger matrix (with 1 H and 1 mF the gain at 150 MHz stayed at -0.02 dB
+   with or without the extra elements). The new runs are decks of their own, and the old deck is unchanged,
+   which matters because ``model_opamp_ugf`` has almost no margin at ss_hot.
+
+Test switches measured single-ended
+   Driving one side of the test switches gave a real part of 1/17.63 kOhm at 10 MHz against
+   1/17.91 kOhm at DC, because the signal reached the switches' shared gate, whose inverter is weak.
+   Driven differentially, as in the filter, the resistance stays at 17.91 kOhm and the capacitance
+   reads 397 fF, so the node deck drives them differentially.
+
+A model of 30 states ran four times slower
+   Giving every op-amp its zero, second pole and output impedance in both modes made each step
+   cost four times as much (20 s against 5 s for 20,000 steps in test mode), and the counter's
+   testbench would have run about four times as long. The 2 MHz and test modes kept their 15
+   states, where the extra detail moved f3dB by under 0.05 %, and the 10 MHz mode alone has 35.
+
+Bank's switch side lumped into the summing node
+   With the integrating bank's own capacitance (136 to 457 fF at tt) put on the summing node, the
+   10 MHz f3dB at tt came out 0.6 % high; placed between bank and lead segment, where it is, it came
+   out 0.1 % high (Python check on the tt block runs). It is now a node of its own.
+
+``solve`` is a keyword
+   Icarus refused the model's task ``solve``, a SystemVerilog keyword from constraint blocks. It is
+   called ``substitute``.
+
+10 MHz operating point at ss_cold falls into a dead state (open)
+   At ss_cold the frame's nodesets make gmin and source stepping fail in the 10 MHz mode, and the
+   transient fallback ends with vcm, the outputs and en10 near 0 V, a gain of -24.6 dB and an
+   f3dB of 0.31 MHz. ``mode_ratio`` at ss_cold reads 0.187 on today's design for the same reason.
+   We tried nodesets of 0.42 and 0.44 V and on the outputs or the summing nodes alone (all fell
+   back), an ``alter`` of bw10 from the 2 MHz operating point (fell back), and a DC sweep of bw10
+   from 0 to 1, which reached the right point but the AC analysis after it solves again from the
+   start. Without the nodesets source stepping converges at ss_cold (7.852 MHz), but ff_cold then
+   needs the transient fallback. The model bench refuses that fallback in the 10 MHz deck and
+   prints no 10 MHz error, so ``model_10m`` fails at ss_cold while the 2 MHz rows stand. The
+   frame's start needs a fix from its owner.
