@@ -346,3 +346,12 @@ Bank's switch side lumped into the summing node
    needs the transient fallback. The model bench refuses that fallback in the 10 MHz deck and
    prints no 10 MHz error, so ``model_10m`` fails at ss_cold while the 2 MHz rows stand. The
    frame's start needs a fix from its owner.
+
+Op-amp open loop read numerical noise at ss_cold after the bias block grew
+   With the constant-gm reference in the bias block, the model bench's open loop of the op-amp
+   (DC feedback through 1 kH, signal through 1 F) gave a gain that rose again above 1 MHz to
+   135 dB at ss_cold, so no unity-gain crossing was found, and the 10 MHz op-amp fit failed at
+   ff_cold. The matrix is badly conditioned by those elements, and the default pivot threshold
+   picked poor pivots. The load deck and the 10 MHz op-amp deck now set pivrel = 0.1, which gives
+   198.5 MHz at ss_cold as before and leaves the op-amp configuration's rows unchanged (110.42 MHz
+   and 67.36 dB at ss_hot).

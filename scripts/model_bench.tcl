@@ -220,7 +220,8 @@ proc model::node_deck {header netlist {temperature ""}} {
 
 # One op-amp in the 10 MHz mode's bias, open loop with no load: open-circuit gain, then output
 # impedance with the inputs quiet, and its input capacitance. The 1 kH and 1 F of the loop
-# cost accuracy in a larger matrix, so it gets a deck of its own.
+# cost accuracy in a larger matrix, so it gets a deck of its own, with pivrel raised as in
+# benches/opamp_load.spice.
 proc model::opamp_deck {header netlist {temperature ""}} {
     variable fit_hz
     variable node_hz
@@ -239,7 +240,7 @@ proc model::opamp_deck {header netlist {temperature ""}} {
         "csigp sigp inp 1" "csign sign inn 1" \
         "iinjp 0 outp dc 0 ac 0" "iinjn 0 outn dc 0 ac 0 180"
 
-    lappend lines "" ".options method=gear reltol=1e-4" ".control" "set num_threads=1" "op" \
+    lappend lines "" ".options method=gear reltol=1e-4 pivrel=0.1" ".control" "set num_threads=1" "op" \
         "ac dec 40 100 1g" \
         "let voc_re = real(v(outp) - v(outn))" "let voc_im = imag(v(outp) - v(outn))" \
         "let input_f = -imag(i(vsigp)) / (2 * pi * frequency * 0.5)" \
