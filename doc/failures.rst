@@ -335,7 +335,7 @@ Bank's switch side lumped into the summing node
    Icarus refused the model's task ``solve``, a SystemVerilog keyword from constraint blocks. It is
    called ``substitute``.
 
-10 MHz operating point at ss_cold falls into a dead state (open)
+10 MHz operating point at ss_cold fell into a dead state on the bias stand-in
    At ss_cold the frame's nodesets make gmin and source stepping fail in the 10 MHz mode, and the
    transient fallback ends with vcm, the outputs and en10 near 0 V, a gain of -24.6 dB and an
    f3dB of 0.31 MHz. ``mode_ratio`` at ss_cold reads 0.187 on today's design for the same reason.
@@ -344,8 +344,9 @@ Bank's switch side lumped into the summing node
    from 0 to 1, which reached the right point but the AC analysis after it solves again from the
    start. Without the nodesets source stepping converges at ss_cold (7.852 MHz), but ff_cold then
    needs the transient fallback. The model bench refuses that fallback in the 10 MHz deck and
-   prints no 10 MHz error, so ``model_10m`` fails at ss_cold while the 2 MHz rows stand. The
-   frame's start needs a fix from its owner.
+   printed no 10 MHz error at ss_cold. This was on the plain bias boost that stood in for the
+   reference. With the constant-gm reference the same nodesets converge at every corner, and the
+   model bench's 10 MHz deck at ss_cold gives 8.2095 MHz on the transistors (model within 0.31 %).
 
 Op-amp open loop read numerical noise at ss_cold after the bias block grew
    With the constant-gm reference in the bias block, the model bench's open loop of the op-amp
