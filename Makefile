@@ -110,9 +110,9 @@ RECORDS := build/records
 RECORD_JOBS := 4
 THD_BENCHES := thd_500k_150m thd_500k_300m thd_500k_450m thd_500k_600m \
 	thd_100k_300m thd_300k_300m thd_1m_300m thd_1m5_300m thd_1m9_300m
-.PHONY: records record-response record-noise record-thd record-trim-law record-trim-range record-offset
+.PHONY: records record-response record-noise record-thd record-thd-10m record-trim-law record-trim-range record-offset
 
-records: record-response record-noise record-thd record-trim-law record-trim-range record-offset
+records: record-response record-noise record-thd record-thd-10m record-trim-law record-trim-range record-offset
 
 record-response: build
 	signoff sim $(CONFIG) trim --corner tt,ss_cold,ss_hot,ff_cold -j $(RECORD_JOBS) --out $(RECORDS)/response
@@ -125,6 +125,11 @@ record-noise: build
 record-thd: build
 	signoff sim benches/records.toml $(THD_BENCHES) --corner tt -j 2 --out $(RECORDS)/thd
 	$(TCLSH) scripts/records.tcl thd $(RECORDS)/thd doc/records
+
+# THD of the 10 MHz mode at 2.5 MHz over four amplitudes (peak differential) at tt
+record-thd-10m: build
+	signoff sim $(CONFIG) thd_10m --corner tt --at tone=0.15,0.3,0.45,0.6 -j $(RECORD_JOBS) --out $(RECORDS)/thd_10m
+	$(TCLSH) scripts/records.tcl thd_10m $(RECORDS)/thd_10m doc/records
 
 # f3dB at every code on the transistors at tt, and the trim law's fixed term fitted to it
 record-trim-law: build

@@ -415,6 +415,60 @@ what the bench costs now (73,956) with a quarter of its phase error. That would 
 control, so it is not made here. ss_cold and ss_hot run the same count deck (27 C, the same process
 and supply), which a bench shared between corners could run once.
 
+The 10 MHz mode, runs before CI
+-------------------------------
+
+The 10 MHz network was set at tt with ``mode_ratio``'s deck (the whole filter's AC in both modes
+at code 14, transistors with the op-amp extracted) and a copy of its deck run by hand with one
+parameter changed at a time. Its runs in order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Result
+   * - First cut, tt
+     - plain 1.5 times bias boost, ft10 = 170 MHz, 2 MHz leads less a little on INT2 to INT4
+     - ratio 5.39, 1.3 dB peak at 7.5 MHz, 49.1 dB from 20 MHz
+   * - ft10 = 220 MHz, then 10^13 (no predistortion), tt
+     - as above
+     - ratio 5.30 and 5.03, the peak unchanged (1.3 and 1.4 dB), so the peak is phase
+   * - Inside the filter, tt
+     - as above
+     - the op-amps' gain times frequency read 111 MHz against 139 MHz into the 2 MHz load
+   * - Leads about doubled, ft10 = 150 and 175 MHz, tt
+     - as above
+     - peak gone (within 0.03 dB of the 2 MHz shape), ratio 5.05 and 4.99
+   * - Four corners, ft10 = 170 MHz
+     - as above
+     - ratio 5.001, 4.755, 4.951, 5.061 (tt, ss_cold, ss_hot, ff_cold); ff_cold needed the frame's
+       nodesets
+   * - Constant-gm reference in, tt
+     - reference of the bias block (22 uA a sink at tt)
+     - ratio 4.86 and a droop of 0.54 dB at 0.75 f3dB; the op-amps now read 146 MHz inside the
+       filter, so the leads were too long
+   * - Leads cut by 146/111, ft10 = 250 MHz, tt
+     - as above
+     - ratio 5.005, within 0.06 dB of the 2 MHz shape up to f3dB
+   * - Four corners (``build/runs/mr_b4``)
+     - as above, the circuit of CI
+     - ratio 5.005, 4.963, 4.998, 4.992
+
+Each other bench of the mode was then run at its corners once before the CI run, on the circuit
+of CI: ``thd_10m`` (-79.9, -75.0, -75.1 and -83.7 dB at tt, ss_cold, ss_hot and ff_cold, 1.1
+minutes a corner on two cores), ``stability`` (10 MHz worst 62.6 deg differential at ff_cold and
+57.0 deg common mode at ss_hot), ``release`` (every copy recovered in both modes), ``mode_switch``
+(outputs within 0.2 uV of their new values 5 us after each toggle), ``psrr_10m`` (50.5 dB worst of
+ten samples at tt), ``trim`` at the four corners (every row met in both modes; 10 MHz f3dB 9.92 to
+10.01 MHz, prediction within 1.14 %, 42.6 dB from 20 MHz at ff_cold), and ``model`` at the four
+corners (10 MHz mode within 0.31 %). These figures were read from the runs' logs. The CI run's
+figures are in the datasheet.
+
+The trim script's K10 was fitted on the ``trim`` run at tt: 9.9975 MHz measured at code 14 over
+the 2 MHz prediction of 1.99356 MHz from count 444 gives 5.015, so the 10 MHz prediction error at
+tt is no independent check; the other three corners are.
+
 Long records
 ------------
 

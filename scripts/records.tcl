@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Collects the long records from signoff's run folders into doc/records: tclsh scripts/records.tcl response|noise|thd RUN OUTPUT
+# Collects the long records from signoff's run folders into doc/records: tclsh scripts/records.tcl response|noise|thd|thd_10m RUN OUTPUT
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts synth.tcl]
@@ -7,7 +7,8 @@ source [file join $root scripts waveform.tcl]
 
 namespace eval records {
     variable corners {tt ss_cold ss_hot ff_cold}
-    variable trim_figures {count code f3db_mhz atten_db thd_db gain_db predicted_mhz prediction_error_pct startup_us loop_amplitude_mv}
+    variable trim_figures {count code f3db_mhz atten_db thd_db gain_db predicted_mhz prediction_error_pct startup_us loop_amplitude_mv
+        f3db_10m_mhz atten_10m_db gain_10m_db predicted_10m_mhz prediction_10m_error_pct}
     variable thd_amplitude {thd_500k_150m thd_500k_300m thd_500k_450m thd_500k_600m}
     variable thd_frequency {thd_100k_300m thd_300k_300m thd_500k_300m thd_1m_300m thd_1m5_300m thd_1m9_300m}
     variable thd_figures {frequency_khz amplitude_v code step_ns start_us periods fundamental_v gain_db thd_db}
@@ -132,6 +133,28 @@ proc records::response {run output} {
     }
     close $file
 
+    # the 10 MHz mode at the same code, every third point
+    set grid_10m {}
+    set curves_10m [dict create]
+    foreach corner $corners {
+        lassign [read_columns [file join $run spec trim $corner response_10m.txt]] frequencies gains
+        if {$grid_10m eq ""} {
+            set grid_10m $frequencies
+        } elseif {[llength $grid_10m] != [llength $frequencies]} {
+            fail "the $corner 10 MHz response has [llength $frequencies] points, against [llength $grid_10m]"
+        }
+        dict set curves_10m $corner $gains
+    }
+    if {abs([lindex $grid_10m 0] - 1e5) > 1 || [lindex $grid_10m end] < 3.9e8} {
+        fail "the 10 MHz response runs from [lindex $grid_10m 0] to [lindex $grid_10m end] Hz, not 100 kHz to 400 MHz"
+    }
+    set file [open_csv $output response_10m.csv record-response]
+    puts $file "frequency_hz,[join [lmap corner $corners { format gain_db_%s $corner }] ,]"
+    for {set i 0} {$i < [llength $grid_10m]} {incr i 3} {
+        puts $file [join [concat [format %.6g [lindex $grid_10m $i]] [lmap corner $corners { format %.4f [lindex [dict get $curves_10m $corner] $i] }]] ,]
+    }
+    close $file
+
     set file [open_csv $output response_figures.csv record-response]
     puts $file "corner,[join $trim_figures ,],wall_minutes"
     foreach corner $corners {
@@ -221,9 +244,22 @@ proc records::noise {run output} {
         puts $file [format "%.6g,%.4f" $frequency [expr {$density * 1e9}]]
     }
     close $file
+    # the 10 MHz mode, 10 Hz to 10 MHz
+    set total_10m [figure $text vn_10m_uv [file join $folder run.log]]
+    lassign [read_columns [file join $folder noise_density_10m.txt]] frequencies densities
+    if {[lindex $frequencies 0] > 10.5 || [lindex $frequencies end] < 9.5e6} {
+        fail "the 10 MHz density runs from [lindex $frequencies 0] to [lindex $frequencies end] Hz, not 10 Hz to 10 MHz"
+    }
+    set file [open_csv $output noise_10m.csv record-noise]
+    puts $file "frequency_hz,density_nv_rthz"
+    foreach frequency $frequencies density $densities {
+        puts $file [format "%.6g,%.4f" $frequency [expr {$density * 1e9}]]
+    }
+    close $file
+
     set file [open_csv $output noise_figures.csv record-noise]
-    puts $file "corner,temp_c,vn_uv,wall_minutes"
-    puts $file [format "tt,%s,%.6g,%.3g" [temperature $folder] $total [minutes $folder]]
+    puts $file "corner,temp_c,vn_uv,vn_10m_uv,wall_minutes"
+    puts $file [format "tt,%s,%.6g,%.6g,%.3g" [temperature $folder] $total $total_10m [minutes $folder]]
     close $file
 }
 
@@ -254,8 +290,33 @@ proc records::thd {run output} {
     }
 }
 
-if {[llength $argv] != 3 || [lindex $argv 0] ni {response noise thd}} {
-    records::fail "usage: records.tcl response|noise|thd RUN OUTPUT"
+# THD of the 10 MHz mode at 2.5 MHz against amplitude, one folder for each tone of the sweep
+proc records::thd_10m {run output} {
+    set folders [lsort [glob -nocomplain -directory [file join $run spec thd_10m] -types d tt*]]
+    if {[llength $folders] < 2} { fail "expected a sweep of tones in [file join $run spec thd_10m], found [llength $folders] runs" }
+    set rows {}
+    foreach folder $folders {
+        set text [read_text [file join $folder run.log]]
+        set amplitude [figure $text fundamental_mv [file join $folder run.log]]
+        lappend rows [list [amplitude_of $folder] $amplitude [figure $text thd_10m_db [file join $folder run.log]] [minutes $folder]]
+    }
+    set file [open_csv $output thd_10m_amplitude.csv record-thd-10m]
+    puts $file "tone_v,fundamental_mv,thd_10m_db,wall_minutes"
+    foreach row [lsort -real -index 0 $rows] {
+        puts $file [format "%.4g,%.5g,%.5g,%.3g" {*}$row]
+    }
+    close $file
+}
+
+# the tone of a swept run, from the last .param tone= line of its deck
+proc records::amplitude_of {folder} {
+    set found [regexp -all -inline -line {^\.param.*\mtone=([0-9.eE+-]+)} [read_text [file join $folder run.sp]]]
+    if {[llength $found] == 0} { fail "no tone in [file join $folder run.sp]" }
+    lindex $found end
+}
+
+if {[llength $argv] != 3 || [lindex $argv 0] ni {response noise thd thd_10m}} {
+    records::fail "usage: records.tcl response|noise|thd|thd_10m RUN OUTPUT"
 }
 lassign $argv record run output
 records::$record $run $output
