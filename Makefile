@@ -80,7 +80,7 @@ test: build
 # Outside CI: the crossings of the specification's ranges, each block's shortest bench and the whole trim bench
 CROSSINGS := ff_hot_low,ss_hot_bcs,ff_wcs,ss_cold_bcs
 crossings: build
-	for bench in capbank_ac comparator_tran stability release testsw_loop power noise trim; do \
+	for bench in capbank_ac comparator_tran stability release testsw_loop power noise mode_ratio thd_10m mode_switch trim; do \
 		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; \
 	done
 
