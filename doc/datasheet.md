@@ -315,7 +315,7 @@ The capacitors and trim banks are the same in both modes. Trim is done once, in 
 | ss_hot | 1.6308 MHz | 1.6310 MHz | 0.01 % | 67.4 dB | 112.5 MHz |
 | ff_cold | 2.4772 MHz | 2.4835 MHz | 0.25 % | 71.5 dB | 207.1 MHz |
 
-The op-amp figures are the ones the model took, from the extracted op-amp open loop into the INT5 load with the bias of the bench. The model steps its linear part exactly, so a 5 ns step moves its -3 dB frequency by under 0.01 % against 1 ns (tt, one run each), and the counter's testbench uses 2 ns. It leaves out the test switches' on-resistance and the op-amps' output resistance and second poles, and its limiter is a Van der Pol conductance sized for a 0.26 V differential peak, not the PMOS limiter itself.
+The op-amp figures are the ones the model took, from the extracted op-amp open loop into the INT5 load with the bias of the bench. The model steps its linear part exactly, so a 5 ns step moves its -3 dB frequency by under 0.01 % against 1 ns (tt, one run each), and the counter's testbench uses 2 ns. In the 2 MHz and test modes it leaves out the test switches' on-resistance and the op-amps' output resistance and second poles, and its limiter is a Van der Pol conductance sized for a 0.26 V differential peak, not the PMOS limiter itself. In the 10 MHz mode (input `bw10`) each op-amp is its open-circuit gain with a zero and a second pole behind its output impedance, fitted to the op-amp run in the 10 MHz mode's bias, every branch takes its resistance with the switch from a block run, and each node between a bank and its lead segment is a state of its own. The bench prints the 10 MHz f3dB of the model and of the transistors at code 14 (row `model_10m`).
 
 ## Counter
 
