@@ -157,9 +157,10 @@ CPU table
 ---------
 
 Every bench and fault of CI, from ``signoff run`` of both configurations in ``.ci/run`` on a clean
-clone of commit a9a7476 (8 cores, extracted op-amp in every bench of the filter). Minutes are wall
-time of each run on one core, read from the times of the files in its run folder; a run is one
-ngspice deck or one command bench with all its decks and Icarus runs.
+clone of commit 7dde773 (8 cores, nothing else running, extracted op-amp in every bench of the
+filter). Minutes are wall time of each run on one core beside the others, read from the times of
+the files in its run folder; a run is one ngspice deck or one command bench with all its decks
+and Icarus runs. Outside CI the rows name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -169,113 +170,152 @@ ngspice deck or one command bench with all its decks and Icarus runs.
      - Minutes a run
      - Core-minutes
      - Cores
-   * - ``trim`` (four corners), from the run ``build/runs/trim_after`` below
+   * - ``trim`` (four corners; count, trim, filter in both modes)
      - 4
-     - 9.1 to 11.0
-     - 40
+     - 12.9 to 20.5
+     - 63
      - 1 each
    * - ``psrr`` (ten mismatch samples at four corners)
      - 40
-     - 0.6 to 2.3
-     - 34
+     - 0.8 to 1.8
+     - 43
      - 1 each
    * - ``testsw_loop``
      - 4
-     - 3.6 to 6.3
-     - 20
+     - 3.6 to 5.0
+     - 17
      - 1 each
-   * - ``stability``
+   * - ``stability`` (both modes)
      - 4
-     - 0.7 to 2.3
+     - 1.5 to 4.9
+     - 12
+     - 1 each
+   * - ``release`` (both modes)
+     - 4
+     - 2.0 to 2.4
+     - 9
+     - 1 each
+   * - ``psrr_10m`` (ten mismatch samples at tt)
+     - 10
+     - 0.7 to 1.1
+     - 8
+     - 1 each
+   * - ``model`` (block runs, the model in Icarus in both modes, the filter's AC at code 14)
+     - 4
+     - 1.4 to 1.7
      - 6
-     - 1 each
-   * - ``release``
-     - 4
-     - 1.1 to 1.4
-     - 5
      - 1 each
    * - ``comparator_tran``
      - 4
-     - 0.9 to 1.1
+     - 1.2
+     - 5
+     - 1 each
+   * - ``thd_10m``
+     - 4
+     - 0.9 to 1.0
      - 4
      - 1 each
-   * - ``model`` (block runs, the model in Icarus, the filter's AC at code 14)
+   * - ``mode_switch``
      - 4
-     - 0.2 to 0.5
-     - 1.2
+     - 0.7 to 0.9
+     - 3
+     - 1 each
+   * - ``mode_ratio``
+     - 4
+     - under 0.6
+     - 1.3
      - 1 each
    * - ``counter`` (testbench on the model and reset test in Icarus)
      - 1
-     - 1.7
-     - 1.7
+     - 1.6
+     - 1.6
      - 1
    * - ``counter_flow`` (stock OpenROAD flow)
      - 1
-     - 1.3
-     - 1.5
+     - 1.0
+     - 1.0
      - up to 2
-   * - ``power``, ``noise``, ``capbank_ac``
+   * - ``power``, ``noise`` (both modes each), ``capbank_ac``
      - 6
-     - under 0.3
-     - 0.4
+     - under 0.8
+     - 1.0
      - 1 each
    * - fault ``miller_zero_short`` (``make extracted`` in a copy, then ``stability`` at four corners)
      - 4
-     - 5.5 in all
-     - 8
+     - 7.7 in all
+     - about 15
      - 1 each
    * - fault ``tail_half`` (``make extracted`` in a copy, then ``model`` at four corners)
      - 4
-     - 0.8 in all
-     - 1.5
+     - 4.9 in all
+     - about 7
+     - 1 each
+   * - fault ``branch_left_out`` (``mode_ratio`` at four corners in a copy)
+     - 4
+     - 1.1 in all
+     - about 2
+     - 1 each
+   * - fault ``branch_gate_inverted`` (``mode_ratio`` at four corners in a copy)
+     - 4
+     - 1.6 in all
+     - about 2
      - 1 each
    * - fault ``counter_rising_only`` (``make rtl`` in a copy, then ``counter``)
      - 1
-     - 1.8
-     - 1.8
+     - 1.7
+     - 1.7
      - 1
    * - ``signoff/opamp.toml``: DRC, LVS, extraction, ``opamp_ol`` at four corners and the layout fault
      - 4 simulations
      - under 0.3
      - 0.5
      - 1 to 4
-   * - Project tests (``tests/all.tcl``, whose model tests run seven Icarus runs side by side), timed
-       alone after the CI run, without ``make build``
+   * - Project tests (``tests/all.tcl``), in the same CI run
      - 1
-     - 1.2
+     - 1.3
      - 2
      - 1 to 7
-   * - Outside CI: ``make record-response`` (``trim`` at four corners)
+   * - Outside CI: ``make record-response`` (``trim`` at four corners; this time collected from the
+       CI run's ``trim`` folders)
      - 4
-     - 15.1 to 20.3
-     - 69
+     - 12.9 to 20.5
+     - 63
      - 1 each
    * - Outside CI: ``make record-thd`` (nine tones at tt)
      - 9
      - 0.9 to 3.3
      - 13.5
      - 1 each, two at a time
+   * - Outside CI: ``make record-thd-10m`` (four tones at tt)
+     - 4
+     - about 1
+     - 4
+     - 1 each
    * - Outside CI: ``make record-noise``
      - 1
-     - 0.1
-     - 0.1
+     - 0.3
+     - 0.3
      - 1
    * - Outside CI: ``make record-trim-range`` (model over the bank at four corners)
      - 4
-     - about 9
-     - 36
+     - about 7
+     - 29
      - 1 each
+   * - Outside CI: ``make record-offset`` in either mode (30 samples at tt)
+     - 30
+     - about 0.15
+     - 5
+     - 3
 
-The filter's rows took 19.6 minutes and its three faults 5.5 minutes, and the op-amp's sign-off
-under half a minute. The whole of ``.ci/run`` on that clean clone, with nothing else running, took
-26.6 minutes and ended 146 passed, 0 failed, with SIGNOFF PASS for both configurations. A second
-run on commit 6b7cd79, after comment, plot and pending-list changes only, took 27.9 minutes (20.4
-for the filter's rows, 5.8 for its faults) with the same result, and a third on commit d88aad2,
-after the command benches came to share one Icarus runner, took about 29 minutes (22.4 for the
-rows, 5.3 for the faults), again 146 passed, 0 failed, with nothing else running. Why it took longer than the first two
-was not traced, and it leaves a minute under the 30-minute aim. The
-longest single run, the ``trim`` bench at ff_cold, sets the length of the row check, and the other
-benches fill the remaining cores beside it.
+The filter's rows took 24.3 minutes and its five faults 7.7 minutes, and the op-amp's sign-off
+under half a minute. The whole of ``.ci/run`` took 33.8 minutes and ended 200 passed, 0 failed,
+with SIGNOFF PASS for both configurations. That is over the 30-minute aim, though well inside
+CI's two hours. The ``trim`` bench sets the length of the row check: with every core busy its
+corners took 12.9 to 20.5 minutes, against 9.1 to 11.0 minutes on three cores in the run below,
+and the faults run after it. The two ss corners run the same count deck at 27 C, which one run
+could serve, and that is the next saving to make; no row, corner or sample was dropped to gain
+time. The earlier CPU tables, for the 2 MHz filter alone (26.6 to 29 minutes on commits a9a7476,
+6b7cd79 and d88aad2), are in the history of these run records.
 
 Simulating Magic's extraction unreduced (a device for each finger, 125 fingers in the layout of
 that time, and about 400 wiring capacitors in each op-amp) ran the ``trim`` bench past its
@@ -482,6 +522,13 @@ files to ``doc/records``. The first line of each file names the target that made
 Response after trim
 ~~~~~~~~~~~~~~~~~~~
 
+The records below were collected by ``scripts/records.tcl response`` and ``noise`` from the run
+folders of the CI run on commit 7dde773, whose ``trim`` and ``noise`` benches are the ones that
+``make record-response`` and ``make record-noise`` run, so the figures are the CI run's. The
+``trim`` bench now also writes the 10 MHz mode's response with the same code (``response_10m.csv``),
+and the noise bench the 10 MHz mode's density (``noise_10m.csv``). Where the text of this section
+gives older figures, it names their run.
+
 ``make record-response`` runs the trim bench at tt, ss_cold, ss_hot and ff_cold in one command
 (``signoff sim signoff/ladder.toml trim --corner tt,ss_cold,ss_hot,ff_cold``). The bench's filter
 deck writes its AC response (differential gain in dB, 100 points a decade from 10 kHz to 40 MHz)
@@ -499,53 +546,61 @@ are in ``response_figures.csv``.
      - Attenuation
      - THD
      - Passband gain
+     - 10 MHz f3dB (MHz)
+     - 10 MHz attenuation
    * - tt
      - 444
      - 14
-     - 1.9945
-     - 0.05 %
-     - 48.62 dB
-     - -100.7 dB
+     - 1.9974
+     - 0.19 %
+     - 48.57 dB
+     - -100.6 dB
      - -0.103 dB
+     - 9.998
+     - 45.79 dB
    * - ss_cold
      - 367
-     - 4
-     - 2.0364
-     - 0.95 %
+     - 5
+     - 1.9870
+     - 0.35 %
      - 48.61 dB
-     - -104.2 dB
+     - -103.9 dB
      - -0.089 dB
+     - 10.013
+     - 47.82 dB
    * - ss_hot
      - 367
-     - 4
-     - 2.0048
-     - 0.60 %
-     - 48.65 dB
-     - -97.2 dB
+     - 5
+     - 1.9590
+     - 1.07 %
+     - 48.61 dB
+     - -97.0 dB
      - -0.095 dB
+     - 9.916
+     - 47.69 dB
    * - ff_cold
-     - 546
+     - 547
      - 26
-     - 2.0290
-     - 0.93 %
-     - 48.49 dB
-     - -104.0 dB
+     - 2.0324
+     - 1.25 %
+     - 48.45 dB
+     - -103.9 dB
      - -0.114 dB
+     - 9.952
+     - 42.62 dB
 
-Every row of the trim bench was met, with the same figures as the last sign-off run to the digits
-that run reports. To check that
-the ``wrdata`` line changes nothing, the tt filter deck of this run was run again without it. It
-printed the same gain, f3dB and attenuation to six digits and wrote a byte-identical tone record,
-and it took about 50 s either way. The make target's collecting step failed in this
-run because the collector had been renamed while the simulations ran, so ``scripts/records.tcl
-response`` was then run by hand on the same run folder.
+Every row of the trim bench was met in both modes. The older record of this section (the run of
+``make record-response`` on the circuit before the 10 MHz mode, with the bank's law alone) had
+f3dB 1.9945, 2.0364, 2.0048 and 2.0290 MHz at codes 14, 4, 4 and 26. The ss corners now trim to
+code 5 under the law with its fixed term, and ff_cold counts 547 with the cheaper count deck.
 
 Shape against the ideal response
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``shape_tt.csv`` compares the tt response of that run with the ideal leapfrog of the synthesis
-script (the state equations at a 2.000 MHz f3dB). The measured gain is taken relative to its own
-value at 100 kHz.
+``shape_tt.csv`` compares the tt response of the CI run on commit 7dde773 with the ideal leapfrog
+of the synthesis script (the state equations at a 2.000 MHz f3dB). The measured gain is taken
+relative to its own value at 100 kHz. The older record (the circuit before the 10 MHz mode) gave
+f3dB 1.9945 MHz and a largest deviation of 0.095 dB, and the text below the table is from it.
 
 .. list-table::
    :header-rows: 1
@@ -554,31 +609,28 @@ value at 100 kHz.
      - tt, extracted op-amp
      - Ideal
    * - f3dB
-     - 1.9945 MHz
+     - 1.9974 MHz
      - 2.0000 MHz
    * - Gain at 1 MHz
-     - +0.028 dB
+     - +0.034 dB
      - -0.002 dB
    * - Gain at 1.5 MHz
-     - -0.082 dB
+     - -0.067 dB
      - -0.165 dB
    * - Gain at 2 MHz
-     - -3.082 dB
+     - -3.045 dB
      - -3.010 dB
    * - Largest deviation from the ideal up to 2 MHz
-     - 0.095 dB
+     - 0.116 dB
      -
    * - Least attenuation from 4 MHz
-     - 48.62 dB
+     - 48.57 dB
      - 48.00 dB
    * - First notch
      - 3.933 MHz, 69 dB down
      - 3.951 MHz
-   * - Second notch
-     - 6.348 MHz, 87 dB down
-     - 6.392 MHz
 
-The passband is slightly flatter than the ideal one. The gain rises to +0.033 dB near 1.18 MHz and
+In the older record the passband was slightly flatter than the ideal one. The gain rises to +0.033 dB near 1.18 MHz and
 lies up to 0.095 dB above the ideal near 1.7 MHz. The trim error does not explain this,
 since the ideal moved to the measured f3dB deviates by 0.111 dB, so the shape itself differs. We have
 not traced the difference to a block. Both notches are low, by 0.44 % and 0.70 % against the ideal

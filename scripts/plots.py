@@ -58,11 +58,36 @@ def response(output):
     fig.savefig(output / "response.png")
 
 
+def response_10m(output):
+    rows = table("response_10m.csv")
+    figures = {row["corner"]: row for row in table("response_figures.csv")}
+    fig, axes = figure()
+    frequency = [number(row, "frequency_hz") / 1e6 for row in rows]
+    for corner in CORNERS:
+        code = figures[corner]["code"]
+        axes.semilogx(frequency, [number(row, f"gain_db_{corner}") for row in rows],
+                      label=f"{corner}, code {code}")
+    axes.axvline(10.0, color="grey", linestyle=":")
+    axes.axvline(20.0, color="grey", linestyle=":")
+    axes.axhline(-40.0, color="grey", linestyle=":")
+    axes.set_ylim(-90, 5)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("differential gain (dB)")
+    axes.set_title("10 MHz mode with the 2 MHz trim code, extracted op-amp (make record-response)", fontsize=10)
+    axes.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(output / "response_10m.png")
+
+
 def noise(output):
     rows = table("noise.csv")
+    rows_10m = table("noise_10m.csv")
     fig, axes = figure()
     axes.loglog([number(row, "frequency_hz") for row in rows],
-                [number(row, "density_nv_rthz") for row in rows])
+                [number(row, "density_nv_rthz") for row in rows], label="2 MHz mode")
+    axes.loglog([number(row, "frequency_hz") for row in rows_10m],
+                [number(row, "density_nv_rthz") for row in rows_10m], label="10 MHz mode")
+    axes.legend(fontsize=8)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise (nV/rtHz)")
     axes.set_title("Differential output noise, tt, 85 C, code 14 (make record-noise)", fontsize=10)
@@ -120,6 +145,7 @@ def main():
     output = Path(sys.argv[1])
     output.mkdir(parents=True, exist_ok=True)
     response(output)
+    response_10m(output)
     noise(output)
     thd(output)
     trim(output)

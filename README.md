@@ -48,46 +48,69 @@ The counter (`rtl/counter.sv`) has the ports clk, rst_n, start, comp, count[9:0]
 
 ## Results
 
-The [datasheet](doc/datasheet.md) has every row at every corner with its margin, and the plots. Every figure below comes from one run of `signoff run signoff/ladder.toml` in `.ci/run` on a clean clone of this landing (commit a9a7476), at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). The op-amp is the extracted layout in all five integrators (Magic's capacitance-only extraction, reduced as `make extracted` describes), and the bias block, trim banks, test switches and comparator are schematics. The source column says "extracted op-amp" for that. The trim rows come from the whole circuit: the count at 27 C with the counter running in Icarus, `make trim`, then the filter at the corner with that code.
+The [datasheet](doc/datasheet.md) has every row at every corner with its margin, and the plots. Every figure below comes from one run of `.ci/run` on a clean clone of commit 7dde773, which ended 200 passed, 0 failed, with SIGNOFF PASS for the filter and for the drawn op-amp, at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). The op-amp is the extracted layout in all five integrators (Magic's capacitance-only extraction, reduced as `make extracted` describes), and the bias block, trim banks, test switches, comparator, branches and lead segments are schematics. The source column says "extracted op-amp" for that. The trim rows come from the whole circuit: the count at 27 C with the counter running in Icarus, `make trim`, then the filter at the corner with that code, in both modes.
+
+### 2 MHz mode
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| -3 dB frequency after trim | 1.84 to 2.16 MHz | 2.036 MHz (range 1.995 to 2.036) | ss_cold | extracted op-amp |
-| attenuation, 4 to 40 MHz | at least 40 dB | 48.49 dB | ff_cold | extracted op-amp |
-| output noise, 10 Hz to 2 MHz | at most 200 uV rms | 167.6 uV | tt, 85 C | extracted op-amp |
-| supply rejection at 1 MHz | at least 40 dB | 56.9 dB | ff_cold, mismatch sample 6 of 10 | extracted op-amp |
-| THD, 500 kHz, 0.6 Vpp | at most -50 dB | -97.2 dB | ss_hot | extracted op-amp |
-| prediction error of f3dB from the count | at most 3 % | 0.95 % | ss_cold | extracted op-amp |
-| power in filter mode | at most 8 mW | 7.01 mW | tt | extracted op-amp |
+| -3 dB frequency after trim | 1.84 to 2.16 MHz | 1.959 MHz (range 1.959 to 2.032) | ss_hot | extracted op-amp |
+| attenuation, 4 to 40 MHz | at least 40 dB | 48.45 dB | ff_cold | extracted op-amp |
+| output noise, 10 Hz to 2 MHz | at most 200 uV rms | 167.9 uV | tt, 85 C | extracted op-amp |
+| supply rejection at 1 MHz | at least 40 dB | 54.3 dB | ss_cold, mismatch sample 9 of 10 | extracted op-amp |
+| THD, 500 kHz, 0.6 Vpp | at most -50 dB | -97.0 dB | ss_hot | extracted op-amp |
+| prediction error of f3dB from the count | at most 3 % | 1.25 % | ff_cold | extracted op-amp |
+| power in filter mode | at most 8 mW | 7.04 mW | tt | extracted op-amp |
 | passband gain at 100 kHz after trim | -0.5 to 0.5 dB | -0.114 dB | ff_cold | extracted op-amp |
-| differential phase margin, worst of five integrators | at least 60 deg | 65.4 deg | ff_cold | extracted op-amp |
-| common-mode phase margin, worst of five integrators | at least 45 deg | 54.9 deg | ss_hot | extracted op-amp |
+| differential phase margin, worst of five integrators | at least 60 deg | 65.1 deg | ff_cold | extracted op-amp |
+| common-mode phase margin, worst of five integrators | at least 45 deg | 54.6 deg | ff_cold | extracted op-amp |
 | test-loop start-up from test rising | at most 20 us | 2 us | ss_cold, ss_hot | extracted op-amp |
-| THD at tt (stretch) | at most -60 dB | -100.7 dB | tt | extracted op-amp |
-| attenuation (stretch) | at least 45 dB | 48.49 dB | ff_cold | extracted op-amp |
+| THD at tt (stretch) | at most -60 dB | -100.6 dB | tt | extracted op-amp |
+| attenuation (stretch) | at least 45 dB | 48.45 dB | ff_cold | extracted op-amp |
 | recovery of the whole filter from all ten outputs at either rail, and from a late iref | back at vcm within 20 us | recovered | every corner | extracted op-amp |
 | trim bank range around mid-scale | at least 25 % | 27.58 % | ss_cold | schematic |
 | trim bank step | at most 2 % | 1.82 % | ss_cold | schematic |
 | comparator's shorter output phase at 2.8 MHz | at least 150 ns | 176.8 ns | tt | schematic |
 | test-switch Ron against its resistor | at most 0.5 % | 0.24 % | ss_cold | extracted op-amp |
 | limiter frequency pull | within 0.3 % | -0.089 % | ss_cold | extracted op-amp |
-| real-number model's f3dB against the transistors' at code 14 | at most 3 % | 0.30 % | ss_cold | model against extracted op-amp |
+| real-number model's f3dB against the transistors' at code 14 | at most 3 % | 0.24 % | ss_hot | model against extracted op-amp |
 | op-amp DC gain and unity-gain frequency that the model took | at least 60 dB and 110 MHz | 67.4 dB and 112.5 MHz | ss_hot | extracted op-amp |
 | counter testbench failures on the model, unknown outputs after reset | 0 | 0 and 0 | | RTL on the model |
-| counter route violations, setup and hold slack (slow and fast libraries, 5 % derate) | 0, at least 0 ns | 0, 78.3 ns, 0.102 ns | | routed counter, stock flow |
+| counter route violations, setup and hold slack (slow and fast libraries, 5 % derate) | 0, at least 0 ns | 0, 78.6 ns, 0.100 ns | | routed counter, stock flow |
+
+### 10 MHz mode
+
+The rows of the 10 MHz mode are the project's (the specification names the mode as later work), with the code of the 2 MHz trim.
+
+| row | limit | worst figure | where | source |
+|---|---|---|---|---|
+| -3 dB frequency with the 2 MHz code | 9.2 to 10.8 MHz | 9.916 MHz (range 9.916 to 10.013) | ss_hot | extracted op-amp |
+| prediction error of the 10 MHz f3dB from the count | at most 5 % | 1.14 % | ff_cold | extracted op-amp |
+| attenuation, 20 to 200 MHz | at least 40 dB | 42.62 dB | ff_cold | extracted op-amp |
+| passband gain at 500 kHz after trim | -0.5 to 0.5 dB | -0.110 dB | ff_cold | extracted op-amp |
+| f3dB ratio of the modes at code 14 | 4.75 to 5.25 | 4.963 (range 4.963 to 5.005) | ss_cold | extracted op-amp |
+| passband gain at 500 kHz at code 14 | -0.5 to 0.5 dB | -0.109 dB | ff_cold | extracted op-amp |
+| THD, 2.5 MHz, 0.6 Vpp, code 14 | at most -50 dB | -75.0 dB | ss_cold | extracted op-amp |
+| output noise, 10 Hz to 10 MHz | at most 400 uV rms | 230.2 uV | tt, 85 C | extracted op-amp |
+| power | at most 12 mW | 7.63 mW | tt | extracted op-amp |
+| supply rejection at 1 MHz | at least 40 dB | 50.5 dB | tt, mismatch sample 1 of 10 | extracted op-amp |
+| differential and common-mode phase margin, worst of five integrators | at least 60 and 45 deg | 62.6 deg (ff_cold) and 57.0 deg (ss_hot) | | extracted op-amp |
+| outputs after bw10 rises or falls, from 5 us on | within 50 mV | under 0.2 uV | every corner | extracted op-amp |
+| recovery from the rails and a late iref, with the reference's start-up | back at vcm within 20 us | recovered | every corner | extracted op-amp |
+| real-number model's 10 MHz f3dB against the transistors' at code 14 | at most 3 % | 0.31 % | ss_cold | model against extracted op-amp |
 
 The count and code found at each corner in that run:
 
-| corner | count | code | predicted f3dB | measured f3dB | loop amplitude (differential peak) |
-|---|---|---|---|---|---|
-| tt | 444 | 14 | 1.994 MHz | 1.995 MHz | 255 mV |
-| ss_cold | 367 | 4 | 2.017 MHz | 2.036 MHz | 329 mV |
-| ss_hot | 367 | 4 | 2.017 MHz | 2.005 MHz | 329 mV |
-| ff_cold | 546 | 26 | 2.010 MHz | 2.029 MHz | 187 mV |
+| corner | count | code | predicted f3dB | measured f3dB | 10 MHz mode predicted | 10 MHz mode measured |
+|---|---|---|---|---|---|---|
+| tt | 444 | 14 | 1.994 MHz | 1.997 MHz | 9.998 MHz | 9.998 MHz |
+| ss_cold | 367 | 5 | 1.980 MHz | 1.987 MHz | 9.930 MHz | 10.013 MHz |
+| ss_hot | 367 | 5 | 1.980 MHz | 1.959 MHz | 9.930 MHz | 9.916 MHz |
+| ff_cold | 547 | 26 | 2.007 MHz | 2.032 MHz | 10.065 MHz | 9.952 MHz |
 
-The two ss corners share a count because the tester counts at 27 C. K of the trim script was fitted on a tt run, so the tt prediction error is no independent check; the other three corners are. The crossings of the specification's ranges (fast and hot at low supply, each process against the opposite passives, slow and cold) were run once outside CI and met every row; they are recorded in `doc/runs.rst`.
+The two ss corners share a count because the tester counts at 27 C. K and K10 of the trim script were fitted on tt runs, so the tt prediction errors are no independent check; the other three corners are. The crossings of the specification's ranges were run once outside CI for the 2 MHz mode and met every row; they are recorded in `doc/runs.rst`, and the 10 MHz mode has not been run at the crossings yet.
 
-Every row of the specification is built and met, the pending list is empty, and both configurations end SIGNOFF PASS. The four planted faults are caught: the Miller zero resistors drawn short by the stability row (45.6 deg at ff_cold), a tail of five units instead of ten by the model bench's op-amp row (63.9 MHz at ss_hot and under 110 MHz at three corners, while the model row itself stays within 0.30 % at every corner, because the model takes the same op-amp), rising comparator edges counted alone by the counter's testbench (6 failures), and a missing drain via by the op-amp's LVS.
+Every row of the specification is built and met, every row of the 10 MHz mode is met, the pending list is empty, and both configurations end SIGNOFF PASS. The six planted faults are caught: the Miller zero resistors drawn short by the stability row, a tail of five units instead of ten by the model bench's op-amp row, rising comparator edges counted alone by the counter's testbench, a missing drain via by the op-amp's LVS, a branch pair of the 10 MHz network left out by the mode-ratio row, and a branch gate on the wrong polarity by the short deck's passband gain row.
 
 ### The drawn op-amp
 
@@ -132,7 +155,7 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make plots` | the datasheet's plots in `doc/plots` from `doc/records` (matplotlib in a venv of its own under `build/`) |
 | `make datasheet-table RUN="..."` | the datasheet's table of every row at every corner, from the last sign-off run |
 
-CI runs `.ci/run`, which installs what is missing and calls `make test`. The whole of CI took 26.6, 27.9 and about 29 minutes in three clean-clone runs on 8 cores on this landing, the last on its final code, as the CPU table in `doc/runs.rst` shows.
+CI runs `.ci/run`, which installs what is missing and calls `make test`. The whole of CI took 33.8 minutes on a clean clone of commit 7dde773 with 8 cores and nothing else running, over the 30-minute aim; the `trim` bench at ff_cold (22 minutes beside the other benches) sets its length, as the CPU table in `doc/runs.rst` shows.
 
 ## Files
 

@@ -49,83 +49,83 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot 
 
 The summary gives the worst figure over the four corners. The full table after it has every row at every corner, with its margin to the limit.
 
-Every figure in the two tables comes from the sign-off run in `.ci/run` on a clean clone of commit a9a7476, at the four corners, which ended SIGNOFF PASS for the filter and for the op-amp.
+Every figure in the two tables of this section, and in the 10 MHz mode's table, comes from the sign-off run in `.ci/run` on a clean clone of commit 7dde773, at the four corners, which ended SIGNOFF PASS for the filter and for the op-amp.
 
 | quantity | limit | worst figure | where | source |
 |---|---|---|---|---|
-| -3 dB frequency after trim | 1.84 to 2.16 MHz | 2.036 MHz (range 1.995 to 2.036) | ss_cold | transistors, op-amp extracted |
-| attenuation, 4 to 40 MHz | at least 40 dB | 48.49 dB | ff_cold | transistors, op-amp extracted |
-| output noise, 10 Hz to 2 MHz | at most 200 uV rms | 167.6 uV | tt, 85 C | transistors, op-amp extracted |
-| supply rejection at 1 MHz | at least 40 dB | 56.9 dB | ff_cold, mismatch sample 6 of 10 | transistors, op-amp extracted |
-| THD, 500 kHz, 0.6 Vpp | at most -50 dB | -97.2 dB | ss_hot | transistors, op-amp extracted |
-| error of f3dB predicted from the count | at most 3 % | 0.95 % | ss_cold | transistors, op-amp extracted |
-| power in filter mode | at most 8 mW | 7.01 mW | tt | transistors, op-amp extracted |
+| -3 dB frequency after trim | 1.84 to 2.16 MHz | 1.959 MHz (range 1.959 to 2.032) | ss_hot | transistors, op-amp extracted |
+| attenuation, 4 to 40 MHz | at least 40 dB | 48.45 dB | ff_cold | transistors, op-amp extracted |
+| output noise, 10 Hz to 2 MHz | at most 200 uV rms | 167.9 uV | tt, 85 C | transistors, op-amp extracted |
+| supply rejection at 1 MHz | at least 40 dB | 54.3 dB | ss_cold, mismatch sample 9 of 10 | transistors, op-amp extracted |
+| THD, 500 kHz, 0.6 Vpp | at most -50 dB | -97.0 dB | ss_hot | transistors, op-amp extracted |
+| error of f3dB predicted from the count | at most 3 % | 1.25 % | ff_cold | transistors, op-amp extracted |
+| power in filter mode | at most 8 mW | 7.04 mW | tt | transistors, op-amp extracted |
 | passband gain at 100 kHz after trim | -0.5 to 0.5 dB | -0.114 dB | ff_cold | transistors, op-amp extracted |
-| phase margin, worst of five integrators | at least 60 deg (CM 45 deg) | 65.4 deg (CM 54.9 deg) | ff_cold (CM ss_hot) | transistors, op-amp extracted |
-| model's f3dB against the transistors', code 14 | at most 3 % | 0.30 % | ss_cold | model against transistors |
+| phase margin, worst of five integrators | at least 60 deg (CM 45 deg) | 65.1 deg (CM 54.6 deg) | ff_cold | transistors, op-amp extracted |
+| model's f3dB against the transistors', code 14 | at most 3 % | 0.24 % | ss_hot | model against transistors |
 | counter testbench failures, unknown outputs after reset | 0 | 0 and 0 | | RTL on the model |
-| counter route violations, setup and hold slack | 0, at least 0 ns | 0, 78.3 ns, 0.102 ns | slow and fast libraries, 5 % derate | routed counter, stock flow |
-| THD at tt (stretch) | at most -60 dB | -100.7 dB | tt | transistors, op-amp extracted |
-| attenuation (stretch) | at least 45 dB | 48.49 dB | ff_cold | transistors, op-amp extracted |
+| counter route violations, setup and hold slack | 0, at least 0 ns | 0, 78.6 ns, 0.100 ns | slow and fast libraries, 5 % derate | routed counter, stock flow |
+| THD at tt (stretch) | at most -60 dB | -100.6 dB | tt | transistors, op-amp extracted |
+| attenuation (stretch) | at least 45 dB | 48.45 dB | ff_cold | transistors, op-amp extracted |
 
 <!-- table written by scripts/datasheet_table.tcl -->
-Rows of the sign-off run in .ci/run on a clean clone of commit a9a7476 (2026-12-24), worst sample of each corner where a row has samples.
+Rows of the sign-off run in .ci/run on a clean clone of commit 7dde773, worst sample of each corner where a row has samples.
 
 | Row | Corner | Value | Unit | Limit | Margin | Source |
 |---|---|---|---|---|---|---|
-| f3db | tt | 1.995 | MHz | >= 1.84, <= 2.16 | 0.155 | transistors, op-amp extracted |
-| f3db | ss_cold | 2.036 | MHz | >= 1.84, <= 2.16 | 0.124 | transistors, op-amp extracted |
-| f3db | ss_hot | 2.005 | MHz | >= 1.84, <= 2.16 | 0.155 | transistors, op-amp extracted |
-| f3db | ff_cold | 2.029 | MHz | >= 1.84, <= 2.16 | 0.131 | transistors, op-amp extracted |
-| attenuation | tt | 48.62 | dB | >= 40 | 8.62 | transistors, op-amp extracted |
+| f3db | tt | 1.997 | MHz | >= 1.84, <= 2.16 | 0.157 | transistors, op-amp extracted |
+| f3db | ss_cold | 1.987 | MHz | >= 1.84, <= 2.16 | 0.147 | transistors, op-amp extracted |
+| f3db | ss_hot | 1.959 | MHz | >= 1.84, <= 2.16 | 0.119 | transistors, op-amp extracted |
+| f3db | ff_cold | 2.032 | MHz | >= 1.84, <= 2.16 | 0.128 | transistors, op-amp extracted |
+| attenuation | tt | 48.57 | dB | >= 40 | 8.57 | transistors, op-amp extracted |
 | attenuation | ss_cold | 48.61 | dB | >= 40 | 8.61 | transistors, op-amp extracted |
-| attenuation | ss_hot | 48.65 | dB | >= 40 | 8.65 | transistors, op-amp extracted |
-| attenuation | ff_cold | 48.49 | dB | >= 40 | 8.49 | transistors, op-amp extracted |
-| noise | tt temp=85 | 167.6 | uV | <= 200 | 32.4 | transistors, op-amp extracted, .noise |
-| psrr | tt | 57.99 | dB | >= 40 | 18 | transistors, op-amp extracted, 10 mismatch samples |
-| psrr | ss_cold | 57.78 | dB | >= 40 | 17.8 | transistors, op-amp extracted, 10 mismatch samples |
-| psrr | ss_hot | 58.05 | dB | >= 40 | 18.1 | transistors, op-amp extracted, 10 mismatch samples |
-| psrr | ff_cold | 56.91 | dB | >= 40 | 16.9 | transistors, op-amp extracted, 10 mismatch samples |
-| thd | tt | -100.7 | dB | <= -50 | 50.7 | transistors, op-amp extracted |
-| thd | ss_cold | -104.2 | dB | <= -50 | 54.2 | transistors, op-amp extracted |
-| thd | ss_hot | -97.22 | dB | <= -50 | 47.2 | transistors, op-amp extracted |
-| thd | ff_cold | -104 | dB | <= -50 | 54 | transistors, op-amp extracted |
-| prediction | tt | 0.04863 | % | <= 3 | 2.95 | transistors, op-amp extracted |
-| prediction | ss_cold | 0.9544 | % | <= 3 | 2.05 | transistors, op-amp extracted |
-| prediction | ss_hot | 0.6043 | % | <= 3 | 2.4 | transistors, op-amp extracted |
-| prediction | ff_cold | 0.9295 | % | <= 3 | 2.07 | transistors, op-amp extracted |
-| power | tt | 7.015 | mW | <= 8 | 0.985 | transistors, op-amp extracted |
-| thd_stretch | tt | -100.7 | dB | <= -60 (stretch) | 40.7 | transistors, op-amp extracted |
-| attenuation_stretch | tt | 48.62 | dB | >= 45 (stretch) | 3.62 | transistors, op-amp extracted |
+| attenuation | ss_hot | 48.61 | dB | >= 40 | 8.61 | transistors, op-amp extracted |
+| attenuation | ff_cold | 48.45 | dB | >= 40 | 8.45 | transistors, op-amp extracted |
+| noise | tt temp=85 | 167.9 | uV | <= 200 | 32.1 | transistors, op-amp extracted, .noise |
+| psrr | tt | 57.4 | dB | >= 40 | 17.4 | transistors, op-amp extracted, 10 mismatch samples |
+| psrr | ss_cold | 54.3 | dB | >= 40 | 14.3 | transistors, op-amp extracted, 10 mismatch samples |
+| psrr | ss_hot | 55.32 | dB | >= 40 | 15.3 | transistors, op-amp extracted, 10 mismatch samples |
+| psrr | ff_cold | 57.13 | dB | >= 40 | 17.1 | transistors, op-amp extracted, 10 mismatch samples |
+| thd | tt | -100.6 | dB | <= -50 | 50.6 | transistors, op-amp extracted |
+| thd | ss_cold | -103.9 | dB | <= -50 | 53.9 | transistors, op-amp extracted |
+| thd | ss_hot | -96.96 | dB | <= -50 | 47 | transistors, op-amp extracted |
+| thd | ff_cold | -103.9 | dB | <= -50 | 53.9 | transistors, op-amp extracted |
+| prediction | tt | 0.1913 | % | <= 3 | 2.81 | transistors, op-amp extracted |
+| prediction | ss_cold | 0.3512 | % | <= 3 | 2.65 | transistors, op-amp extracted |
+| prediction | ss_hot | 1.072 | % | <= 3 | 1.93 | transistors, op-amp extracted |
+| prediction | ff_cold | 1.247 | % | <= 3 | 1.75 | transistors, op-amp extracted |
+| power | tt | 7.042 | mW | <= 8 | 0.958 | transistors, op-amp extracted |
+| thd_stretch | tt | -100.6 | dB | <= -60 (stretch) | 40.6 | transistors, op-amp extracted |
+| attenuation_stretch | tt | 48.57 | dB | >= 45 (stretch) | 3.57 | transistors, op-amp extracted |
 | attenuation_stretch | ss_cold | 48.61 | dB | >= 45 (stretch) | 3.61 | transistors, op-amp extracted |
-| attenuation_stretch | ss_hot | 48.65 | dB | >= 45 (stretch) | 3.65 | transistors, op-amp extracted |
-| attenuation_stretch | ff_cold | 48.49 | dB | >= 45 (stretch) | 3.49 | transistors, op-amp extracted |
-| function_typical | tt | -0.1027 | dB | >= -0.5, <= 0.5 | 0.397 | transistors, op-amp extracted |
-| function | tt | -0.1027 | dB | >= -0.5, <= 0.5 | 0.397 | transistors, op-amp extracted |
-| function | ss_cold | -0.08882 | dB | >= -0.5, <= 0.5 | 0.411 | transistors, op-amp extracted |
-| function | ss_hot | -0.09543 | dB | >= -0.5, <= 0.5 | 0.405 | transistors, op-amp extracted |
-| function | ff_cold | -0.1141 | dB | >= -0.5, <= 0.5 | 0.386 | transistors, op-amp extracted |
-| stability_dm | tt | 67.42 | deg | >= 60 | 7.42 | transistors, op-amp extracted |
-| stability_dm | ss_cold | 71.36 | deg | >= 60 | 11.4 | transistors, op-amp extracted |
-| stability_dm | ss_hot | 69.6 | deg | >= 60 | 9.6 | transistors, op-amp extracted |
-| stability_dm | ff_cold | 65.41 | deg | >= 60 | 5.41 | transistors, op-amp extracted |
-| stability_cm | tt | 56 | deg | >= 45 | 11 | transistors, op-amp extracted |
-| stability_cm | ss_cold | 59.26 | deg | >= 45 | 14.3 | transistors, op-amp extracted |
-| stability_cm | ss_hot | 54.88 | deg | >= 45 | 9.88 | transistors, op-amp extracted |
-| stability_cm | ff_cold | 55.02 | deg | >= 45 | 10 | transistors, op-amp extracted |
+| attenuation_stretch | ss_hot | 48.61 | dB | >= 45 (stretch) | 3.61 | transistors, op-amp extracted |
+| attenuation_stretch | ff_cold | 48.45 | dB | >= 45 (stretch) | 3.45 | transistors, op-amp extracted |
+| function_typical | tt | -0.1026 | dB | >= -0.5, <= 0.5 | 0.397 | transistors, op-amp extracted |
+| function | tt | -0.1026 | dB | >= -0.5, <= 0.5 | 0.397 | transistors, op-amp extracted |
+| function | ss_cold | -0.0889 | dB | >= -0.5, <= 0.5 | 0.411 | transistors, op-amp extracted |
+| function | ss_hot | -0.09545 | dB | >= -0.5, <= 0.5 | 0.405 | transistors, op-amp extracted |
+| function | ff_cold | -0.114 | dB | >= -0.5, <= 0.5 | 0.386 | transistors, op-amp extracted |
+| stability_dm | tt | 67.31 | deg | >= 60 | 7.31 | transistors, op-amp extracted |
+| stability_dm | ss_cold | 71.05 | deg | >= 60 | 11.1 | transistors, op-amp extracted |
+| stability_dm | ss_hot | 68.55 | deg | >= 60 | 8.55 | transistors, op-amp extracted |
+| stability_dm | ff_cold | 65.12 | deg | >= 60 | 5.12 | transistors, op-amp extracted |
+| stability_cm | tt | 55.63 | deg | >= 45 | 10.6 | transistors, op-amp extracted |
+| stability_cm | ss_cold | 58.68 | deg | >= 45 | 13.7 | transistors, op-amp extracted |
+| stability_cm | ss_hot | 54.74 | deg | >= 45 | 9.74 | transistors, op-amp extracted |
+| stability_cm | ff_cold | 54.62 | deg | >= 45 | 9.62 | transistors, op-amp extracted |
 | oscillator_startup | tt | 1 | us | <= 20 | 19 | transistors, op-amp extracted |
 | oscillator_startup | ss_cold | 2 | us | <= 20 | 18 | transistors, op-amp extracted |
 | oscillator_startup | ss_hot | 2 | us | <= 20 | 18 | transistors, op-amp extracted |
 | oscillator_startup | ff_cold | 0 | us | <= 20 | 20 | transistors, op-amp extracted |
-| model | tt | 0.03594 | % | <= 3 | 2.96 | model against transistors |
-| model | ss_cold | 0.2959 | % | <= 3 | 2.7 | model against transistors |
-| model | ss_hot | 0.01355 | % | <= 3 | 2.99 | model against transistors |
-| model | ff_cold | 0.2539 | % | <= 3 | 2.75 | model against transistors |
+| model | tt | 0.09772 | % | <= 3 | 2.9 | model against transistors |
+| model | ss_cold | 0.1414 | % | <= 3 | 2.86 | model against transistors |
+| model | ss_hot | 0.2408 | % | <= 3 | 2.76 | model against transistors |
+| model | ff_cold | 0.003978 | % | <= 3 | 3 | model against transistors |
 | counter_bench | tt | 0 |  | <= 0 | 0 | RTL on the model |
 | counter_reset | tt | 0 |  | <= 0 | 0 | RTL on the model |
 | counter_route | tt | 0 |  | <= 0 | 0 | routed counter, stock flow |
-| counter_setup | tt | 78.3 | ns | >= 0 | 78.3 | routed counter, stock flow |
-| counter_hold | tt | 0.102 | ns | >= 0 | 0.102 | routed counter, stock flow |
+| counter_setup | tt | 78.56 | ns | >= 0 | 78.6 | routed counter, stock flow |
+| counter_hold | tt | 0.1 | ns | >= 0 | 0.1 | routed counter, stock flow |
 | release_high | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
 | release_high | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
 | release_high | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
@@ -167,21 +167,21 @@ Rows of the sign-off run in .ci/run on a clean clone of commit a9a7476 (2026-12-
 | comparator_parked | ss_hot | 1 |  | >= 1 | 0 | comparator schematic |
 | comparator_parked | ff_cold | 1 |  | >= 1 | 0 | comparator schematic |
 | comparator_idle | tt | 1.069 | nA | <= 100 | 98.9 | comparator schematic |
-| comparator_idle | ss_cold | 0.1949 | nA | <= 100 | 99.8 | comparator schematic |
-| comparator_idle | ss_hot | 1.009 | nA | <= 100 | 99 | comparator schematic |
-| comparator_idle | ff_cold | 1.722 | nA | <= 100 | 98.3 | comparator schematic |
-| testsw_ron_int4 | tt | 0.04863 | % | <= 0.5 | 0.451 | transistors, op-amp extracted |
-| testsw_ron_int4 | ss_cold | 0.2386 | % | <= 0.5 | 0.261 | transistors, op-amp extracted |
+| comparator_idle | ss_cold | 0.2012 | nA | <= 100 | 99.8 | comparator schematic |
+| comparator_idle | ss_hot | 1.008 | nA | <= 100 | 99 | comparator schematic |
+| comparator_idle | ff_cold | 1.723 | nA | <= 100 | 98.3 | comparator schematic |
+| testsw_ron_int4 | tt | 0.04864 | % | <= 0.5 | 0.451 | transistors, op-amp extracted |
+| testsw_ron_int4 | ss_cold | 0.2387 | % | <= 0.5 | 0.261 | transistors, op-amp extracted |
 | testsw_ron_int4 | ss_hot | 0.169 | % | <= 0.5 | 0.331 | transistors, op-amp extracted |
 | testsw_ron_int4 | ff_cold | 0.02503 | % | <= 0.5 | 0.475 | transistors, op-amp extracted |
-| testsw_ron_termination | tt | 0.04379 | % | <= 0.5 | 0.456 | transistors, op-amp extracted |
-| testsw_ron_termination | ss_cold | 0.2148 | % | <= 0.5 | 0.285 | transistors, op-amp extracted |
-| testsw_ron_termination | ss_hot | 0.1521 | % | <= 0.5 | 0.348 | transistors, op-amp extracted |
+| testsw_ron_termination | tt | 0.0438 | % | <= 0.5 | 0.456 | transistors, op-amp extracted |
+| testsw_ron_termination | ss_cold | 0.2149 | % | <= 0.5 | 0.285 | transistors, op-amp extracted |
+| testsw_ron_termination | ss_hot | 0.1522 | % | <= 0.5 | 0.348 | transistors, op-amp extracted |
 | testsw_ron_termination | ff_cold | 0.02255 | % | <= 0.5 | 0.477 | transistors, op-amp extracted |
-| testsw_pull | tt | -0.006942 | % | >= -0.3, <= 0.3 | 0.293 | transistors, op-amp extracted |
-| testsw_pull | ss_cold | -0.08862 | % | >= -0.3, <= 0.3 | 0.211 | transistors, op-amp extracted |
-| testsw_pull | ss_hot | -0.0002269 | % | >= -0.3, <= 0.3 | 0.3 | transistors, op-amp extracted |
-| testsw_pull | ff_cold | -0.02325 | % | >= -0.3, <= 0.3 | 0.277 | transistors, op-amp extracted |
+| testsw_pull | tt | -0.007053 | % | >= -0.3, <= 0.3 | 0.293 | transistors, op-amp extracted |
+| testsw_pull | ss_cold | -0.08857 | % | >= -0.3, <= 0.3 | 0.211 | transistors, op-amp extracted |
+| testsw_pull | ss_hot | -0.0002723 | % | >= -0.3, <= 0.3 | 0.3 | transistors, op-amp extracted |
+| testsw_pull | ff_cold | -0.02332 | % | >= -0.3, <= 0.3 | 0.277 | transistors, op-amp extracted |
 | testsw_startup | tt | 0.5 | us | <= 20 | 19.5 | transistors, op-amp extracted |
 | testsw_startup | ss_cold | 1.5 | us | <= 20 | 18.5 | transistors, op-amp extracted |
 | testsw_startup | ss_hot | 0.5 | us | <= 20 | 19.5 | transistors, op-amp extracted |
@@ -190,7 +190,7 @@ Rows of the sign-off run in .ci/run on a clean clone of commit a9a7476 (2026-12-
 | testsw_amplitude | ss_cold | 0.1959 | V | <= 0.25 | 0.0541 | transistors, op-amp extracted |
 | testsw_amplitude | ss_hot | 0.1276 | V | <= 0.25 | 0.122 | transistors, op-amp extracted |
 | testsw_amplitude | ff_cold | 0.1311 | V | <= 0.25 | 0.119 | transistors, op-amp extracted |
-| model_opamp_ugf | tt | 139.4 | MHz | >= 110 | 29.4 | model against transistors |
+| model_opamp_ugf | tt | 149.6 | MHz | >= 110 | 39.6 | model against transistors |
 | model_opamp_ugf | ss_cold | 198.5 | MHz | >= 110 | 88.5 | model against transistors |
 | model_opamp_ugf | ss_hot | 112.5 | MHz | >= 110 | 2.52 | model against transistors |
 | model_opamp_ugf | ff_cold | 207.1 | MHz | >= 110 | 97.1 | model against transistors |
@@ -203,7 +203,7 @@ Rows of the sign-off run in .ci/run on a clean clone of commit a9a7476 (2026-12-
 | dc_gain | ss_hot | 67.36 | dB | >= 60 | 7.36 | op-amp extracted |
 | dc_gain | ff_cold | 71.52 | dB | >= 60 | 11.5 | op-amp extracted |
 | unity_gain | tt | 146.2 | MHz | >= 110 | 36.2 | op-amp extracted |
-| unity_gain | ss_cold | 191.1 | MHz | >= 110 | 81.1 | op-amp extracted |
+| unity_gain | ss_cold | 191.4 | MHz | >= 110 | 81.4 | op-amp extracted |
 | unity_gain | ss_hot | 110.4 | MHz | >= 110 | 0.418 | op-amp extracted |
 | unity_gain | ff_cold | 201 | MHz | >= 110 | 91 | op-amp extracted |
 <!-- end of table -->
@@ -212,22 +212,22 @@ Rows of the sign-off run in .ci/run on a clean clone of commit a9a7476 (2026-12-
 
 ![magnitude response at the four corners after trim](plots/response.png)
 
-Each corner was trimmed as a tester would: the count at 27 C and code 14, the trim script, then the filter at the corner with that code (`make record-response`, transistors, op-amp extracted). The record was made with the bank's law alone, before the fixed term X of the trim law (see Trim), which moves the ss corners to code 5.
+Each corner was trimmed as a tester would: the count at 27 C and code 14, the trim script, then the filter at the corner with that code (the `trim` bench of the CI run on commit 7dde773, collected as `make record-response` collects it; transistors, op-amp extracted).
 
 | corner | count | code | f3dB | attenuation from 4 MHz | passband gain at 100 kHz |
 |---|---|---|---|---|---|
-| tt | 444 | 14 | 1.9945 MHz | 48.62 dB | -0.103 dB |
-| ss_cold | 367 | 4 | 2.0364 MHz | 48.61 dB | -0.089 dB |
-| ss_hot | 367 | 4 | 2.0048 MHz | 48.65 dB | -0.095 dB |
-| ff_cold | 546 | 26 | 2.0290 MHz | 48.49 dB | -0.114 dB |
+| tt | 444 | 14 | 1.9974 MHz | 48.57 dB | -0.103 dB |
+| ss_cold | 367 | 5 | 1.9870 MHz | 48.61 dB | -0.089 dB |
+| ss_hot | 367 | 5 | 1.9590 MHz | 48.61 dB | -0.095 dB |
+| ff_cold | 547 | 26 | 2.0324 MHz | 48.45 dB | -0.114 dB |
 
-At tt the passband lies within 0.095 dB of its gain at 100 kHz up to 2 MHz, and the notches sit at 3.93 and 6.35 MHz against 3.95 and 6.39 MHz in the ideal response at 2.000 MHz (`shape_tt.csv`).
+At tt the passband lies within 0.116 dB of the ideal response at 2.000 MHz up to 2 MHz, and the first notch sits at 3.93 MHz against 3.95 MHz in the ideal (`shape_tt.csv`).
 
 ### Noise
 
 ![output noise density at tt and 85 C](plots/noise.png)
 
-The integrated differential output noise from 10 Hz to 2 MHz is 167.6 uV rms at tt and 85 C with code 14 (`make record-noise`, transistors, op-amp extracted, .noise). The density is 129 nV/rtHz at 100 kHz and 92 to 98 nV/rtHz up to 2 MHz, and flicker noise below a few kHz carries about a third of the noise power. ngspice has no periodic noise analysis, but the filter is not clocked, so .noise applies.
+The integrated differential output noise from 10 Hz to 2 MHz is 167.9 uV rms at tt and 85 C with code 14, and 230.2 uV from 10 Hz to 10 MHz in the 10 MHz mode (the `noise` bench of the CI run on commit 7dde773, collected as `make record-noise` collects it; transistors, op-amp extracted, .noise). The density is 129 nV/rtHz at 100 kHz and 92 to 98 nV/rtHz up to 2 MHz, and flicker noise below a few kHz carries about a third of the noise power. ngspice has no periodic noise analysis, but the filter is not clocked, so .noise applies.
 
 ### Distortion
 
@@ -273,7 +273,7 @@ The script predicts f3dB(14) = 0.898 count / 200 us and scales it to each code b
 
 The code from the 2 MHz trim serves the 10 MHz mode as well. `make trim COUNT=<count> TARGET=1e7 MODE=10m` gives the code whose 10 MHz prediction, the 2 MHz one times K10 = 5.015 (fitted at tt on the transistors, `trim` bench at tt), lies nearest TARGET, for a part that runs only in the 10 MHz mode. It refuses the same inputs and any MODE other than 2m and 10m. Without MODE the script trims for the 2 MHz mode as above.
 
-The rows named here come from the sign-off run above, which used the bank's law without X. With X the ss corners' count of 367 trims to code 5 instead of 4, so the next sign-off run's `f3db` and `prediction` figures at ss_cold and ss_hot are figures at code 5.
+The rows named here come from the sign-off run above, which used the law with X: the ss corners' count of 367 trims to code 5 (it trimmed to code 4 under the bank's law alone).
 
 ![f3dB against code and the count against f3dB, through the model](plots/trim.png)
 
@@ -301,7 +301,84 @@ The ladder top makes en10 = bw10 and not test, so the test loop, the count and t
 
 The capacitors and trim banks are the same in both modes. Trim is done once, in the 2 MHz mode (see Trim); the script predicts the 10 MHz f3dB as K10 times the 2 MHz prediction, K10 = 5.015 fitted at tt.
 
+![10 MHz mode after the 2 MHz trim at the four corners](plots/response_10m.png)
+
+With the code of the 2 MHz trim the 10 MHz mode's f3dB lies at 9.916 to 10.013 MHz over the four corners, the attenuation from 20 to 200 MHz is at least 42.62 dB (ff_cold, where the op-amps' feedthrough near 200 MHz sets it), and the passband gain at 500 kHz is within 0.11 dB. The mode ratio at code 14 is 4.963 to 5.005, which is what the constant-gm reference buys: with the 2 MHz mode's bias the op-amps' speed relative to the ladder's RC spreads by 0.92 to 1.57 over the corners, and with the reference by 0.93 to 1.06. The 10 MHz mode draws 7.63 mW at tt, and its output noise from 10 Hz to 10 MHz is 230.2 uV rms at tt and 85 C (density 126 nV/rtHz at 100 kHz, 58 to 62 nV/rtHz from 1 to 5 MHz). After bw10 toggles, both outputs are within 0.2 uV of their new values from 5 us on at every corner. Every figure of this paragraph is from the CI run on commit 7dde773 (transistors, op-amp extracted), except the tracking figures, which come from `opamp_ol10` runs of the bias block's design (op-amp extracted).
+
+THD in the 10 MHz mode at tt and code 14, 2.5 MHz, amplitudes as peak differential (`make record-thd-10m`, run once on commit 7dde773's circuit, transistors, op-amp extracted):
+
+| tone | 0.15 V | 0.3 V | 0.45 V | 0.6 V |
+|---|---|---|---|---|
+| 2.5 MHz | -92.4 dB | -79.9 dB | -70.5 dB | -57.3 dB |
+
 <!-- 10 MHz table written by scripts/datasheet_table.tcl -->
+Rows of the sign-off run in .ci/run on a clean clone of commit 7dde773, worst sample of each corner where a row has samples.
+
+| Row | Corner | Value | Unit | Limit | Margin | Source |
+|---|---|---|---|---|---|---|
+| f3db_10m | tt | 9.998 | MHz | >= 9.2, <= 10.8 | 0.798 | transistors, op-amp extracted |
+| f3db_10m | ss_cold | 10.01 | MHz | >= 9.2, <= 10.8 | 0.787 | transistors, op-amp extracted |
+| f3db_10m | ss_hot | 9.916 | MHz | >= 9.2, <= 10.8 | 0.716 | transistors, op-amp extracted |
+| f3db_10m | ff_cold | 9.952 | MHz | >= 9.2, <= 10.8 | 0.752 | transistors, op-amp extracted |
+| prediction_10m | tt | 0.001734 | % | <= 5 | 5 | transistors, op-amp extracted |
+| prediction_10m | ss_cold | 0.8284 | % | <= 5 | 4.17 | transistors, op-amp extracted |
+| prediction_10m | ss_hot | 0.1358 | % | <= 5 | 4.86 | transistors, op-amp extracted |
+| prediction_10m | ff_cold | 1.141 | % | <= 5 | 3.86 | transistors, op-amp extracted |
+| attenuation_10m | tt | 45.79 | dB | >= 40 | 5.79 | transistors, op-amp extracted |
+| attenuation_10m | ss_cold | 47.82 | dB | >= 40 | 7.82 | transistors, op-amp extracted |
+| attenuation_10m | ss_hot | 47.69 | dB | >= 40 | 7.69 | transistors, op-amp extracted |
+| attenuation_10m | ff_cold | 42.62 | dB | >= 40 | 2.62 | transistors, op-amp extracted |
+| function_10m | tt | -0.03609 | dB | >= -0.5, <= 0.5 | 0.464 | transistors, op-amp extracted |
+| function_10m | ss_cold | 0.03799 | dB | >= -0.5, <= 0.5 | 0.462 | transistors, op-amp extracted |
+| function_10m | ss_hot | 0.02794 | dB | >= -0.5, <= 0.5 | 0.472 | transistors, op-amp extracted |
+| function_10m | ff_cold | -0.1103 | dB | >= -0.5, <= 0.5 | 0.39 | transistors, op-amp extracted |
+| mode_ratio | tt | 5.005 |  | >= 4.75, <= 5.25 | 0.245 | transistors, op-amp extracted |
+| mode_ratio | ss_cold | 4.963 |  | >= 4.75, <= 5.25 | 0.213 | transistors, op-amp extracted |
+| mode_ratio | ss_hot | 4.998 |  | >= 4.75, <= 5.25 | 0.248 | transistors, op-amp extracted |
+| mode_ratio | ff_cold | 4.992 |  | >= 4.75, <= 5.25 | 0.242 | transistors, op-amp extracted |
+| mode_gain_10m | tt | -0.03609 | dB | >= -0.5, <= 0.5 | 0.464 | transistors, op-amp extracted |
+| mode_gain_10m | ss_cold | 0.03684 | dB | >= -0.5, <= 0.5 | 0.463 | transistors, op-amp extracted |
+| mode_gain_10m | ss_hot | 0.02688 | dB | >= -0.5, <= 0.5 | 0.473 | transistors, op-amp extracted |
+| mode_gain_10m | ff_cold | -0.1093 | dB | >= -0.5, <= 0.5 | 0.391 | transistors, op-amp extracted |
+| thd_10m | tt | -79.89 | dB | <= -50 | 29.9 | transistors, op-amp extracted |
+| thd_10m | ss_cold | -75.02 | dB | <= -50 | 25 | transistors, op-amp extracted |
+| thd_10m | ss_hot | -75.11 | dB | <= -50 | 25.1 | transistors, op-amp extracted |
+| thd_10m | ff_cold | -83.66 | dB | <= -50 | 33.7 | transistors, op-amp extracted |
+| mode_switch_rise | tt | 7.318e-05 | mV | <= 50 | 50 | transistors, op-amp extracted |
+| mode_switch_rise | ss_cold | 5.032e-05 | mV | <= 50 | 50 | transistors, op-amp extracted |
+| mode_switch_rise | ss_hot | 5.317e-05 | mV | <= 50 | 50 | transistors, op-amp extracted |
+| mode_switch_rise | ff_cold | 7.85e-05 | mV | <= 50 | 50 | transistors, op-amp extracted |
+| mode_switch_fall | tt | 0.0001149 | mV | <= 50 | 50 | transistors, op-amp extracted |
+| mode_switch_fall | ss_cold | 4.115e-05 | mV | <= 50 | 50 | transistors, op-amp extracted |
+| mode_switch_fall | ss_hot | 7.583e-05 | mV | <= 50 | 50 | transistors, op-amp extracted |
+| mode_switch_fall | ff_cold | 7.092e-05 | mV | <= 50 | 50 | transistors, op-amp extracted |
+| psrr_10m | tt | 50.49 | dB | >= 40 | 10.5 | transistors, op-amp extracted, 10 mismatch samples |
+| noise_10m | tt temp=85 | 230.2 | uV | <= 400 | 170 | transistors, op-amp extracted, .noise |
+| power_10m | tt | 7.633 | mW | <= 12 | 4.37 | transistors, op-amp extracted |
+| stability_dm_10m | tt | 65.84 | deg | >= 60 | 5.84 | transistors, op-amp extracted |
+| stability_dm_10m | ss_cold | 68.81 | deg | >= 60 | 8.81 | transistors, op-amp extracted |
+| stability_dm_10m | ss_hot | 68.86 | deg | >= 60 | 8.86 | transistors, op-amp extracted |
+| stability_dm_10m | ff_cold | 62.63 | deg | >= 60 | 2.63 | transistors, op-amp extracted |
+| stability_cm_10m | tt | 58.58 | deg | >= 45 | 13.6 | transistors, op-amp extracted |
+| stability_cm_10m | ss_cold | 60.22 | deg | >= 45 | 15.2 | transistors, op-amp extracted |
+| stability_cm_10m | ss_hot | 57.03 | deg | >= 45 | 12 | transistors, op-amp extracted |
+| stability_cm_10m | ff_cold | 57.14 | deg | >= 45 | 12.1 | transistors, op-amp extracted |
+| release_high_10m | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_high_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_high_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_high_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_low_10m | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_low_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_low_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_low_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_late_iref_10m | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_late_iref_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_late_iref_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_late_iref_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| model_10m | tt | 0.0771 | % | <= 3 | 2.92 | model against transistors |
+| model_10m | ss_cold | 0.3142 | % | <= 3 | 2.69 | model against transistors |
+| model_10m | ss_hot | 0.2268 | % | <= 3 | 2.77 | model against transistors |
+| model_10m | ff_cold | 0.06189 | % | <= 3 | 2.94 | model against transistors |
 <!-- end of 10 MHz table -->
 
 ## Real-number model
