@@ -356,3 +356,11 @@ Op-amp open loop read numerical noise at ss_cold after the bias block grew
    picked poor pivots. The load deck and the 10 MHz op-amp deck now set pivrel = 0.1, which gives
    198.5 MHz at ss_cold as before and leaves the op-amp configuration's rows unchanged (110.42 MHz
    and 67.36 dB at ss_hot).
+
+Trim-range record over 1 % at ss_hot and ff_cold after the model changed
+   The repair of the trim law aimed at a prediction within 1 % of the model over the whole bank at
+   the four corners. Its first record met that at three corners (ss_hot stayed at 1.6 % from the
+   count's 27 C). After the model gained the test switches' and banks' capacitance on its summing
+   nodes, ``make record-trim-range`` gave -1.57 % at ff_cold, code 0, as well. The model agrees with
+   the transistors there (1.22 % against 1.25 % at code 26), so the fixed term fitted at tt does not
+   follow the fast corner. Not fixed; the prediction row (3 %) is met at every corner.

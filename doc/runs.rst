@@ -792,64 +792,66 @@ model's -3 dB frequency at the corner at all 32 codes. The trim script then turn
 into a code, and its prediction is set against the model at every code. ``trim_range.csv`` holds
 the table, and every figure in it comes from the model.
 
-The table below is from the run of ``make record-trim-range RECORD_JOBS=2`` on branch ``trimlaw``
-with the trim script of commit 2499772, whose law has the fixed term X. The model's figures are the same as in the run before,
-made with the bank law alone; only the predictions moved.
+The table below is from the run of ``make record-trim-range RECORD_JOBS=4`` on commit eb79770's
+circuit and model, after the 10 MHz mode came in. The model had changed since the record before:
+its summing nodes now carry the test switches' and the banks' capacitance and the lead is a base
+and a segment, so its f3dB over the bank moved.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Count at 27 C
+     - Count at 27 C (model)
      - Code
      - Model f3dB at that code
      - Prediction error there
      - f3dB, code 0 to 31
-     - Prediction error over the bank (bank law alone before)
+     - Prediction error over the bank (record before, with X)
    * - tt
-     - 444
+     - 445
      - 14
-     - 1.994 MHz
-     - -0.03 %
-     - 2.699 to 1.514 MHz
-     - -0.04 to -0.02 % (-0.68 to +0.42 %)
+     - 1.999 MHz
+     - -0.07 %
+     - 2.713 to 1.516 MHz
+     - -0.33 to +0.07 % (-0.04 to -0.02 %)
    * - ss_cold
      - 369
      - 5
      - 1.984 MHz
      - +0.35 %
-     - 2.232 to 1.257 MHz
-     - +0.06 to +0.44 % (-0.20 to +0.50 %)
+     - 2.234 to 1.255 MHz
+     - +0.25 to +0.37 % (+0.06 to +0.44 %)
    * - ss_hot
      - 369
      - 5
-     - 1.959 MHz
-     - +1.60 %
-     - 2.206 to 1.238 MHz
-     - +1.60 to +1.61 % (+0.96 to +2.05 %)
+     - 1.965 MHz
+     - +1.31 %
+     - 2.215 to 1.238 MHz
+     - +1.19 to +1.60 % (+1.60 to +1.61 %)
    * - ff_cold
      - 547
      - 26
-     - 2.025 MHz
-     - -0.88 %
-     - 3.351 to 1.882 MHz
-     - -0.89 to -0.82 % (-1.45 to -0.45 %)
+     - 2.032 MHz
+     - -1.22 %
+     - 3.376 to 1.887 MHz
+     - -1.57 to -1.19 % (-0.89 to -0.82 %)
 
-The fixed term takes out the error's slope over the bank: at tt, ss_hot and ff_cold the error now
-moves by under 0.07 % from code 0 to code 31, where it moved by 1.0 to 1.1 %. What is left at each
-corner is the error at code 14, where the law is 1 whatever X is: the count is taken at 27 C, and
-the filter at ss_hot runs at 85 C, where the model's f3dB at code 14 lies 1.36 % below ss_cold's
-(the rppd drift and the op-amps' GBW drift of the prediction budget), and the model counts 369 at
-the ss corners where the transistors count 367 (``make record-response``), which adds 0.5 %. So
-the prediction through the model stays within 1 % at every code at tt, ss_cold and ff_cold, and not
-at ss_hot, where it is 1.60 to 1.61 % at every code; no law of the code alone can move that, since
-the script knows no temperature. The prediction row's limit is 3 %. ss_cold keeps a slope of 0.38 %
-over the bank, because its own fixed term is smaller than tt's. The ss corners now trim to code 5
-(code 4 under the bank law alone). The run took 14.3 minutes on two cores.
-The response record above was made with the bank law alone and is not rerun here: with the fixed
-term its count of 367 at the ss corners trims to code 5 instead of 4 (count 546 at ff_cold stays at
-code 26), so the next sign-off run's ``f3db`` and ``prediction`` rows at ss_cold and ss_hot are
-figures at code 5.
+The prediction through the model stays within 1 % over the bank at tt and ss_cold, and not at
+ss_hot (up to 1.60 %) or ff_cold (up to -1.57 %), so the repair's 1 % aim is met at two corners of
+four. At ss_hot the cause is the one below (the count at 27 C against the filter at 85 C). At
+ff_cold the error at code 14 moved from -0.88 % to -1.32 % with the model's change, while the
+transistors at ff_cold (the CI run on commit 7dde773, code 26) give a prediction error of 1.25 %,
+so the model and the transistors agree there within about 0.1 %; the law's fixed term, fitted at
+tt on the transistors, does not follow the fast corner. A fixed term per process corner cannot be
+known to the script, which sees only the count. This is not traced further here, and the
+prediction row (3 %) is met at every corner. The run took 6.6 minutes on four cores.
+
+The record before, on branch ``trimlaw`` with the trim script of commit 2499772 and the model of
+that time, explained the remainder at code 14 as follows. The count is taken at 27 C, and the
+filter at ss_hot runs at 85 C, where the model's f3dB at code 14 lies 1.36 % below ss_cold's (the
+rppd drift and the op-amps' GBW drift of the prediction budget), and the model counts 369 at the
+ss corners where the transistors count 367, which adds 0.5 %. No law of the code alone can move
+that, since the script knows no temperature. It took 14.3 minutes on two cores.
 
 Output offset
 ~~~~~~~~~~~~~

@@ -277,7 +277,7 @@ The rows named here come from the sign-off run above, which used the law with X:
 
 ![f3dB against code and the count against f3dB, through the model](plots/trim.png)
 
-The plot comes from `make record-trim-range`, which runs the model with the block values of each corner over the whole bank. The model counts 444 at tt and 369 at the ss corners (the transistors count 367 there), and the code that the script picks (14, 5, 5 and 26) puts the model's f3dB at 1.959 to 2.025 MHz. Over the whole bank the prediction stays within 0.04 % of the model at tt, 0.44 % at ss_cold and 0.89 % at ff_cold. At ss_hot it is 1.60 to 1.61 % at every code, because the count is taken at 27 C and the filter at 85 C runs about 1 % slower than the count foretells, which no law of the code can follow, and because the model counts 0.5 % above the transistors there (run of `make record-trim-range` with the trim script of commit 2499772, see the run records).
+The plot comes from `make record-trim-range`, which runs the model with the block values of each corner over the whole bank (run on commit eb79770's circuit and model). The model counts 445 at tt, 369 at the ss corners (the transistors count 444 and 367) and 547 at ff_cold, and the code that the script picks (14, 5, 5 and 26) puts the model's f3dB at 1.965 to 2.032 MHz. Over the whole bank the prediction stays within 0.33 % of the model at tt and 0.37 % at ss_cold, but reaches 1.60 % at ss_hot and -1.57 % at ff_cold. At ss_hot the count is taken at 27 C while the filter runs at 85 C, about 1 % slower than the count foretells, which no law of the code can follow; at ff_cold the law's fixed term, fitted at tt, does not follow the fast corner (see the run records). The prediction row's limit of 3 % is met at every corner on the transistors.
 
 ## Power-up and modes
 
