@@ -34,7 +34,8 @@
 .param m5={5/(1 - 5*(1/r54 + 1/r55)/(0.975806*cnom_cint5*wt10))}
 .param rb1in={1/(1/(r1in/m1 - rsource) - 1/r1in)}
 
-* passband mode, 1 for the 10 MHz mode
+* passband mode, 1 for the 10 MHz mode. The 10 MHz rows set it (at = {band10 = 1}), so each mode
+* is a run of its own, and a fault of the 2 MHz rows reruns only the 2 MHz mode.
 .param band10=0
 
 * supply, bias in filter mode
@@ -339,87 +340,5 @@ let pm_cm_deg = vecmin(pm_cm)
 print pm_dm_deg_int1 pm_dm_deg_int2 pm_dm_deg_int3 pm_dm_deg_int4 pm_dm_deg_int5
 print pm_cm_deg_int1 pm_cm_deg_int2 pm_cm_deg_int3 pm_cm_deg_int4 pm_cm_deg_int5
 print pm_dm_deg pm_cm_deg
-
-* the same in the 10 MHz mode
-alterparam band10=1
-reset
-* A measure that fails leaves its name undefined, so the assignment below it
-* errors (which voids the run) and the slot keeps -360, never a margin.
-let pm_dm = vector(5) * 0 - 360
-let pm_cm = vector(5) * 0 - 360
-
-foreach n 1 2 3 4 5
-  alter vbrkp{$n} acmag = 1
-  alter vbrkn{$n} acmag = 1
-  alter vbrkn{$n} acphase = 180
-  ac dec 40 1k 3g
-  let tv = -(v(a{$n}p)-v(a{$n}n))/(v(y{$n}p)-v(y{$n}n))
-  set plot_tv = $curplot
-  alter vbrkp{$n} acmag = 0
-  alter vbrkn{$n} acmag = 0
-  alter ibrkp{$n} acmag = 1
-  alter ibrkn{$n} acmag = 1
-  alter ibrkn{$n} acphase = 180
-  ac dec 40 1k 3g
-  let iamp = i(vbrkp{$n})-i(vbrkn{$n})
-  let ti = iamp/(2-iamp)
-  let tdm = ({$plot_tv}.tv*ti-1)/({$plot_tv}.tv+ti+2)
-  let tdm_db = db(tdm)
-  let tdm_ph = 180/pi*cph(tdm)
-  meas ac ugf_dm{$n} find frequency when tdm_db=0 fall=last
-  meas ac ph_dm{$n} find tdm_ph when tdm_db=0 fall=last
-  meas ac gain_dm_db_int{$n} find tdm_db at=1.5e6
-  let pm_dm[{$n}-1] = 180+ph_dm{$n}-360*floor((360+ph_dm{$n})/360)
-  let ugf_dm_mhz_int{$n} = ugf_dm{$n}/1e6
-  print ugf_dm_mhz_int{$n} gain_dm_db_int{$n}
-  alter ibrkp{$n} acmag = 0
-  alter ibrkn{$n} acmag = 0
-
-  alter icms{$n} acmag = 1
-  ac dec 40 100k 3g
-  let vs1 = v(xop{$n}.cms)
-  let vg1 = v(xop{$n}.cmg)
-  set plot_cms = $curplot
-  alter icms{$n} acmag = 0
-  alter icmg{$n} acmag = 1
-  ac dec 40 100k 3g
-  let vs1 = {$plot_cms}.vs1
-  let vg1 = {$plot_cms}.vg1
-  let vs2 = v(xop{$n}.cms)
-  let vg2 = v(xop{$n}.cmg)
-  let y = 1/((vs1-vg1)*vg2/vg1-vs2+vg2)
-  let yg = y*(vs1-vg1)/vg1
-  let rhs1 = 1-y*(vs1-vg1)
-  let rhs2 = -y*(vs2-vg2)
-  let det = vs1*vg2-vg1*vs2
-  let ya = (rhs1*vg2-rhs2*vg1)/det
-  let yak = (vs1*rhs2-vs2*rhs1)/det
-  let tcm = (yak/ya)*(1/yg)/(1/ya+1/y+1/yg)
-  let tcm_db = db(tcm)
-  let tcm_ph = 180/pi*cph(tcm)
-  meas ac ugf_cm{$n} find frequency when tcm_db=0 fall=last
-  meas ac ph_cm{$n} find tcm_ph when tcm_db=0 fall=last
-  let pm_cm[{$n}-1] = 180+ph_cm{$n}-360*floor((360+ph_cm{$n})/360)
-  let ugf_cm_mhz_int{$n} = ugf_cm{$n}/1e6
-  print ugf_cm_mhz_int{$n}
-  alter icmg{$n} acmag = 0
-end
-
-setplot const
-let pm_dm_10m_deg_int1 = pm_dm[0]
-let pm_dm_10m_deg_int2 = pm_dm[1]
-let pm_dm_10m_deg_int3 = pm_dm[2]
-let pm_dm_10m_deg_int4 = pm_dm[3]
-let pm_dm_10m_deg_int5 = pm_dm[4]
-let pm_cm_10m_deg_int1 = pm_cm[0]
-let pm_cm_10m_deg_int2 = pm_cm[1]
-let pm_cm_10m_deg_int3 = pm_cm[2]
-let pm_cm_10m_deg_int4 = pm_cm[3]
-let pm_cm_10m_deg_int5 = pm_cm[4]
-let pm_dm_10m_deg = vecmin(pm_dm)
-let pm_cm_10m_deg = vecmin(pm_cm)
-print pm_dm_10m_deg_int1 pm_dm_10m_deg_int2 pm_dm_10m_deg_int3 pm_dm_10m_deg_int4 pm_dm_10m_deg_int5
-print pm_cm_10m_deg_int1 pm_cm_10m_deg_int2 pm_cm_10m_deg_int3 pm_cm_10m_deg_int4 pm_cm_10m_deg_int5
-print pm_dm_10m_deg pm_cm_10m_deg
 .endc
 .end
