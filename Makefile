@@ -77,11 +77,13 @@ test: build
 	echo "$$passed passed, $$failed failed"; \
 	[ "$$failed" -eq 0 ]
 
-# Outside CI: the crossings of the specification's ranges, each block's shortest bench and the whole trim bench
+# Outside CI: the crossings of the specification's ranges, each block's shortest bench and the whole trim bench;
+# the stability bench runs one mode a run, so it gets both
 CROSSINGS := ff_hot_low,ss_hot_bcs,ff_wcs,ss_cold_bcs
 crossings: build
 	for bench in capbank_ac comparator_tran stability release testsw_loop power noise mode_ratio thd_10m mode_switch trim; do \
-		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; \
+		at=; if [ $$bench = stability ]; then at="--at band10=0,1"; fi; \
+		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) $$at || exit 1; \
 	done
 
 # Outside CI: the whole circuit with three fixed-seed mismatch samples at each corner
