@@ -455,6 +455,57 @@ what the bench costs now (73,956) with a quarter of its phase error. That would 
 control, so it is not made here. ss_cold and ss_hot run the same count deck (27 C, the same process
 and supply), which a bench shared between corners could run once.
 
+Shorter PSRR runs and one mode a stability run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of commit 7dde773 took 33.8 minutes, over the 30-minute aim. Two changes
+after it, each checked at tt against that run's figures (commit f7a162f; runs of single benches
+beside other work, so their seconds compare only roughly):
+
+- ``psrr`` and ``psrr_10m`` ran 15 us and took the 1 MHz components from 10 to 15 us, with the
+  2 ns step of ``tran 2n 15u`` as the maximum. They now run 10 us, take the same five periods from
+  5 us, and step at most 5 ns. The deck of mismatch sample 1 at tt (from ``signoff sim signoff/ladder.toml
+  psrr --corner tt --samples 2``) was rerun by ngspice in its run folder with each change:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Deck of sample 1 at tt
+       - psrr_db
+       - Seconds
+     * - 15 us, from 10 us, 2 ns (the old deck, through ``signoff sim`` beside one other run)
+       - 65.896
+       - about 55
+     * - 10 us, from 5 us, 2 ns
+       - 65.896
+       - 36.7
+     * - 10 us, from 5 us, at most 1 ns
+       - 65.885
+       - 81.4
+     * - 10 us, from 5 us, at most 4 ns
+       - 65.939
+       - 35.2
+     * - 10 us, from 5 us, at most 5 ns (the bench)
+       - 65.951
+       - 19.2
+     * - 15 us, from 10 us, at most 5 ns
+       - 65.950
+       - 27.2
+
+  The ripple's response has settled by 5 us (the same figure to 0.001 dB), and the 5 ns step
+  moves the figure by 0.066 dB against 1 ns, against a spread of 2.4 dB sigma over the samples.
+  The new ``psrr_10m`` deck gave 50.477 and 56.977 dB for samples 1 and 2 at tt, where the CI run
+  gave 50.49 dB as the worst of ten.
+- ``stability`` ran both modes in one deck, so the fault ``miller_zero_short``, which simulates the
+  row stability_dm alone, reran the 10 MHz mode at four corners too. The deck now runs the mode of
+  its parameter band10, and the 10 MHz rows set ``at = {band10 = 1}``. At tt the two runs gave
+  67.311 and 55.625 deg (2 MHz) and 65.845 and 58.578 deg (10 MHz), the CI run's figures to the
+  last digit it printed, in 1.4 minutes each side by side.
+
+A maximum step of 4 ns in ``testsw_loop`` in place of 2 ns was tried at tt as well: it ran 248 s
+against 300 s and moved the loop frequency by 0.07 % (2.2198 against 2.2214 MHz), so the bench
+keeps 2 ns.
+
 The 10 MHz mode, runs before CI
 -------------------------------
 
@@ -852,6 +903,37 @@ filter at ss_hot runs at 85 C, where the model's f3dB at code 14 lies 1.36 % bel
 rppd drift and the op-amps' GBW drift of the prediction budget), and the model counts 369 at the
 ss corners where the transistors count 367, which adds 0.5 %. No law of the code alone can move
 that, since the script knows no temperature. It took 14.3 minutes on two cores.
+
+A law with a process term was then weighed by arithmetic alone, with no new simulation: the
+prediction multiplied by (count / 444)^b, 444 being the tt count at which k was set, applied to
+the model's record above and to the transistors' four corners of the CI run on commit 7dde773
+(counts 444, 367, 367 and 547, codes 14, 5, 5 and 26). The figures are prediction errors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - b
+     - Model over the bank: ss_cold, ss_hot, ff_cold
+     - Transistors at their codes: ss_cold, ss_hot, ff_cold
+   * - 0 (the law)
+     - +0.25 to +0.37, +1.19 to +1.60, -1.57 to -1.19 %
+     - -0.35, +1.07, -1.25 %
+   * - 0.0226 (least worst on the transistors)
+     - -0.17 to -0.05, +0.77 to +1.18, -1.10 to -0.72 %
+     - -0.78, +0.64, -0.78 %
+   * - 0.035 (least that holds the model within 1 %)
+     - -0.40 to -0.28, +0.54 to +0.95, -0.85 to -0.46 %
+     - -1.01, +0.40, -0.52 %
+
+tt does not move (count 444 or 445). A term fitted on the transistors leaves the model's record
+at ss_hot above 1 % from code 12 up, because the model counts 0.5 % high at the ss corners and its
+f3dB over the bank slopes 0.4 % more than the transistors' at every corner (at tt, -0.33 to
++0.07 % against the fitted law's -0.02 to +0.02 % on the transistors); a term large enough to
+hold the model within 1 % puts the transistors at -1.01 % at ss_cold. What remains on the
+transistors is the 1.42 % between ss_cold and ss_hot at one count, which no law of the count can
+split. The term was not taken into the trim script: it would be fitted on four points of one run
+and would move the codes that every corner's rows rest on, for 0.5 % in a row whose limit is 3 %.
+The repair's 1 % aim through the model stays unmet.
 
 Output offset
 ~~~~~~~~~~~~~
