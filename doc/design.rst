@@ -281,10 +281,10 @@ loop), its shorter output phase is at least 176.8 ns, so the counter's two-flop 
 every edge (``comparator_tran``, schematic, four corners).
 
 The trim script scales f3dB(14) to each code by (bank(14) + X) / (bank(code) + X), with the bank's
-law bank(code) = 0.725806 + code/56 and a fixed term X = -0.017848 fitted at tt on the transistors
-over all 32 codes (``make record-trim-law``): the op-amps and lead resistors make f3dB move with the
-code a little more than the bank does, 0.62 % at code 0 and 0.44 % at code 31 against the bank's law
-alone. The trim script picks the code whose predicted f3dB is nearest the target, and refuses a part
+law bank(code) = 0.725806 + code/56 and a fixed term X = -0.020552 fitted at tt on the transistors
+over all 32 codes (``make record-trim-law``, on the circuit with the 10 MHz network): the op-amps,
+lead resistors and branch switches make f3dB move with the code a little more than the bank does,
+0.74 % at code 0 and 0.51 % at code 31 against the bank's law alone. The trim script picks the code whose predicted f3dB is nearest the target, and refuses a part
 (exit status 2) unless that prediction lies within 4.5 % of the target. The 8 % limit less the 3 %
 allowed for the prediction leaves that much, so a refused part is one that the code could not
 bring inside the limit with certainty.

@@ -184,8 +184,10 @@ simulated.
        -1.45 % at ff_cold, code 0.
      - serious
      - A fixed term X in f3dB ~ 1 / (bank(code) + X), fitted at tt on the transistors over all 32
-       codes (X = -0.017848, within 0.02 % at every code). What is left at ss_hot (1.6 % at every
-       code) is the count's 27 C against the filter's 85 C, which no law of the code can follow.
+       codes (X = -0.017848, within 0.02 % at every code; refitted to -0.020552 on the circuit with
+       the 10 MHz network, within 0.01 %). What is left at ss_hot (1.3 to 1.6 %) is the count's
+       27 C against the filter's 85 C, which no law of the code can follow, and at ff_cold a
+       process term (run records); the 1 % aim through the model is not met at those two corners.
      - ``make record-trim-law`` (``trim_law.csv``), ``make record-trim-range`` (``trim_range.csv``),
        ``tests/trim.test`` (codes of the tt, bcs and wcs counts and the limits at codes 0 and 31
        under the new law).

@@ -829,8 +829,16 @@ transistors at every code. X is negative: f3dB moves with the code a little more
 capacitance does, which no parasitic capacitance in parallel with the bank would give, so X stands
 for the op-amps and the lead resistors together and is a fitted figure, not a capacitor. The bank
 itself follows its law within 0.06 % (``bank_law``). The trim script takes X as ``bank_extra``.
-The run (32 AC runs on one core, 5.4 minutes) was made once on branch ``trimlaw`` on the circuit of
-commit 331fdef.
+That first run (32 AC runs on one core, 5.4 minutes) was made on branch ``trimlaw`` on the circuit
+of commit 331fdef, before the 10 MHz network existed.
+
+The 10 MHz branches and lead segments add switch capacitance at every summing node and bank, so
+the fit was made again on the circuit of commit f7a162f (``make record-trim-law``, 4.3 minutes on
+one core beside other work). It gives X = -0.020552: the bank law alone is -0.74 % off at code 0
+and +0.51 % at code 31, the old X -0.10 % at code 0, and the new X within 0.01 % at every code
+(``trim_law.csv`` now holds this run). The trim script takes the new X. It moves no code that the
+CI run's corners chose (counts 444, 367 and 547 still give 14, 5 and 26), and moves the limits of
+``tests/trim.test`` at code 31 from 612/613 to 613/614.
 
 Trim over the bank through the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

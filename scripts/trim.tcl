@@ -18,10 +18,11 @@ namespace eval trim {
 
     # What the op-amps and the ladder add to the bank that does not scale with the code, in the
     # bank's unit: f3dB ~ 1 / (bank(code) + bank_extra). Fitted at tt on the transistors over all
-    # 32 codes (make record-trim-law, doc/records/trim_law.csv), where the bank law alone was
-    # 0.62 % off at code 0 and 0.44 % at code 31. It is negative: f3dB moves with the code a little
-    # more than the bank's capacitance does.
-    variable bank_extra -0.017848
+    # 32 codes (make record-trim-law, doc/records/trim_law.csv) on the circuit with the 10 MHz
+    # branches and lead segments, where the bank law alone was -0.74 % off at code 0 and +0.51 % at
+    # code 31. It is negative: f3dB moves with the code a little more than the bank's capacitance
+    # does.
+    variable bank_extra -0.020552
 
     # 10 MHz f3dB over 2 MHz f3dB at the same code and count
     variable modes {2m 10m}

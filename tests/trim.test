@@ -32,12 +32,12 @@ proc refused {args} {
 }
 
 # Hand arithmetic for the expected codes, with the bank law and its fixed term fitted at tt on the
-# transistors (make record-trim-law): c(n) = 0.725806 + n/56 - 0.017848 = 0.707958 + n/56,
-# c(14) = 0.957958, and f(n) = 0.898 COUNT / 200 us x c(14) / c(n). The counts are those of the
+# transistors (make record-trim-law): c(n) = 0.725806 + n/56 - 0.020552 = 0.705254 + n/56,
+# c(14) = 0.955254, and f(n) = 0.898 COUNT / 200 us x c(14) / c(n). The counts are those of the
 # typical transistor run (444) and the same count scaled by the plan's bcs and wcs ratios.
-#   444: f(14) = 1.99356 MHz, f(13) = 1.90975 / 0.940101 = 2.03143, so code 14
-#   549: f(14) = 2.46501 MHz, f(26) = 2.36138 / 1.172244 = 2.01441, f(27) = 2.36138 / 1.190101 = 1.98418, so code 26
-#   367: f(14) = 1.64783 MHz, f(4) = 1.57855 / 0.779387 = 2.02538, f(5) = 1.57855 / 0.797244 = 1.98001, so code 5
+#   444: f(14) = 1.99356 MHz, f(13) = 1.90436 / 0.937397 = 2.03154, so code 14
+#   549: f(14) = 2.46501 MHz, f(26) = 2.35471 / 1.169540 = 2.01337, f(27) = 2.35471 / 1.187397 = 1.98309, so code 26
+#   367: f(14) = 1.64783 MHz, f(4) = 1.57410 / 0.776683 = 2.02669, f(5) = 1.57410 / 0.794540 = 1.98114, so code 5
 
 test trim-1.1 {tt count} -body { trim 444 2e6 } -result {0 14}
 test trim-1.2 {bcs count} -body { trim 549 2e6 } -result {0 26}
@@ -68,23 +68,23 @@ test trim-3.[incr number] {TARGET missing} -body { refused 453 } -result {2 {} 1
 test trim-3.[incr number] {four arguments} -body { refused 453 2e6 2m 1 } -result {2 {} 1}
 
 # Limits of +-4.5 % at the bank ends:
-#   code 31: f = 0.898 x 0.957958 / 1.261529 x COUNT / 200 us = 0.681907 COUNT / 200 us
-#     612 gives 2.08664 MHz (+4.33 %), 613 gives 2.09005 MHz (+4.50 %, a hair beyond)
-#   code 0: f = 0.898 x 0.957958 / 0.707958 x COUNT / 200 us = 1.215109 COUNT / 200 us
-#     315 gives 1.91380 MHz (-4.31 %), 314 gives 1.90772 MHz (-4.61 %)
-test trim-4.1 {code 31, just inside} -body { trim 612 2e6 } -result {0 31}
-test trim-4.2 {code 31, just outside} -body { refused 613 2e6 } -result {2 {} 1}
+#   code 31: f = 0.898 x 0.955254 / 1.258825 x COUNT / 200 us = 0.681443 COUNT / 200 us
+#     613 gives 2.08862 MHz (+4.43 %), 614 gives 2.09203 MHz (+4.60 %)
+#   code 0: f = 0.898 x 0.955254 / 0.705254 x COUNT / 200 us = 1.216325 COUNT / 200 us
+#     315 gives 1.91571 MHz (-4.21 %), 314 gives 1.90963 MHz (-4.52 %)
+test trim-4.1 {code 31, just inside} -body { trim 613 2e6 } -result {0 31}
+test trim-4.2 {code 31, just outside} -body { refused 614 2e6 } -result {2 {} 1}
 test trim-4.3 {code 31, far outside} -body { refused 640 2e6 } -result {2 {} 1}
 test trim-4.4 {code 0, just inside} -body { trim 315 2e6 } -result {0 0}
 test trim-4.5 {code 0, just outside} -body { refused 314 2e6 } -result {2 {} 1}
 test trim-4.6 {the refusal names the bound} -body {
-    refused 613 2e6
+    refused 614 2e6
     string match {*beyond 4.5%*} $::stderr_text
 } -result 1
 
 # The counter holds 1023 at most, so a larger count is no reading of it. At TARGET
-# 3.5 MHz, code 31 predicts 0.681907 x 1023 / 200 us = 3.48796 MHz (-0.34 %) and
-# would take 1024 (-0.25 %) if the full scale were not checked first.
+# 3.5 MHz, code 31 predicts 0.681443 x 1023 / 200 us = 3.48558 MHz (-0.41 %) and
+# would take 1024 (-0.31 %) if the full scale were not checked first.
 test trim-6.1 {full scale accepted} -body { trim 1023 3.5e6 } -result {0 31}
 test trim-6.2 {above full scale refused} -body { refused 1024 3.5e6 } -result {2 {} 1}
 test trim-6.3 {far above full scale refused} -body { refused 5000 3.5e6 } -result {2 {} 1}
@@ -94,10 +94,10 @@ test trim-6.4 {the refusal names the full scale} -body {
 } -result 1
 
 # The 10 MHz mode: the code whose 2 MHz prediction times K10 = 5.015 lies nearest TARGET.
-#   444: f(14) = 9.9977 MHz, f(13) = 10.1876, f(15) = 9.8147, so code 14
-#   549: f(26) = 10.1023 MHz (+1.02 %), f(27) = 9.9507 (-0.49 %), so code 27
-#   367: f(4) = 10.1573 MHz, f(5) = 9.9298, so code 5
-#   444 at 9.8 MHz: f(15) = 9.8147 MHz, f(14) = 9.9977, so code 15
+#   444: f(14) = 9.9977 MHz, f(13) = 10.1882, f(15) = 9.8142, so code 14
+#   549: f(26) = 10.0970 MHz (+0.97 %), f(27) = 9.9452 (-0.55 %), so code 27
+#   367: f(4) = 10.1639 MHz, f(5) = 9.9354, so code 5
+#   444 at 9.8 MHz: f(15) = 9.8142 MHz, f(14) = 9.9977, so code 15
 test trim-7.1 {10m, tt count} -body { trim 444 1e7 10m } -result {0 14}
 test trim-7.2 {10m, bcs count} -body { trim 549 1e7 10m } -result {0 27}
 test trim-7.10 {10m, a TARGET off the fitted ratio} -body { trim 444 9.8e6 10m } -result {0 15}
@@ -106,8 +106,8 @@ test trim-7.4 {10m names its mode} -body {
     trim 444 1e7 10m
     string match {*10m mode*} $::stderr_text
 } -result 1
-# the same bounds: code 31 gives 10.4474 MHz at 611 (+4.47 %) and 10.4645 at 612 (+4.65 %),
-# code 0 gives 9.5672 MHz at 314 (-4.33 %) and 9.5368 at 313 (-4.63 %)
+# the same bounds: code 31 gives 10.4403 MHz at 611 (+4.40 %) and 10.4574 at 612 (+4.57 %),
+# code 0 gives 9.5768 MHz at 314 (-4.23 %) and 9.5463 at 313 (-4.54 %)
 test trim-7.5 {10m, code 31 just inside} -body { trim 611 1e7 10m } -result {0 31}
 test trim-7.6 {10m, code 31 just outside} -body { refused 612 1e7 10m } -result {2 {} 1}
 test trim-7.7 {10m, code 0 just inside} -body { trim 314 1e7 10m } -result {0 0}

@@ -263,7 +263,7 @@ The output common mode follows vcm (mean 0.4024 V over the same samples). The mi
 3. Run `make trim COUNT=<count> TARGET=2e6`. It prints the code, or exits with status 2 when the part cannot be trimmed.
 4. Drive the code on trim4 .. trim0 and lower test.
 
-The script predicts f3dB(14) = 0.898 count / 200 us and scales it to each code by (bank(14) + X) / (bank(code) + X), where bank(code) = 0.725806 + code/56 is the bank's law, C(code) = Cnom bank(code), and X = -0.017848 is what the op-amps and the lead resistors add that does not scale with the code, fitted at tt on the transistors over all 32 codes (`make record-trim-law`, `doc/records/trim_law.csv`). With X the law lies within 0.02 % of the transistors' f3dB at every code at tt, where the bank's law alone was 0.62 % off at code 0. It picks the code whose prediction lies nearest TARGET. It refuses a count that is not a whole number above 0, a count above the counter's full scale of 1023, and a part whose best prediction lies more than 4.5 % from TARGET (the 8 % limit less the 3 % that the prediction may be off).
+The script predicts f3dB(14) = 0.898 count / 200 us and scales it to each code by (bank(14) + X) / (bank(code) + X), where bank(code) = 0.725806 + code/56 is the bank's law, C(code) = Cnom bank(code), and X = -0.020552 is what the op-amps, the lead resistors and the 10 MHz branches' switches add that does not scale with the code, fitted at tt on the transistors over all 32 codes (`make record-trim-law` on commit f7a162f's circuit, `doc/records/trim_law.csv`). With X the law lies within 0.01 % of the transistors' f3dB at every code at tt, where the bank's law alone was 0.74 % off at code 0. It picks the code whose prediction lies nearest TARGET. It refuses a count that is not a whole number above 0, a count above the counter's full scale of 1023, and a part whose best prediction lies more than 4.5 % from TARGET (the 8 % limit less the 3 % that the prediction may be off).
 
 | quantity | value |
 |---|---|
