@@ -364,8 +364,9 @@ Trim-range record over 1 % at ss_hot and ff_cold after the model changed
    nodes, ``make record-trim-range`` gave -1.57 % at ff_cold, code 0, as well. The model agrees with
    the transistors there (1.22 % against 1.25 % at code 26), so the fixed term fitted at tt does not
    follow the fast corner. Not fixed; the prediction row (3 %) is met at every corner.
-   A second attempt, a process term (count / 444)^b weighed by arithmetic on the model's record
-   and the transistors' four corners (run records, "Trim over the bank through the model"), showed
-   no b that holds both within 1 %: the model counts 0.5 % high at the ss corners and its f3dB
-   over the bank slopes 0.4 % more than the transistors', and the transistors' ss corners lie
-   1.42 % apart at one count. The term was not taken into the script. Still unmet.
+   A second attempt refitted X at tt on the transistors with the 10 MHz network (-0.020552), which
+   brought tt within 0.23 % but left ss_hot at 1.53 % and ff_cold at -1.47 %. A process term
+   (count / 444)^b, weighed by arithmetic (run records, "Trim over the bank through the model"),
+   would hold the model and the transistors' four corners within 1 % for b of 0.030 to 0.036, but
+   only through the sign-off corners' pairing of slow passives with slow transistors, and it would
+   be fitted on the points that check it. It was not taken into the script. Still unmet.

@@ -851,10 +851,11 @@ model's -3 dB frequency at the corner at all 32 codes. The trim script then turn
 into a code, and its prediction is set against the model at every code. ``trim_range.csv`` holds
 the table, and every figure in it comes from the model.
 
-The table below is from the run of ``make record-trim-range RECORD_JOBS=4`` on commit eb79770's
-circuit and model, after the 10 MHz mode came in. The model had changed since the record before:
-its summing nodes now carry the test switches' and the banks' capacitance and the lead is a base
-and a segment, so its f3dB over the bank moved.
+The table below is from the run of ``make record-trim-range RECORD_JOBS=3`` on commit 5c87c7f,
+with X refitted on the circuit with the 10 MHz network (17.2 minutes on three cores beside other
+work). The model is that of commit eb79770, whose summing nodes carry the test switches' and the
+banks' capacitance and whose lead is a base and a segment; its f3dB at every code is the same as
+in the run before on that commit, so only the prediction moved.
 
 .. list-table::
    :header-rows: 1
@@ -865,45 +866,42 @@ and a segment, so its f3dB over the bank moved.
      - Model f3dB at that code
      - Prediction error there
      - f3dB, code 0 to 31
-     - Prediction error over the bank (record before, with X)
+     - Prediction error over the bank (with the X of the 2 MHz circuit)
    * - tt
      - 445
      - 14
      - 1.999 MHz
      - -0.07 %
      - 2.713 to 1.516 MHz
-     - -0.33 to +0.07 % (-0.04 to -0.02 %)
+     - -0.23 to +0.00 % (-0.33 to +0.07 %)
    * - ss_cold
      - 369
      - 5
      - 1.984 MHz
-     - +0.35 %
+     - +0.41 %
      - 2.234 to 1.255 MHz
-     - +0.25 to +0.37 % (+0.06 to +0.44 %)
+     - +0.18 to +0.47 % (+0.25 to +0.37 %)
    * - ss_hot
      - 369
      - 5
      - 1.965 MHz
-     - +1.31 %
+     - +1.37 %
      - 2.215 to 1.238 MHz
-     - +1.19 to +1.60 % (+1.60 to +1.61 %)
+     - +1.29 to +1.53 % (+1.19 to +1.60 %)
    * - ff_cold
      - 547
      - 26
      - 2.032 MHz
-     - -1.22 %
+     - -1.27 %
      - 3.376 to 1.887 MHz
-     - -1.57 to -1.19 % (-0.89 to -0.82 %)
+     - -1.47 to -1.26 % (-1.57 to -1.19 %)
 
 The prediction through the model stays within 1 % over the bank at tt and ss_cold, and not at
-ss_hot (up to 1.60 %) or ff_cold (up to -1.57 %), so the repair's 1 % aim is met at two corners of
+ss_hot (up to 1.53 %) or ff_cold (up to -1.47 %), so the repair's 1 % aim is met at two corners of
 four. At ss_hot the cause is the one below (the count at 27 C against the filter at 85 C). At
-ff_cold the error at code 14 moved from -0.88 % to -1.32 % with the model's change, while the
-transistors at ff_cold (the CI run on commit 7dde773, code 26) give a prediction error of 1.25 %,
-so the model and the transistors agree there within about 0.1 %; the law's fixed term, fitted at
-tt on the transistors, does not follow the fast corner. A fixed term per process corner cannot be
-known to the script, which sees only the count. This is not traced further here, and the
-prediction row (3 %) is met at every corner. The run took 6.6 minutes on four cores.
+ff_cold the transistors (the CI run on commit 7dde773, code 26) give a prediction error of -1.30 %
+with this X, so the model and the transistors agree there; the law's fixed term, fitted at tt,
+does not follow the fast corner. The prediction row (3 %) is met at every corner.
 
 The record before, on branch ``trimlaw`` with the trim script of commit 2499772 and the model of
 that time, explained the remainder at code 14 as follows. The count is taken at 27 C, and the
@@ -915,7 +913,8 @@ that, since the script knows no temperature. It took 14.3 minutes on two cores.
 A law with a process term was then weighed by arithmetic alone, with no new simulation: the
 prediction multiplied by (count / 444)^b, 444 being the tt count at which k was set, applied to
 the model's record above and to the transistors' four corners of the CI run on commit 7dde773
-(counts 444, 367, 367 and 547, codes 14, 5, 5 and 26). The figures are prediction errors.
+(counts 444, 367, 367 and 547, codes 14, 5, 5 and 26), with the refitted X. The figures are
+prediction errors; tt does not move (count 444 or 445).
 
 .. list-table::
    :header-rows: 1
@@ -924,24 +923,22 @@ the model's record above and to the transistors' four corners of the CI run on c
      - Model over the bank: ss_cold, ss_hot, ff_cold
      - Transistors at their codes: ss_cold, ss_hot, ff_cold
    * - 0 (the law)
-     - +0.25 to +0.37, +1.19 to +1.60, -1.57 to -1.19 %
-     - -0.35, +1.07, -1.25 %
-   * - 0.0226 (least worst on the transistors)
-     - -0.17 to -0.05, +0.77 to +1.18, -1.10 to -0.72 %
-     - -0.78, +0.64, -0.78 %
-   * - 0.035 (least that holds the model within 1 %)
-     - -0.40 to -0.28, +0.54 to +0.95, -0.85 to -0.46 %
-     - -1.01, +0.40, -0.52 %
+     - +0.18 to +0.47, +1.29 to +1.53, -1.47 to -1.26 %
+     - -0.29, +1.13, -1.30 %
+   * - 0.025 (least worst on the transistors)
+     - -0.28 to +0.00, +0.83 to +1.07, -0.95 to -0.74 %
+     - -0.77, +0.65, -0.78 %
+   * - 0.033 (least worst on both)
+     - -0.43 to -0.14, +0.68 to +0.92, -0.79 to -0.57 %
+     - -0.92, +0.50, -0.62 %
 
-tt does not move (count 444 or 445). A term fitted on the transistors leaves the model's record
-at ss_hot above 1 % from code 12 up, because the model counts 0.5 % high at the ss corners and its
-f3dB over the bank slopes 0.4 % more than the transistors' at every corner (at tt, -0.33 to
-+0.07 % against the fitted law's -0.02 to +0.02 % on the transistors); a term large enough to
-hold the model within 1 % puts the transistors at -1.01 % at ss_cold. What remains on the
-transistors is the 1.42 % between ss_cold and ss_hot at one count, which no law of the count can
-split. The term was not taken into the trim script: it would be fitted on four points of one run
-and would move the codes that every corner's rows rest on, for 0.5 % in a row whose limit is 3 %.
-The repair's 1 % aim through the model stays unmet.
+A term of 0.030 to 0.036 would hold both within 1 %. It was not taken into the trim script. The
+four sign-off corners move the passives and the transistors together (wcs passives with ss, bcs
+with ff), so the count stands in for the op-amps' speed there only by that correlation; a part
+with fast transistors and wcs passives counts low and would be corrected the wrong way. The term
+would be fitted on the same four points that check it. What no law of the count can remove is
+the 1.42 % between the transistors' ss_cold and ss_hot at one count. The repair's 1 % aim through
+the model stays unmet.
 
 Output offset
 ~~~~~~~~~~~~~
