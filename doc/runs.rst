@@ -301,11 +301,11 @@ and Icarus runs. Outside CI the rows name their own runs.
      - about 7
      - 29
      - 1 each
-   * - Outside CI: ``make record-offset`` in either mode (30 samples at tt)
+   * - Outside CI: ``make record-offset`` in either mode (30 samples at tt, rerun on commit 1cec62e)
      - 30
-     - about 0.15
-     - 5
-     - 3
+     - about 0.2
+     - 6
+     - 2
 
 The filter's rows took 24.3 minutes and its five faults 7.7 minutes, and the op-amp's sign-off
 under half a minute. The whole of ``.ci/run`` took 33.8 minutes and ended 200 passed, 0 failed,
@@ -505,6 +505,20 @@ beside other work, so their seconds compare only roughly):
 A maximum step of 4 ns in ``testsw_loop`` in place of 2 ns was tried at tt as well: it ran 248 s
 against 300 s and moved the loop frequency by 0.07 % (2.2198 against 2.2214 MHz), so the bench
 keeps 2 ns.
+
+The trim bench's count deck, the critical path of CI, now sets ``.options klu`` (KLU in place of
+ngspice's default sparse solver; the matrix factorisation was about a third of the deck's time).
+At tt the count deck ran 736 s against 1270 s on one core beside other work, with the same count
+(444), the same loop amplitude, time points within 0.01 % and the loop's last zero crossing within
+0.1 ps. Its operating point passes through gmin stepping after a singular first matrix, to the same
+state. ``signoff sim signoff/ladder.toml trim --corner ss_cold,ff_cold -j 2`` with KLU (commit
+1cec62e plus that line, two cores beside a two-core offset record) then gave counts 367 and 547,
+codes 5 and 26, f3dB 1.98699 and 2.03242 MHz, 10 MHz f3dB 10.0127 and 9.95193 MHz, THD -103.943
+and -103.852 dB, attenuation 48.6066 and 48.4506 dB, start-up 2 and 0 us and loop amplitudes
+328.097 and 189.995 mV, every figure of the CI run on commit 7dde773 to its last printed digit (the
+prediction errors moved with the refitted X only). The count deck took 9.3 and 12.9 minutes there,
+and the whole corner 10.5 and 14.6 minutes. The filter deck keeps the default solver: with KLU the
+10 MHz mode's operating point after the reset settled in another state (passband gain -30.6 dB).
 
 The 10 MHz mode, runs before CI
 -------------------------------
@@ -955,9 +969,11 @@ transient fallback. The mode is a parameter of the frame: ``make record-offset M
 ``bw10 = 1`` with ``--at``, which signoff refuses until ``ip_frame.spice`` uses ``bw10``; the
 table keeps each mode's row.
 
-The run of the 2 MHz mode (``make record-offset RECORD_JOBS=2`` on branch ``trimlaw`` with the deck
-of commit 2499772 on the circuit of 331fdef, schematic of the filter with the extracted op-amp, 1.8
-minutes on two cores) gave:
+The record in ``offset.csv`` was made on the circuit with the 10 MHz branches and the constant-gm
+bias (written in commit d5540c4), and rerun on commit 1cec62e, whose circuit is the same, by ``make
+record-offset MODE=2m RECORD_JOBS=2`` and ``MODE=10m`` in turn (3.1 and 3.0 minutes on two cores,
+schematic of the filter with the extracted op-amp). The rerun gave every figure of the file to its
+last digit:
 
 .. list-table::
    :header-rows: 1
@@ -971,12 +987,20 @@ minutes on two cores) gave:
      - Output common mode, sigma
    * - 2 MHz
      - 30 at tt
-     - +0.79 mV
-     - 6.68 mV
-     - 14.06 mV
-     - 0.4029 V
-     - 8.1 mV
+     - -0.77 mV
+     - 7.94 mV
+     - 17.21 mV
+     - 0.4030 V
+     - 10.3 mV
+   * - 10 MHz
+     - 30 at tt
+     - -0.78 mV
+     - 8.34 mV
+     - 17.94 mV
+     - 0.4031 V
+     - 10.3 mV
 
-The output common mode follows vcm, whose own mean over the samples is 0.4024 V with a sigma of
-8.2 mV. Every sample's operating point converged without the transient fallback (29 of the 30
-through source stepping, from the deck's start near vcm). The 10 MHz mode has not been run.
+The output common mode follows vcm, whose own mean over the samples is 0.4024 V. The first record
+of the 2 MHz mode, made on branch ``trimlaw`` (commit 2499772) before the branches and the reference
+were added, gave a sigma of 6.68 mV and a worst of 14.06 mV: every added device changes the
+mismatch draws, so the samples differ.

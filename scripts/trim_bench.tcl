@@ -50,6 +50,12 @@ proc bench::count_deck {header netlist} {
     set stop [expr {$start + $window + 2e-6}]
     tester_file tester.txt $start $stop
     return "[deck_head {* trim bench: count at 27 C and code 14} $header $netlist]
+* KLU factors the matrix about seven times faster than ngspice's default solver here, which was
+* a third of the deck's time. At tt it gave the same count and loop amplitude, time points within
+* 0.01 % and the loop's last zero crossing within 0.1 ps. Its operating point passes through gmin
+* stepping after a singular first matrix, to the same state. The filter deck keeps the default
+* solver, since with KLU the 10 MHz mode's operating point after the reset settled in another state.
+.options klu
 .temp 27
 .param code=14 ttest=$test_rise vkick=0.1 ripple=0 tramp=1u tone=0
 .include $::root/benches/ip_frame.spice
