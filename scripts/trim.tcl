@@ -24,9 +24,20 @@ namespace eval trim {
     # does.
     variable bank_extra -0.020552
 
+    # The 2 MHz f3dB moves a little more than the count does across process and passives:
+    # f3dB ~ count^(1 + b), with b taken as (count / count_ref)^b on the prediction. count_ref is
+    # the tt count at which k was set, so tt does not move. b = 0.033 was weighed on the model over
+    # the bank and on the transistors at the sign-off corners (run records, "Trim over the bank
+    # through the model"), before the crossings were run; it holds the prediction within 1 % of the
+    # model over the bank at the four corners. The 10 MHz prediction keeps the law without it.
+    variable count_ref 444
+    variable count_exponent 0.033
+
     # 10 MHz f3dB over 2 MHz f3dB at the same code and count
     variable modes {2m 10m}
-    # fitted at tt: the 10 MHz f3dB measured at code 14 over the 2 MHz prediction there
+    # fitted at tt: the 10 MHz f3dB measured at code 14 over the 2 MHz prediction there. The
+    # count term above stays out of this mode: on the 10 MHz network it would have moved the
+    # CI run's prediction errors at ss_cold and ff_cold from -0.83 and +1.14 % to -1.44 and +1.82 %.
     variable k10 5.015
 }
 
@@ -42,8 +53,8 @@ proc trim::bank {code} {
     expr {$bank_fixed + $code * $bank_step}
 }
 
-# 2 MHz f3dB at a code from the count at code 14
-proc trim::predict {count code} {
+# f3dB at a code from the count at code 14, by the loop's constant k and the bank's law alone
+proc trim::predict_law {count code} {
     variable k
     variable window
     variable code_measured
@@ -52,12 +63,19 @@ proc trim::predict {count code} {
     expr {$f3db_measured * ([bank $code_measured] + $bank_extra) / ([bank $code] + $bank_extra)}
 }
 
+# 2 MHz f3dB at a code from the count at code 14
+proc trim::predict {count code} {
+    variable count_ref
+    variable count_exponent
+    expr {[predict_law $count $code] * pow(double($count) / $count_ref, $count_exponent)}
+}
+
 # f3dB in a mode at a code from the count at code 14
 proc trim::predict_mode {count code mode} {
     variable k10
     switch -- $mode {
         2m { predict $count $code }
-        10m { expr {[predict $count $code] * $k10} }
+        10m { expr {[predict_law $count $code] * $k10} }
         default { error "no mode '$mode'" }
     }
 }

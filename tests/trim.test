@@ -33,18 +33,22 @@ proc refused {args} {
 
 # Hand arithmetic for the expected codes, with the bank law and its fixed term fitted at tt on the
 # transistors (make record-trim-law): c(n) = 0.725806 + n/56 - 0.020552 = 0.705254 + n/56,
-# c(14) = 0.955254, and f(n) = 0.898 COUNT / 200 us x c(14) / c(n). The counts are those of the
-# typical transistor run (444) and the same count scaled by the plan's bcs and wcs ratios.
-#   444: f(14) = 1.99356 MHz, f(13) = 1.90436 / 0.937397 = 2.03154, so code 14
-#   549: f(14) = 2.46501 MHz, f(26) = 2.35471 / 1.169540 = 2.01337, f(27) = 2.35471 / 1.187397 = 1.98309, so code 26
-#   367: f(14) = 1.64783 MHz, f(4) = 1.57410 / 0.776683 = 2.02669, f(5) = 1.57410 / 0.794540 = 1.98114, so code 5
+# c(14) = 0.955254, and the law f(n) = 0.898 COUNT / 200 us x c(14) / c(n). The 2 MHz prediction
+# is the law times the count term (COUNT / 444)^0.033. The counts are those of the typical
+# transistor run (444) and the same count scaled by the plan's bcs and wcs ratios.
+#   444: term 1, f(14) = 1.99356 MHz, f(13) = 1.90436 / 0.937397 = 2.03154, so code 14
+#   549: term 1.007030, law f(26) = 2.35471 / 1.169540 = 2.01337 and f(27) = 2.35471 / 1.187397
+#        = 1.98309, so f(26) = 2.02752 (+1.38 %) and f(27) = 1.99703 (-0.15 %), code 27
+#   367: term 0.993734, law f(4) = 1.57410 / 0.776683 = 2.02669 and f(5) = 1.57410 / 0.794540
+#        = 1.98114, so f(4) = 2.01399 (+0.70 %) and f(5) = 1.96873 (-1.56 %), code 4
+# (Under the law alone 549 and 367 gave codes 26 and 5.)
 
 test trim-1.1 {tt count} -body { trim 444 2e6 } -result {0 14}
-test trim-1.2 {bcs count} -body { trim 549 2e6 } -result {0 26}
-test trim-1.3 {wcs count} -body { trim 367 2e6 } -result {0 5}
+test trim-1.2 {bcs count} -body { trim 549 2e6 } -result {0 27}
+test trim-1.3 {wcs count} -body { trim 367 2e6 } -result {0 4}
 test trim-1.4 {TARGET in plain notation} -body { trim 444 2000000 } -result {0 14}
 test trim-1.5 {MODE 2m is the default} -body { trim 444 2e6 2m } -result {0 14}
-test trim-1.6 {MODE 2m at the bcs count} -body { trim 549 2e6 2m } -result {0 26}
+test trim-1.6 {MODE 2m at the bcs count} -body { trim 549 2e6 2m } -result {0 27}
 
 # leading zeros are decimal, never octal (0489 is no octal number)
 test trim-2.1 {0277 as 277} -body {
@@ -68,23 +72,23 @@ test trim-3.[incr number] {TARGET missing} -body { refused 453 } -result {2 {} 1
 test trim-3.[incr number] {four arguments} -body { refused 453 2e6 2m 1 } -result {2 {} 1}
 
 # Limits of +-4.5 % at the bank ends:
-#   code 31: f = 0.898 x 0.955254 / 1.258825 x COUNT / 200 us = 0.681443 COUNT / 200 us
-#     613 gives 2.08862 MHz (+4.43 %), 614 gives 2.09203 MHz (+4.60 %)
-#   code 0: f = 0.898 x 0.955254 / 0.705254 x COUNT / 200 us = 1.216325 COUNT / 200 us
-#     315 gives 1.91571 MHz (-4.21 %), 314 gives 1.90963 MHz (-4.52 %)
-test trim-4.1 {code 31, just inside} -body { trim 613 2e6 } -result {0 31}
-test trim-4.2 {code 31, just outside} -body { refused 614 2e6 } -result {2 {} 1}
+#   code 31: law f = 0.898 x 0.955254 / 1.258825 x COUNT / 200 us = 0.681443 COUNT / 200 us
+#     607 gives 2.06818 MHz x 1.010373 = 2.08963 (+4.48 %), 608 gives 2.07159 x 1.010428 = 2.09319 (+4.66 %)
+#   code 0: law f = 0.898 x 0.955254 / 0.705254 x COUNT / 200 us = 1.216325 COUNT / 200 us
+#     318 gives 1.93396 MHz x 0.989046 = 1.91277 (-4.36 %), 317 gives 1.92787 x 0.988943 = 1.90656 (-4.67 %)
+test trim-4.1 {code 31, just inside} -body { trim 607 2e6 } -result {0 31}
+test trim-4.2 {code 31, just outside} -body { refused 608 2e6 } -result {2 {} 1}
 test trim-4.3 {code 31, far outside} -body { refused 640 2e6 } -result {2 {} 1}
-test trim-4.4 {code 0, just inside} -body { trim 315 2e6 } -result {0 0}
-test trim-4.5 {code 0, just outside} -body { refused 314 2e6 } -result {2 {} 1}
+test trim-4.4 {code 0, just inside} -body { trim 318 2e6 } -result {0 0}
+test trim-4.5 {code 0, just outside} -body { refused 317 2e6 } -result {2 {} 1}
 test trim-4.6 {the refusal names the bound} -body {
-    refused 614 2e6
+    refused 608 2e6
     string match {*beyond 4.5%*} $::stderr_text
 } -result 1
 
 # The counter holds 1023 at most, so a larger count is no reading of it. At TARGET
-# 3.5 MHz, code 31 predicts 0.681443 x 1023 / 200 us = 3.48558 MHz (-0.41 %) and
-# would take 1024 (-0.31 %) if the full scale were not checked first.
+# 3.5 MHz, code 31 predicts 0.681443 x 1023 / 200 us x 1.027927 = 3.58292 MHz (+2.37 %) and
+# would take 1024 (+2.47 %) if the full scale were not checked first.
 test trim-6.1 {full scale accepted} -body { trim 1023 3.5e6 } -result {0 31}
 test trim-6.2 {above full scale refused} -body { refused 1024 3.5e6 } -result {2 {} 1}
 test trim-6.3 {far above full scale refused} -body { refused 5000 3.5e6 } -result {2 {} 1}
@@ -93,7 +97,8 @@ test trim-6.4 {the refusal names the full scale} -body {
     string match {*above the counter's full scale of 1023*} $::stderr_text
 } -result 1
 
-# The 10 MHz mode: the code whose 2 MHz prediction times K10 = 5.015 lies nearest TARGET.
+# The 10 MHz mode: the code whose law f(n), without the count term, times K10 = 5.015 lies
+# nearest TARGET.
 #   444: f(14) = 9.9977 MHz, f(13) = 10.1882, f(15) = 9.8142, so code 14
 #   549: f(26) = 10.0970 MHz (+0.97 %), f(27) = 9.9452 (-0.55 %), so code 27
 #   367: f(4) = 10.1639 MHz, f(5) = 9.9354, so code 5
@@ -152,7 +157,7 @@ test trim-5.1 {through make from the project root} -body {
 } -result {0 14}
 test trim-5.2 {make, MODE=2m as the default} -body {
     make_trim COUNT=549 TARGET=2e6 MODE=2m
-} -result {0 26}
+} -result {0 27}
 test trim-5.3 {make, MODE=10m} -body {
     make_trim COUNT=444 TARGET=9.8e6 MODE=10m
 } -result {0 15}

@@ -277,7 +277,7 @@ The rows named here come from the sign-off run above, which used the law with X:
 
 ![f3dB against code and the count against f3dB, through the model](plots/trim.png)
 
-The plot comes from `make record-trim-range`, which runs the model with the block values of each corner over the whole bank (run on commit eb79770's circuit and model). The model counts 445 at tt, 369 at the ss corners (the transistors count 444 and 367) and 547 at ff_cold, and the code that the script picks (14, 5, 5 and 26) puts the model's f3dB at 1.965 to 2.032 MHz. Over the whole bank the prediction stays within 0.33 % of the model at tt and 0.37 % at ss_cold, but reaches 1.60 % at ss_hot and -1.57 % at ff_cold. At ss_hot the count is taken at 27 C while the filter runs at 85 C, about 1 % slower than the count foretells, which no law of the code can follow; at ff_cold the law's fixed term, fitted at tt, does not follow the fast corner (see the run records). The prediction row's limit of 3 % is met at every corner on the transistors.
+The plot comes from `make record-trim-range`, which runs the model with the block values of each corner over the whole bank (run on commit 5c87c7f, with the trim law's fixed term refitted on the circuit with the 10 MHz network; the model of commit eb79770). The model counts 445 at tt, 369 at the ss corners (the transistors count 444 and 367) and 547 at ff_cold, and the code that the script picks (14, 5, 5 and 26) puts the model's f3dB at 1.965 to 2.032 MHz. Over the whole bank the prediction stays within -0.23 to 0.00 % of the model at tt and +0.18 to +0.47 % at ss_cold, but reaches +1.53 % at ss_hot and -1.47 % at ff_cold, so the aim of 1 % over the bank is met at two corners of four. At ss_hot the count is taken at 27 C while the filter runs at 85 C, about 1 % slower than the count foretells, which no law of the count can follow; at ff_cold the law's fixed term, fitted at tt, does not follow the fast corner, and a term in the count that would follow it corrects a part with slow transistors and fast passives the wrong way (see the run records, "Trim over the bank through the model"). The prediction row's limit of 3 % is met at every corner on the transistors.
 
 ## Power-up and modes
 
