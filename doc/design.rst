@@ -284,7 +284,16 @@ The trim script scales f3dB(14) to each code by (bank(14) + X) / (bank(code) + X
 law bank(code) = 0.725806 + code/56 and a fixed term X = -0.020552 fitted at tt on the transistors
 over all 32 codes (``make record-trim-law``, on the circuit with the 10 MHz network): the op-amps,
 lead resistors and branch switches make f3dB move with the code a little more than the bank does,
-0.74 % at code 0 and 0.51 % at code 31 against the bank's law alone. The trim script picks the code whose predicted f3dB is nearest the target, and refuses a part
+0.74 % at code 0 and 0.51 % at code 31 against the bank's law alone. Across process and
+passives the filter's f3dB moves a little more than the count does: parts with bcs passives count
+high and run faster than the law predicts, whether their transistors are fast or slow, and parts
+with wcs passives the other way. The 2 MHz prediction is therefore the law times (count / 444)^b,
+with b = 0.033 and 444 the tt count at which 0.898 was set, so tt does not move. b was weighed on
+the model over the bank and on the transistors at the sign-off corners, and then met four
+crossings that were not used to choose it (run records, "Trim over the bank through the model").
+The 10 MHz prediction, K10 = 5.015 times the law, leaves the term out, since on the 10 MHz network
+it made the ss_cold and ff_cold predictions worse. The trim script picks the code whose predicted
+f3dB is nearest the target, and refuses a part
 (exit status 2) unless that prediction lies within 4.5 % of the target. The 8 % limit less the 3 %
 allowed for the prediction leaves that much, so a refused part is one that the code could not
 bring inside the limit with certainty.

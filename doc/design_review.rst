@@ -185,12 +185,13 @@ simulated.
      - serious
      - A fixed term X in f3dB ~ 1 / (bank(code) + X), fitted at tt on the transistors over all 32
        codes (X = -0.017848, within 0.02 % at every code; refitted to -0.020552 on the circuit with
-       the 10 MHz network, within 0.01 %). What is left at ss_hot (1.3 to 1.6 %) is the count's
-       27 C against the filter's 85 C, which no law of the code can follow, and at ff_cold a
-       process term (run records); the 1 % aim through the model is not met at those two corners.
+       the 10 MHz network, within 0.01 %). That left ss_hot at 1.53 % and ff_cold at -1.47 %, and
+       a term in the count, (count / 444)^0.033 on the 2 MHz prediction, brought every code at the
+       four corners within 1 % of the model (third recorded attempt, run records); the four
+       crossings, not used to choose it, hold within 1.04 %.
      - ``make record-trim-law`` (``trim_law.csv``), ``make record-trim-range`` (``trim_range.csv``),
        ``tests/trim.test`` (codes of the tt, bcs and wcs counts and the limits at codes 0 and 31
-       under the new law).
+       under the new law, with the count term), the trim bench at the crossings.
    * - A start held high while rst_n was released opened a window at the first clock, because the
        counter's last-start flop reset to 0, so the datasheet asked the tester to keep start low
        through reset.

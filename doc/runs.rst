@@ -109,14 +109,20 @@ again since).
 Crossings
 ---------
 
-The crossings were run once outside CI by ``make crossings``, after the drawn op-amp went back into
-the filter, so every figure below is from the extracted op-amp (reduced as the benches use it) and
+The crossings were run once outside CI by ``make crossings`` on commit 4455ae2, with the 10 MHz
+mode built, so every figure below is from the extracted op-amp (reduced as the benches use it) and
 the schematics of the other blocks. The run used ``benches/crossings.toml``, which adds four corners
 to the sign-off configuration: ff at 1.08 V and 85 C with typical passives (ff_hot_low), ss at
 1.08 V and 85 C with bcs passives (ss_hot_bcs), ff at 1.32 V and 27 C with wcs passives (ff_wcs),
 and ss at 1.08 V and -40 C with bcs passives (ss_cold_bcs). The slow and cold corner with wcs
-passives is ss_cold of the sign-off run itself. Every row of every bench was met at all four
-crossings, so no crossing became a row of its own.
+passives is ss_cold of the sign-off run itself. The block benches and the short decks of that run
+finished; its trim bench did not (the machine was restarted), and was rerun alone on commit
+a07e0a4 (the same circuit, the count deck with KLU) by ``signoff sim benches/crossings.toml trim
+--corner ff_hot_low,ss_hot_bcs,ff_wcs,ss_cold_bcs -j 4``, side by side on four cores: 10.5 to 14.9
+minutes a crossing, of which the count deck took 9.4 to 13.5. The run folders of the block benches
+were lost with the restart, so their minutes are not recorded. Every row of every bench was met at
+all four crossings, so no crossing became a row of its own. The limits of the power and noise rows
+hold at tt only, and are set beside the crossings' figures for scale.
 
 .. list-table::
    :header-rows: 1
@@ -124,34 +130,60 @@ crossings, so no crossing became a row of its own.
    * - Bench
      - Worst figure over the four crossings
      - Where
-   * - ``trim``
-     - f3dB 1.971 to 2.030 MHz, prediction error 1.15 %, attenuation 48.52 dB, THD -90.3 dB,
-       passband gain -0.164 dB, start-up 1 us (counts 443, 545, 368 and 545, codes 14, 26, 5, 26)
-     - prediction and f3dB at ss_cold_bcs, THD at ss_hot_bcs
-   * - ``stability``
-     - every integrator at least 60 deg differential and 45 deg common-mode
+   * - ``trim``, 2 MHz mode (law without the count term)
+     - f3dB 1.973 to 2.028 MHz, prediction error 1.45 %, attenuation 48.46 dB, THD -90.2 dB,
+       passband gain -0.164 dB, start-up 1 us (counts 444, 545, 368 and 545, codes 14, 26, 5, 26)
+     - f3dB low and gain at ff_hot_low, f3dB high and prediction at ss_cold_bcs, attenuation
+       and THD at ss_hot_bcs
+   * - ``trim``, 10 MHz mode with the same code
+     - f3dB 9.952 to 10.250 MHz, prediction error 2.21 %, attenuation 43.31 dB, passband gain
+       -0.259 dB
+     - f3dB high and prediction at ss_hot_bcs, attenuation at ss_cold_bcs, gain at ff_hot_low
+   * - ``stability``, 2 MHz mode
+     - worst of five integrators 63.98 deg differential, 46.34 deg common-mode
+     - ss_hot_bcs, ff_hot_low
+   * - ``stability``, 10 MHz mode
+     - worst of five integrators 63.60 deg differential, 47.68 deg common-mode
+     - ss_cold_bcs, ff_hot_low
+   * - ``release``, both modes
+     - every output back within 50 mV of vcm after the rails and a late iref, with the
+       reference's start-up in the 10 MHz mode
      - all four
-   * - ``release``
-     - every output back within 50 mV of vcm, at most 0.17 us after release
-     - ff_wcs
    * - ``comparator_tran``
-     - shorter output phase above 150 ns, no extra edges, parked high
-     - all four
+     - shorter output phase at least 175.0 ns, no extra edges, parked high
+     - met at all four; the corner of the worst figure was not kept
    * - ``testsw_loop``
-     - switch Ron 0.10 % of its resistor, pull -0.108 %, start-up 4 us, amplitude 0.208 V per side
-     - ss_cold_bcs, start-up at ff_hot_low
+     - switch Ron 0.102 % of its resistor, pull -0.108 %, start-up 4 us, amplitude 0.208 V per side
+     - corners not kept from the lost run folders
    * - ``capbank_ac``
-     - range 27.58 %, largest step 1.82 %, law within 0.06 %
-     - ff_wcs
-   * - ``power``
-     - 7.91 mW (the limit is set at tt only)
-     - ff_wcs, 1.32 V
-   * - ``noise``
-     - 166.2 uV rms at 85 C
+     - range 27.58 %, largest step 1.82 %
+     - corner not kept from the lost run folders
+   * - ``power``, ``power_10m``
+     - 7.935 mW and 8.81 mW (the limits of 8 and 12 mW are set at tt only)
+     - ff_wcs; ss_hot_bcs
+   * - ``noise``, ``noise_10m``
+     - 166.4 uV and 274.1 uV rms at 85 C (limits of 200 and 400 uV at tt)
      - ss_hot_bcs
+   * - ``mode_ratio``
+     - 4.958 to 5.178
+     - high at ss_hot_bcs
+   * - ``thd_10m``
+     - -67.5 dB at 2.5 MHz, 0.6 Vpp, code 14
+     - ss_hot_bcs
+   * - ``mode_switch``
+     - every output within 4.4e-5 mV of its new steady value from 5 us after bw10 rises or falls
+     - all four
 
-The trim bench took 15 minutes for each crossing, run side by side on four cores, and the block
-benches 9 minutes in all.
+With the count term in the trim law (commit 9ff7944) only ff_wcs's code moves (368 trims to code 4
+in place of 5); its trim bench rerun there gave f3dB 2.0234 MHz, prediction error 0.18 %, and
+10.197 MHz in the 10 MHz mode (0.05 %). The other three crossings keep their codes, so their
+figures stand, and their prediction errors with the term are +1.04 % (ff_hot_low, count 444, where
+the term is 1), +0.70 % (ss_hot_bcs) and -0.78 % (ss_cold_bcs); see "Trim over the bank through
+the model".
+
+The crossings' first run, before the 10 MHz mode (2 MHz mode only), met every row as well: f3dB
+1.971 to 2.030 MHz and a prediction error of 1.15 % at ss_cold_bcs, with a trim bench of 15
+minutes a crossing and block benches of 9 minutes in all.
 
 CPU table
 ---------
@@ -865,11 +897,14 @@ model's -3 dB frequency at the corner at all 32 codes. The trim script then turn
 into a code, and its prediction is set against the model at every code. ``trim_range.csv`` holds
 the table, and every figure in it comes from the model.
 
-The table below is from the run of ``make record-trim-range RECORD_JOBS=3`` on commit 5c87c7f,
-with X refitted on the circuit with the 10 MHz network (17.2 minutes on three cores beside other
-work). The model is that of commit eb79770, whose summing nodes carry the test switches' and the
-banks' capacitance and whose lead is a base and a segment; its f3dB at every code is the same as
-in the run before on that commit, so only the prediction moved.
+The table below is from the run of ``make record-trim-range RECORD_JOBS=3`` on commit 9ff7944,
+whose trim script multiplies the 2 MHz prediction by the count term (count / 444)^0.033 (17.0
+minutes on three cores beside two single-core trim runs). The model is that of commit eb79770,
+whose summing nodes carry the test switches' and the banks' capacitance and whose lead is a base and
+a segment; its f3dB at every code is the same as in the runs before on that commit, so only the
+prediction and the chosen code moved. The last column gives the two runs before: with X refitted
+on the circuit with the 10 MHz network and no count term (commit 5c87c7f, 17.2 minutes), and with
+the X of the 2 MHz circuit.
 
 .. list-table::
    :header-rows: 1
@@ -880,42 +915,49 @@ in the run before on that commit, so only the prediction moved.
      - Model f3dB at that code
      - Prediction error there
      - f3dB, code 0 to 31
-     - Prediction error over the bank (with the X of the 2 MHz circuit)
+     - Prediction error over the bank (without the count term; with the X of the 2 MHz circuit)
    * - tt
      - 445
      - 14
      - 1.999 MHz
      - -0.07 %
      - 2.713 to 1.516 MHz
-     - -0.23 to +0.00 % (-0.33 to +0.07 %)
+     - -0.23 to +0.01 % (-0.23 to +0.00 %; -0.33 to +0.07 %)
    * - ss_cold
      - 369
      - 5
      - 1.984 MHz
-     - +0.41 %
+     - -0.20 %
      - 2.234 to 1.255 MHz
-     - +0.18 to +0.47 % (+0.25 to +0.37 %)
+     - -0.43 to -0.14 % (+0.18 to +0.47 %; +0.25 to +0.37 %)
    * - ss_hot
      - 369
      - 5
      - 1.965 MHz
-     - +1.37 %
+     - +0.75 %
      - 2.215 to 1.238 MHz
-     - +1.29 to +1.53 % (+1.19 to +1.60 %)
+     - +0.68 to +0.92 % (+1.29 to +1.53 %; +1.19 to +1.60 %)
    * - ff_cold
      - 547
-     - 26
-     - 2.032 MHz
-     - -1.27 %
+     - 27
+     - 2.001 MHz
+     - -0.58 %
      - 3.376 to 1.887 MHz
-     - -1.47 to -1.26 % (-1.57 to -1.19 %)
+     - -0.79 to -0.57 % (-1.47 to -1.26 %; -1.57 to -1.19 %)
 
-The prediction through the model stays within 1 % over the bank at tt and ss_cold, and not at
-ss_hot (up to 1.53 %) or ff_cold (up to -1.47 %), so the repair's 1 % aim is met at two corners of
-four. At ss_hot the cause is the one below (the count at 27 C against the filter at 85 C). At
-ff_cold the transistors (the CI run on commit 7dde773, code 26) give a prediction error of -1.30 %
-with this X, so the model and the transistors agree there; the law's fixed term, fitted at tt,
-does not follow the fast corner. The prediction row (3 %) is met at every corner.
+With the count term the prediction through the model stays within 1 % over the whole bank at all
+four corners, which is the repair's aim, met at the third recorded attempt. The model's count of
+369 at the ss corners still picks code 5, where the transistors' 367 now picks code 4; at ff_cold
+547 picks code 27 in both.
+
+The attempts, in order:
+
+1. The fixed term X alone, fitted at tt on the transistors of the 2 MHz circuit: within 1 % at
+   tt, ss_cold and ff_cold, 1.60 % at ss_hot. After the model gained the summing nodes' switch and
+   bank capacitance, ff_cold rose to -1.57 % as well.
+2. X refitted on the circuit with the 10 MHz network (commit 5c87c7f): tt within 0.23 %, ss_hot
+   up to 1.53 % and ff_cold down to -1.47 %.
+3. The count term (commit 9ff7944), below: within 1 % at the four corners.
 
 The record before, on branch ``trimlaw`` with the trim script of commit 2499772 and the model of
 that time, explained the remainder at code 14 as follows. The count is taken at 27 C, and the
@@ -946,13 +988,56 @@ prediction errors; tt does not move (count 444 or 445).
      - -0.43 to -0.14, +0.68 to +0.92, -0.79 to -0.57 %
      - -0.92, +0.50, -0.62 %
 
-A term of 0.030 to 0.036 would hold both within 1 %. It was not taken into the trim script. The
-four sign-off corners move the passives and the transistors together (wcs passives with ss, bcs
-with ff), so the count stands in for the op-amps' speed there only by that correlation; a part
-with fast transistors and wcs passives counts low and would be corrected the wrong way. The term
-would be fitted on the same four points that check it. What no law of the count can remove is
-the 1.42 % between the transistors' ss_cold and ss_hot at one count. The repair's 1 % aim through
-the model stays unmet.
+A term of 0.030 to 0.036 would hold both within 1 %. It was not taken into the trim script at
+first (commit 1cec62e): the four sign-off corners move the passives and the transistors together
+(wcs passives with ss, bcs with ff), so the count might stand in for the op-amps' speed there only
+by that correlation, and a part whose transistors and passives lean the other way would then be
+corrected the wrong way. The term would also be fitted on the same four points that check it.
+
+The trim bench at the four crossings (section "Crossings", commit a07e0a4, law without the term)
+then put parts with the other pairings to the test; none of them had been used to choose b. Their
+signed prediction errors, and those that the term with b = 0.033 gives at the same codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Count
+     - Code
+     - Error without the term
+     - With b = 0.033
+   * - ff_hot_low (ff, typical passives, 85 C, 1.08 V)
+     - 444
+     - 14
+     - +1.04 %
+     - +1.04 %
+   * - ss_hot_bcs (ss, bcs passives, 85 C, 1.08 V)
+     - 545
+     - 26
+     - +0.02 %
+     - +0.70 %
+   * - ff_wcs (ff, wcs passives, 27 C, 1.32 V)
+     - 368
+     - 5
+     - +0.43 %
+     - -0.19 %
+   * - ss_cold_bcs (ss, bcs passives, -40 C, 1.08 V)
+     - 545
+     - 26
+     - -1.45 %
+     - -0.78 %
+
+Slow transistors with bcs passives count high and run faster than the law predicts, as ff_cold
+does, so the error follows the passives and the count rather than the transistors, and the term
+corrects it the right way. The term with b = 0.033, the value weighed before the crossings, went
+into the trim script's 2 MHz prediction (commit 9ff7944). The 10 MHz prediction keeps the law
+without it: on the 10 MHz network the CI run on commit 7dde773 gave -0.83 % at ss_cold and
++1.14 % at ff_cold, which the term would move to -1.44 and +1.82 %. With the term the script
+trims ff_wcs's count of 368 to code 4, and the crossing's trim bench rerun on commit 9ff7944
+(its filter deck still without ``rshunt``) gave f3dB 2.0234 MHz against a prediction
+of 2.0197 MHz (-0.18 %), and 10.197 MHz in the 10 MHz mode against 10.192 MHz (-0.05 %). The
+record above then met the 1 % aim at the four corners. What no law of the count removes is the
+temperature: ff_hot_low at 85 C counts 444 like tt and runs 1.04 % slower than predicted.
 
 Output offset
 ~~~~~~~~~~~~~
@@ -966,8 +1051,7 @@ code 14, filter mode, no tone and no DC kick, so both inputs sit at the IP's own
 and vcm. ``scripts/offset_table.tcl`` collects the samples into ``offset.csv`` (mean, sample sigma
 and worst absolute offset of each mode) and refuses a sample whose operating point came only from the
 transient fallback. The mode is a parameter of the frame: ``make record-offset MODE=10m`` sets
-``bw10 = 1`` with ``--at``, which signoff refuses until ``ip_frame.spice`` uses ``bw10``; the
-table keeps each mode's row.
+``bw10mode = 1`` with ``--at``; the table keeps each mode's row.
 
 The record in ``offset.csv`` was made on the circuit with the 10 MHz branches and the constant-gm
 bias (written in commit d5540c4), and rerun on commit 1cec62e, whose circuit is the same, by ``make

@@ -113,6 +113,13 @@ proc bench::filter_deck {header netlist code} {
     variable tone_amplitude
     # 2.5 ns divides the tone's period, so the record holds whole periods
     return "[deck_head "* trim bench: filter at code $code" $header $netlist]
+* At ss_cold and code 4 (code 5 with bit 0 off) the 2 MHz operating point failed gmin and source
+* stepping and fell back to a transient one in a wrong state (gain -24.6 dB), with the default
+* solver, KLU or pivrel = 0.1 alike, and with the banks' switched plates set near vcm by nodeset.
+* Nodes held only by leakage, such as those plates behind off switches, are the likely cause.
+* 1 TOhm from every node to ground (1 pA at 1 V, against microamps of bias) lets source stepping
+* find the operating point; at code 5 it moved f3dB by 0.0005 % and the 10 MHz f3dB by 0.0012 %.
+.options rshunt=1e12
 .param code=$code ttest=1 vkick=0 ripple=0 tramp=1u tone=$tone_amplitude
 .include $::root/benches/ip_frame.spice
 .save v(voutp) v(voutn)

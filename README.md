@@ -108,7 +108,7 @@ The count and code found at each corner in that run:
 | ss_hot | 367 | 5 | 1.980 MHz | 1.959 MHz | 9.930 MHz | 9.916 MHz |
 | ff_cold | 547 | 26 | 2.007 MHz | 2.032 MHz | 10.065 MHz | 9.952 MHz |
 
-The two ss corners share a count because the tester counts at 27 C. K and K10 of the trim script were fitted on tt runs, so the tt prediction errors are no independent check; the other three corners are. The crossings of the specification's ranges were run once outside CI for the 2 MHz mode and met every row; they are recorded in `doc/runs.rst`, and the 10 MHz mode has not been run at the crossings yet.
+The two ss corners share a count because the tester counts at 27 C. K and K10 of the trim script were fitted on tt runs, so the tt prediction errors are no independent check; the other three corners are. The crossings of the specification's ranges (`make crossings`, four corners that pair slow or fast transistors with the other passives, supplies and temperatures) were run once outside CI in both modes and met every row; they are recorded in `doc/runs.rst`.
 
 Every row of the specification is built and met, every row of the 10 MHz mode is met, the pending list is empty, and both configurations end SIGNOFF PASS. The six planted faults are caught: the Miller zero resistors drawn short by the stability row, a tail of five units instead of ten by the model bench's op-amp row, rising comparator edges counted alone by the counter's testbench, a missing drain via by the op-amp's LVS, a branch pair of the 10 MHz network left out by the mode-ratio row, and a branch gate on the wrong polarity by the short deck's passband gain row.
 
@@ -132,7 +132,7 @@ A planted layout fault (a drain via left off) is caught by its LVS, and two plan
 1. Hold a differential DC input of 0.1 V, raise test, and wait 20 us for the loop to settle.
 2. Start the counter and read count when ready is asserted, 100 us later.
 3. Run `make trim COUNT=<count> TARGET=2e6`. It prints the code, or exits with status 2 when the part cannot be trimmed to within 4.5 % of TARGET.
-4. Drive the code on trim4 .. trim0 and lower test. The same code serves the 10 MHz mode, whose f3dB the script predicts as K10 = 5.015 times its 2 MHz prediction (K10 fitted at tt on the transistors). `make trim COUNT=<count> TARGET=1e7 MODE=10m` prints the code whose 10 MHz prediction lies nearest 10 MHz, for a part that runs only in that mode.
+4. Drive the code on trim4 .. trim0 and lower test. The same code serves the 10 MHz mode, whose f3dB the script predicts as K10 = 5.015 times its law (K10 fitted at tt on the transistors; the 2 MHz prediction adds a term in the count that the 10 MHz one leaves out). `make trim COUNT=<count> TARGET=1e7 MODE=10m` prints the code whose 10 MHz prediction lies nearest 10 MHz, for a part that runs only in that mode.
 
 ## Building and testing
 

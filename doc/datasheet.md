@@ -263,7 +263,7 @@ The output common mode follows vcm (mean 0.4024 V over the same samples). The mi
 3. Run `make trim COUNT=<count> TARGET=2e6`. It prints the code, or exits with status 2 when the part cannot be trimmed.
 4. Drive the code on trim4 .. trim0 and lower test.
 
-The script predicts f3dB(14) = 0.898 count / 200 us and scales it to each code by (bank(14) + X) / (bank(code) + X), where bank(code) = 0.725806 + code/56 is the bank's law, C(code) = Cnom bank(code), and X = -0.020552 is what the op-amps, the lead resistors and the 10 MHz branches' switches add that does not scale with the code, fitted at tt on the transistors over all 32 codes (`make record-trim-law` on commit f7a162f's circuit, `doc/records/trim_law.csv`). With X the law lies within 0.01 % of the transistors' f3dB at every code at tt, where the bank's law alone was 0.74 % off at code 0. It picks the code whose prediction lies nearest TARGET. It refuses a count that is not a whole number above 0, a count above the counter's full scale of 1023, and a part whose best prediction lies more than 4.5 % from TARGET (the 8 % limit less the 3 % that the prediction may be off).
+The script predicts f3dB(14) = 0.898 count / 200 us and scales it to each code by (bank(14) + X) / (bank(code) + X), where bank(code) = 0.725806 + code/56 is the bank's law, C(code) = Cnom bank(code), and X = -0.020552 is what the op-amps, the lead resistors and the 10 MHz branches' switches add that does not scale with the code, fitted at tt on the transistors over all 32 codes (`make record-trim-law` on commit f7a162f's circuit, `doc/records/trim_law.csv`). With X the law lies within 0.01 % of the transistors' f3dB at every code at tt, where the bank's law alone was 0.74 % off at code 0. The 2 MHz prediction is the law times (count / 444)^0.033: across process and passives the filter's f3dB moves a little more than the count does, and 444 is the tt count at which 0.898 was set, so tt does not move (the paragraph under the plot below says how the exponent was weighed and checked). It picks the code whose prediction lies nearest TARGET. It refuses a count that is not a whole number above 0, a count above the counter's full scale of 1023, and a part whose best prediction lies more than 4.5 % from TARGET (the 8 % limit less the 3 % that the prediction may be off).
 
 | quantity | value |
 |---|---|
@@ -271,7 +271,7 @@ The script predicts f3dB(14) = 0.898 count / 200 us and scales it to each code b
 | largest step between codes | 1.82 % of mid-scale (row `bank_step`, trim bank schematic) |
 | count at tt, code 14 | 444 (row `f3db`'s run, transistors, op-amp extracted) |
 
-The code from the 2 MHz trim serves the 10 MHz mode as well. `make trim COUNT=<count> TARGET=1e7 MODE=10m` gives the code whose 10 MHz prediction, the 2 MHz one times K10 = 5.015 (fitted at tt on the transistors, `trim` bench at tt), lies nearest TARGET, for a part that runs only in the 10 MHz mode. It refuses the same inputs and any MODE other than 2m and 10m. Without MODE the script trims for the 2 MHz mode as above.
+The code from the 2 MHz trim serves the 10 MHz mode as well. `make trim COUNT=<count> TARGET=1e7 MODE=10m` gives the code whose 10 MHz prediction, the law (without the count's exponent, which would have made the 10 MHz prediction worse at ss_cold and ff_cold) times K10 = 5.015 (fitted at tt on the transistors, `trim` bench at tt), lies nearest TARGET, for a part that runs only in the 10 MHz mode. It refuses the same inputs and any MODE other than 2m and 10m. Without MODE the script trims for the 2 MHz mode as above.
 
 The rows named here come from the sign-off run above, which used the law with X: the ss corners' count of 367 trims to code 5 (it trimmed to code 4 under the bank's law alone).
 
