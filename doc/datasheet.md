@@ -299,7 +299,7 @@ The ladder top makes en10 = bw10 and not test, so the test loop, the count and t
 - each integrator's lead resistor gains a segment (`circuits/leadseg.spice`) that the 2 MHz mode shorts, because the branch switches load the summing nodes and the lag term grows.
 - the five op-amps run from a constant-gm reference on an rppd in the bias block (22 uA a sink at tt against 20 uA from iref), so their unity gain follows the ladder's 1/RC over process and temperature. The reference runs in both modes, so a toggle of bw10 only moves the sinks' gates, and it starts from the supply with a start-up device of its own.
 
-The capacitors and trim banks are the same in both modes. Trim is done once, in the 2 MHz mode (see Trim); the script predicts the 10 MHz f3dB as K10 times the 2 MHz prediction, K10 = 5.015 fitted at tt.
+The capacitors and trim banks are the same in both modes. Trim is done once, in the 2 MHz mode (see Trim); the script predicts the 10 MHz f3dB as K10 times the trim law without the 2 MHz prediction's count term, K10 = 5.015 fitted at tt.
 
 ![10 MHz mode after the 2 MHz trim at the four corners](plots/response_10m.png)
 
