@@ -324,8 +324,13 @@ so the prediction carries every difference between the loop and the filter.
    * - Total
      - 3.0 %, limit 3 %
 
-The sign-off run with the extracted op-amp gives at most 0.95 % (ss_cold). K was fitted on the tt run, so the tt
-figure is no independent check of the prediction, while the other three corners are. In the mismatch
+The sign-off run with the extracted op-amp on commit e25dd86 gives at most 0.91 % (ss_cold, code
+4), and 1.20 % in the 10 MHz mode (ff_cold). K was fitted on the tt run, so the tt figure is no
+independent check of the prediction. The count term's exponent was weighed on the other three
+corners of the CI run on commit 7dde773 and on the model, so those corners are no fully
+independent check of it; the four crossings, not used to choose it, gave at most 1.04 % with it
+(run records, "Trim over the bank through the model"). Before the 10 MHz mode the sign-off run
+gave at most 0.95 % (ss_cold). In the mismatch
 record on the schematic op-amp (three fixed-seed samples at each corner) mismatch moved the measured f3dB by at most 0.1 %
 and the count by one step, and the worst prediction error was 0.94 %. The same record on the
 extracted op-amp gives at most 1.07 % (ss_cold), so the resistors and capacitors keep their sizes. Three samples a corner show the size of the term, not its tail.

@@ -243,8 +243,11 @@ simulated.
      - serious
      - The trim bench's count was made cheaper first with its figures unchanged. Only the 10 MHz
        AC after trim stays inside it, and the 10 MHz tone, mode ratio, supply rejection and mode
-       switch are short decks of their own.
-     - The CPU table in the run records and CI's time on a clean clone.
+       switch are short decks of their own. The count deck then took KLU, the supply-rejection
+       decks a shorter window, the stability bench one mode a run, and the longest benches' rows
+       the head of the configuration.
+     - The CPU table in the run records and CI's time on a clean clone (28.0 minutes on commit
+       e25dd86).
    * - A single-pole op-amp model measured into the 2 MHz load would miss 3 % in the 10 MHz mode.
      - serious
      - The model takes the op-amp into each mode's load, and the summing nodes with the branches on.

@@ -389,3 +389,10 @@ Trim bench's filter fell back to a transient operating point at ss_cold, code 4
    The filter deck now sets ``rshunt = 1e12`` (1 TOhm from every node to ground), and source
    stepping finds the operating point; at code 5 it moved f3dB by 0.0005 % and the 10 MHz f3dB
    by 0.0012 %.
+
+CI 15 seconds over its 30 minutes after the CPU work
+   The clean-clone CI run of commit 80b3522 took 30 min 15 s (200 passed, 0 failed). Signoff
+   starts each bench at its first row, and the test-switch loop's rows stood last in the
+   configuration, so its four runs of 4.5 to 6.4 minutes started at 16 minutes, after most of the
+   trim bench, and the rows took 20.6 minutes. The project's rows of the longest benches now stand
+   first; the run of commit e25dd86 took 28 min 2 s with every figure the same.

@@ -189,10 +189,10 @@ CPU table
 ---------
 
 Every bench and fault of CI, from ``signoff run`` of both configurations in ``.ci/run`` on a clean
-clone of commit 7dde773 (8 cores, nothing else running, extracted op-amp in every bench of the
+clone of commit e25dd86 (8 cores, nothing else running, extracted op-amp in every bench of the
 filter). Minutes are wall time of each run on one core beside the others, read from the times of
-the files in its run folder; a run is one ngspice deck or one command bench with all its decks
-and Icarus runs. Outside CI the rows name their own runs.
+the files in its run folder (first file written to last); a run is one ngspice deck or one
+command bench with all its decks and Icarus runs. Outside CI the rows name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -204,43 +204,43 @@ and Icarus runs. Outside CI the rows name their own runs.
      - Cores
    * - ``trim`` (four corners; count, trim, filter in both modes)
      - 4
-     - 12.9 to 20.5
-     - 63
-     - 1 each
-   * - ``psrr`` (ten mismatch samples at four corners)
-     - 40
-     - 0.8 to 1.8
-     - 43
+     - 12.9 to 16.4
+     - 56
      - 1 each
    * - ``testsw_loop``
      - 4
-     - 3.6 to 5.0
+     - 4.5 to 6.2
+     - 22
+     - 1 each
+   * - ``psrr`` (ten mismatch samples at four corners)
+     - 40
+     - 0.3 to 0.8
      - 17
      - 1 each
-   * - ``stability`` (both modes)
-     - 4
-     - 1.5 to 4.9
-     - 12
+   * - ``stability`` (one mode a run, four corners each)
+     - 8
+     - 0.7 to 4.6
+     - 13
      - 1 each
    * - ``release`` (both modes)
      - 4
-     - 2.0 to 2.4
-     - 9
-     - 1 each
-   * - ``psrr_10m`` (ten mismatch samples at tt)
-     - 10
-     - 0.7 to 1.1
-     - 8
+     - 2.1 to 2.7
+     - 9.5
      - 1 each
    * - ``model`` (block runs, the model in Icarus in both modes, the filter's AC at code 14)
      - 4
-     - 1.4 to 1.7
-     - 6
+     - 1.8 to 2.5
+     - 8
      - 1 each
    * - ``comparator_tran``
      - 4
-     - 1.2
-     - 5
+     - 1.4 to 1.5
+     - 6
+     - 1 each
+   * - ``psrr_10m`` (ten mismatch samples at tt)
+     - 10
+     - 0.3 to 0.4
+     - 4
      - 1 each
    * - ``thd_10m``
      - 4
@@ -254,64 +254,63 @@ and Icarus runs. Outside CI the rows name their own runs.
      - 1 each
    * - ``mode_ratio``
      - 4
-     - under 0.6
-     - 1.3
+     - 0.1 to 0.6
+     - 1.6
      - 1 each
    * - ``counter`` (testbench on the model and reset test in Icarus)
      - 1
-     - 1.6
-     - 1.6
+     - 2.3
+     - 2.3
      - 1
    * - ``counter_flow`` (stock OpenROAD flow)
      - 1
-     - 1.0
-     - 1.0
+     - 1.3
+     - 1.3
      - up to 2
    * - ``power``, ``noise`` (both modes each), ``capbank_ac``
      - 6
-     - under 0.8
-     - 1.0
-     - 1 each
-   * - fault ``miller_zero_short`` (``make extracted`` in a copy, then ``stability`` at four corners)
-     - 4
-     - 7.7 in all
-     - about 15
+     - under 0.9
+     - 1.2
      - 1 each
    * - fault ``tail_half`` (``make extracted`` in a copy, then ``model`` at four corners)
      - 4
-     - 4.9 in all
-     - about 7
+     - 7.0 in all
+     - about 12
+     - 1 each
+   * - fault ``miller_zero_short`` (``make extracted`` in a copy, then ``stability`` at four corners, 2 MHz mode)
+     - 4
+     - 5.5 in all
+     - about 9
+     - 1 each
+   * - fault ``branch_gate_inverted`` (``mode_ratio`` at four corners in a copy)
+     - 4
+     - 1.7 in all
+     - about 3
      - 1 each
    * - fault ``branch_left_out`` (``mode_ratio`` at four corners in a copy)
      - 4
      - 1.1 in all
      - about 2
      - 1 each
-   * - fault ``branch_gate_inverted`` (``mode_ratio`` at four corners in a copy)
-     - 4
-     - 1.6 in all
-     - about 2
-     - 1 each
    * - fault ``counter_rising_only`` (``make rtl`` in a copy, then ``counter``)
      - 1
-     - 1.7
-     - 1.7
+     - 1.9
+     - 1.9
      - 1
    * - ``signoff/opamp.toml``: DRC, LVS, extraction, ``opamp_ol`` at four corners and the layout fault
      - 4 simulations
      - under 0.3
      - 0.5
      - 1 to 4
-   * - Project tests (``tests/all.tcl``), in the same CI run
+   * - Project tests (``tests/all.tcl``; timed on its own on commit 9ff7944, not apart in CI)
      - 1
-     - 1.3
-     - 2
+     - 2.1
+     - 3.0
      - 1 to 7
-   * - Outside CI: ``make record-response`` (``trim`` at four corners; this time collected from the
-       CI run's ``trim`` folders)
+   * - Outside CI: ``make record-response`` (``trim`` at four corners; this time collected from the CI run's ``trim`` folders)
      - 4
-     - 12.9 to 20.5
-     - 63
+     - 12.9 to 16.4
+     - 56
      - 1 each
    * - Outside CI: ``make record-thd`` (nine tones at tt)
      - 9
@@ -323,31 +322,49 @@ and Icarus runs. Outside CI the rows name their own runs.
      - about 1
      - 4
      - 1 each
-   * - Outside CI: ``make record-noise``
+   * - Outside CI: ``make record-noise`` (collected from the CI run)
      - 1
      - 0.3
      - 0.3
      - 1
-   * - Outside CI: ``make record-trim-range`` (model over the bank at four corners)
+   * - Outside CI: ``make record-trim-range`` (model over the bank at four corners, commit 9ff7944)
      - 4
-     - about 7
-     - 29
-     - 1 each
+     - 17.0 in all
+     - at most 51
+     - 3
    * - Outside CI: ``make record-offset`` in either mode (30 samples at tt, rerun on commit 1cec62e)
      - 30
      - about 0.2
      - 6
      - 2
+   * - Outside CI: ``make crossings`` trim bench (four crossings, commit a07e0a4)
+     - 4
+     - 10.5 to 14.9
+     - 51
+     - 1 each
 
-The filter's rows took 24.3 minutes and its five faults 7.7 minutes, and the op-amp's sign-off
-under half a minute. The whole of ``.ci/run`` took 33.8 minutes and ended 200 passed, 0 failed,
-with SIGNOFF PASS for both configurations. That is over the 30-minute aim, though well inside
-CI's two hours. The ``trim`` bench sets the length of the row check: with every core busy its
-corners took 12.9 to 20.5 minutes, against 9.1 to 11.0 minutes on three cores in the run below,
-and the faults run after it. The two ss corners run the same count deck at 27 C, which one run
-could serve, and that is the next saving to make; no row, corner or sample was dropped to gain
-time. The earlier CPU tables, for the 2 MHz filter alone (26.6 to 29 minutes on commits a9a7476,
-6b7cd79 and d88aad2), are in the history of these run records.
+The filter's rows took 18.7 minutes (1119 s) and its five faults 7.1 minutes (426 s), and the
+op-amp's sign-off under half a minute. The whole of ``.ci/run`` took 28.0 minutes (28 min 2 s by
+``time``) and ended 200 passed, 0 failed, with SIGNOFF PASS for both configurations and an empty
+pending list: inside the 30-minute aim. The ``trim`` bench sets the length of the row check (its
+ff_cold corner took 16.4 minutes), and the faults run after the rows.
+
+Two CI runs were made at the end of this work. The first, on commit 80b3522, took 30.3 minutes
+(30 min 15 s) with the same figures to the last digit (every figure of the two report files is
+equal): signoff starts each bench at its first row, the specification's rows first and then the
+project's in file order, and ``testsw_loop`` (4.5 to 6.4 minutes a corner) was the last bench of
+the file, so it started at 16 minutes and ran past the trim bench's end; the rows then took 20.6
+minutes. Commit e25dd86 moved the project's rows of the longest benches (``testsw_loop``, then
+``release`` and ``comparator_tran``) to the head of ``signoff/ladder.toml``, with no row, limit or
+corner changed, and the second run above started the test-switch loop at 10.9 minutes. Against the
+run on commit 7dde773 (33.8 minutes) the savings were the shorter ``psrr`` decks (43 to 17
+core-minutes), the count deck with KLU (the trim corners 12.9 to 20.5 minutes then, 12.9 to 16.4
+now with every core busy), one mode a stability run (the fault ``miller_zero_short`` reruns only
+the 2 MHz mode) and the order of the rows; no row, corner or sample was dropped to gain time. The
+two ss corners still run the same count deck at 27 C, which one run could serve, and that is the
+next saving to make. The earlier CPU tables (33.8 minutes on commit 7dde773; for the 2 MHz filter
+alone 26.6 to 29 minutes on commits a9a7476, 6b7cd79 and d88aad2) are in the history of these run
+records.
 
 Simulating Magic's extraction unreduced (a device for each finger, 125 fingers in the layout of
 that time, and about 400 wiring capacitors in each op-amp) ran the ``trim`` bench past its
@@ -357,7 +374,8 @@ well it took 0.8 minutes, against 0.5 on the schematic op-amp. The ``trim`` benc
 15.6 minutes extracted against 12.3 on the schematic (single runs beside other work).
 
 Outside CI, ``make crossings`` took 15 minutes for the four ``trim`` runs side by side and 9 minutes
-for the block benches, and ``make trim-mismatch`` runs twelve ``trim`` samples and the four corners on eight cores.
+for the block benches in its run before the 10 MHz mode; in the run with both modes the trim bench
+took 10.5 to 14.9 minutes a crossing on four cores (section "Crossings"). ``make trim-mismatch`` runs twelve ``trim`` samples and the four corners on eight cores.
 
 Trim bench with the tester in XSPICE
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -620,7 +638,7 @@ Response after trim
 ~~~~~~~~~~~~~~~~~~~
 
 The records below were collected by ``scripts/records.tcl response`` and ``noise`` from the run
-folders of the CI run on commit 7dde773, whose ``trim`` and ``noise`` benches are the ones that
+folders of the CI run on commit e25dd86, whose ``trim`` and ``noise`` benches are the ones that
 ``make record-response`` and ``make record-noise`` run, so the figures are the CI run's. The
 ``trim`` bench now also writes the 10 MHz mode's response with the same code (``response_10m.csv``),
 and the noise bench the 10 MHz mode's density (``noise_10m.csv``). Where the text of this section
@@ -657,39 +675,42 @@ are in ``response_figures.csv``.
      - 45.79 dB
    * - ss_cold
      - 367
-     - 5
-     - 1.9870
-     - 0.35 %
-     - 48.61 dB
-     - -103.9 dB
+     - 4
+     - 2.0325
+     - 0.91 %
+     - 48.60 dB
+     - -104.1 dB
      - -0.089 dB
-     - 10.013
-     - 47.82 dB
+     - 10.260
+     - 48.05 dB
    * - ss_hot
      - 367
-     - 5
-     - 1.9590
-     - 1.07 %
+     - 4
+     - 2.0041
+     - 0.49 %
      - 48.61 dB
-     - -97.0 dB
+     - -97.1 dB
      - -0.095 dB
-     - 9.916
-     - 47.69 dB
+     - 10.159
+     - 47.95 dB
    * - ff_cold
      - 547
-     - 26
-     - 2.0324
-     - 1.25 %
+     - 27
+     - 2.0024
+     - 0.64 %
      - 48.45 dB
-     - -103.9 dB
+     - -103.8 dB
      - -0.114 dB
-     - 9.952
-     - 42.62 dB
+     - 9.791
+     - 42.43 dB
 
-Every row of the trim bench was met in both modes. The older record of this section (the run of
-``make record-response`` on the circuit before the 10 MHz mode, with the bank's law alone) had
-f3dB 1.9945, 2.0364, 2.0048 and 2.0290 MHz at codes 14, 4, 4 and 26. The ss corners now trim to
-code 5 under the law with its fixed term, and ff_cold counts 547 with the cheaper count deck.
+Every row of the trim bench was met in both modes. The record before (the CI run on commit
+7dde773, law with X and no count term) had f3dB 1.9974, 1.9870, 1.9590 and 2.0324 MHz at codes
+14, 5, 5 and 26, with prediction errors of 0.19, 0.35, 1.07 and 1.25 %; the older one, on the
+circuit before the 10 MHz mode with the bank's law alone, 1.9945, 2.0364, 2.0048 and 2.0290 MHz at
+codes 14, 4, 4 and 26. With the count term the ss corners trim to code 4 and ff_cold to code 27.
+The tt figures are those of commit 7dde773's run in the 2 MHz mode, and in the 10 MHz mode within
+0.0002 % (the filter deck's rshunt).
 
 Shape against the ideal response
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

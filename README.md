@@ -48,18 +48,18 @@ The counter (`rtl/counter.sv`) has the ports clk, rst_n, start, comp, count[9:0]
 
 ## Results
 
-The [datasheet](doc/datasheet.md) has every row at every corner with its margin, and the plots. Every figure below comes from one run of `.ci/run` on a clean clone of commit 7dde773, which ended 200 passed, 0 failed, with SIGNOFF PASS for the filter and for the drawn op-amp, at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). The op-amp is the extracted layout in all five integrators (Magic's capacitance-only extraction, reduced as `make extracted` describes), and the bias block, trim banks, test switches, comparator, branches and lead segments are schematics. The source column says "extracted op-amp" for that. The trim rows come from the whole circuit: the count at 27 C with the counter running in Icarus, `make trim`, then the filter at the corner with that code, in both modes.
+The [datasheet](doc/datasheet.md) has every row at every corner with its margin, and the plots. Every figure below comes from one run of `.ci/run` on a clean clone of commit e25dd86, which ended 200 passed, 0 failed, with SIGNOFF PASS for the filter and for the drawn op-amp, at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). The op-amp is the extracted layout in all five integrators (Magic's capacitance-only extraction, reduced as `make extracted` describes), and the bias block, trim banks, test switches, comparator, branches and lead segments are schematics. The source column says "extracted op-amp" for that. The trim rows come from the whole circuit: the count at 27 C with the counter running in Icarus, `make trim`, then the filter at the corner with that code, in both modes.
 
 ### 2 MHz mode
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| -3 dB frequency after trim | 1.84 to 2.16 MHz | 1.959 MHz (range 1.959 to 2.032) | ss_hot | extracted op-amp |
+| -3 dB frequency after trim | 1.84 to 2.16 MHz | 2.033 MHz (range 1.997 to 2.033) | ss_cold | extracted op-amp |
 | attenuation, 4 to 40 MHz | at least 40 dB | 48.45 dB | ff_cold | extracted op-amp |
 | output noise, 10 Hz to 2 MHz | at most 200 uV rms | 167.9 uV | tt, 85 C | extracted op-amp |
 | supply rejection at 1 MHz | at least 40 dB | 54.3 dB | ss_cold, mismatch sample 9 of 10 | extracted op-amp |
 | THD, 500 kHz, 0.6 Vpp | at most -50 dB | -97.0 dB | ss_hot | extracted op-amp |
-| prediction error of f3dB from the count | at most 3 % | 1.25 % | ff_cold | extracted op-amp |
+| prediction error of f3dB from the count | at most 3 % | 0.91 % | ss_cold | extracted op-amp |
 | power in filter mode | at most 8 mW | 7.04 mW | tt | extracted op-amp |
 | passband gain at 100 kHz after trim | -0.5 to 0.5 dB | -0.114 dB | ff_cold | extracted op-amp |
 | differential phase margin, worst of five integrators | at least 60 deg | 65.1 deg | ff_cold | extracted op-amp |
@@ -84,9 +84,9 @@ The rows of the 10 MHz mode are the project's (the specification names the mode 
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| -3 dB frequency with the 2 MHz code | 9.2 to 10.8 MHz | 9.916 MHz (range 9.916 to 10.013) | ss_hot | extracted op-amp |
-| prediction error of the 10 MHz f3dB from the count | at most 5 % | 1.14 % | ff_cold | extracted op-amp |
-| attenuation, 20 to 200 MHz | at least 40 dB | 42.62 dB | ff_cold | extracted op-amp |
+| -3 dB frequency with the 2 MHz code | 9.2 to 10.8 MHz | 10.260 MHz (range 9.791 to 10.260) | ss_cold | extracted op-amp |
+| prediction error of the 10 MHz f3dB from the count | at most 5 % | 1.20 % | ff_cold | extracted op-amp |
+| attenuation, 20 to 200 MHz | at least 40 dB | 42.43 dB | ff_cold | extracted op-amp |
 | passband gain at 500 kHz after trim | -0.5 to 0.5 dB | -0.110 dB | ff_cold | extracted op-amp |
 | f3dB ratio of the modes at code 14 | 4.75 to 5.25 | 4.963 (range 4.963 to 5.005) | ss_cold | extracted op-amp |
 | passband gain at 500 kHz at code 14 | -0.5 to 0.5 dB | -0.109 dB | ff_cold | extracted op-amp |
@@ -104,11 +104,11 @@ The count and code found at each corner in that run:
 | corner | count | code | predicted f3dB | measured f3dB | 10 MHz mode predicted | 10 MHz mode measured |
 |---|---|---|---|---|---|---|
 | tt | 444 | 14 | 1.994 MHz | 1.997 MHz | 9.998 MHz | 9.998 MHz |
-| ss_cold | 367 | 5 | 1.980 MHz | 1.987 MHz | 9.930 MHz | 10.013 MHz |
-| ss_hot | 367 | 5 | 1.980 MHz | 1.959 MHz | 9.930 MHz | 9.916 MHz |
-| ff_cold | 547 | 26 | 2.007 MHz | 2.032 MHz | 10.065 MHz | 9.952 MHz |
+| ss_cold | 367 | 4 | 2.014 MHz | 2.033 MHz | 10.164 MHz | 10.260 MHz |
+| ss_hot | 367 | 4 | 2.014 MHz | 2.004 MHz | 10.164 MHz | 10.159 MHz |
+| ff_cold | 547 | 27 | 1.990 MHz | 2.002 MHz | 9.909 MHz | 9.791 MHz |
 
-The two ss corners share a count because the tester counts at 27 C. K and K10 of the trim script were fitted on tt runs, so the tt prediction errors are no independent check; the other three corners are. The crossings of the specification's ranges (`make crossings`, four corners that pair slow or fast transistors with the other passives, supplies and temperatures) were run once outside CI in both modes and met every row; they are recorded in `doc/runs.rst`.
+The two ss corners share a count because the tester counts at 27 C. K and K10 of the trim script were fitted on tt runs, so the tt prediction errors are no independent check. The exponent of the 2 MHz prediction's count term was weighed on the other three corners of an earlier CI run (commit 7dde773, at the codes of the law without it) and on the model, so those corners are no fully independent check of it either; the four crossings, which were not used to choose it, are (`doc/runs.rst`). The crossings of the specification's ranges (`make crossings`, four corners that pair slow or fast transistors with the other passives, supplies and temperatures) were run once outside CI in both modes and met every row; they are recorded in `doc/runs.rst`.
 
 Every row of the specification is built and met, every row of the 10 MHz mode is met, the pending list is empty, and both configurations end SIGNOFF PASS. The six planted faults are caught: the Miller zero resistors drawn short by the stability row, a tail of five units instead of ten by the model bench's op-amp row, rising comparator edges counted alone by the counter's testbench, a missing drain via by the op-amp's LVS, a branch pair of the 10 MHz network left out by the mode-ratio row, and a branch gate on the wrong polarity by the short deck's passband gain row.
 
@@ -155,7 +155,7 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make plots` | the datasheet's plots in `doc/plots` from `doc/records` (matplotlib in a venv of its own under `build/`) |
 | `make datasheet-table RUN="..."` | the datasheet's table of every row at every corner, from the last sign-off run |
 
-CI runs `.ci/run`, which installs what is missing and calls `make test`. The whole of CI took 33.8 minutes on a clean clone of commit 7dde773 with 8 cores and nothing else running, over the 30-minute aim; the `trim` bench at ff_cold (22 minutes beside the other benches) sets its length, as the CPU table in `doc/runs.rst` shows.
+CI runs `.ci/run`, which installs what is missing and calls `make test`. The whole of CI took 28.0 minutes on a clean clone of commit e25dd86 with 8 cores and nothing else running, inside the 30-minute aim; the `trim` bench at ff_cold (16.4 minutes beside the other benches) sets the length of the row check, and the faults run after it, as the CPU table in `doc/runs.rst` shows.
 
 ## Files
 

@@ -49,16 +49,16 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot 
 
 The summary gives the worst figure over the four corners. The full table after it has every row at every corner, with its margin to the limit.
 
-Every figure in the two tables of this section, and in the 10 MHz mode's table, comes from the sign-off run in `.ci/run` on a clean clone of commit 7dde773, at the four corners, which ended SIGNOFF PASS for the filter and for the op-amp.
+Every figure in the two tables of this section, and in the 10 MHz mode's table, comes from the sign-off run in `.ci/run` on a clean clone of commit e25dd86, at the four corners, which ended SIGNOFF PASS for the filter and for the op-amp.
 
 | quantity | limit | worst figure | where | source |
 |---|---|---|---|---|
-| -3 dB frequency after trim | 1.84 to 2.16 MHz | 1.959 MHz (range 1.959 to 2.032) | ss_hot | transistors, op-amp extracted |
+| -3 dB frequency after trim | 1.84 to 2.16 MHz | 2.033 MHz (range 1.997 to 2.033) | ss_cold | transistors, op-amp extracted |
 | attenuation, 4 to 40 MHz | at least 40 dB | 48.45 dB | ff_cold | transistors, op-amp extracted |
 | output noise, 10 Hz to 2 MHz | at most 200 uV rms | 167.9 uV | tt, 85 C | transistors, op-amp extracted |
 | supply rejection at 1 MHz | at least 40 dB | 54.3 dB | ss_cold, mismatch sample 9 of 10 | transistors, op-amp extracted |
 | THD, 500 kHz, 0.6 Vpp | at most -50 dB | -97.0 dB | ss_hot | transistors, op-amp extracted |
-| error of f3dB predicted from the count | at most 3 % | 1.25 % | ff_cold | transistors, op-amp extracted |
+| error of f3dB predicted from the count | at most 3 % | 0.91 % | ss_cold | transistors, op-amp extracted |
 | power in filter mode | at most 8 mW | 7.04 mW | tt | transistors, op-amp extracted |
 | passband gain at 100 kHz after trim | -0.5 to 0.5 dB | -0.114 dB | ff_cold | transistors, op-amp extracted |
 | phase margin, worst of five integrators | at least 60 deg (CM 45 deg) | 65.1 deg (CM 54.6 deg) | ff_cold | transistors, op-amp extracted |
@@ -69,41 +69,41 @@ Every figure in the two tables of this section, and in the 10 MHz mode's table, 
 | attenuation (stretch) | at least 45 dB | 48.45 dB | ff_cold | transistors, op-amp extracted |
 
 <!-- table written by scripts/datasheet_table.tcl -->
-Rows of the sign-off run in .ci/run on a clean clone of commit 7dde773, worst sample of each corner where a row has samples.
+Rows of the sign-off run in .ci/run on a clean clone of commit e25dd86, worst sample of each corner where a row has samples.
 
 | Row | Corner | Value | Unit | Limit | Margin | Source |
 |---|---|---|---|---|---|---|
 | f3db | tt | 1.997 | MHz | >= 1.84, <= 2.16 | 0.157 | transistors, op-amp extracted |
-| f3db | ss_cold | 1.987 | MHz | >= 1.84, <= 2.16 | 0.147 | transistors, op-amp extracted |
-| f3db | ss_hot | 1.959 | MHz | >= 1.84, <= 2.16 | 0.119 | transistors, op-amp extracted |
-| f3db | ff_cold | 2.032 | MHz | >= 1.84, <= 2.16 | 0.128 | transistors, op-amp extracted |
+| f3db | ss_cold | 2.033 | MHz | >= 1.84, <= 2.16 | 0.127 | transistors, op-amp extracted |
+| f3db | ss_hot | 2.004 | MHz | >= 1.84, <= 2.16 | 0.156 | transistors, op-amp extracted |
+| f3db | ff_cold | 2.002 | MHz | >= 1.84, <= 2.16 | 0.158 | transistors, op-amp extracted |
 | attenuation | tt | 48.57 | dB | >= 40 | 8.57 | transistors, op-amp extracted |
-| attenuation | ss_cold | 48.61 | dB | >= 40 | 8.61 | transistors, op-amp extracted |
+| attenuation | ss_cold | 48.6 | dB | >= 40 | 8.6 | transistors, op-amp extracted |
 | attenuation | ss_hot | 48.61 | dB | >= 40 | 8.61 | transistors, op-amp extracted |
 | attenuation | ff_cold | 48.45 | dB | >= 40 | 8.45 | transistors, op-amp extracted |
 | noise | tt temp=85 | 167.9 | uV | <= 200 | 32.1 | transistors, op-amp extracted, .noise |
-| psrr | tt | 57.4 | dB | >= 40 | 17.4 | transistors, op-amp extracted, 10 mismatch samples |
-| psrr | ss_cold | 54.3 | dB | >= 40 | 14.3 | transistors, op-amp extracted, 10 mismatch samples |
+| psrr | tt | 57.41 | dB | >= 40 | 17.4 | transistors, op-amp extracted, 10 mismatch samples |
+| psrr | ss_cold | 54.29 | dB | >= 40 | 14.3 | transistors, op-amp extracted, 10 mismatch samples |
 | psrr | ss_hot | 55.32 | dB | >= 40 | 15.3 | transistors, op-amp extracted, 10 mismatch samples |
 | psrr | ff_cold | 57.13 | dB | >= 40 | 17.1 | transistors, op-amp extracted, 10 mismatch samples |
 | thd | tt | -100.6 | dB | <= -50 | 50.6 | transistors, op-amp extracted |
-| thd | ss_cold | -103.9 | dB | <= -50 | 53.9 | transistors, op-amp extracted |
-| thd | ss_hot | -96.96 | dB | <= -50 | 47 | transistors, op-amp extracted |
-| thd | ff_cold | -103.9 | dB | <= -50 | 53.9 | transistors, op-amp extracted |
+| thd | ss_cold | -104.1 | dB | <= -50 | 54.1 | transistors, op-amp extracted |
+| thd | ss_hot | -97.1 | dB | <= -50 | 47.1 | transistors, op-amp extracted |
+| thd | ff_cold | -103.8 | dB | <= -50 | 53.8 | transistors, op-amp extracted |
 | prediction | tt | 0.1913 | % | <= 3 | 2.81 | transistors, op-amp extracted |
-| prediction | ss_cold | 0.3512 | % | <= 3 | 2.65 | transistors, op-amp extracted |
-| prediction | ss_hot | 1.072 | % | <= 3 | 1.93 | transistors, op-amp extracted |
-| prediction | ff_cold | 1.247 | % | <= 3 | 1.75 | transistors, op-amp extracted |
+| prediction | ss_cold | 0.9105 | % | <= 3 | 2.09 | transistors, op-amp extracted |
+| prediction | ss_hot | 0.4937 | % | <= 3 | 2.51 | transistors, op-amp extracted |
+| prediction | ff_cold | 0.6441 | % | <= 3 | 2.36 | transistors, op-amp extracted |
 | power | tt | 7.042 | mW | <= 8 | 0.958 | transistors, op-amp extracted |
 | thd_stretch | tt | -100.6 | dB | <= -60 (stretch) | 40.6 | transistors, op-amp extracted |
 | attenuation_stretch | tt | 48.57 | dB | >= 45 (stretch) | 3.57 | transistors, op-amp extracted |
-| attenuation_stretch | ss_cold | 48.61 | dB | >= 45 (stretch) | 3.61 | transistors, op-amp extracted |
+| attenuation_stretch | ss_cold | 48.6 | dB | >= 45 (stretch) | 3.6 | transistors, op-amp extracted |
 | attenuation_stretch | ss_hot | 48.61 | dB | >= 45 (stretch) | 3.61 | transistors, op-amp extracted |
 | attenuation_stretch | ff_cold | 48.45 | dB | >= 45 (stretch) | 3.45 | transistors, op-amp extracted |
 | function_typical | tt | -0.1026 | dB | >= -0.5, <= 0.5 | 0.397 | transistors, op-amp extracted |
 | function | tt | -0.1026 | dB | >= -0.5, <= 0.5 | 0.397 | transistors, op-amp extracted |
-| function | ss_cold | -0.0889 | dB | >= -0.5, <= 0.5 | 0.411 | transistors, op-amp extracted |
-| function | ss_hot | -0.09545 | dB | >= -0.5, <= 0.5 | 0.405 | transistors, op-amp extracted |
+| function | ss_cold | -0.08889 | dB | >= -0.5, <= 0.5 | 0.411 | transistors, op-amp extracted |
+| function | ss_hot | -0.09544 | dB | >= -0.5, <= 0.5 | 0.405 | transistors, op-amp extracted |
 | function | ff_cold | -0.114 | dB | >= -0.5, <= 0.5 | 0.386 | transistors, op-amp extracted |
 | stability_dm | tt | 67.31 | deg | >= 60 | 7.31 | transistors, op-amp extracted |
 | stability_dm | ss_cold | 71.05 | deg | >= 60 | 11.1 | transistors, op-amp extracted |
@@ -126,50 +126,6 @@ Rows of the sign-off run in .ci/run on a clean clone of commit 7dde773, worst sa
 | counter_route | tt | 0 |  | <= 0 | 0 | routed counter, stock flow |
 | counter_setup | tt | 78.56 | ns | >= 0 | 78.6 | routed counter, stock flow |
 | counter_hold | tt | 0.1 | ns | >= 0 | 0.1 | routed counter, stock flow |
-| release_high | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_high | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_high | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_high | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_low | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_low | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_low | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_low | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_late_iref | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_late_iref | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_late_iref | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_late_iref | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| bank_range | tt | 27.61 | % | >= 25 | 2.61 | trim bank schematic |
-| bank_range | ss_cold | 27.58 | % | >= 25 | 2.58 | trim bank schematic |
-| bank_range | ss_hot | 27.58 | % | >= 25 | 2.58 | trim bank schematic |
-| bank_range | ff_cold | 27.61 | % | >= 25 | 2.61 | trim bank schematic |
-| bank_step | tt | 1.781 | % | <= 2 | 0.219 | trim bank schematic |
-| bank_step | ss_cold | 1.82 | % | <= 2 | 0.18 | trim bank schematic |
-| bank_step | ss_hot | 1.82 | % | <= 2 | 0.18 | trim bank schematic |
-| bank_step | ff_cold | 1.792 | % | <= 2 | 0.208 | trim bank schematic |
-| bank_monotonic | tt | 1.781 | % | >= 0 | 1.78 | trim bank schematic |
-| bank_monotonic | ss_cold | 1.772 | % | >= 0 | 1.77 | trim bank schematic |
-| bank_monotonic | ss_hot | 1.772 | % | >= 0 | 1.77 | trim bank schematic |
-| bank_monotonic | ff_cold | 1.734 | % | >= 0 | 1.73 | trim bank schematic |
-| bank_law | tt | 5.259e-07 | % | <= 0.5 | 0.5 | trim bank schematic |
-| bank_law | ss_cold | 0.04707 | % | <= 0.5 | 0.453 | trim bank schematic |
-| bank_law | ss_hot | 0.04707 | % | <= 0.5 | 0.453 | trim bank schematic |
-| bank_law | ff_cold | 0.05734 | % | <= 0.5 | 0.443 | trim bank schematic |
-| comparator_phase | tt | 176.8 | ns | >= 150 | 26.8 | comparator schematic |
-| comparator_phase | ss_cold | 177.9 | ns | >= 150 | 27.9 | comparator schematic |
-| comparator_phase | ss_hot | 178.4 | ns | >= 150 | 28.4 | comparator schematic |
-| comparator_phase | ff_cold | 177.4 | ns | >= 150 | 27.4 | comparator schematic |
-| comparator_edges | tt | 0 |  | >= 0, <= 0 | 0 | comparator schematic |
-| comparator_edges | ss_cold | 0 |  | >= 0, <= 0 | 0 | comparator schematic |
-| comparator_edges | ss_hot | 0 |  | >= 0, <= 0 | 0 | comparator schematic |
-| comparator_edges | ff_cold | 0 |  | >= 0, <= 0 | 0 | comparator schematic |
-| comparator_parked | tt | 1 |  | >= 1 | 0 | comparator schematic |
-| comparator_parked | ss_cold | 1 |  | >= 1 | 0 | comparator schematic |
-| comparator_parked | ss_hot | 1 |  | >= 1 | 0 | comparator schematic |
-| comparator_parked | ff_cold | 1 |  | >= 1 | 0 | comparator schematic |
-| comparator_idle | tt | 1.069 | nA | <= 100 | 98.9 | comparator schematic |
-| comparator_idle | ss_cold | 0.2012 | nA | <= 100 | 99.8 | comparator schematic |
-| comparator_idle | ss_hot | 1.008 | nA | <= 100 | 99 | comparator schematic |
-| comparator_idle | ff_cold | 1.723 | nA | <= 100 | 98.3 | comparator schematic |
 | testsw_ron_int4 | tt | 0.04864 | % | <= 0.5 | 0.451 | transistors, op-amp extracted |
 | testsw_ron_int4 | ss_cold | 0.2387 | % | <= 0.5 | 0.261 | transistors, op-amp extracted |
 | testsw_ron_int4 | ss_hot | 0.169 | % | <= 0.5 | 0.331 | transistors, op-amp extracted |
@@ -190,6 +146,50 @@ Rows of the sign-off run in .ci/run on a clean clone of commit 7dde773, worst sa
 | testsw_amplitude | ss_cold | 0.1959 | V | <= 0.25 | 0.0541 | transistors, op-amp extracted |
 | testsw_amplitude | ss_hot | 0.1276 | V | <= 0.25 | 0.122 | transistors, op-amp extracted |
 | testsw_amplitude | ff_cold | 0.1311 | V | <= 0.25 | 0.119 | transistors, op-amp extracted |
+| release_high | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_high | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_high | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_high | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_low | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_low | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_low | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_low | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_late_iref | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_late_iref | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_late_iref | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_late_iref | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| comparator_phase | tt | 176.8 | ns | >= 150 | 26.8 | comparator schematic |
+| comparator_phase | ss_cold | 177.9 | ns | >= 150 | 27.9 | comparator schematic |
+| comparator_phase | ss_hot | 178.4 | ns | >= 150 | 28.4 | comparator schematic |
+| comparator_phase | ff_cold | 177.4 | ns | >= 150 | 27.4 | comparator schematic |
+| comparator_edges | tt | 0 |  | >= 0, <= 0 | 0 | comparator schematic |
+| comparator_edges | ss_cold | 0 |  | >= 0, <= 0 | 0 | comparator schematic |
+| comparator_edges | ss_hot | 0 |  | >= 0, <= 0 | 0 | comparator schematic |
+| comparator_edges | ff_cold | 0 |  | >= 0, <= 0 | 0 | comparator schematic |
+| comparator_parked | tt | 1 |  | >= 1 | 0 | comparator schematic |
+| comparator_parked | ss_cold | 1 |  | >= 1 | 0 | comparator schematic |
+| comparator_parked | ss_hot | 1 |  | >= 1 | 0 | comparator schematic |
+| comparator_parked | ff_cold | 1 |  | >= 1 | 0 | comparator schematic |
+| comparator_idle | tt | 1.069 | nA | <= 100 | 98.9 | comparator schematic |
+| comparator_idle | ss_cold | 0.2012 | nA | <= 100 | 99.8 | comparator schematic |
+| comparator_idle | ss_hot | 1.008 | nA | <= 100 | 99 | comparator schematic |
+| comparator_idle | ff_cold | 1.723 | nA | <= 100 | 98.3 | comparator schematic |
+| bank_range | tt | 27.61 | % | >= 25 | 2.61 | trim bank schematic |
+| bank_range | ss_cold | 27.58 | % | >= 25 | 2.58 | trim bank schematic |
+| bank_range | ss_hot | 27.58 | % | >= 25 | 2.58 | trim bank schematic |
+| bank_range | ff_cold | 27.61 | % | >= 25 | 2.61 | trim bank schematic |
+| bank_step | tt | 1.781 | % | <= 2 | 0.219 | trim bank schematic |
+| bank_step | ss_cold | 1.82 | % | <= 2 | 0.18 | trim bank schematic |
+| bank_step | ss_hot | 1.82 | % | <= 2 | 0.18 | trim bank schematic |
+| bank_step | ff_cold | 1.792 | % | <= 2 | 0.208 | trim bank schematic |
+| bank_monotonic | tt | 1.781 | % | >= 0 | 1.78 | trim bank schematic |
+| bank_monotonic | ss_cold | 1.772 | % | >= 0 | 1.77 | trim bank schematic |
+| bank_monotonic | ss_hot | 1.772 | % | >= 0 | 1.77 | trim bank schematic |
+| bank_monotonic | ff_cold | 1.734 | % | >= 0 | 1.73 | trim bank schematic |
+| bank_law | tt | 5.259e-07 | % | <= 0.5 | 0.5 | trim bank schematic |
+| bank_law | ss_cold | 0.04707 | % | <= 0.5 | 0.453 | trim bank schematic |
+| bank_law | ss_hot | 0.04707 | % | <= 0.5 | 0.453 | trim bank schematic |
+| bank_law | ff_cold | 0.05734 | % | <= 0.5 | 0.443 | trim bank schematic |
 | model_opamp_ugf | tt | 149.6 | MHz | >= 110 | 39.6 | model against transistors |
 | model_opamp_ugf | ss_cold | 198.5 | MHz | >= 110 | 88.5 | model against transistors |
 | model_opamp_ugf | ss_hot | 112.5 | MHz | >= 110 | 2.52 | model against transistors |
@@ -212,14 +212,14 @@ Rows of the sign-off run in .ci/run on a clean clone of commit 7dde773, worst sa
 
 ![magnitude response at the four corners after trim](plots/response.png)
 
-Each corner was trimmed as a tester would: the count at 27 C and code 14, the trim script, then the filter at the corner with that code (the `trim` bench of the CI run on commit 7dde773, collected as `make record-response` collects it; transistors, op-amp extracted).
+Each corner was trimmed as a tester would: the count at 27 C and code 14, the trim script, then the filter at the corner with that code (the `trim` bench of the CI run on commit e25dd86, collected as `make record-response` collects it; transistors, op-amp extracted).
 
 | corner | count | code | f3dB | attenuation from 4 MHz | passband gain at 100 kHz |
 |---|---|---|---|---|---|
 | tt | 444 | 14 | 1.9974 MHz | 48.57 dB | -0.103 dB |
-| ss_cold | 367 | 5 | 1.9870 MHz | 48.61 dB | -0.089 dB |
-| ss_hot | 367 | 5 | 1.9590 MHz | 48.61 dB | -0.095 dB |
-| ff_cold | 547 | 26 | 2.0324 MHz | 48.45 dB | -0.114 dB |
+| ss_cold | 367 | 4 | 2.0325 MHz | 48.60 dB | -0.089 dB |
+| ss_hot | 367 | 4 | 2.0041 MHz | 48.61 dB | -0.095 dB |
+| ff_cold | 547 | 27 | 2.0024 MHz | 48.45 dB | -0.114 dB |
 
 At tt the passband lies within 0.116 dB of the ideal response at 2.000 MHz up to 2 MHz, and the first notch sits at 3.93 MHz against 3.95 MHz in the ideal (`shape_tt.csv`).
 
@@ -227,7 +227,7 @@ At tt the passband lies within 0.116 dB of the ideal response at 2.000 MHz up to
 
 ![output noise density at tt and 85 C](plots/noise.png)
 
-The integrated differential output noise from 10 Hz to 2 MHz is 167.9 uV rms at tt and 85 C with code 14, and 230.2 uV from 10 Hz to 10 MHz in the 10 MHz mode (the `noise` bench of the CI run on commit 7dde773, collected as `make record-noise` collects it; transistors, op-amp extracted, .noise). The density is 129 nV/rtHz at 100 kHz and 92 to 98 nV/rtHz up to 2 MHz, and flicker noise below a few kHz carries about a third of the noise power. ngspice has no periodic noise analysis, but the filter is not clocked, so .noise applies.
+The integrated differential output noise from 10 Hz to 2 MHz is 167.9 uV rms at tt and 85 C with code 14, and 230.2 uV from 10 Hz to 10 MHz in the 10 MHz mode (the `noise` bench of the CI run on commit e25dd86, collected as `make record-noise` collects it; transistors, op-amp extracted, .noise). The density is 129 nV/rtHz at 100 kHz and 92 to 98 nV/rtHz up to 2 MHz, and flicker noise below a few kHz carries about a third of the noise power. ngspice has no periodic noise analysis, but the filter is not clocked, so .noise applies.
 
 ### Distortion
 
@@ -273,11 +273,11 @@ The script predicts f3dB(14) = 0.898 count / 200 us and scales it to each code b
 
 The code from the 2 MHz trim serves the 10 MHz mode as well. `make trim COUNT=<count> TARGET=1e7 MODE=10m` gives the code whose 10 MHz prediction, the law (without the count's exponent, which would have made the 10 MHz prediction worse at ss_cold and ff_cold) times K10 = 5.015 (fitted at tt on the transistors, `trim` bench at tt), lies nearest TARGET, for a part that runs only in the 10 MHz mode. It refuses the same inputs and any MODE other than 2m and 10m. Without MODE the script trims for the 2 MHz mode as above.
 
-The rows named here come from the sign-off run above, which used the law with X: the ss corners' count of 367 trims to code 5 (it trimmed to code 4 under the bank's law alone).
+The rows named here come from the sign-off run above, which used the law with X and the count term: the ss corners' count of 367 trims to code 4 (code 5 under the law with X alone) and ff_cold's 547 to code 27 (code 26).
 
 ![f3dB against code and the count against f3dB, through the model](plots/trim.png)
 
-The plot comes from `make record-trim-range`, which runs the model with the block values of each corner over the whole bank (run on commit 5c87c7f, with the trim law's fixed term refitted on the circuit with the 10 MHz network; the model of commit eb79770). The model counts 445 at tt, 369 at the ss corners (the transistors count 444 and 367) and 547 at ff_cold, and the code that the script picks (14, 5, 5 and 26) puts the model's f3dB at 1.965 to 2.032 MHz. Over the whole bank the prediction stays within -0.23 to 0.00 % of the model at tt and +0.18 to +0.47 % at ss_cold, but reaches +1.53 % at ss_hot and -1.47 % at ff_cold, so the aim of 1 % over the bank is met at two corners of four. At ss_hot the count is taken at 27 C while the filter runs at 85 C, about 1 % slower than the count foretells, which no law of the count can follow; at ff_cold the law's fixed term, fitted at tt, does not follow the fast corner, and a term in the count that would follow it corrects a part with slow transistors and fast passives the wrong way (see the run records, "Trim over the bank through the model"). The prediction row's limit of 3 % is met at every corner on the transistors.
+The plot comes from `make record-trim-range`, which runs the model with the block values of each corner over the whole bank (run on commit 9ff7944, whose trim script has the fixed term X and the count term; the model of commit eb79770). The model counts 445 at tt, 369 at the ss corners (the transistors count 444 and 367) and 547 at ff_cold, and the code that the script picks (14, 5, 5 and 27) puts the model's f3dB at 1.965 to 2.001 MHz. Over the whole bank the prediction stays within 1 % of the model at every corner: -0.23 to +0.01 % at tt, -0.43 to -0.14 % at ss_cold, +0.68 to +0.92 % at ss_hot and -0.79 to -0.57 % at ff_cold (without the count term ss_hot reached +1.53 % and ff_cold -1.47 %). What is left at ss_hot is mostly the temperature: the count is taken at 27 C while the filter runs at 85 C. On the transistors the prediction row's limit of 3 % is met at every corner (0.91 % at worst, ss_cold), and at four crossings of process, passives, supply and temperature that were not used to choose the count term the prediction was within 1.04 % (see the run records, "Trim over the bank through the model").
 
 ## Power-up and modes
 
@@ -303,7 +303,7 @@ The capacitors and trim banks are the same in both modes. Trim is done once, in 
 
 ![10 MHz mode after the 2 MHz trim at the four corners](plots/response_10m.png)
 
-With the code of the 2 MHz trim the 10 MHz mode's f3dB lies at 9.916 to 10.013 MHz over the four corners, the attenuation from 20 to 200 MHz is at least 42.62 dB (ff_cold, where the op-amps' feedthrough near 200 MHz sets it), and the passband gain at 500 kHz is within 0.11 dB. The mode ratio at code 14 is 4.963 to 5.005, which is what the constant-gm reference buys: with the 2 MHz mode's bias the op-amps' speed relative to the ladder's RC spreads by 0.92 to 1.57 over the corners, and with the reference by 0.93 to 1.06. The 10 MHz mode draws 7.63 mW at tt, and its output noise from 10 Hz to 10 MHz is 230.2 uV rms at tt and 85 C (density 126 nV/rtHz at 100 kHz, 58 to 62 nV/rtHz from 1 to 5 MHz). After bw10 toggles, both outputs are within 0.2 uV of their new values from 5 us on at every corner. Every figure of this paragraph is from the CI run on commit 7dde773 (transistors, op-amp extracted), except the tracking figures, which come from `opamp_ol10` runs of the bias block's design (op-amp extracted).
+With the code of the 2 MHz trim the 10 MHz mode's f3dB lies at 9.791 to 10.260 MHz over the four corners, the attenuation from 20 to 200 MHz is at least 42.43 dB (ff_cold, where the op-amps' feedthrough near 200 MHz sets it), and the passband gain at 500 kHz is within 0.111 dB. The mode ratio at code 14 is 4.963 to 5.005, which is what the constant-gm reference buys: with the 2 MHz mode's bias the op-amps' speed relative to the ladder's RC spreads by 0.92 to 1.57 over the corners, and with the reference by 0.93 to 1.06. The 10 MHz mode draws 7.63 mW at tt, and its output noise from 10 Hz to 10 MHz is 230.2 uV rms at tt and 85 C (density 126 nV/rtHz at 100 kHz, 58 to 62 nV/rtHz from 1 to 5 MHz). After bw10 toggles, both outputs are within 0.2 uV of their new values from 5 us on at every corner. Every figure of this paragraph is from the CI run on commit e25dd86 (transistors, op-amp extracted), except the tracking figures, which come from `opamp_ol10` runs of the bias block's design (op-amp extracted).
 
 THD in the 10 MHz mode at tt and code 14, 2.5 MHz, amplitudes as peak differential (`make record-thd-10m`, run once on commit 7dde773's circuit, transistors, op-amp extracted):
 
@@ -312,26 +312,38 @@ THD in the 10 MHz mode at tt and code 14, 2.5 MHz, amplitudes as peak differenti
 | 2.5 MHz | -92.4 dB | -79.9 dB | -70.5 dB | -57.3 dB |
 
 <!-- 10 MHz table written by scripts/datasheet_table.tcl -->
-Rows of the sign-off run in .ci/run on a clean clone of commit 7dde773, worst sample of each corner where a row has samples.
+Rows of the sign-off run in .ci/run on a clean clone of commit e25dd86, worst sample of each corner where a row has samples.
 
 | Row | Corner | Value | Unit | Limit | Margin | Source |
 |---|---|---|---|---|---|---|
+| release_high_10m | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_high_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_high_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_high_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_low_10m | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_low_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_low_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_low_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_late_iref_10m | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_late_iref_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_late_iref_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| release_late_iref_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
 | f3db_10m | tt | 9.998 | MHz | >= 9.2, <= 10.8 | 0.798 | transistors, op-amp extracted |
-| f3db_10m | ss_cold | 10.01 | MHz | >= 9.2, <= 10.8 | 0.787 | transistors, op-amp extracted |
-| f3db_10m | ss_hot | 9.916 | MHz | >= 9.2, <= 10.8 | 0.716 | transistors, op-amp extracted |
-| f3db_10m | ff_cold | 9.952 | MHz | >= 9.2, <= 10.8 | 0.752 | transistors, op-amp extracted |
-| prediction_10m | tt | 0.001734 | % | <= 5 | 5 | transistors, op-amp extracted |
-| prediction_10m | ss_cold | 0.8284 | % | <= 5 | 4.17 | transistors, op-amp extracted |
-| prediction_10m | ss_hot | 0.1358 | % | <= 5 | 4.86 | transistors, op-amp extracted |
-| prediction_10m | ff_cold | 1.141 | % | <= 5 | 3.86 | transistors, op-amp extracted |
+| f3db_10m | ss_cold | 10.26 | MHz | >= 9.2, <= 10.8 | 0.54 | transistors, op-amp extracted |
+| f3db_10m | ss_hot | 10.16 | MHz | >= 9.2, <= 10.8 | 0.641 | transistors, op-amp extracted |
+| f3db_10m | ff_cold | 9.791 | MHz | >= 9.2, <= 10.8 | 0.591 | transistors, op-amp extracted |
+| prediction_10m | tt | 0.001934 | % | <= 5 | 5 | transistors, op-amp extracted |
+| prediction_10m | ss_cold | 0.938 | % | <= 5 | 4.06 | transistors, op-amp extracted |
+| prediction_10m | ss_hot | 0.05177 | % | <= 5 | 4.95 | transistors, op-amp extracted |
+| prediction_10m | ff_cold | 1.202 | % | <= 5 | 3.8 | transistors, op-amp extracted |
 | attenuation_10m | tt | 45.79 | dB | >= 40 | 5.79 | transistors, op-amp extracted |
-| attenuation_10m | ss_cold | 47.82 | dB | >= 40 | 7.82 | transistors, op-amp extracted |
-| attenuation_10m | ss_hot | 47.69 | dB | >= 40 | 7.69 | transistors, op-amp extracted |
-| attenuation_10m | ff_cold | 42.62 | dB | >= 40 | 2.62 | transistors, op-amp extracted |
+| attenuation_10m | ss_cold | 48.05 | dB | >= 40 | 8.05 | transistors, op-amp extracted |
+| attenuation_10m | ss_hot | 47.95 | dB | >= 40 | 7.95 | transistors, op-amp extracted |
+| attenuation_10m | ff_cold | 42.43 | dB | >= 40 | 2.43 | transistors, op-amp extracted |
 | function_10m | tt | -0.03609 | dB | >= -0.5, <= 0.5 | 0.464 | transistors, op-amp extracted |
-| function_10m | ss_cold | 0.03799 | dB | >= -0.5, <= 0.5 | 0.462 | transistors, op-amp extracted |
-| function_10m | ss_hot | 0.02794 | dB | >= -0.5, <= 0.5 | 0.472 | transistors, op-amp extracted |
-| function_10m | ff_cold | -0.1103 | dB | >= -0.5, <= 0.5 | 0.39 | transistors, op-amp extracted |
+| function_10m | ss_cold | 0.03809 | dB | >= -0.5, <= 0.5 | 0.462 | transistors, op-amp extracted |
+| function_10m | ss_hot | 0.02804 | dB | >= -0.5, <= 0.5 | 0.472 | transistors, op-amp extracted |
+| function_10m | ff_cold | -0.1104 | dB | >= -0.5, <= 0.5 | 0.39 | transistors, op-amp extracted |
 | mode_ratio | tt | 5.005 |  | >= 4.75, <= 5.25 | 0.245 | transistors, op-amp extracted |
 | mode_ratio | ss_cold | 4.963 |  | >= 4.75, <= 5.25 | 0.213 | transistors, op-amp extracted |
 | mode_ratio | ss_hot | 4.998 |  | >= 4.75, <= 5.25 | 0.248 | transistors, op-amp extracted |
@@ -352,29 +364,17 @@ Rows of the sign-off run in .ci/run on a clean clone of commit 7dde773, worst sa
 | mode_switch_fall | ss_cold | 4.115e-05 | mV | <= 50 | 50 | transistors, op-amp extracted |
 | mode_switch_fall | ss_hot | 7.583e-05 | mV | <= 50 | 50 | transistors, op-amp extracted |
 | mode_switch_fall | ff_cold | 7.092e-05 | mV | <= 50 | 50 | transistors, op-amp extracted |
-| psrr_10m | tt | 50.49 | dB | >= 40 | 10.5 | transistors, op-amp extracted, 10 mismatch samples |
+| psrr_10m | tt | 50.48 | dB | >= 40 | 10.5 | transistors, op-amp extracted, 10 mismatch samples |
 | noise_10m | tt temp=85 | 230.2 | uV | <= 400 | 170 | transistors, op-amp extracted, .noise |
 | power_10m | tt | 7.633 | mW | <= 12 | 4.37 | transistors, op-amp extracted |
-| stability_dm_10m | tt | 65.84 | deg | >= 60 | 5.84 | transistors, op-amp extracted |
-| stability_dm_10m | ss_cold | 68.81 | deg | >= 60 | 8.81 | transistors, op-amp extracted |
-| stability_dm_10m | ss_hot | 68.86 | deg | >= 60 | 8.86 | transistors, op-amp extracted |
-| stability_dm_10m | ff_cold | 62.63 | deg | >= 60 | 2.63 | transistors, op-amp extracted |
-| stability_cm_10m | tt | 58.58 | deg | >= 45 | 13.6 | transistors, op-amp extracted |
-| stability_cm_10m | ss_cold | 60.22 | deg | >= 45 | 15.2 | transistors, op-amp extracted |
-| stability_cm_10m | ss_hot | 57.03 | deg | >= 45 | 12 | transistors, op-amp extracted |
-| stability_cm_10m | ff_cold | 57.14 | deg | >= 45 | 12.1 | transistors, op-amp extracted |
-| release_high_10m | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_high_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_high_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_high_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_low_10m | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_low_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_low_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_low_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_late_iref_10m | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_late_iref_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_late_iref_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_late_iref_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| stability_dm_10m | tt band10=1 | 65.84 | deg | >= 60 | 5.84 | transistors, op-amp extracted |
+| stability_dm_10m | ss_cold band10=1 | 68.81 | deg | >= 60 | 8.81 | transistors, op-amp extracted |
+| stability_dm_10m | ss_hot band10=1 | 68.86 | deg | >= 60 | 8.86 | transistors, op-amp extracted |
+| stability_dm_10m | ff_cold band10=1 | 62.63 | deg | >= 60 | 2.63 | transistors, op-amp extracted |
+| stability_cm_10m | tt band10=1 | 58.58 | deg | >= 45 | 13.6 | transistors, op-amp extracted |
+| stability_cm_10m | ss_cold band10=1 | 60.22 | deg | >= 45 | 15.2 | transistors, op-amp extracted |
+| stability_cm_10m | ss_hot band10=1 | 57.03 | deg | >= 45 | 12 | transistors, op-amp extracted |
+| stability_cm_10m | ff_cold band10=1 | 57.14 | deg | >= 45 | 12.1 | transistors, op-amp extracted |
 | model_10m | tt | 0.0771 | % | <= 3 | 2.92 | model against transistors |
 | model_10m | ss_cold | 0.3142 | % | <= 3 | 2.69 | model against transistors |
 | model_10m | ss_hot | 0.2268 | % | <= 3 | 2.77 | model against transistors |
@@ -385,7 +385,7 @@ Rows of the sign-off run in .ci/run on a clean clone of commit 7dde773, worst sa
 
 `model/ladder_model.sv` models the filter for system simulation in an event-driven simulator (Icarus Verilog here). Its ports are `vin` and `vout` (differential, real), `trim[4:0]`, `test` and `comp`, and every parameter must be given. The `model` bench fills them from block runs at each corner and compares the model's -3 dB frequency at code 14 with the transistors'.
 
-Figures of the CI run on commit 7dde773 (model against transistors with the op-amp extracted, code 14):
+Figures of the CI run on commit e25dd86 (model against transistors with the op-amp extracted, code 14):
 
 | corner | 2 MHz model | transistors | difference | 10 MHz model | transistors | difference | op-amp DC gain | op-amp unity-gain frequency |
 |---|---|---|---|---|---|---|---|---|
