@@ -388,7 +388,11 @@ Trim bench's filter fell back to a transient operating point at ss_cold, code 4
    pivrel = 0.1 and a nodeset of every bank's switched plates near vcm all gave the same fallback.
    The filter deck now sets ``rshunt = 1e12`` (1 TOhm from every node to ground), and source
    stepping finds the operating point; at code 5 it moved f3dB by 0.0005 % and the 10 MHz f3dB
-   by 0.0012 %.
+   by 0.0012 %. To tell the fallback's state from a latch of the circuit, the release deck was run
+   once at ss_cold in a copy with its trim pins at code 4 (``signoff sim signoff/ladder.toml release
+   --corner ss_cold``, schematic blocks with the extracted op-amp): from the supply ramp, from either
+   rail and after a late iref every output settled at vcm within 0.18 us in both modes, so the
+   wrong state belongs to the fallback and not to the circuit.
 
 CI 15 seconds over its 30 minutes after the CPU work
    The clean-clone CI run of commit 80b3522 took 30 min 15 s (200 passed, 0 failed). Signoff

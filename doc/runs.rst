@@ -337,6 +337,11 @@ command bench with all its decks and Icarus runs. Outside CI the rows name their
      - about 0.2
      - 6
      - 2
+   * - Outside CI: ``release`` at ss_cold with the trim pins at code 4, in a copy (commit 31881a1)
+     - 1
+     - 2.2
+     - 2.2
+     - 1
    * - Outside CI: ``make crossings`` trim bench (four crossings, commit a07e0a4)
      - 4
      - 10.5 to 14.9

@@ -24,9 +24,9 @@ namespace eval trim {
     # does.
     variable bank_extra -0.020552
 
-    # The 2 MHz f3dB moves a little more than the count does across process and passives:
-    # f3dB ~ count^(1 + b), with b taken as (count / count_ref)^b on the prediction. count_ref is
-    # the tt count at which k was set, so tt does not move. b = 0.033 was weighed on the model over
+    # The 2 MHz f3dB moves a little more than the count does across process and passives,
+    # f3dB ~ count^(1 + b), so the prediction carries the factor (count / count_ref)^b. count_ref
+    # is the tt count at which k was set, so tt does not move. b = 0.033 was weighed on the model over
     # the bank and on the transistors at the sign-off corners (run records, "Trim over the bank
     # through the model"), before the crossings were run; it holds the prediction within 1 % of the
     # model over the bank at the four corners. The 10 MHz prediction keeps the law without it.
@@ -35,7 +35,8 @@ namespace eval trim {
 
     # 10 MHz f3dB over 2 MHz f3dB at the same code and count
     variable modes {2m 10m}
-    # fitted at tt: the 10 MHz f3dB measured at code 14 over the 2 MHz prediction there. The
+    # fitted at tt: the 10 MHz f3dB measured at code 14 over the law's prediction there (the
+    # 2 MHz prediction, since the count term is 1 at tt). The
     # count term above stays out of this mode: on the 10 MHz network it would have moved the
     # CI run's prediction errors at ss_cold and ff_cold from -0.83 and +1.14 % to -1.44 and +1.82 %.
     variable k10 5.015

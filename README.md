@@ -108,7 +108,7 @@ The count and code found at each corner in that run:
 | ss_hot | 367 | 4 | 2.014 MHz | 2.004 MHz | 10.164 MHz | 10.159 MHz |
 | ff_cold | 547 | 27 | 1.990 MHz | 2.002 MHz | 9.909 MHz | 9.791 MHz |
 
-The two ss corners share a count because the tester counts at 27 C. K and K10 of the trim script were fitted on tt runs, so the tt prediction errors are no independent check. The exponent of the 2 MHz prediction's count term was weighed on the other three corners of an earlier CI run (commit 7dde773, at the codes of the law without it) and on the model, so those corners are no fully independent check of it either; the four crossings, which were not used to choose it, are (`doc/runs.rst`). The crossings of the specification's ranges (`make crossings`, four corners that pair slow or fast transistors with the other passives, supplies and temperatures) were run once outside CI in both modes and met every row; they are recorded in `doc/runs.rst`.
+The two ss corners share a count because the tester counts at 27 C. K and K10 of the trim script were fitted on tt runs, so the tt prediction errors are no independent check. The exponent of the 2 MHz prediction's count term was weighed on the other three corners of an earlier CI run (commit 7dde773, at the codes of the law without it) and on the model, so those corners are no fully independent check of it either; the four crossings, which were not used to choose it, are (run records, "Trim over the bank through the model"). The crossings of the specification's ranges (`make crossings`, four corners that pair slow or fast transistors with the other passives, supplies and temperatures) were run once outside CI in both modes and met every row; they are recorded in the run records, section "Crossings" (transistors, op-amp extracted).
 
 Every row of the specification is built and met, every row of the 10 MHz mode is met, the pending list is empty, and both configurations end SIGNOFF PASS. The six planted faults are caught: the Miller zero resistors drawn short by the stability row, a tail of five units instead of ten by the model bench's op-amp row, rising comparator edges counted alone by the counter's testbench, a missing drain via by the op-amp's LVS, a branch pair of the 10 MHz network left out by the mode-ratio row, and a branch gate on the wrong polarity by the short deck's passband gain row.
 
@@ -155,7 +155,7 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make plots` | the datasheet's plots in `doc/plots` from `doc/records` (matplotlib in a venv of its own under `build/`) |
 | `make datasheet-table RUN="..."` | the datasheet's table of every row at every corner, from the last sign-off run |
 
-CI runs `.ci/run`, which installs what is missing and calls `make test`. The whole of CI took 28.0 minutes on a clean clone of commit e25dd86 with 8 cores and nothing else running, inside the 30-minute aim; the `trim` bench at ff_cold (16.4 minutes beside the other benches) sets the length of the row check, and the faults run after it, as the CPU table in `doc/runs.rst` shows.
+CI runs `.ci/run`, which installs what is missing and calls `make test`. The whole of CI took 28.0 minutes on a clean clone of commit e25dd86 with 8 cores and nothing else running, inside the 30-minute aim; the `trim` bench at ff_cold (16.4 minutes beside the other benches) sets the length of the row check, and the faults run after it, as the run records' CPU table shows.
 
 ## Files
 

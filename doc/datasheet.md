@@ -221,7 +221,7 @@ Each corner was trimmed as a tester would: the count at 27 C and code 14, the tr
 | ss_hot | 367 | 4 | 2.0041 MHz | 48.61 dB | -0.095 dB |
 | ff_cold | 547 | 27 | 2.0024 MHz | 48.45 dB | -0.114 dB |
 
-At tt the passband lies within 0.116 dB of the ideal response at 2.000 MHz up to 2 MHz, and the first notch sits at 3.93 MHz against 3.95 MHz in the ideal (`shape_tt.csv`).
+At tt the passband lies within 0.116 dB of the ideal response at 2.000 MHz up to 2 MHz, and the first notch sits at 3.93 MHz against 3.95 MHz in the ideal (`shape_tt.csv`, from the tt response of the CI run on commit 7dde773, transistors, op-amp extracted; the run on e25dd86 gave the same tt figures).
 
 ### Noise
 
@@ -277,7 +277,7 @@ The rows named here come from the sign-off run above, which used the law with X 
 
 ![f3dB against code and the count against f3dB, through the model](plots/trim.png)
 
-The plot comes from `make record-trim-range`, which runs the model with the block values of each corner over the whole bank (run on commit 9ff7944, whose trim script has the fixed term X and the count term; the model of commit eb79770). The model counts 445 at tt, 369 at the ss corners (the transistors count 444 and 367) and 547 at ff_cold, and the code that the script picks (14, 5, 5 and 27) puts the model's f3dB at 1.965 to 2.001 MHz. Over the whole bank the prediction stays within 1 % of the model at every corner: -0.23 to +0.01 % at tt, -0.43 to -0.14 % at ss_cold, +0.68 to +0.92 % at ss_hot and -0.79 to -0.57 % at ff_cold (without the count term ss_hot reached +1.53 % and ff_cold -1.47 %). What is left at ss_hot is mostly the temperature: the count is taken at 27 C while the filter runs at 85 C. On the transistors the prediction row's limit of 3 % is met at every corner (0.91 % at worst, ss_cold), and at four crossings of process, passives, supply and temperature that were not used to choose the count term the prediction was within 1.04 % (see the run records, "Trim over the bank through the model").
+The plot comes from `make record-trim-range`, which runs the model with the block values of each corner over the whole bank (run on commit 9ff7944, whose trim script has the fixed term X and the count term; the model of commit eb79770). The model counts 445 at tt, 369 at the ss corners (the transistors count 444 and 367) and 547 at ff_cold, and the code that the script picks (14, 5, 5 and 27) puts the model's f3dB at 1.965 to 2.001 MHz. Over the whole bank the prediction stays within 1 % of the model at every corner: -0.23 to +0.01 % at tt, -0.43 to -0.14 % at ss_cold, +0.68 to +0.92 % at ss_hot and -0.79 to -0.57 % at ff_cold (without the count term ss_hot reached +1.53 % and ff_cold -1.47 %). What is left at ss_hot is mostly the temperature: the count is taken at 27 C while the filter runs at 85 C. On the transistors the prediction row's limit of 3 % is met at every corner (0.91 % at worst, ss_cold; CI run on commit e25dd86, op-amp extracted), and at four crossings of process, passives, supply and temperature that were not used to choose the count term the prediction was within 1.04 % (trim bench on commits a07e0a4 and 9ff7944, transistors, op-amp extracted) (see the run records, "Trim over the bank through the model").
 
 ## Power-up and modes
 
