@@ -286,8 +286,9 @@ over all 32 codes (``make record-trim-law``, on the circuit with the 10 MHz netw
 lead resistors and branch switches make f3dB move with the code a little more than the bank does,
 0.74 % at code 0 and 0.51 % at code 31 against the bank's law alone. Across process and
 passives the filter's f3dB moves a little more than the count does: parts with bcs passives count
-high and run faster than the law predicts, whether their transistors are fast or slow, and parts
-with wcs passives the other way. The 2 MHz prediction is therefore the law times (count / 444)^b,
+high and run faster than the law predicts, whether their transistors are fast (ff_cold) or slow
+(the crossing ss_cold_bcs), and a part with wcs passives at 27 C (the crossing ff_wcs) runs
+slower. The 2 MHz prediction is therefore the law times (count / 444)^b,
 with b = 0.033 and 444 the tt count at which 0.898 was set, so tt does not move. b was weighed on
 the model over the bank and on the transistors at the sign-off corners, and then met four
 crossings that were not used to choose it (run records, "Trim over the bank through the model").
