@@ -361,7 +361,10 @@ project's in file order, and ``testsw_loop`` (4.5 to 6.4 minutes a corner) was t
 the file, so it started at 16 minutes and ran past the trim bench's end; the rows then took 20.6
 minutes. Commit e25dd86 moved the project's rows of the longest benches (``testsw_loop``, then
 ``release`` and ``comparator_tran``) to the head of ``signoff/ladder.toml``, with no row, limit or
-corner changed, and the second run above started the test-switch loop at 10.9 minutes. Against the
+corner changed, and the second run above started the test-switch loop at 10.9 minutes. A third
+run, on commit c2146a6 after the review's changes to docs and the trim script's comments, took
+26.8 minutes (26 min 48 s) and ended 200 passed, 0 failed, SIGNOFF PASS for both, with every figure
+equal to the second run's. Against the
 run on commit 7dde773 (33.8 minutes) the savings were the shorter ``psrr`` decks (43 to 17
 core-minutes), the count deck with KLU (the trim corners 12.9 to 20.5 minutes then, 12.9 to 16.4
 now with every core busy), one mode a stability run (the fault ``miller_zero_short`` reruns only
