@@ -7,7 +7,7 @@ CONFIG := signoff/ladder.toml
 CORNER ?= tt
 GDS ?= build/gds/opamp.gds
 
-.PHONY: all run build rtl gds extracted plot synth trim test unit signoff trim-mismatch crossings layout-rules plots datasheet-table clean
+.PHONY: all run build rtl gds extracted plot synth trim test unit signoff trim-mismatch crossings layout-rules plots datasheet-table clean bias-modes
 
 all: run
 
@@ -22,11 +22,18 @@ build/rtl/counter.vvp: rtl/counter.sv rtl/counter_cosim.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ rtl/counter_cosim.sv rtl/counter.sv
 
-gds: build/gds/opamp.gds
+BANKS := c1 c2 c3 c4 c5 a13 a31 a35 a53
+
+gds: build/gds/opamp.gds $(BANKS:%=build/gds/capbank_%.gds)
 
 build/gds/opamp.gds: layout/opamp.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/opamp.py -rd output=$@
+
+# one trim bank cell per file, sizes read from the generated netlist
+build/gds/capbank_%.gds: layout/capbank.py circuits/capbank.spice
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/capbank.py -rd name=$* -rd output=$@
 
 # Magic's extraction, reduced for the filter's benches
 extracted: build/extracted/opamp_reduced.spice
@@ -81,10 +88,14 @@ test: build
 # the stability bench runs one mode a run, so it gets both
 CROSSINGS := ff_hot_low,ss_hot_bcs,ff_wcs,ss_cold_bcs
 crossings: build
-	for bench in capbank_ac comparator_tran stability release testsw_loop power noise mode_ratio thd_10m mode_switch trim; do \
+	for bench in comparator_tran stability release testsw_loop power noise mode_ratio thd_10m mode_switch trim; do \
 		at=; if [ $$bench = stability ]; then at="--at band10=0,1"; fi; \
 		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) $$at || exit 1; \
 	done
+
+# Outside CI: the bias block in both modes at the four corners
+bias-modes: build
+	signoff sim benches/records.toml bias_modes --corner tt,ss_cold,ss_hot,ff_cold -j $(RECORD_JOBS)
 
 # Outside CI: the whole circuit with three fixed-seed mismatch samples at each corner
 trim-mismatch: build

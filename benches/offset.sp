@@ -5,11 +5,9 @@ celadon-ladder output offset and common mode in filter mode, inputs at vcm, code
 .include ../circuits/ladder.spice
 .include ../circuits/opamp.spice
 .include ../circuits/bias.spice
-.include ../circuits/capbank.spice
+.include ../circuits/network.spice
 .include ../circuits/testsw.spice
 .include ../circuits/comparator.spice
-.include ../circuits/branch.spice
-.include ../circuits/leadseg.spice
 * Filter mode (test low), no tone and no kick, so both inputs sit at the IP's own vcm.
 * The frame's bw10mode picks the passband mode. make record-offset MODE=10m sets it to 1 on the
 * command line (signoff sim --at bw10mode=1), which lands after the frame's own default.

@@ -5,11 +5,9 @@ celadon-ladder rejection of a 1 MHz digital-like supply ripple, code 14
 .include ../circuits/ladder.spice
 .include ../circuits/opamp.spice
 .include ../circuits/bias.spice
-.include ../circuits/capbank.spice
+.include ../circuits/network.spice
 .include ../circuits/testsw.spice
 .include ../circuits/comparator.spice
-.include ../circuits/branch.spice
-.include ../circuits/leadseg.spice
 .param vdd=1.2 code=14 ttest=1 vkick=0 ripple=50m tramp=1u tone=0
 .include ip_frame.spice
 .options method=gear reltol=1e-4

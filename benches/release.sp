@@ -6,11 +6,9 @@
 .include ../circuits/ladder.spice
 .include ../circuits/opamp.spice
 .include ../circuits/bias.spice
-.include ../circuits/capbank.spice
+.include ../circuits/network.spice
 .include ../circuits/testsw.spice
 .include ../circuits/comparator.spice
-.include ../circuits/branch.spice
-.include ../circuits/leadseg.spice
 .param vdd=1.2
 
 * passband mode of every copy, 1 for the 10 MHz mode

@@ -5,15 +5,12 @@ testsw_loop: test switches, Ron and the INT4/INT5 oscillator at code 14
 .lib cornerCAP.lib cap_typ
 .include ../circuits/bias.spice
 .include ../circuits/opamp.spice
-.include ../circuits/capbank.spice
+.include ../circuits/network.spice
 .include ../circuits/testsw.spice
 .include ../circuits/comparator.spice
 
 .param vdd=1.2
-.param r45=24.25k r54=16.49k r43=18.01k r55=20k
-.param cnom4=5.2281p cnom5=2.4769p cnom53=1.0973p
-.param rlead4=195 rlead5=410
-.param r34=22.20k cnom35=0.6054p
+.param r43=18.01k r55=20k
 .csparam r43={r43} r55={r55}
 
 * The INT4/INT5 loop with its own bias, loads and test switches. The tester's
@@ -32,32 +29,16 @@ vkick kick 0 dc {kick} pwl(0 {kick} 4u {kick} 4.001u 0)
 by3p y3p 0 v = v(vcm) + v(kick) / 2
 by3n y3n 0 v = v(vcm) - v(kick) / 2
 
-* INT4 and INT5 at code 14
+* INT4 and INT5 at code 14, in their networks
 xop4 gn4 gp4 y4p y4n vcm ib4 vdd vss opamp
-xl4p y4p l4p vss rppd w=4u l={(rlead4 - 17.5) / 6.5e7}
-xl4n y4n l4n vss rppd w=4u l={(rlead4 - 17.5) / 6.5e7}
-xc4p l4p gp4 vss vdd vdd vdd vss vss capbank cnom={cnom4}
-xc4n l4n gn4 vss vdd vdd vdd vss vss capbank cnom={cnom4}
-xr45p x5p gp4 vss rppd w=1u l={(r45 - 70) / 2.569e8}
-xr45n x5n gn4 vss rppd w=1u l={(r45 - 70) / 2.569e8}
-
+xnet4 y3p y3n y4p y4n x5p x5n gp4 gn4 vss vdd vdd vdd vss en10 en10b vss net4
 xop5 gn5 gp5 x5p x5n vcm ib5 vdd vss opamp
-xl5p x5p l5p vss rppd w=4u l={(rlead5 - 17.5) / 6.5e7}
-xl5n x5n l5n vss rppd w=4u l={(rlead5 - 17.5) / 6.5e7}
-xc5p l5p gp5 vss vdd vdd vdd vss vss capbank cnom={cnom5}
-xc5n l5n gn5 vss vdd vdd vdd vss vss capbank cnom={cnom5}
-xr54p y4p gn5 vss rppd w=1u l={(r54 - 70) / 2.569e8}
-xr54n y4n gp5 vss rppd w=1u l={(r54 - 70) / 2.569e8}
-xa53p y3n f5p vss vdd vdd vdd vss vss capbank cnom={cnom53}
-xa53n y3p f5n vss vdd vdd vdd vss vss capbank cnom={cnom53}
+xnet5 y3p y3n y4p y4n x5p x5n gp5 gn5 f5p f5n vss vdd vdd vdd vss en10 en10b vss net5
 
-* loads outside the loop: INT3's virtual ground (a buffered copy of vcm), the ADC,
-* the comparator and wire
+* loads outside the loop: INT3's network with its virtual ground (a buffered copy of vcm),
+* the ADC, the comparator and wire
 efar far 0 vcm 0 1
-xr34p y4p far vss rppd w=1u l={(r34 - 70) / 2.569e8}
-xr34n y4n far vss rppd w=1u l={(r34 - 70) / 2.569e8}
-xa35p x5p far vss vdd vdd vdd vss vss capbank cnom={cnom35}
-xa35n x5n far vss vdd vdd vdd vss vss capbank cnom={cnom35}
+xnet3 far far far far y3p y3n y4p y4n x5p x5n far far vss vdd vdd vdd vss en10 en10b vss net3
 cadcp x5p 0 2p
 cadcn x5n 0 2p
 xcmp x5p x5n cmp_out ibc vdd vss comparator

@@ -5,11 +5,9 @@ celadon-ladder THD of a 2.5 MHz, 0.6 Vpp differential tone in the 10 MHz mode, c
 .include ../circuits/ladder.spice
 .include ../circuits/opamp.spice
 .include ../circuits/bias.spice
-.include ../circuits/capbank.spice
+.include ../circuits/network.spice
 .include ../circuits/testsw.spice
 .include ../circuits/comparator.spice
-.include ../circuits/branch.spice
-.include ../circuits/leadseg.spice
 .param vdd=1.2 code=14 ttest=1 vkick=0 ripple=0 tramp=1u tone=0.3
 .include ip_frame.spice
 .param bw10mode=1 tone_frequency=2.5meg

@@ -18,25 +18,24 @@ namespace eval model {
     variable loop_amplitude 0.26
     variable vcm 0.45
 
-    # model parameter, source file, instance (the p side of each pair)
+    # model parameter, block, instance (the p side of each pair)
     variable resistors {
-        R1IN ladder xr1inp   R11 ladder xr11p   R12 ladder xr12p   R21 ladder xr21p
-        R23 ladder xr23p     R32 ladder xr32p   R34 ladder xr34p   R45 ladder xr45p
-        R54 ladder xr54p     R43 testsw xr4p    R55 testsw xrtp
-        RLEAD1 ladder xl1p   RLEAD2 ladder xl2p RLEAD3 ladder xl3p RLEAD4 ladder xl4p
-        RLEAD5 ladder xl5p   RSEG testsw xrnp1
+        R1IN net1 xr1inp   R11 net1 xr11p     R12 net1 xr12p     R21 net2 xr21p
+        R23 net2 xr23p     R32 net3 xr32p     R34 net3 xr34p     R45 net4 xr45p
+        R54 net5 xr54p     R43 testsw xr4p    R55 testsw xrtp
+        RLEAD1 net1 xlp    RLEAD2 net2 xlp    RLEAD3 net3 xlp    RLEAD4 net4 xlp
+        RLEAD5 net5 xlp    RSEG testsw xrnp1
     }
-    # model parameter and the ladder's nominal capacitance that its bank is built for
+    # model parameter and its bank cell
     variable banks {
-        CINT1 cnom_cint1 CINT2 cnom_cint2 CINT3 cnom_cint3 CINT4 cnom_cint4 CINT5 cnom_cint5
-        CA13 cnom_ca13 CA31 cnom_ca31 CA35 cnom_ca35 CA53 cnom_ca53
+        CINT1 c1 CINT2 c2 CINT3 c3 CINT4 c4 CINT5 c5 CA13 a13 CA31 a31 CA35 a35 CA53 a53
     }
-    # 10 MHz branches and lead segments: model parameter and instance (the p side of each pair)
+    # 10 MHz branches: model parameter, network and branch (the p side of each pair)
     variable branches {
-        RB1IN xb1inp RB11 xb11p RB12 xb12p RB21 xb21p RB23 xb23p RB32 xb32p RB34 xb34p
-        RB43 xb43p RB45 xb45p RB54 xb54p RB55 xb55p
+        RB1IN net1 b1inp RB11 net1 b11p RB12 net1 b12p RB21 net2 b21p RB23 net2 b23p
+        RB32 net3 b32p RB34 net3 b34p RB43 net4 b43p RB45 net4 b45p RB54 net5 b54p RB55 net5 b55p
     }
-    variable segments {1 xs1p 2 xs2p 3 xs3p 4 xs4p 5 xs5p}
+    variable segments {1 2 3 4 5}
     # what hangs on each summing node besides its op-amp: ladder resistors, branches, the
     # feedforward banks' switch side and the test switches on INT4 and INT5; then the integrating
     # bank, whose switch side sits between the bank and the lead segment
@@ -59,6 +58,42 @@ namespace eval model {
     variable fit_hz {dc 1e3 corner 1e6 gain 1e7 rout 2e7 zero 5e7}
 }
 
+# the networks' and test switches' device lines, from their circuit files
+proc model::blocks {} {
+    global root
+    set result [dict create testsw [spice_source::subckt [file join $root circuits testsw.spice] testsw]]
+    foreach index {1 2 3 4 5} {
+        dict set result net$index [spice_source::subckt [file join $root circuits network.spice] net$index]
+    }
+    return $result
+}
+
+# Wiring capacitance of each network's summing and bank nodes in the netlist that signoff hands
+# over: every plain capacitor on the node inside .subckt net<i>. A schematic network has none.
+proc model::wiring {netlist} {
+    set file [open $netlist]
+    set text [read $file]
+    close $file
+    set result [dict create]
+    foreach index {1 2 3 4 5} {
+        if {![regexp -nocase -lineanchor "^\\.subckt\\s+net$index\\s.*?^\\.ends" $text body]} {
+            error "the netlist holds no net$index"
+        }
+        set nodes [list gp$index gn$index k${index}p k${index}n]
+        foreach node $nodes { dict set result $node 0.0 }
+        foreach line [split $body \n] {
+            set words [regexp -all -inline {\S+} $line]
+            if {![string match -nocase c* [lindex $words 0]] || [llength $words] != 4} { continue }
+            set value [spice_source::number [lindex $words 3]]
+            foreach node [lrange $words 1 2] {
+                set node [string tolower $node]
+                if {$node in $nodes} { dict set result $node [expr {[dict get $result $node] + $value}] }
+            }
+        }
+    }
+    return $result
+}
+
 # Op-amp open loop into the INT5 load, every ladder resistor alone with 0.1 V across it, and
 # every trim bank at the code with its plate b at vcm.
 # A temperature, where given, overrides the corner's (the tester counts at 27 C).
@@ -69,21 +104,21 @@ proc model::block_deck {header netlist {temperature ""}} {
     variable vcm
     global root
 
-    set ladder [spice_source::subckt [file join $root circuits ladder.spice] ladder]
-    set testsw [spice_source::subckt [file join $root circuits testsw.spice] testsw]
+    set blocks [blocks]
     # the ladder hands its own r43 and r55 to the test switches
     set testsw_values [spice_source::instance_values [file join $root circuits ladder.spice] xtest]
 
+    # The bank cells come after the netlist, which holds them only while the networks are schematics.
     set lines {}
-    lappend lines "* model bench: block runs at the corner" ".include $header" ".include $netlist"
+    lappend lines "* model bench: block runs at the corner" ".include $header" ".include $netlist" \
+        ".include $root/circuits/capbank.spice"
     if {$temperature ne ""} { lappend lines ".temp $temperature" }
-    lappend lines {*}[spice_source::parameter_lines $ladder {}]
-    lappend lines {*}[spice_source::parameter_lines $testsw $testsw_values]
+    lappend lines {*}[spice_source::parameter_lines [dict get $blocks testsw] $testsw_values]
     lappend lines ".include $root/benches/opamp_load.spice"
 
     lappend lines "" "* resistors"
-    foreach {name file instance} $resistors {
-        set geometry [spice_source::instance_tail [set $file] $instance rppd]
+    foreach {name block instance} $resistors {
+        set geometry [spice_source::instance_tail [dict get $blocks $block] $instance rppd]
         lappend lines "v$name a$name 0 dc 0.1" "x$name a$name 0 0 rppd $geometry"
     }
 
@@ -92,13 +127,12 @@ proc model::block_deck {header netlist {temperature ""}} {
         lappend lines "ed$bit d$bit 0 vdd 0 [expr {($code >> $bit) & 1}]"
     }
     lappend lines "vplate plate 0 dc $vcm ac 1"
-    foreach {name nominal} $banks {
-        lappend lines "vb$name b$name 0 dc $vcm" \
-            "x$name plate b$name d0 d1 d2 d3 d4 0 capbank cnom=\{$nominal\}"
+    foreach {name cell} $banks {
+        lappend lines "vb$name b$name 0 dc $vcm" "x$name plate b$name d0 d1 d2 d3 d4 0 capbank_$cell"
     }
 
     lappend lines "" ".options method=gear reltol=1e-4" ".control" "set num_threads=1" "op"
-    foreach {name file instance} $resistors {
+    foreach {name block instance} $resistors {
         lappend lines "let ${name}_ohm = 0.1 / abs(i(v$name))" "echo \"resistor_$name = \$&${name}_ohm\""
     }
     lappend lines \
@@ -109,7 +143,7 @@ proc model::block_deck {header netlist {temperature ""}} {
         "ac lin 1 2meg 2meg" \
         "let opamp_input_f = abs(imag(i(vsigp))) / (2 * pi * 2e6 * 0.5)" \
         "echo \"opamp_input_f = \$&opamp_input_f\""
-    foreach {name nominal} $banks {
+    foreach {name cell} $banks {
         lappend lines "let ${name}_f = abs(imag(i(vb$name))) / (2 * pi * 2e6)" "echo \"bank_$name = \$&${name}_f\""
     }
     lappend lines ".endc" ".end"
@@ -130,13 +164,13 @@ proc model::node_deck {header netlist {temperature ""}} {
     variable node_hz
     global root
 
-    set ladder [spice_source::subckt [file join $root circuits ladder.spice] ladder]
+    set blocks [blocks]
     set testsw_values [spice_source::instance_values [file join $root circuits ladder.spice] xtest]
 
     set lines {}
-    lappend lines "* model bench: summing-node elements at the corner" ".include $header" ".include $netlist"
+    lappend lines "* model bench: summing-node elements at the corner" ".include $header" ".include $netlist" \
+        ".include $root/circuits/capbank.spice"
     if {$temperature ne ""} { lappend lines ".temp $temperature" }
-    lappend lines {*}[spice_source::parameter_lines $ladder {}]
     lappend lines "vsup vdd 0 {vdd}" "iref vdd iref dc 20u" \
         "xbias iref vdd vdd vdd vdd vdd vdd vcm 0 vdd en10 en10b vdd 0 bias"
     for {set bit 0} {$bit < 5} {incr bit} {
@@ -149,34 +183,41 @@ proc model::node_deck {header netlist {temperature ""}} {
     }}
 
     lappend lines "" "* ladder resistors"
-    foreach {name file instance} $resistors {
-        if {$file ne "ladder" || [string match RLEAD* $name]} { continue }
-        set geometry [spice_source::instance_tail $ladder $instance rppd]
+    foreach {name block instance} $resistors {
+        if {$block eq "testsw" || [string match RLEAD* $name]} { continue }
+        set geometry [spice_source::instance_tail [dict get $blocks $block] $instance rppd]
         lappend lines {*}[apply $driven $name] "x$name a$name s$name 0 rppd $geometry"
     }
 
+    # a branch is its rppd from a and its switch at the summing-node end s; a lead segment is its
+    # rppd from the bank end a to the summing node s with its shunt beside it
     lappend lines "" "* branches and lead segments in each mode"
     foreach {mode gates} $modes {
-        foreach {name instance} $branches {
-            set tail [spice_source::instance_tail $ladder $instance branch]
-            lappend lines {*}[apply $driven ${name}_$mode] \
-                "x${name}_$mode a${name}_$mode s${name}_$mode [dict get $gates branch] 0 branch $tail"
+        foreach {name block branch} $branches {
+            set source [dict get $blocks $block]
+            set node ${name}_$mode
+            lappend lines {*}[apply $driven $node] \
+                "xr$node a$node m$node 0 rppd [spice_source::instance_tail $source xr$branch rppd]" \
+                "xm$node s$node [dict get $gates branch] m$node 0 sg13_lv_nmos\
+                    [spice_source::instance_tail $source xm$branch sg13_lv_nmos]"
         }
         # each segment from its summing-node end, then from its bank end
-        foreach {index instance} $segments {
-            set tail [spice_source::instance_tail $ladder $instance leadseg]
+        foreach index $segments {
+            set source [dict get $blocks net$index]
+            set resistor [spice_source::instance_tail $source xsp rppd]
+            set shunt [spice_source::instance_tail $source xtp sg13_lv_nmos]
             set node SEG${index}_$mode
             lappend lines {*}[apply $driven $node] \
-                "x$node a$node s$node [dict get $gates shunt] 0 leadseg $tail" \
+                "xr$node a$node s$node 0 rppd $resistor" "xm$node a$node [dict get $gates shunt] s$node 0 sg13_lv_nmos $shunt" \
                 {*}[apply $driven ${node}_k] \
-                "x${node}_k s${node}_k a${node}_k [dict get $gates shunt] 0 leadseg $tail"
+                "xr${node}_k s${node}_k a${node}_k 0 rppd $resistor" \
+                "xm${node}_k s${node}_k [dict get $gates shunt] a${node}_k 0 sg13_lv_nmos $shunt"
         }
     }
 
     lappend lines "" "* trim banks at code $code, plate b driven"
-    foreach {name nominal} $banks {
-        lappend lines {*}[apply $driven $name] \
-            "x$name a$name s$name d0 d1 d2 d3 d4 0 capbank cnom=\{$nominal\}"
+    foreach {name cell} $banks {
+        lappend lines {*}[apply $driven $name] "x$name a$name s$name d0 d1 d2 d3 d4 0 capbank_$cell"
     }
 
     lappend lines "" "* test switches in filter mode"
@@ -192,16 +233,16 @@ proc model::node_deck {header netlist {temperature ""}} {
 
     set omega [expr {2 * acos(-1) * $node_hz}]
     set names {}
-    foreach {name file instance} $resistors {
-        if {$file eq "ladder" && ![string match RLEAD* $name]} { lappend names resistor $name }
+    foreach {name block instance} $resistors {
+        if {$block ne "testsw" && ![string match RLEAD* $name]} { lappend names resistor $name }
     }
     foreach {mode gates} $modes {
-        foreach {name instance} $branches { lappend names branch ${name}_$mode }
-        foreach {index instance} $segments {
+        foreach {name block branch} $branches { lappend names branch ${name}_$mode }
+        foreach index $segments {
             lappend names segment SEG${index}_$mode segment SEG${index}_${mode}_k
         }
     }
-    foreach {name nominal} $banks { lappend names bank $name }
+    foreach {name cell} $banks { lappend names bank $name }
     lappend lines "" ".options method=gear reltol=1e-4" ".control" "set num_threads=1" "op" \
         "ac lin 1 $node_hz $node_hz"
     foreach {kind name} $names {
@@ -365,7 +406,7 @@ proc model::opamp_fit {output} {
 # capacitance, the mode's branches and lead segment, what the feedforward banks add besides their
 # coupling, and the test switches on INT4 and INT5. The node behind each integrating bank carries
 # the bank's own switch side and the segment's other end.
-proc model::parameters {logs} {
+proc model::parameters {logs {wiring {}}} {
     variable resistors
     variable banks
     variable branches
@@ -380,20 +421,20 @@ proc model::parameters {logs} {
     set blocks [dict get $logs blocks]
     set element [dict get $logs nodes]
     set result [dict create]
-    foreach {name file instance} $resistors {
+    foreach {name block instance} $resistors {
         dict set result $name [bench::value $blocks resistor_$name]
     }
     dict set result RNEG [expr {8 * [dict get $result RSEG]}]
     dict unset result RSEG
     dict set result RSOURCE $source
-    foreach {name nominal} $banks {
+    foreach {name cell} $banks {
         dict set result $name [bench::value $blocks bank_$name]
     }
     dict set result OPAMP_GAIN_DB [bench::value $blocks opamp_dc_gain_db]
     dict set result OPAMP_UGF_HZ [bench::value $blocks opamp_ugf_hz]
     dict set result LOOP_AMPLITUDE $loop_amplitude
 
-    foreach {name instance} $branches {
+    foreach {name block branch} $branches {
         dict set result $name [bench::value $element branch_${name}_10m_ohm]
     }
     foreach {mode gates} $modes {
@@ -420,10 +461,11 @@ proc model::parameters {logs} {
                 set c [expr {$c + [bench::value $element bank_${name}_f] - [dict get $result $name]}]
             }
             if {$switches ne ""} { set c [expr {$c + [bench::value $element testsw_${switches}_f]}] }
-            dict set result CSUM$index$suffix $c
+            dict set result CSUM$index$suffix [expr {$c + [side_mean $wiring gp$index gn$index]}]
 
             dict set result CK$index$suffix [expr {[bench::value $element segment_${segment}_k_f] +
-                [bench::value $element bank_${integrating}_f] - [dict get $result $integrating]}]
+                [bench::value $element bank_${integrating}_f] - [dict get $result $integrating] +
+                [side_mean $wiring k${index}p k${index}n]}]
         }
     }
 
@@ -433,6 +475,12 @@ proc model::parameters {logs} {
         dict set result OPAMP_${name}_10M $value
     }
     return $result
+}
+
+# mean of two nodes' wiring, zero where none was given
+proc model::side_mean {wiring first second} {
+    if {![dict exists $wiring $first]} { return 0.0 }
+    expr {([dict get $wiring $first] + [dict get $wiring $second]) / 2.0}
 }
 
 proc model::write_parameters {path parameters} {
@@ -467,7 +515,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
     # block runs
     set logs [model::block_runs $folder $header $netlist]
-    if {[catch {model::parameters $logs} parameters]} { bench::fail $parameters }
+    if {[catch {model::parameters $logs [model::wiring $netlist]} parameters]} { bench::fail $parameters }
     set blocks [dict get $logs blocks]
     set opamp_gain_db [bench::figure $blocks opamp_dc_gain_db]
     set opamp_ugf_hz [bench::figure $blocks opamp_ugf_hz]

@@ -91,3 +91,13 @@ proc spice_source::parameter_lines {source overrides} {
     lappend result {*}[dict get $source parameters]
     return $result
 }
+
+# A SPICE number with its scale suffix (1.5f, 2k, 3meg)
+proc spice_source::number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*$} $text -> value suffix]} {
+        error "spice_source: cannot read the number '$text'"
+    }
+    if {$suffix ne ""} { set value [expr {$value * [dict get $scales [string tolower $suffix]]}] }
+    expr {double($value)}
+}

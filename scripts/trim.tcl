@@ -125,8 +125,8 @@ proc trim::main {argv} {
         $count $label $trim::code_measured [trim::predict_mode $count $trim::code_measured $mode] $best $predicted [expr {100 * $error}]]
 
     # The f3dB limit is 8 % and the prediction may be 3 % off, so a part predicted
-    # further than 4.5 % from TARGET is refused rather than trimmed. The 10 MHz mode keeps
-    # the same bound until its own prediction is fitted.
+    # further than 4.5 % from TARGET is refused rather than trimmed. The 10 MHz mode holds its
+    # own fitted prediction (K10) to the same 4.5 %.
     if {abs($error) > $trim::tolerance} {
         trim::fail [format "code %d leaves the prediction %+.2f%% from TARGET, beyond %.1f%%" \
             $best [expr {100 * $error}] [expr {100 * $trim::tolerance}]]

@@ -193,11 +193,11 @@ proc block_logs {} {
     append blocks "opamp_dc_gain_db = 70\nopamp_ugf_hz = 1.4e8\nopamp_input_f = 4.8e-13\n"
     set nodes {}
     foreach {name file instance} $model::resistors { append nodes "resistor_${name}_f = 5e-15\n" }
-    foreach {name instance} $model::branches {
+    foreach {name block branch} $model::branches {
         append nodes "branch_${name}_10m_ohm = 5000\nbranch_${name}_10m_f = 1e-13\n"
         append nodes "branch_${name}_2m_ohm = 1e10\nbranch_${name}_2m_f = 3e-14\n"
     }
-    foreach {index instance} $model::segments {
+    foreach index $model::segments {
         foreach {mode ohm} {2m 20 10m 400} {
             append nodes "segment_SEG${index}_${mode}_ohm = $ohm\nsegment_SEG${index}_${mode}_f = 4e-14\n"
             append nodes "segment_SEG${index}_${mode}_k_f = 2e-14\n"
@@ -249,4 +249,19 @@ test model-3.7 {a missing or garbled block-run figure is an error} -body {
 
 foreach name [dict keys $runs] { finish $name }
 file delete -force $work
+test model-5.1 {wiring of the labelled nets is read from the extracted networks} -body {
+    set wiring [model::wiring [file join $root tests cases extracted_networks.spice]]
+    list [format %.3g [dict get $wiring gp1]] [format %.3g [dict get $wiring gn1]] \
+        [format %.3g [dict get $wiring k1p]] [format %.3g [dict get $wiring k1n]] \
+        [dict get $wiring gp2] [format %.3g [model::side_mean $wiring gp1 gn1]]
+} -result {1.25e-14 1e-14 3e-15 1e-15 0.0 1.13e-14}
+
+test model-5.2 {a netlist without one of the networks stops the bench} -body {
+    set path [file join [makeDirectory wiring] missing.spice]
+    set file [open $path w]
+    puts $file ".subckt net1 gp1 gn1 vss\n.ends"
+    close $file
+    list [catch {model::wiring $path} message] $message
+} -result {1 {the netlist holds no net2}}
+
 cleanupTests

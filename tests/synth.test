@@ -67,25 +67,40 @@ test synth-loop {the test loop runs at 1.133 f3dB, so K is 0.883} -body {
     format %.3f [expr {sqrt($L4 * ($C4 + $C5))}]
 } -result 0.883
 
-# The defaults of the ladder subcircuit must be the synthesised values
-test synth-netlist {the ladder netlist carries the synthesised values} -body {
+# The networks and banks are typed out by their generator from the synthesis, and the
+# test switches get R43 and the termination from the ladder top
+test synth-netlist {the committed networks and banks are what the generator writes} -body {
+    set folder [makeDirectory generated]
+    exec [info nameofexecutable] [file join $root circuits network_sizes.tcl] $folder
+    lmap name {network.spice capbank.spice} {
+        set file [open [file join $folder $name]]
+        set written [read $file]
+        close $file
+        set file [open [file join $root circuits $name]]
+        set committed [read $file]
+        close $file
+        expr {$written eq $committed}
+    }
+} -result {1 1}
+
+test synth-testsw {the ladder hands the synthesised R43 and R55 to the test switches} -body {
     set file [open [file join $root circuits ladder.spice]]
     set text [read $file]
     close $file
-    set header [regsub -all {\n\+} [lindex [regexp -inline {(?n)^\.subckt ladder [^\n]*(\n\+[^\n]*)*} $text] 0] " "]
+    regexp {(?n)^xtest .* r4=([0-9.]+)k rt=([0-9.]+)k} $text -> r4 rt
+    set values [synth::components $elements $scales]
+    list [near [expr {$r4 * 1e3}] [dict get $values r43] 1e-3] [near [expr {$rt * 1e3}] [dict get $values r55] 1e-3]
+} -result {1 1}
+
+test synth-sizes {the generator's rounded values stay within 1e-3 of the synthesis} -body {
+    source [file join $root circuits network_sizes.tcl]
+    set values [synth::components $elements $scales]
     set wrong {}
-    set checked 0
-    dict for {name value} [synth::components $elements $scales] {
-        if {[string match cint* $name] || [string match ca* $name]} { continue }
-        if {![regexp "\\m$name=(\[0-9.\]+)(\[kp\])" $header -> number unit]} {
-            lappend wrong $name missing
-            continue
-        }
-        set given [expr {$number * ($unit eq "k" ? 1e3 : 1e-12)}]
-        if {![near $given $value 1e-3]} { lappend wrong $name $given }
-        incr checked
+    dict for {name value} [sizes::components] {
+        set exact [dict get $values [expr {[string match r* $name] ? $name : "cnom_$name"}]]
+        if {![near $value $exact 1e-3]} { lappend wrong $name }
     }
-    list $checked $wrong
-} -result {20 {}}
+    set wrong
+} -result {}
 
 cleanupTests

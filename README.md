@@ -149,9 +149,9 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make trim COUNT=N TARGET=F` | the trim code for a count (`MODE=10m` for the code whose 10 MHz prediction lies nearest TARGET) |
 | `make synth` | the ladder synthesis and its component values |
 | `make CORNER=ss_hot` | the whole circuit at another corner |
-| `make crossings` | outside CI: each block's bench and the whole trim bench at the crossings of `benches/crossings.toml`, recorded in `doc/runs.rst` |
-| `make trim-mismatch` | outside CI: the whole circuit with three mismatch samples at each corner, recorded in `doc/runs.rst` |
-| `make records` | outside CI: the long records (`record-response`, `record-noise`, `record-thd`, `record-trim-law` and `record-offset` on the transistors, `record-trim-range` through the model), written to `doc/records` and described in `doc/runs.rst` |
+| `make crossings` | outside CI: each block's bench and the whole trim bench at the crossings of `benches/crossings.toml`, recorded in the run records |
+| `make trim-mismatch` | outside CI: the whole circuit with three mismatch samples at each corner, recorded in the run records |
+| `make records` | outside CI: the long records (`record-response`, `record-noise`, `record-thd`, `record-trim-law` and `record-offset` on the transistors, `record-trim-range` through the model), whose tables are kept in `doc/records` and described in the run records |
 | `make plots` | the datasheet's plots in `doc/plots` from `doc/records` (matplotlib in a venv of its own under `build/`) |
 | `make datasheet-table RUN="..."` | the datasheet's table of every row at every corner, from the last sign-off run |
 
