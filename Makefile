@@ -5,7 +5,6 @@ TCLSH ?= tclsh
 IVERILOG ?= iverilog
 CONFIG := signoff/ladder.toml
 CORNER ?= tt
-GDS ?= build/gds/opamp.gds
 
 .PHONY: all run build rtl gds extracted plot synth trim test unit signoff trim-mismatch crossings layout-rules plots datasheet-table clean bias-modes
 
@@ -55,11 +54,15 @@ MODE := 2m
 trim:
 	@$(TCLSH) scripts/trim.tcl "$(COUNT)" "$(TARGET)" "$(MODE)"
 
-# LU.b and wide-metal spacing measured by our own script
+# LU.b and wide-metal spacing measured by our own script, on every drawn block
+NETWORKS := net1 net2 net3 net4 net5
+LAYOUTS := build/gds/opamp.gds $(BANKS:%=build/gds/capbank_%.gds) $(NETWORKS:%=build/gds/%.gds)
 layout-rules:
 	@test -n "$(PYTHON_EXE)" || { echo "layout-rules: PYTHON_EXE is not set" >&2; exit 2; }
-	@test -f "$(GDS)" || { echo "layout-rules: $(GDS) is missing" >&2; exit 2; }
-	$(PYTHON_EXE) scripts/layout_rules.py $(GDS)
+	@for gds in $(LAYOUTS); do \
+		test -f $$gds || { echo "layout-rules: $$gds is missing" >&2; exit 2; }; \
+		echo "$$gds:"; $(PYTHON_EXE) scripts/layout_rules.py $$gds || exit 1; \
+	done
 
 unit: build
 	$(TCLSH) tests/all.tcl
@@ -71,11 +74,13 @@ signoff: build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: build
-	@set -o pipefail; mkdir -p build; \
+	@set -o pipefail; mkdir -p build; rm -f build/layout_rules.log; \
 	$(TCLSH) tests/all.tcl | tee build/unit.log; \
 	read passed failed < <(sed -n 's/^\([0-9]*\) passed, \([0-9]*\) failed$$/\1 \2/p' build/unit.log | tail -1); \
 	if [ -z "$$passed" ]; then passed=0; failed=1; fi; \
-	if [ -n "$(PYTHON_EXE)" ] && $(PYTHON_EXE) scripts/layout_rules.py $(GDS) 2>&1 | tee build/layout_rules.log; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	for gds in $(LAYOUTS); do \
+		if [ -n "$(PYTHON_EXE)" ] && $(PYTHON_EXE) scripts/layout_rules.py $$gds 2>&1 | tee -a build/layout_rules.log; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	done; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		if signoff run $$config 2>&1 | tee build/signoff-$$name.log; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \

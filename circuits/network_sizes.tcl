@@ -23,6 +23,13 @@ namespace eval sizes {
     variable carea 1.5e-15
     variable cedge 40e-18
 
+    # Drawn-bank couplings that Magic finds beside the kit's cap model, fitted on the first
+    # extraction of the nine cells: a to b along c0's edge, a to n along each unit's edge, and b to
+    # n along each switch (F/um, F per um of width, F per switch).
+    variable couple_ab 48e-18
+    variable couple_an 27e-18
+    variable couple_bn {0.11e-15 0.1e-15}
+
     # switch widths: bank 80 um per pF; branch Ron 2 % of r at ss_cold (8.6 kohm um), 1.76 kohm um at tt
     variable bank_w_per_f [expr {80e-6 / 1e-12}]
     variable branch_ron_ss 8.6e-3
@@ -96,12 +103,14 @@ proc sizes::nmos {name d g s w {ng {}}} {
 proc sizes::um {value} { format %.6gu [expr {$value * 1e6}] }
 proc sizes::pm2 {value} { format %.6gp [expr {$value * 1e12}] }
 
-# plate side in um of a square cmim, at least 1.15 um (MIM.a, MIM.f)
-proc sizes::side {c} {
+# plate side in um of a square cmim of capacitance c with a coupling of edge F/um beside it,
+# at least 1.15 um (MIM.a, MIM.f)
+proc sizes::side {c {edge 0}} {
     variable carea
     variable cedge
     variable grid
-    set s [expr {(sqrt(16 * $cedge * $cedge + 4 * $carea * $c) - 4 * $cedge) / (2 * $carea)}]
+    set e [expr {$cedge + $edge}]
+    set s [expr {(sqrt(16 * $e * $e + 4 * $carea * $c) - 4 * $e) / (2 * $carea)}]
     format %.6gu [snap [expr {max(1.15, $s)}] [expr {$grid * 1e6}]]
 }
 
@@ -109,26 +118,41 @@ proc sizes::bank {name cnom} {
     variable cfix
     variable cstep
     variable bank_w_per_f
+    variable couple_ab
+    variable couple_an
+    variable couple_bn
+
+    # An off switch leaves b coupled to its unit's plate n, which adds that coupling to the fixed
+    # part and takes it from the unit's step, so both are sized for it.
+    set switches {}
+    set fixed [expr {$cfix * $cnom}]
+    foreach bit {1 2 3 4 5} {
+        set weight [expr {1 << ($bit - 1)}]
+        set w [expr {max(0.6e-6, $bank_w_per_f * $weight * $cstep * $cnom)}]
+        set card [nmos xm$bit b d[expr {$bit - 1}] n$bit $w]
+        regexp {w=([0-9.e]+)u} $card -> drawn
+        lassign $couple_bn per_um each
+        set coupling($bit) [expr {$per_um * $drawn + $each}]
+        set fixed [expr {$fixed - $coupling($bit)}]
+        lappend switches $card
+    }
+
     set lines [list ".subckt capbank_$name a b d0 d1 d2 d3 d4 vss"]
     lappend lines "* cnom [format %.4f [expr {$cnom * 1e12}]] pF"
     lappend lines "" "* fixed part, bottom plate (Metal5) on a, which is driven, so that its substrate"
     lappend lines "* capacitance stays off the summing node"
-    set s [side [expr {$cfix * $cnom}]]
+    set s [side $fixed $couple_ab]
     lappend lines "xc0 b a cap_cmim w=$s l=$s"
     lappend lines "" "* binary units, top plate on a"
     lappend lines "* A top plate on the switch node left that node hanging on the kit's 55 mohm plate"
     lappend lines "* resistor while the switch is off, and the operating point went singular."
     foreach bit {1 2 3 4 5} {
         set weight [expr {1 << ($bit - 1)}]
-        set s [side [expr {$weight * $cstep * $cnom}]]
+        set s [side [expr {$weight * $cstep * $cnom + $coupling($bit)}] $couple_an]
         lappend lines "xc$bit a n$bit cap_cmim w=$s l=$s"
     }
     lappend lines "" "* switches, Ron C about 0.4 ns at ss_cold, drain on b"
-    foreach bit {1 2 3 4 5} {
-        set weight [expr {1 << ($bit - 1)}]
-        set w [expr {max(0.6e-6, $bank_w_per_f * $weight * $cstep * $cnom)}]
-        lappend lines [nmos xm$bit b d[expr {$bit - 1}] n$bit $w]
-    }
+    lappend lines {*}$switches
     lappend lines ".ends capbank_$name"
     join $lines \n
 }

@@ -205,7 +205,7 @@ test layout_rules-7.7 {top cell named} -body {
 proc make_rules {gds} {
     set here [pwd]
     cd $::root
-    set status [catch {exec make -s layout-rules GDS=$gds 2>/dev/null} output]
+    set status [catch {exec make -s layout-rules LAYOUTS=$gds 2>/dev/null} output]
     cd $here
     regsub {\n?child process exited abnormally$} $output {} output
     list $status [lindex [split [string trim $output] \n] end]
