@@ -22,8 +22,9 @@ build/rtl/counter.vvp: rtl/counter.sv rtl/counter_cosim.sv
 	$(IVERILOG) -g2012 -o $@ rtl/counter_cosim.sv rtl/counter.sv
 
 BANKS := c1 c2 c3 c4 c5 a13 a31 a35 a53
+NETWORKS := net1 net2 net3 net4 net5
 
-gds: build/gds/opamp.gds $(BANKS:%=build/gds/capbank_%.gds)
+gds: build/gds/opamp.gds $(BANKS:%=build/gds/capbank_%.gds) $(NETWORKS:%=build/gds/%.gds)
 
 build/gds/opamp.gds: layout/opamp.py
 	mkdir -p $(dir $@)
@@ -33,6 +34,11 @@ build/gds/opamp.gds: layout/opamp.py
 build/gds/capbank_%.gds: layout/capbank.py circuits/capbank.spice
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/capbank.py -rd name=$* -rd output=$@
+
+# one integrator network per file, sizes read from the generated netlists, banks placed from capbank.py
+build/gds/net%.gds: layout/network.py layout/capbank.py circuits/network.spice circuits/capbank.spice
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/network.py -rd cell=net$* -rd output=$@
 
 # Magic's extraction, reduced for the filter's benches
 extracted: build/extracted/opamp_reduced.spice
@@ -55,7 +61,6 @@ trim:
 	@$(TCLSH) scripts/trim.tcl "$(COUNT)" "$(TARGET)" "$(MODE)"
 
 # LU.b and wide-metal spacing measured by our own script, on every drawn block
-NETWORKS := net1 net2 net3 net4 net5
 LAYOUTS := build/gds/opamp.gds $(BANKS:%=build/gds/capbank_%.gds) $(NETWORKS:%=build/gds/%.gds)
 layout-rules:
 	@test -n "$(PYTHON_EXE)" || { echo "layout-rules: PYTHON_EXE is not set" >&2; exit 2; }
