@@ -41,16 +41,23 @@ build/gds/net%.gds: layout/network.py layout/capbank.py circuits/network.spice c
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/network.py -rd cell=net$* -rd output=$@
 
 # Magic's extraction, reduced for the filter's benches
-extracted: build/extracted/opamp_reduced.spice
+extracted: build/extracted/opamp_reduced.spice $(NETWORKS:%=build/extracted/%_reduced.spice)
 
 build/extracted/opamp_reduced.spice: build/gds/opamp.gds circuits/opamp.spice scripts/reduce_netlist.tcl
 	signoff extract signoff/opamp.toml opamp
 	$(TCLSH) scripts/reduce_netlist.tcl build/extracted/opamp.spice $@
 
-# picture for the README
-plot: build/gds/opamp.gds
-	klayout -zz -r layout/plot.py -rd source=$< -rd output=doc/opamp_layout.png \
-		-rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+build/extracted/net%_reduced.spice: build/gds/net%.gds circuits/network.spice circuits/capbank.spice scripts/reduce_netlist.tcl
+	signoff extract signoff/network.toml net$*
+	$(TCLSH) scripts/reduce_netlist.tcl build/extracted/net$*.spice $@
+
+# pictures for the README and the datasheet: the op-amp, a network and a bank
+PICTURES := opamp net5 capbank_c5
+plot: $(PICTURES:%=build/gds/%.gds)
+	for cell in $(PICTURES); do \
+		klayout -zz -r layout/plot.py -rd source=build/gds/$$cell.gds -rd output=doc/$${cell}_layout.png \
+			-rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp || exit 1; \
+	done
 
 synth:
 	$(TCLSH) scripts/synth.tcl

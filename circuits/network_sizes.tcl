@@ -114,7 +114,23 @@ proc sizes::side {c {edge 0}} {
     format %.6gu [snap [expr {max(1.15, $s)}] [expr {$grid * 1e6}]]
 }
 
-proc sizes::bank {name cnom} {
+# width of a switch of w once its fingers are on the grid, in um
+proc sizes::drawn_um {w} {
+    regexp {w=([0-9.e]+)u} [nmos x d g s $w] -> drawn
+    return $drawn
+}
+
+# coupling of an off switch's drain strips to its source strips (F)
+proc sizes::strip_coupling {w} {
+    variable couple_bn
+    lassign $couple_bn per_um each
+    expr {$per_um * [drawn_um $w] + $each}
+}
+
+# A bank whose integrator also has its own loss resistor gets its fixed part less by `less`: in
+# the 2 MHz mode the off 10 MHz branch of that resistor couples the output to the summing node
+# through its switch's strips, in parallel with the bank.
+proc sizes::bank {name cnom {less 0}} {
     variable cfix
     variable cstep
     variable bank_w_per_f
@@ -125,16 +141,13 @@ proc sizes::bank {name cnom} {
     # An off switch leaves b coupled to its unit's plate n, which adds that coupling to the fixed
     # part and takes it from the unit's step, so both are sized for it.
     set switches {}
-    set fixed [expr {$cfix * $cnom}]
+    set fixed [expr {$cfix * $cnom - $less}]
     foreach bit {1 2 3 4 5} {
         set weight [expr {1 << ($bit - 1)}]
         set w [expr {max(0.6e-6, $bank_w_per_f * $weight * $cstep * $cnom)}]
-        set card [nmos xm$bit b d[expr {$bit - 1}] n$bit $w]
-        regexp {w=([0-9.e]+)u} $card -> drawn
-        lassign $couple_bn per_um each
-        set coupling($bit) [expr {$per_um * $drawn + $each}]
+        set coupling($bit) [strip_coupling $w]
         set fixed [expr {$fixed - $coupling($bit)}]
-        lappend switches $card
+        lappend switches [nmos xm$bit b d[expr {$bit - 1}] n$bit $w]
     }
 
     set lines [list ".subckt capbank_$name a b d0 d1 d2 d3 d4 vss"]
@@ -163,15 +176,19 @@ proc sizes::resistor {lines_var name r from to} {
     lappend lines "xr$name $from $to vss rppd w=1u l=[um [rppd_length $r thin]]"
 }
 
+# branch switch width for Ron at 2 % of its branch at ss_cold
+proc sizes::branch_switch {r} {
+    variable branch_ron_ss
+    expr {$branch_ron_ss / (0.02 * $r)}
+}
+
 proc sizes::branch {lines_var name r from to} {
     variable branch_ron_ss
     variable branch_ron_tt
     upvar $lines_var lines
-    set w [expr {$branch_ron_ss / (0.02 * $r)}]
-    set card [nmos xm$name $to en10 m$name $w]
-    regexp {w=([0-9.e]+)u} $card -> drawn
-    set ron [expr {$branch_ron_tt / ($drawn * 1e-6)}]
-    lappend lines $card
+    set w [branch_switch $r]
+    set ron [expr {$branch_ron_tt / ([drawn_um $w] * 1e-6)}]
+    lappend lines [nmos xm$name $to en10 m$name $w]
     lappend lines "xr$name $from m$name vss rppd w=1u l=[um [rppd_length [expr {$r - $ron}] thin]]"
 }
 
@@ -265,9 +282,12 @@ proc sizes::write {folder} {
     set file [open [file join $folder capbank.spice] w]
     puts $file "* capbank: trim banks, C = cnom (0.725806 + code/56), one cell for each size"
     puts $file $header
+    # INT1 and INT5 have their own loss resistors R11 and R55
+    set less(c1) [strip_coupling [branch_switch [expr {[dict get $values r11] / ([dict get $m 1] - 1)}]]]
+    set less(c5) [strip_coupling [branch_switch [expr {[dict get $values r55] / ([dict get $m 5] - 1)}]]]
     foreach {name value} $banks {
         puts $file ""
-        puts $file [bank $name [dict get $values $value]]
+        puts $file [bank $name [dict get $values $value] [expr {[info exists less($name)] ? $less($name) : 0}]]
     }
     close $file
 

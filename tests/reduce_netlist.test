@@ -68,8 +68,17 @@ test merge-1.5 {the header counts what was dropped} -body {
     set file [open $output]
     gets $file line
     close $file
-    regexp {6 fingers in 4 transistors, 1 wiring capacitors under 0.1 fF dropped \(0.10 of 1.8 fF\)} $line
+    regexp {6 fingers in 4 transistors, 0 shorted dummy resistors and 1 wiring capacitors under 0.1 fF dropped \(0.10 of 1.8 fF\)} $line
 } -result 1
+
+# A resistor with both ends on one net is a row's dummy; a resistor between two nets stays.
+test merge-1.6 {shorted dummy resistors dropped} -body {
+    set file [open [file join $scratch dummies.spice] w]
+    puts $file ".subckt row a b vss\nX0 a b vss rppd l=20u w=1u b=0\nX1 vss vss vss rppd l=20u w=1u b=0\nX2 b b vss rppd l=5u w=1u b=0\nX3 a g b vss sg13_lv_nmos w=1u l=0.13u\n.ends row"
+    close $file
+    lassign [merge [file join $scratch dummies.spice]] status lines
+    list $status [expr {[card $lines X0] ne ""}] [card $lines X1] [card $lines X2]
+} -result {0 1 {} {}}
 
 test merge-2.1 {missing input fails} -body {
     lindex [merge [file join $scratch none.spice]] 0
