@@ -9,7 +9,7 @@ namespace eval sizes {
     # fitted by hand on the transistors at tt (design notes, "Phase lead" and "The 10 MHz network")
     variable rlead {1 420 2 170 3 120 4 195 5 410}
     variable lead10 {1 393 2 88 3 58 4 89 5 242}
-    variable ft10 250e6
+    variable ft10 274e6
     variable rsource 200
     variable ronlead 17.6
 

@@ -5,6 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bench_lib.tcl]
 source [file join $root scripts spice_source.tcl]
+source [file join $root scripts network_bench.tcl]
 
 namespace eval model {
     variable code 14
@@ -310,6 +311,7 @@ proc model::block_runs {folder header netlist {temperature ""}} {
     dict set logs blocks [bench::simulate $folder blocks$tag [block_deck $header $netlist $temperature]]
     dict set logs nodes [bench::simulate $folder nodes$tag [node_deck $header $netlist $temperature]]
     dict set logs opamp_10m [bench::simulate $folder opamp_10m$tag [opamp_deck $header $netlist $temperature]]
+    dict set logs networks [bench::simulate $folder networks$tag [network::deck $header $netlist $temperature]]
     return $logs
 }
 
@@ -427,8 +429,14 @@ proc model::parameters {logs {wiring {}}} {
     dict set result RNEG [expr {8 * [dict get $result RSEG]}]
     dict unset result RSEG
     dict set result RSOURCE $source
+    # Each bank as its network holds it, with the couplings that the drawn network adds, where
+    # the logs have the networks' run; the bank alone otherwise.
     foreach {name cell} $banks {
-        dict set result $name [bench::value $blocks bank_$name]
+        if {[dict exists $logs networks]} {
+            dict set result $name [bench::value [dict get $logs networks] c${cell}p]
+        } else {
+            dict set result $name [bench::value $blocks bank_$name]
+        }
     }
     dict set result OPAMP_GAIN_DB [bench::value $blocks opamp_dc_gain_db]
     dict set result OPAMP_UGF_HZ [bench::value $blocks opamp_ugf_hz]

@@ -83,7 +83,7 @@ proc network::ports {index} {
     return $ports
 }
 
-proc network::deck {header netlist} {
+proc network::deck {header netlist {temperature ""}} {
     variable inputs
     variable banks
     variable code
@@ -91,6 +91,7 @@ proc network::deck {header netlist} {
     variable step
     variable frequency
     set lines [list "* network bench: the five networks alone" ".include $header" ".include $netlist"]
+    if {$temperature ne ""} { lappend lines ".temp $temperature" }
     lappend lines ".param band10=0" "vmode en10 0 dc {vdd * band10}" "vmodeb en10b 0 dc {vdd * (1 - band10)}"
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend lines "vd$bit d$bit 0 dc [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]"

@@ -40,7 +40,7 @@ file mkdir $folder
 set corner_logs [model::block_runs $folder $header $netlist]
 set room_logs [model::block_runs $folder $header $netlist 27]
 foreach {name logs} [list corner $corner_logs room $room_logs] {
-    if {[catch {model::parameters $logs} parameters]} { bench::fail $parameters }
+    if {[catch {model::parameters $logs [model::wiring $netlist]} parameters]} { bench::fail $parameters }
     set image($name) [range::compile [file join $folder $name] \
         [expr {$name eq "corner" ? "f3db_top.sv" : "count_top.sv"}] $parameters]
 }
