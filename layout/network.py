@@ -187,6 +187,8 @@ class Network:
         mains = mains if all(name in self.devices for name in mains) else []
         branches = ["xrb%s%s" % (key, side) for side in "pn"]
         switches = ["xmb%s%s" % (key, side) for side in "pn"]
+        if not all(name in self.devices for name in branches + switches):
+            return self.main_group(mains, cursor)
 
         p = self.switch(switches[0], cursor, -1)
         centre = p["right"] + GROUP_TAP + 0.5
@@ -220,6 +222,21 @@ class Network:
         for name, x in ((branches[0], first), (branches[1], first + pitch * (len(order) + 1))):
             self.dummy(self.devices[name]["params"], x, self.top)
         return n["right"]
+
+    # A main pair whose netlist has no 10 MHz branch beside it: D Rp Rn D
+
+    def main_group(self, mains, cursor):
+        pitch = 1.0 + RESISTOR_GAP
+        first = cursor + GROUP_TAP
+        for k, name in enumerate(mains):
+            device = self.devices[name]
+            x = first + pitch * (k + 1)
+            bottom, head = self.resistor(name, device["params"], x, self.top)
+            self.drop(device["nodes"][0], x, bottom, "Metal1")
+            self.drop(device["nodes"][1], x, head, "Metal1")
+        for x in (first, first + pitch * (len(mains) + 1)):
+            self.dummy(self.devices[mains[0]]["params"], x, self.top)
+        return first + pitch * (len(mains) + 1) + GROUP_TAP
 
     # Lead parts: xt ptap D xs xl | xl xs D ptap xt
 
@@ -318,7 +335,10 @@ class Network:
 
     def draw(self):
         devices = self.devices
+        # a resistor pair by its branch, or by its main resistor where the netlist has no branch
         keys = [found.group(1) for found in (re.match(r"xrb(\w+)p$", name) for name in devices) if found]
+        keys += [found.group(1) for found in (re.match(r"xr(?!b)(\w+)p$", name) for name in devices)
+                 if found and found.group(1) not in keys]
         feedforward = [name[:-1] for name in devices if re.match(r"xa\w+p$", name)]
         switches = [name for name, device in devices.items() if device["model"] == "sg13_lv_nmos"]
         self.finger = max(microns(devices[name]["params"]["w"]) / int(devices[name]["params"]["ng"])

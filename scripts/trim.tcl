@@ -4,8 +4,9 @@
 
 namespace eval trim {
     # f3dB over the loop frequency. The prototype gives sqrt(L4 C5*) = 0.883, and the typical
-    # transistor run (count 444, 2.028 MHz measured at code 13) moves it to 0.898.
-    variable k 0.898
+    # transistor run on the drawn networks (count 444, 1.9859 MHz measured at code 14) moves it
+    # to 0.8946.
+    variable k 0.8946
     variable window 200e-6
     variable code_measured 14
     variable code_max 31
@@ -18,28 +19,31 @@ namespace eval trim {
 
     # What the op-amps and the ladder add to the bank that does not scale with the code, in the
     # bank's unit: f3dB ~ 1 / (bank(code) + bank_extra). Fitted at tt on the transistors over all
-    # 32 codes (make record-trim-law, doc/records/trim_law.csv) on the circuit with the 10 MHz
-    # branches and lead segments, where the bank law alone was -0.74 % off at code 0 and +0.51 % at
-    # code 31. It is negative: f3dB moves with the code a little more than the bank's capacitance
-    # does.
-    variable bank_extra -0.020552
+    # 32 codes (make record-trim-law, doc/records/trim_law.csv) on the drawn networks, where the
+    # bank law alone was up to 0.61 % off. It is negative: f3dB moves with the code a little more
+    # than the bank's capacitance does, because the op-amps' excess phase peaks the band edge
+    # more as C shrinks.
+    variable bank_extra -0.016551
 
     # The 2 MHz f3dB moves a little more than the count does across process and passives,
-    # f3dB ~ count^(1 + b), so the prediction carries the factor (count / count_ref)^b. count_ref
-    # is the tt count at which k was set, so tt does not move. b = 0.033 was weighed on the model over
-    # the bank and on the transistors at the sign-off corners (run records, "Trim over the bank
-    # through the model"), before the crossings were run; it holds the prediction within 1 % of the
-    # model over the bank at the four corners. The 10 MHz prediction keeps the law without it.
+    # f3dB ~ count^(1 + b), so the prediction carries the factor (count / count_ref)^b. Its cause
+    # is the op-amps' excess phase, whose share of the band edge grows with the ladder's speed
+    # 1/RC against a wt that iref, not the ladder, sets in this mode; the loop of two integrators
+    # feels less of it than the fifth-order filter. count_ref is the tt count at which k was set,
+    # so tt does not move. b = 0.033 was weighed on the model over the bank and on the transistors
+    # at the sign-off corners (run records, "Trim over the bank through the model"), before the
+    # crossings were run, and it is not refitted at tt, where the count has one value. The
+    # 10 MHz prediction keeps the law without it, since there wt follows the ladder's RC.
     variable count_ref 444
     variable count_exponent 0.033
 
     # 10 MHz f3dB over 2 MHz f3dB at the same code and count
     variable modes {2m 10m}
-    # fitted at tt: the 10 MHz f3dB measured at code 14 over the law's prediction there (the
-    # 2 MHz prediction, since the count term is 1 at tt). The
+    # fitted at tt on the drawn networks: the 10 MHz f3dB measured at code 14 (9.9317 MHz) over
+    # the law's prediction there (the 2 MHz prediction, since the count term is 1 at tt). The
     # count term above stays out of this mode: on the 10 MHz network it would have moved the
     # CI run's prediction errors at ss_cold and ff_cold from -0.83 and +1.14 % to -1.44 and +1.82 %.
-    variable k10 5.015
+    variable k10 5.001
 }
 
 proc trim::fail {message} {

@@ -43,4 +43,12 @@ test ladder-1.2 {the test switches open INT4's V3 input and INT5's termination o
     lmap port {x3p x3n s4p s4n s5p s5n x5p x5n} { dict get $switches $port }
 } -result {y3p y3n gn4 gp4 gp5 gn5 voutp voutn}
 
+# The planted faults patch files that a regenerated netlist rewrites, so each must still apply.
+test ladder-2.1 {every planted fault applies to the current sources} -body {
+    lmap patch [lsort [glob -directory [file join $root tests faults] *.patch]] {
+        set status [catch {exec patch -p1 --dry-run -s -d $root < $patch} message]
+        if {$status} { list [file tail $patch] $message } else { continue }
+    }
+} -result {}
+
 cleanupTests

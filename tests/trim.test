@@ -32,15 +32,16 @@ proc refused {args} {
 }
 
 # Hand arithmetic for the expected codes, with the bank law and its fixed term fitted at tt on the
-# transistors (make record-trim-law): c(n) = 0.725806 + n/56 - 0.020552 = 0.705254 + n/56,
-# c(14) = 0.955254, and the law f(n) = 0.898 COUNT / 200 us x c(14) / c(n). The 2 MHz prediction
+# drawn networks (make record-trim-law): c(n) = 0.725806 + n/56 - 0.016551 = 0.709255 + n/56,
+# c(14) = 0.959255, and the law f(n) = 0.8946 COUNT / 200 us x c(14) / c(n). The 2 MHz prediction
 # is the law times the count term (COUNT / 444)^0.033. The counts are those of the typical
 # transistor run (444) and the same count scaled by the plan's bcs and wcs ratios.
-#   444: term 1, f(14) = 1.99356 MHz, f(13) = 1.90436 / 0.937397 = 2.03154, so code 14
-#   549: term 1.007030, law f(26) = 2.35471 / 1.169540 = 2.01337 and f(27) = 2.35471 / 1.187397
-#        = 1.98309, so f(26) = 2.02752 (+1.38 %) and f(27) = 1.99703 (-0.15 %), code 27
-#   367: term 0.993734, law f(4) = 1.57410 / 0.776683 = 2.02669 and f(5) = 1.57410 / 0.794540
-#        = 1.98114, so f(4) = 2.01399 (+0.70 %) and f(5) = 1.96873 (-1.56 %), code 4
+#   444: term 1, f(14) = 1.90509 / 0.959255 = 1.98601 MHz, f(13) = 1.90509 / 0.941398 = 2.02368,
+#        so code 14
+#   549: term 1.007030, law f(26) = 2.35562 / 1.173541 = 2.00728 and f(27) = 2.35562 / 1.191398
+#        = 1.97719, so f(26) = 2.02139 (+1.07 %) and f(27) = 1.99109 (-0.45 %), code 27
+#   367: term 0.993734, law f(4) = 1.57470 / 0.780684 = 2.01708 and f(5) = 1.57470 / 0.798541
+#        = 1.97198, so f(4) = 2.00445 (+0.22 %) and f(5) = 1.95962 (-2.02 %), code 4
 # (Under the law alone 549 and 367 gave codes 26 and 5.)
 
 test trim-1.1 {tt count} -body { trim 444 2e6 } -result {0 14}
@@ -72,23 +73,23 @@ test trim-3.[incr number] {TARGET missing} -body { refused 453 } -result {2 {} 1
 test trim-3.[incr number] {four arguments} -body { refused 453 2e6 2m 1 } -result {2 {} 1}
 
 # Limits of +-4.5 % at the bank ends:
-#   code 31: law f = 0.898 x 0.955254 / 1.258825 x COUNT / 200 us = 0.681443 COUNT / 200 us
-#     607 gives 2.06818 MHz x 1.010373 = 2.08963 (+4.48 %), 608 gives 2.07159 x 1.010428 = 2.09319 (+4.66 %)
-#   code 0: law f = 0.898 x 0.955254 / 0.705254 x COUNT / 200 us = 1.216325 COUNT / 200 us
-#     318 gives 1.93396 MHz x 0.989046 = 1.91277 (-4.36 %), 317 gives 1.92787 x 0.988943 = 1.90656 (-4.67 %)
-test trim-4.1 {code 31, just inside} -body { trim 607 2e6 } -result {0 31}
-test trim-4.2 {code 31, just outside} -body { refused 608 2e6 } -result {2 {} 1}
+#   code 31: law f = 0.8946 x 0.959255 / 1.262826 x COUNT / 200 us = 0.679547 COUNT / 200 us
+#     608 gives 2.06582 MHz x 1.010428 = 2.08736 (+4.37 %), 609 gives 2.06922 x 1.010482 = 2.09091 (+4.55 %)
+#   code 0: law f = 0.8946 x 0.959255 / 0.709255 x COUNT / 200 us = 1.209931 COUNT / 200 us
+#     320 gives 1.93589 MHz x 0.989251 = 1.91508 (-4.25 %), 319 gives 1.92984 x 0.989148 = 1.90890 (-4.56 %)
+test trim-4.1 {code 31, just inside} -body { trim 608 2e6 } -result {0 31}
+test trim-4.2 {code 31, just outside} -body { refused 609 2e6 } -result {2 {} 1}
 test trim-4.3 {code 31, far outside} -body { refused 640 2e6 } -result {2 {} 1}
-test trim-4.4 {code 0, just inside} -body { trim 318 2e6 } -result {0 0}
-test trim-4.5 {code 0, just outside} -body { refused 317 2e6 } -result {2 {} 1}
+test trim-4.4 {code 0, just inside} -body { trim 320 2e6 } -result {0 0}
+test trim-4.5 {code 0, just outside} -body { refused 319 2e6 } -result {2 {} 1}
 test trim-4.6 {the refusal names the bound} -body {
-    refused 608 2e6
+    refused 609 2e6
     string match {*beyond 4.5%*} $::stderr_text
 } -result 1
 
 # The counter holds 1023 at most, so a larger count is no reading of it. At TARGET
-# 3.5 MHz, code 31 predicts 0.681443 x 1023 / 200 us x 1.027927 = 3.58292 MHz (+2.37 %) and
-# would take 1024 (+2.47 %) if the full scale were not checked first.
+# 3.5 MHz, code 31 predicts 0.679547 x 1023 / 200 us x 1.027927 = 3.57295 MHz (+2.08 %) and
+# would take 1024 (+2.19 %) if the full scale were not checked first.
 test trim-6.1 {full scale accepted} -body { trim 1023 3.5e6 } -result {0 31}
 test trim-6.2 {above full scale refused} -body { refused 1024 3.5e6 } -result {2 {} 1}
 test trim-6.3 {far above full scale refused} -body { refused 5000 3.5e6 } -result {2 {} 1}
@@ -97,26 +98,26 @@ test trim-6.4 {the refusal names the full scale} -body {
     string match {*above the counter's full scale of 1023*} $::stderr_text
 } -result 1
 
-# The 10 MHz mode: the code whose law f(n), without the count term, times K10 = 5.015 lies
+# The 10 MHz mode: the code whose law f(n), without the count term, times K10 = 5.001 lies
 # nearest TARGET.
-#   444: f(14) = 9.9977 MHz, f(13) = 10.1882, f(15) = 9.8142, so code 14
-#   549: f(26) = 10.0970 MHz (+0.97 %), f(27) = 9.9452 (-0.55 %), so code 27
-#   367: f(4) = 10.1639 MHz, f(5) = 9.9354, so code 5
-#   444 at 9.8 MHz: f(15) = 9.8142 MHz, f(14) = 9.9977, so code 15
+#   444: f(14) = 9.9320 MHz, f(13) = 10.1204, f(15) = 9.7505, so code 14
+#   549: f(26) = 10.0384 MHz (+0.38 %), f(27) = 9.8879 (-1.12 %), so code 26
+#   367: f(4) = 10.0874 MHz (+0.87 %), f(5) = 9.8619 (-1.38 %), so code 4
+#   444 at 9.8 MHz: f(15) = 9.7505 MHz (-0.50 %), f(14) = 9.9320 (+1.35 %), so code 15
 test trim-7.1 {10m, tt count} -body { trim 444 1e7 10m } -result {0 14}
-test trim-7.2 {10m, bcs count} -body { trim 549 1e7 10m } -result {0 27}
+test trim-7.2 {10m, bcs count} -body { trim 549 1e7 10m } -result {0 26}
 test trim-7.10 {10m, a TARGET off the fitted ratio} -body { trim 444 9.8e6 10m } -result {0 15}
-test trim-7.3 {10m, wcs count} -body { trim 367 1e7 10m } -result {0 5}
+test trim-7.3 {10m, wcs count} -body { trim 367 1e7 10m } -result {0 4}
 test trim-7.4 {10m names its mode} -body {
     trim 444 1e7 10m
     string match {*10m mode*} $::stderr_text
 } -result 1
-# the same bounds: code 31 gives 10.4403 MHz at 611 (+4.40 %) and 10.4574 at 612 (+4.57 %),
-# code 0 gives 9.5768 MHz at 314 (-4.23 %) and 9.5463 at 313 (-4.54 %)
-test trim-7.5 {10m, code 31 just inside} -body { trim 611 1e7 10m } -result {0 31}
-test trim-7.6 {10m, code 31 just outside} -body { refused 612 1e7 10m } -result {2 {} 1}
-test trim-7.7 {10m, code 0 just inside} -body { trim 314 1e7 10m } -result {0 0}
-test trim-7.8 {10m, code 0 just outside} -body { refused 313 1e7 10m } -result {2 {} 1}
+# the same bounds: code 31 gives 10.4331 MHz at 614 (+4.33 %) and 10.4501 at 615 (+4.501 %),
+# code 0 gives 9.5604 MHz at 316 (-4.40 %) and 9.5301 at 315 (-4.70 %)
+test trim-7.5 {10m, code 31 just inside} -body { trim 614 1e7 10m } -result {0 31}
+test trim-7.6 {10m, code 31 just outside} -body { refused 615 1e7 10m } -result {2 {} 1}
+test trim-7.7 {10m, code 0 just inside} -body { trim 316 1e7 10m } -result {0 0}
+test trim-7.8 {10m, code 0 just outside} -body { refused 315 1e7 10m } -result {2 {} 1}
 test trim-7.9 {10m, a 2 MHz TARGET is far outside} -body { refused 444 2e6 10m } -result {2 {} 1}
 
 # every input refused in the 2 MHz mode is refused in the 10 MHz mode
