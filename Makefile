@@ -104,7 +104,11 @@ test: build
 # Outside CI: the crossings of the specification's ranges, each block's shortest bench and the whole trim bench;
 # the stability bench runs one mode a run, so it gets both
 CROSSINGS := ff_hot_low,ss_hot_bcs,ff_wcs,ss_cold_bcs
+# The networks' resistance and bank rows hold at tt alone, so they print as missed at the
+# crossings, and make goes on past them; their ratio rows are read from the log.
 crossings: build
+	signoff sim benches/crossings_banks.toml capbank_ac --corner $(CROSSINGS)
+	-signoff sim benches/crossings_networks.toml network --corner $(CROSSINGS)
 	for bench in comparator_tran stability release testsw_loop power noise mode_ratio thd_10m mode_switch trim; do \
 		at=; if [ $$bench = stability ]; then at="--at band10=0,1"; fi; \
 		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) $$at || exit 1; \

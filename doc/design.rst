@@ -116,6 +116,108 @@ because those tiny capacitors made every whole-filter analysis several times slo
 ``build/extracted/opamp_reduced.spice``, is the op-amp that every bench of ``signoff/ladder.toml``
 simulates.
 
+The integrator networks drawn
+-----------------------------
+
+The passives that set every time constant are drawn too. The ladder top holds five op-amps, five
+networks ``net1`` to ``net5`` (``circuits/network.spice``), the test switches, the bias and the
+comparator, and the estimated wiring between them. A network holds everything that ends on one
+integrator's summing nodes or its output lead: both sides of its input resistors with their 10 MHz
+branches, its lead resistor and lead segment, its integrating bank and the feedforward banks into
+it. R43 and the termination R55 stay in the test switches, which open them in test mode, and
+their branches sit in net4 and net5. The Ca53 bank sits in net5 with its far plates on the ports
+``f5p`` and ``f5n``, since the test switches open it and tie it to vcm in test mode. The regroup
+changed no device: at tt, before any bank was resized, the trim bench counted 444 and measured
+1.9972 MHz (1.997 in the sign-off run of commit e25dd86), stability gave 67.32 and 55.62 deg
+(67.31 and 55.63), and noise 167.90 uV, all with schematic networks and the extracted op-amp.
+
+A GDS cell has one set of sizes, so each network and each of the nine banks (``capbank_c1`` to
+``c5``, ``capbank_a13``, ``a31``, ``a35`` and ``a53``) is a fixed subcircuit. ``tclsh
+circuits/network_sizes.tcl`` types both files out from the synthesis (``scripts/synth.tcl``), the
+10 MHz predistortion and the lead values, and ``tests/synth.test`` checks that the committed files
+are what it writes. Lengths and plate sides sit on a 5 nm grid and finger widths on 10 nm. Every
+resistor is one straight piece with its own pair of heads, so no segment rule is needed.
+``layout/capbank.py`` and ``layout/network.py`` read their sizes and nets from these files, which
+keeps the netlist, the layout and the derivation together, and LVS checks the last step.
+
+**Plate orientation.** A cmim's first terminal is its top plate. The fixed part c0 has its bottom
+plate (Metal5) on a, the driven side, so that the plate's capacitance to substrate (45 to 127 fF on
+the lead nodes below) stays off the summing node. The binary units keep their top plate on a,
+because a unit with its top plate on its switch node left that node hanging on the kit's 55 mOhm
+plate resistor while the switch was off, and the filter's operating point went singular (failure
+log).
+
+**Couplings of the drawn banks.** Magic finds capacitance that the kit's cap model does not hold:
+about 48 aF per um of c0's edge from a to b, 27 aF per um of each unit's edge from a to its switch
+node n, and 0.11 fF per um of switch width (plus 0.1 fF) from b to n across the switch's strips. An
+off switch leaves its b-to-n coupling in series with the unit, which adds it to the fixed part and
+takes it from the step. On the first extraction the law C(code)/C(14) was off by 0.56 % at ff_cold,
+mostly in capbank_a13, whose couplings were 2.3 % of Cnom. The generator now sizes each plate for
+these couplings, and ``signoff run signoff/capbank.toml`` finds the law within 0.30 % and C(14)
+within 0.33 % of its target at tt on the extracted cells. INT1 and INT5 carry their own loss
+resistors R11 and R55, whose off 10 MHz branch couples the output to the summing node through the
+same switch strips (11 to 12 fF, 0.5 % of the bank), so capbank_c1 and capbank_c5 have their fixed
+part smaller by that too.
+
+**Floorplan.** From the bottom a network has a Metal2 bus of its inputs, a row of vertical 1 um
+resistors, the two summing tracks on Metal2 at a 2 um pitch, the row of branch switches and lead
+shunts, the control and code bus, and the integrating bank pair with the p bank mirrored. The p and
+n halves of each resistor sit side by side between their two branches, with a dummy at each end
+(both ends on vss, so LVS and ``make extracted`` drop them). Each branch switch sits at its
+summing-node end with its drain strips on the track. The feedforward pairs are placed beside the
+resistor row, close to the summing tracks. Every port and the nets l and k of the lead and bank are
+labelled, so the flat extraction keeps their names for the model bench and for probing.
+
+=======  ==============  ==========
+network  size (um)       area (um2)
+=======  ==============  ==========
+net1     277.4 x 166.9   46,248
+net2     335.5 x 204.8   68,722
+net3     406.2 x 200.3   81,370
+net4     317.1 x 190.8   60,506
+net5     353.6 x 145.2   51,284
+=======  ==============  ==========
+
+Wiring capacitance on the labelled nets, from Magic's extraction of commit 805ade0 (fF, every
+capacitor on the net summed):
+
+=======  ====  ====  =====  =====  ====  ====
+network  gp    gn    l p    l n    k p   k n
+=======  ====  ====  =====  =====  ====  ====
+net1     84.2  84.0  61.2   61.1   46.1  46.1
+net2     44.6  46.0  101.7  101.7  73.6  73.6
+net3     91.1  90.0  126.6  126.9  91.2  91.2
+net4     44.9  47.4  94.7   94.7   67.7  67.7
+net5     51.2  53.9  62.5   62.5   47.4  47.4
+=======  ====  ====  =====  =====  ====  ====
+
+About 11 to 14 fF of each summing node is its coupling to the source strips of the branch
+switches, and 3 to 9 fF couples gp to gn. The summing tracks at a 1 um pitch first coupled gp3 to
+gn3 by 33 fF; the 2 um pitch and the feedforward pairs beside the resistor row brought it to 9 fF.
+gn sits 1.4 to 2.7 fF above gp on net2, net4 and net5, about 0.1 % of the summing node, because
+its track is the upper one.
+
+``signoff run signoff/network.toml`` judges each network alone (``scripts/network_bench.tcl``):
+every input's resistance in both modes and every bank at code 14 against the derivation at tt, and
+at the four corners p against n and, in the 10 MHz mode, main against branch. On the benches of
+the filter every network is Magic's extraction with fingers merged, shorted dummies dropped and
+wiring capacitors under 0.1 fF left out (``make extracted``).
+
+**Refit on the drawn circuit.** With all five networks extracted and before any refit the tt
+figures were 444 counts (443 on the first extraction), f3dB 1.9859 MHz at code 14 and a mode
+ratio of 5.022. The fixed term of the trim law came out -0.016551 over the 32 codes (``make
+record-trim-law``), K 0.8946 and K10 5.001, and ft10 went from 250 to 274 MHz to bring the mode
+ratio back to 5.001. The lead segments were fitted so that the 10 MHz response lies within
+0.06 dB of the 2 MHz response scaled in frequency up to f3dB; on the drawn circuit it lies within
+0.042 dB, so they stand. The count term's exponent is not refitted: at tt the count has one value.
+Its cause is the op-amps' excess phase against the ladder's speed, which grows as RC shrinks
+because iref, not the ladder, sets wt in the 2 MHz mode, and which the loop of two integrators
+feels less than the fifth-order filter. The crossings are its independent check (run records,
+"Crossings").
+
+The extraction took stability_dm_10m at ff_cold from 62.6 to 61.24 deg (``signoff sim`` at
+ff_cold on commit 5aa597a), so the summing-node capacitance was weighed there first, as planned.
+
 Bias and the 10 MHz mode's reference
 ------------------------------------
 
@@ -191,7 +293,7 @@ Miller cmim measured at the corner:
      - 65.8 / 64.7
 
 Normalised by the passives, wt spreads 0.93 to 1.06 of its tt value in the 10 MHz mode against
-0.92 to 1.57 on the 2 MHz mode's bias, and the gain-bandwidth in the band (|A| f at 10 MHz, which
+0.92 to 1.57 on the 2 MHz mode's bias, and the gain-bandwidth in the band (``|A| f`` at 10 MHz, which
 is the wt in eps) 0.95 to 1.04 against 0.95 to 1.23. The raw unity-gain frequency still spans 114
 to 199 MHz, because 1/RC itself moves from 0.82 to 1.25 of tt. What remains is the op-amp's own
 tail mirror: its tail sits 0.14 V (ss_cold) to 0.53 V (ff_cold) below vdd, so the pair gets 4.0 to

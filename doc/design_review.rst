@@ -252,3 +252,74 @@ simulated.
      - serious
      - The model takes the op-amp into each mode's load, and the summing nodes with the branches on.
      - Row ``model_10m`` at the four corners.
+
+Review of the drawing plan
+--------------------------
+
+The plan for drawing the core was read against the circuits, the sign-off configurations, the
+layout script, the netlist reduction and the model bench before any of it was drawn, and the cases
+below changed it. The repairs of the same work come after them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CI had 2 to 3 minutes to spare, the configurations run one after another, and the networks'
+       segments and dummies would enter the trim bench unmerged.
+     - serious
+     - The trim bench was timed at tt with net5 alone extracted, before the other four went into the
+       filter (9.9 minutes against 9.5 with schematic networks, single runs beside other work). ``make extracted`` merges fingers, drops
+       shorted dummy resistors and wiring capacitors under 0.1 fF, and every resistor is one piece.
+       The bank and network configurations run short rows on their blocks alone.
+     - The CPU table in the run records; CI's time on a clean clone.
+   * - A net5 with only summing-node ports would wire the Ca53 bank to the summing node and leave V3
+       feeding INT5 in test mode.
+     - serious
+     - f5p and f5n are ports of net5 and reach the test switches.
+     - ``tests/ladder_netlist.test`` (ladder-1.1); the trim bench's prediction and start-up rows and
+       ``testsw_loop`` at the four corners.
+   * - Cutting a resistor into 20 um units adds a pair of heads each, 1.05 to 1.29 % high against a
+       0.5 % row, and a branch is too short to share a unit with its main resistor.
+     - serious
+     - Every resistor is one straight piece with its own heads, and each branch is drawn beside its
+       main resistor; the lengths come from the generator with the heads of that piece.
+     - Row ``network_resistance`` at tt (0.11 % worst); ``network_branch_ratio`` at the four corners.
+   * - The 10 MHz faults patch ladder lines that move into the networks, and a schematic-only patch
+       no longer reaches a bench that simulates the extraction.
+     - serious
+     - Each patches ``circuits/network.spice``, from which the layout script draws, and builds
+       with ``make gds extracted``.
+     - Both ``[[fault]]`` entries; ``tests/ladder_netlist.test`` (ladder-2.1, every patch applies).
+   * - The model bench read the ladder's instances, which the regroup removes, and a flat
+       extraction keeps only labelled names.
+     - serious
+     - The model bench reads the networks' fixed sizes, takes each bank from a run of the networks in
+       the netlist that signoff hands it and the labelled nets' wiring from that netlist; the
+       summing, lead and bank nodes are labelled.
+     - Rows ``model``, ``model_10m``, ``model_opamp_ugf`` and ``model_opamp_gain`` at the four
+       corners; ``tests/model.test`` (model-5.1, 5.2).
+   * - The constant-gm devices cannot share a well, since xmr1's body is vdd and xmr2's is its source.
+     - minor
+     - Side by side in wells of their own, when the bias is drawn.
+     - The bias's LVS, when it is drawn.
+   * - The MIM orientation is no layout-only choice, since LVS takes the top plate first.
+     - minor
+     - The generator writes the orientation and the layout script reads it: c0's bottom plate on a,
+       the units' top plates on a.
+     - The banks' and networks' LVS (``signoff/capbank.toml``, ``signoff/network.toml``).
+   * - opamp_ol10 and bias_modes stood in the filter's configuration with no row, so the 10 MHz
+       bias's tracking was shown only by hand.
+     - minor
+     - Row ``tracking_10m`` in the op-amp's configuration (wt R C within 10 % of its tt value of
+       21.83); bias_modes went to ``make bias-modes`` until the bias is drawn.
+     - Row ``tracking_10m`` at the four corners.
+   * - The count term of the trim law was an exponent weighed on corner runs with no cause named.
+     - minor
+     - Its cause is named (the op-amps' excess phase against the ladder's speed while iref sets wt),
+       K, the fixed term and K10 are refitted at tt on the drawn circuit, and the exponent, which
+       tt cannot fit, is checked at the crossings.
+     - Rows ``prediction`` and ``prediction_10m``; the trim bench at the crossings.

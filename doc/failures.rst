@@ -400,3 +400,58 @@ CI 15 seconds over its 30 minutes after the CPU work
    configuration, so its four runs of 4.5 to 6.4 minutes started at 16 minutes, after most of the
    trim bench, and the rows took 20.6 minutes. The project's rows of the longest benches now stand
    first; the run of commit e25dd86 took 28 min 2 s with every figure the same.
+
+The drawn networks and banks
+----------------------------
+
+Operating point singular with a unit's top plate on its switch node
+   The first fixed banks put every cmim's top plate (the kit's first terminal, behind its 55 mOhm
+   plate resistor) on the summing side. A unit's switch node n then hung on that resistor alone
+   while its switch was off, and the filter's operating point at tt went singular, failed gmin and
+   source stepping, and fell back to a transient one with the supply at zero (``mode_ratio`` gave a
+   gain of -18.6 dB). The units' top plates went back on a; c0, which sits on b and never floats,
+   kept its bottom plate on a.
+
+Bank law 0.56 % off on the first extracted banks
+   Magic finds couplings beside the kit's cap model: a to b along c0's edge, a to n along each
+   unit's, and b to n along each switch's strips, which an off switch adds to the fixed part. In
+   ``signoff run signoff/capbank.toml`` the law missed 0.5 % at tt (0.53 %) and ff_cold (0.56 %),
+   worst in capbank_a13, where the couplings are 2.3 % of Cnom. The generator now sizes every
+   plate for them (48 aF/um, 27 aF/um, 0.11 fF/um of switch plus 0.1 fF), and the law holds within
+   0.30 %.
+
+Integrating banks of INT1 and INT5 0.55 % high in their networks
+   The network bench found capbank_c1 and capbank_c5 0.55 % and 0.49 % above the derivation at tt,
+   although the cells alone were within 0.01 %. The off 10 MHz branch of each integrator's own loss
+   resistor (R11, R55) couples its output to the summing node through the switch's strips, 11 to
+   12 fF in parallel with the bank. Their fixed parts are now smaller by that coupling, and every
+   bank lies within 0.34 % of the derivation.
+
+Model 1.23 % off after the networks were drawn
+   The model bench took its banks from the bank cells alone, which the coupling fix above had made
+   smaller than the banks that the networks hold, and the model ran 1.2 % fast at tt. It now takes
+   each bank from a run of the networks in the netlist that signoff hands it, which brought the
+   error to 0.73 % (``signoff sim signoff/ladder.toml model --corner tt`` on commit 58de2ad). The
+   rest is not traced; the l-node capacitance and the off branches' couplings from other outputs
+   into each summing node are not in the model.
+
+Network layout: lead nodes shorted to en10, a stale bank in net5
+   In the first drawing of net1 the via stack on the 5.935 um lead resistor's head overlapped the
+   en10 track, and LVS found l1p and l1n on en10; en10 now runs above the tallest lead part. net5's
+   extraction once failed on its cmim areas because ``circuits/capbank.spice`` had been regenerated
+   after the GDS was built; the network GDS rule now depends on the bank netlist.
+
+A planted branch fault stopped applying, then failed LVS
+   Refitting ft10 rewrote the branch lengths in ``circuits/network.spice``, and both 10 MHz fault
+   patches no longer applied; ``tests/ladder_netlist.test`` now checks that every patch applies.
+   With the R34 branches left out, the layout script also dropped the R34 pair, since it grouped a
+   main pair by its branch, and the extraction no longer matched the netlist. A main pair with no
+   branch is now drawn on its own, and the fault's layout passes DRC and LVS.
+
+Branch-to-main ratio 2.62 % at the ss_cold_bcs crossing
+   The branch switches were sized for 2 % Ron at ss_cold, where the resistors are high. With slow
+   cold transistors and low bcs resistors Ron is a larger share, and the network bench's
+   ``network_branch_ratio`` gave 2.62 % against 2 % at ss_cold_bcs (``make crossings`` on commit
+   805ade0); at the four sign-off corners it stays within 1.85 %. Wider switches would add their
+   capacitance to the summing nodes, where stability_dm_10m has 1.24 deg to spare at ff_cold, so
+   the case is listed in the run records and on the pending list and not mended.

@@ -185,6 +185,43 @@ The crossings' first run, before the 10 MHz mode (2 MHz mode only), met every ro
 1.971 to 2.030 MHz and a prediction error of 1.15 % at ss_cold_bcs, with a trim bench of 15
 minutes a crossing and block benches of 9 minutes in all.
 
+The networks drawn, runs at tt
+------------------------------
+
+Every run below is ``signoff sim signoff/ladder.toml BENCH --corner tt`` with the extracted
+op-amp, on one core each, beside other work.
+
+**The regroup.** On commit 89a98fd, with the five networks as schematics and the banks at their
+first fixed sizes, the trim bench counted 444, trimmed to code 14 and measured f3dB 1.9972 MHz,
+48.56 dB of attenuation and a prediction error of 0.18 %; stability gave 67.32 and 55.62 deg
+(2 MHz mode), 65.85 and 58.57 deg (10 MHz mode), noise 167.90 and 230.18 uV, mode_ratio 5.0048 and
+the model 0.10 %. The sign-off run of commit e25dd86 had 444, 1.997 MHz, 48.57 dB, 67.31, 55.63 and
+167.9 uV at tt: the regroup moved no figure by more than the sizes' rounding to the grid.
+
+**Cost.** With net5 alone drawn and extracted (commit 4d544ec) the trim bench at tt took 9.9
+minutes, against 9.5 minutes with schematic networks (commit 89a98fd), both beside other runs.
+
+**Before the refit.** With all five networks extracted (commit 5aa597a; its first extraction,
+before INT1's and INT5's banks were resized, gave 443 counts) the trim bench counted 444 at tt, and
+at code 14 f3dB was 1.9859 MHz and 9.9748 MHz in the 10 MHz mode, a mode ratio of 5.022. The
+prediction error was 0.10 % on the first extraction. Stability at tt and ff_cold gave a worst
+differential margin of 61.24 deg (ff_cold, 10 MHz mode; 62.6 in the run of commit e25dd86) and a
+worst common-mode margin of 54.18 deg (ff_cold, 2 MHz mode). Noise at 85 C was 167.49 and
+229.57 uV. The model was 1.23 % off at tt until it took its banks from the networks (0.73 %).
+
+**Refit.** ft10 at 260 MHz gave a mode ratio of 5.0128 and at 274 MHz 5.0009 (commit 58de2ad). On
+that circuit the trim bench at tt counted 444 and measured 1.9859 MHz and 9.9317 MHz at code 14
+(10.1 minutes), which set K = 0.8946 and K10 = 5.001, and ``make record-trim-law`` set the fixed
+term (above, "Trim law on the transistors"). The 10 MHz response at tt lies within 0.042 dB of the
+2 MHz response scaled in frequency up to f3dB (0.74 dB up to 1.5 f3dB), inside the 0.06 dB to
+which the lead segments were fitted, so they were kept.
+
+**The networks alone.** ``signoff run signoff/network.toml`` on commit 5aa597a took 34 s:
+resistances within 0.11 % and banks within 0.34 % of the derivation at tt, p against n within
+0.015 % and main against branch within 1.85 % at the four corners. ``signoff run
+signoff/capbank.toml`` took 6 s: range at least 27.51 %, largest step 1.92 %, the law within
+0.30 %.
+
 CPU table
 ---------
 
@@ -914,6 +951,13 @@ and +0.51 % at code 31, the old X -0.10 % at code 0, and the new X within 0.01 %
 (``trim_law.csv`` now holds this run). The trim script takes the new X. It moves no code that the
 CI run's corners chose (counts 444, 367 and 547 still give 14, 5 and 26), and moves the limits of
 ``tests/trim.test`` at code 31 from 612/613 to 613/614.
+
+With the five networks drawn and extracted (commit 58de2ad, ft10 of 274 MHz) the fit was made a
+third time (``make record-trim-law``, 3.5 minutes on one core beside other work). It gives
+X = -0.016551: the bank law alone is up to 0.61 % off and the fitted law within 0.04 % at every
+code (``trim_law.csv`` now holds this run). The trim script takes it, with K = 0.8946 and
+K10 = 5.001 from the trim bench at tt on the same circuit, and the limits of ``tests/trim.test``
+move to 608/609 at code 31 and 320/319 at code 0 (614/615 and 316/315 in the 10 MHz mode).
 
 Trim over the bank through the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -54,7 +54,7 @@ proc records::minutes {folder} {
 proc records::open_csv {output name target} {
     file mkdir $output
     set file [open [file join $output $name] w]
-    puts $file "# make $target, written by scripts/records.tcl from signoff's run folders (extracted op-amp)"
+    puts $file "# make $target, written by scripts/records.tcl from signoff's run folders (extracted op-amp and networks)"
     return $file
 }
 

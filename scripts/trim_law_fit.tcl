@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # The trim law's fixed term, fitted on the transistors: the filter's -3 dB frequency at every code
-# (AC, extracted op-amp), and the term X of f3dB ~ 1 / (C(code) + X) that fits it best.
+# (AC, extracted op-amp and networks), and the term X of f3dB ~ 1 / (C(code) + X) that fits it best.
 #   as a command bench (make record-trim-law):  tclsh scripts/trim_law_fit.tcl
 #   to write the record from a run:               tclsh scripts/trim_law_fit.tcl table RUN OUTPUT
 
@@ -80,7 +80,7 @@ proc law::table {run output} {
         exit 1
     }
     set file [open $output w]
-    puts $file "# the trim law's fixed term fitted at tt on the transistors (extracted op-amp), written by scripts/trim_law_fit.tcl (make record-trim-law)"
+    puts $file "# the trim law's fixed term fitted at tt on the transistors (extracted op-amp and networks), written by scripts/trim_law_fit.tcl (make record-trim-law)"
     puts $file $text
     close $file
 }

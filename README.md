@@ -1,6 +1,6 @@
 # celadon-ladder
 
-celadon-ladder is an anti-alias low-pass filter IP in IHP SG13G2 that sits ahead of the ADC on the serial analog pixel output of an image sensor. It is a fifth-order inverse Chebyshev filter with its -3 dB point at 2 MHz and at least 40 dB of rejection from 4 MHz up. The filter is a fully differential active-RC leapfrog simulation of a doubly terminated LC ladder, built from five two-stage Miller op-amps, rppd resistors and cmim capacitors on a 1.08 to 1.32 V supply. The op-amp is drawn, and the filter is signed off with its extracted layout in all five integrators.
+celadon-ladder is an anti-alias low-pass filter IP in IHP SG13G2 that sits ahead of the ADC on the serial analog pixel output of an image sensor. It is a fifth-order inverse Chebyshev filter with its -3 dB point at 2 MHz and at least 40 dB of rejection from 4 MHz up. The filter is a fully differential active-RC leapfrog simulation of a doubly terminated LC ladder, built from five two-stage Miller op-amps, rppd resistors and cmim capacitors on a 1.08 to 1.32 V supply. The op-amp, the five integrator networks and their nine trim bank cells are drawn, and the filter is signed off with all of them extracted; the bias, test switches and comparator are still schematics.
 
 A static pin, bw10, switches the filter to a 10 MHz passband (40 dB from 20 MHz): a switched branch beside every ladder resistor divides it by about five, the capacitors and trim banks stay as they are, and the op-amps then run from a constant-gm reference so that their speed follows the ladder's RC. One trim code serves both modes.
 
@@ -141,15 +141,16 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | command | what it does |
 |---|---|
 | `make` | builds the counter and the op-amp's layout and extraction, and runs the whole circuit at the typical corner, printing its figures |
-| `make test` | the project's own tests, `make layout-rules`, then `signoff run` on every configuration in `signoff/` (the filter and the drawn op-amp), then the pending list; ends with `N passed, N failed` |
-| `make gds` | the op-amp's layout, `build/gds/opamp.gds` |
-| `make extracted` | Magic's extraction of the op-amp through `signoff extract`, with each transistor's fingers merged and wiring capacitors under 0.1 fF left out (0.5 % of its wiring capacitance), which the filter's benches simulate |
-| `make layout-rules` | LU.b and the wide-metal spacing rules measured on the op-amp's GDS by `scripts/layout_rules.py` |
-| `make plot` | the layout picture in `doc/opamp_layout.png` |
+| `make test` | the project's own tests, the layout rules on every drawn block, then `signoff run` on every configuration in `signoff/` (the filter, the op-amp, the trim banks and the networks), then the pending list; ends with `N passed, N failed` |
+| `make gds` | the layouts of the op-amp, the nine trim banks and the five networks in `build/gds/` |
+| `make extracted` | Magic's extraction of the op-amp and the five networks through `signoff extract`, with each transistor's fingers merged, shorted dummy resistors dropped and wiring capacitors under 0.1 fF left out (under 0.6 % of the wiring capacitance), which the filter's benches simulate |
+| `make layout-rules` | LU.b and the wide-metal spacing rules measured on every drawn block's GDS by `scripts/layout_rules.py` |
+| `make plot` | the layout pictures of the op-amp, net5 and capbank_c5 in `doc/` |
 | `make trim COUNT=N TARGET=F` | the trim code for a count (`MODE=10m` for the code whose 10 MHz prediction lies nearest TARGET) |
-| `make synth` | the ladder synthesis and its component values |
+| `make synth` | the ladder synthesis and its component values (`tclsh circuits/network_sizes.tcl` types the networks and banks out from them) |
 | `make CORNER=ss_hot` | the whole circuit at another corner |
-| `make crossings` | outside CI: each block's bench and the whole trim bench at the crossings of `benches/crossings.toml`, recorded in the run records |
+| `make crossings` | outside CI: each block's bench and the whole trim bench at the crossings of `benches/crossing_corners.toml`, recorded in the run records |
+| `make bias-modes` | outside CI: the bias block in both modes at the four corners (`benches/bias_modes.sp`), until the bias is drawn and has rows of its own |
 | `make trim-mismatch` | outside CI: the whole circuit with three mismatch samples at each corner, recorded in the run records |
 | `make records` | outside CI: the long records (`record-response`, `record-noise`, `record-thd`, `record-trim-law` and `record-offset` on the transistors, `record-trim-range` through the model), whose tables are kept in `doc/records` and described in the run records |
 | `make plots` | the datasheet's plots in `doc/plots` from `doc/records` (matplotlib in a venv of its own under `build/`) |
@@ -161,13 +162,13 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`. The who
 
 | folder | contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit per block (op-amp, bias, trim bank, test switches, comparator, 10 MHz branch, lead segment), and the ladder top |
-| `layout/` | the op-amp's layout script and its picture script |
+| `circuits/` | one SPICE subcircuit per block (op-amp, bias, test switches, comparator), the five integrator networks and nine trim banks with their generator `network_sizes.tcl`, and the ladder top |
+| `layout/` | the layout scripts of the op-amp, the trim banks and the networks, and the picture script |
 | `rtl/` | the counter and its d_cosim wrapper |
 | `model/` | the real-number model of the filter, its -3 dB meter, and the counter's testbench and reset test |
 | `flow/` | the counter's configuration, SDC and report hook for the stock OpenROAD flow |
 | `benches/` | ngspice benches, the shared bench frame and the crossing corners |
-| `scripts/` | the synthesis, the trim script, the command benches (trim, model, counter, counter flow, records), the extraction reduction, the layout rule script and the datasheet's table and plots |
-| `signoff/` | the sign-off configurations of the filter and the op-amp, the locked limits and the pending list |
+| `scripts/` | the synthesis, the trim script, the command benches (trim, model, network, counter, counter flow, records), the extraction reduction, the layout rule script and the datasheet's table and plots |
+| `signoff/` | the sign-off configurations of the filter, the op-amp, the trim banks and the networks, the locked limits and the pending list |
 | `tests/` | the project's own tests, their cases and the planted faults |
 | `doc/` | the [datasheet](doc/datasheet.md), design notes, the design review, run records and their tables (`doc/records`), plots and the failure log |
