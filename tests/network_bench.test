@@ -33,18 +33,27 @@ proc log_with {{name ""} {scale 1.0}} {
 
 proc rounded {figures} { lmap {name value} $figures { format %.3f $value } }
 
+# branch ratio error when the 2 MHz value of input NAME is scaled and its 10 MHz value is not
+proc ratio_error {name scale} {
+    set main [dict get $::targets r${name}_2m]
+    set branch [dict get $::targets branch_$name]
+    set both [expr {$main * $branch / ($main + $branch)}]
+    set seen [expr {1.0 / (1.0 / $both - 1.0 / ($main * $scale))}]
+    format %.3f [expr {abs($main * $scale / $seen / ($main / $branch) - 1) * 100}]
+}
+
 test network-1.1 {the derivation itself gives zero on every figure} -body {
     rounded [network::figures [log_with] $targets]
 } -result {0.000 0.000 0.000 0.000}
 
 test network-1.2 {one main resistor 1 % high counts against the derivation, its other side and its branch ratio} -body {
     rounded [network::figures [log_with r23n_2m 1.01] $targets]
-} -result {1.000 0.000 0.995 1.235}
+} -result [list 1.000 0.000 0.995 [ratio_error 23 1.01]]
 
 test network-1.3 {the worst side is taken whichever side is off} -body {
     list [rounded [network::figures [log_with r54p_2m 0.98] $targets]] \
         [rounded [network::figures [log_with r54n_2m 0.98] $targets]]
-} -result {{2.000 0.000 2.020 2.412} {2.000 0.000 2.020 2.412}}
+} -result [list [list 2.000 0.000 2.020 [ratio_error 54 0.98]] [list 2.000 0.000 2.020 [ratio_error 54 0.98]]]
 
 test network-1.4 {a bank at twice its value is caught} -body {
     rounded [network::figures [log_with ca53p 2.0] $targets]
@@ -61,9 +70,11 @@ test network-1.5 {a branch 10 % high moves the branch ratio, not only the resist
 } -result 9.09
 
 test network-1.6 {the 10 MHz input with no main resistor here is its branch alone} -body {
-    list [format %.1f [dict get $targets r43_10m]] [dict exists $targets r43_2m] \
-        [expr {abs([dict get $targets r1in_10m] + $sizes::rsource - [dict get $targets r1in_2m] / 6.24246) < 1}]
-} -result {4167.8 0 1}
+    set m [sizes::multipliers [sizes::components]]
+    list [expr {abs([dict get $targets r43_10m] - 18010 / ([dict get $m 4] - 1)) < 0.01}] \
+        [dict exists $targets r43_2m] \
+        [expr {abs([dict get $targets r1in_10m] + $sizes::rsource - 19710 / [dict get $m 1]) < 0.01}]
+} -result {1 0 1}
 
 test network-2.1 {a missing or garbled figure stops the bench} -body {
     set missing [string map {"cc3n = " "cc3x = "} [log_with]]
