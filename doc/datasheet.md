@@ -412,6 +412,24 @@ The routed counter has 156 cells with 26 flops (a single run of `signoff sim sig
 
 ## Layout
 
+The op-amp, the five integrator networks and the nine trim bank cells are drawn with the kit's PCells by short scripts in `layout/` (no router), and every bench of the filter simulates their extractions. The bias, the test switches and the comparator are schematics, and the wiring between the blocks is estimated (50 fF on each output, 20 fF on each summing node) until the top is drawn.
+
 ![op-amp layout](opamp_layout.png)
 
-The op-amp is drawn by `layout/opamp.py` with the kit's PCells (29,208 um2, 141 fingers with dummies) and placed five times. Its own sign-off (`signoff/opamp.toml`, same run) has zero DRC errors, an LVS match, and on Magic's extraction a DC gain of 67.4 to 74.2 dB and a unity-gain frequency of 110.4 to 201.0 MHz into the INT5 load. Our own script measures a worst N+ distance to a substrate tie of 7.1 um (LU.b) and no wide-metal spacing violation.
+The op-amp is drawn by `layout/opamp.py` (29,208 um2, 141 fingers with dummies) and placed five times. Its own sign-off (`signoff/opamp.toml`, the sign-off run named under Performance) has zero DRC errors, an LVS match, and its open-loop rows on Magic's extraction.
+
+![network layout](net5_layout.png)
+
+Each network (`layout/network.py`, INT5's above) holds one integrator's input resistors with their 10 MHz branches, its lead resistor and segment, its integrating bank pair and the feedforward banks into it. The p and n halves of each resistor sit side by side between their branches, with a dummy at each end, and each branch switch sits at its summing-node end.
+
+![bank layout](capbank_c5_layout.png)
+
+Each bank cell (`layout/capbank.py`, capbank_c5 above) holds its fixed cmim and five binary units, each unit above its switch, with the code lines and vss as a bus along the bottom edge. The fixed part's bottom plate lies on the driven side a, so its substrate capacitance stays off the summing node.
+
+| block | cells | area (um2) | own configuration |
+|---|---|---|---|
+| op-amp | 1, placed 5 times | 29,208 | `signoff/opamp.toml` |
+| networks | net1 to net5 | 46,248 to 81,370 each, 308,130 in all | `signoff/network.toml` |
+| trim banks | 9, placed inside the networks | 1,003 to 15,620 each | `signoff/capbank.toml` |
+
+Each configuration judges the kit's DRC (zero errors), LVS against the netlist and rows on the block alone, and `make layout-rules` measures LU.b and the wide-metal spacing on every GDS with our own script. The sizes of the networks and banks come from one generator (`circuits/network_sizes.tcl`), which types the netlists out from the synthesis, and the layout scripts read them from those netlists.
