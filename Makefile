@@ -13,7 +13,7 @@ all: run
 run: build
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
-build: rtl extracted
+build: rtl gds extracted
 
 rtl: build/rtl/counter.vvp
 
