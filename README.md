@@ -140,7 +140,7 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim,
 
 | command | what it does |
 |---|---|
-| `make` | builds the counter and the op-amp's layout and extraction, and runs the whole circuit at the typical corner, printing its figures |
+| `make` | builds the counter and every drawn block's layout and extraction, and runs the whole circuit at the typical corner, printing its figures |
 | `make test` | the project's own tests, the layout rules on every drawn block, then `signoff run` on every configuration in `signoff/` (the filter, the op-amp, the trim banks and the networks), then the pending list; ends with `N passed, N failed` |
 | `make gds` | the layouts of the op-amp, the nine trim banks and the five networks in `build/gds/` |
 | `make extracted` | Magic's extraction of the op-amp and the five networks through `signoff extract`, with each transistor's fingers merged, shorted dummy resistors dropped and wiring capacitors under 0.1 fF left out (under 0.6 % of the wiring capacitance), which the filter's benches simulate |
