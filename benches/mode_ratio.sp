@@ -11,7 +11,9 @@
 .include ../circuits/comparator.spice
 .param vdd=1.2 code=14 ttest=1 vkick=0 ripple=0 tramp=1u tone=0
 .include ip_frame.spice
-.options method=gear reltol=1e-4
+* 1 TOhm from every node to ground, as in the trim bench's filter deck: with the drawn networks
+* the 10 MHz operating point at the ss_cold_bcs crossing failed gmin and source stepping without it.
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(voutp) v(voutn)
 
 .control

@@ -88,7 +88,9 @@ bron4 ron4 0 v = (v(xron.m4p) - v(ref)) / i(vmx3)
 bront ront 0 v = (v(xron.m5p) - v(ref)) / i(vmx5)
 bronf ronf 0 v = (v(f5m) - v(ref)) / i(vmf5)
 
-.options method=gear reltol=1e-4
+* A larger pivot threshold: with the drawn networks the loop's matrix at ff with wcs passives left
+* the default threshold reordering at every step, and the deck ran past 30 minutes.
+.options method=gear reltol=1e-4 pivrel=0.1
 .save v(x5p) v(x5n) v(vcm) v(diff) v(small) v(ron4) v(ront) v(ronf)
 
 .control

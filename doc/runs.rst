@@ -109,6 +109,90 @@ again since).
 Crossings
 ---------
 
+With the five networks and nine banks drawn and extracted, ``make crossings`` was run again on
+commit 805ade0 (the trim law refitted, every block bench and the trim bench in both modes). The
+four corners are those of ``benches/crossing_corners.toml``: ff at 1.08 V and 85 C with typical
+passives (ff_hot_low), ss at 1.08 V and 85 C with bcs passives (ss_hot_bcs), ff at 1.32 V and
+27 C with wcs passives (ff_wcs), and ss at 1.08 V and -40 C with bcs passives (ss_cold_bcs). The
+figures are the extracted op-amp and networks with the other blocks as schematics. Two benches
+did not finish as first run, and were mended and rerun at all four crossings:
+
+- ``testsw_loop`` at ff_wcs passed 30 minutes and was stopped by signoff. Its operating point had
+  needed source stepping, and every transient step cost twelve times the tt run's (92 s for the
+  first microsecond against 7.8 s), since the default pivot threshold left the matrix reordered at
+  every step. With ``pivrel=0.1`` the first microsecond took 8.6 s, and the four sign-off corners
+  give the same figures as before it (``signoff sim signoff/ladder.toml testsw_loop``, 7 to 9
+  minutes a corner on eight busy cores).
+- ``mode_ratio`` at ss_cold_bcs gave 0.19: its 10 MHz operating point failed gmin and source
+  stepping and fell back to a transient one. The deck now sets ``rshunt = 1e12`` as the trim
+  bench's filter deck does, and gave 5.020 there; at the sign-off corners it gave 4.960 to 5.001.
+
+The network bench's resistance and bank rows hold at tt alone (the passives' corners scale every
+part together), so only its ratio rows count at the crossings. ``network_branch_ratio`` missed at
+ss_cold_bcs, 2.62 % against 2 %, because slow cold switches meet low bcs resistors; it stands on
+the pending list (failure log). Every other row of every bench was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Worst figure over the four crossings
+     - Where
+   * - ``trim``, 2 MHz mode
+     - f3dB 1.963 to 2.017 MHz, prediction error 1.19 %, attenuation 48.41 dB, THD -90.2 dB,
+       passband gain -0.164 dB, start-up 1 us (counts 444, 545, 368 and 545, codes 14, 26, 4, 26)
+     - f3dB low, prediction and gain at ff_hot_low, f3dB high at ss_cold_bcs, attenuation and
+       THD at ss_hot_bcs
+   * - ``trim``, 10 MHz mode with the same code
+     - f3dB 9.924 to 10.176 MHz, prediction error 2.07 %, attenuation 42.49 dB, passband gain
+       -0.257 dB
+     - f3dB high and prediction at ss_hot_bcs, attenuation at ss_cold_bcs, gain at ff_hot_low
+   * - ``stability``, 2 MHz mode
+     - worst of five integrators 61.92 deg differential, 45.96 deg common-mode
+     - ss_hot_bcs, ff_hot_low
+   * - ``stability``, 10 MHz mode
+     - worst of five integrators 62.27 deg differential, 47.31 deg common-mode
+     - ss_cold_bcs, ff_hot_low
+   * - ``release``, both modes
+     - every case recovered, with the reference's start-up in the 10 MHz mode
+     - all four
+   * - ``comparator_tran``
+     - shorter output phase at least 175.0 ns, no extra edges, parked high
+     - ff_wcs
+   * - ``testsw_loop`` (with ``pivrel=0.1``)
+     - switch Ron 0.102 % of its resistor, pull -0.084 %, start-up 5 us, amplitude 0.206 V per side
+     - Ron, pull and amplitude at ss_cold_bcs, start-up at ff_hot_low
+   * - ``capbank_ac`` (nine extracted banks)
+     - range 27.52 %, largest step 1.92 %, law within 0.30 %
+     - ss_cold_bcs, ss_hot_bcs
+   * - ``network`` (ratio rows)
+     - p against n 0.015 %, main against branch 2.62 % (missed, against 2 %)
+     - ss_cold_bcs
+   * - ``power``, ``power_10m``
+     - 7.935 mW and 8.81 mW (the limits of 8 and 12 mW are set at tt only)
+     - ff_wcs; ss_hot_bcs
+   * - ``noise``, ``noise_10m``
+     - 166.2 uV and 274.2 uV rms at 85 C (limits of 200 and 400 uV at tt)
+     - ss_hot_bcs
+   * - ``mode_ratio`` (with ``rshunt``)
+     - 4.952 to 5.178
+     - high at ss_hot_bcs
+   * - ``thd_10m``
+     - -67.6 dB at 2.5 MHz, 0.6 Vpp, code 14
+     - ss_hot_bcs
+   * - ``mode_switch``
+     - every output within 4.7e-5 mV of its new steady value from 5 us after bw10 rises or falls
+     - all four
+
+That first ``make crossings`` stopped after the network bench, whose tt-only rows made signoff exit
+non-zero (the target now goes on past it), and the remaining benches ran as the same loop by
+hand. The run took about 50 minutes in all with the bench that timed out; the trim bench took 9 to
+12 minutes a crossing side by side on four cores.
+
+Earlier crossings, op-amp drawn and the other blocks schematics
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+
 The crossings were run once outside CI by ``make crossings`` on commit 4455ae2, with the 10 MHz
 mode built, so every figure below is from the extracted op-amp (reduced as the benches use it) and
 the schematics of the other blocks. The run used ``benches/crossings.toml``, which adds four corners
