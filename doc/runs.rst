@@ -190,7 +190,7 @@ hand. The run took about 50 minutes in all with the bench that timed out; the tr
 12 minutes a crossing side by side on four cores.
 
 Earlier crossings, op-amp drawn and the other blocks schematics
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 
 The crossings were run once outside CI by ``make crossings`` on commit 4455ae2, with the 10 MHz
