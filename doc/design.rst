@@ -2,9 +2,10 @@ Design notes
 ============
 
 The synthesis figures come from ``make synth``. Circuit figures come from the bench named beside
-each, and say whether the op-amp in them was the schematic or the extracted layout; the other
-blocks are always schematics. "The sign-off run" is ``signoff run signoff/ladder.toml`` on this
-landing, which simulates the extracted op-amp in all five positions.
+each, and say which blocks in them were extracted layouts; the bias, the test switches and the
+comparator are always schematics. "The sign-off run" is ``signoff run signoff/ladder.toml`` on this
+landing, which simulates the extracted op-amp in all five positions and the five extracted
+integrator networks with their banks.
 
 Prototype
 ---------

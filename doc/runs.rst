@@ -309,6 +309,134 @@ signoff/capbank.toml`` took 6 s: range at least 27.51 %, largest step 1.92 %, th
 CPU table
 ---------
 
+Every bench and fault of CI, from ``signoff run`` of the four configurations in ``.ci/run`` on a
+clean clone of commit 9b3b2cd (8 cores; one outside ``stability`` run of about 6 minutes on one
+core overlapped the faults), with the op-amp and the five networks extracted in every bench of the
+filter. Minutes are wall time of each run on one core beside the others, read from the times of the
+files in its run folder (first file written to last).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or fault
+     - Runs
+     - Minutes a run
+     - Core-minutes
+     - Cores
+   * - ``trim`` (four corners; count, trim, filter in both modes)
+     - 4
+     - 10.0 to 13.5
+     - 45
+     - 1 each
+   * - ``testsw_loop``
+     - 4
+     - 7.7 to 10.5
+     - 35
+     - 1 each
+   * - ``stability`` (one mode a run, four corners each)
+     - 8
+     - 2.1 to 6.6
+     - 35
+     - 1 each
+   * - ``psrr`` (ten mismatch samples at four corners)
+     - 40
+     - 0.3 to 1.3
+     - 20
+     - 1 each
+   * - ``release`` (both modes)
+     - 4
+     - 2.3 to 2.8
+     - 10
+     - 1 each
+   * - ``model`` (block runs, the networks alone, the model in Icarus in both modes, the filter's AC)
+     - 4
+     - 1.6 to 2.2
+     - 7.7
+     - 1 each
+   * - ``comparator_tran``
+     - 4
+     - 1.3 to 1.4
+     - 5.5
+     - 1 each
+   * - ``mode_switch``
+     - 4
+     - 0.7 to 2.8
+     - 5.2
+     - 1 each
+   * - ``psrr_10m`` (ten mismatch samples at tt)
+     - 10
+     - 0.4 to 0.8
+     - 5
+     - 1 each
+   * - ``thd_10m``
+     - 4
+     - 0.9 to 1.2
+     - 4.4
+     - 1 each
+   * - ``power``, ``noise`` (both modes each), ``mode_ratio``
+     - 6
+     - 0.2 to 2.5
+     - 4
+     - 1 each
+   * - ``counter``, ``counter_flow``
+     - 2
+     - 2.0 and 1.1
+     - 3.1
+     - 1, up to 2
+   * - fault ``miller_zero_short`` (``make extracted`` in a copy, then ``stability`` at four corners, 2 MHz mode, one run at a time)
+     - 4
+     - 23.2 in all
+     - about 23
+     - 1
+   * - fault ``tail_half`` (``make extracted`` in a copy, then ``model`` at four corners)
+     - 4
+     - 7.0 in all
+     - about 8
+     - 1 each
+   * - faults ``branch_left_out`` and ``branch_gate_inverted`` (``make gds extracted`` in a copy, then ``mode_ratio`` at four corners)
+     - 8
+     - 1.9 in all each
+     - about 4
+     - 1 each
+   * - fault ``counter_rising_only`` (``make rtl`` in a copy, then ``counter``)
+     - 1
+     - 1.9
+     - 1.9
+     - 1
+   * - ``signoff/capbank.toml``: DRC, LVS and extraction of nine banks, ``capbank_ac`` at four corners
+     - 4 simulations
+     - under 0.1 (11 s in all)
+     - 0.3
+     - 1 to 4
+   * - ``signoff/network.toml``: DRC, LVS and extraction of five networks, ``network`` at four corners
+     - 4 simulations
+     - under 0.6 (48 s in all)
+     - 2
+     - 1 to 4
+   * - ``signoff/opamp.toml``: DRC, LVS, extraction, ``opamp_ol`` and ``opamp_ol10`` at four corners and the layout fault
+     - 8 simulations
+     - under 0.5 (39 s in all)
+     - 1
+     - 1 to 4
+
+The filter's rows took 26.1 minutes (1567 s) and its five faults 23.2 minutes (1392 s); the whole of
+``.ci/run`` took 52.9 minutes (52 min 53 s by ``time``) and ended 231 passed, 0 failed, with SIGNOFF
+PASS for the four configurations. That is over the 30-minute aim, against 28.0 minutes on commit
+e25dd86 before the networks were drawn. Two benches grew most. ``testsw_loop`` now carries the
+networks of INT3 to INT5 (4.5 to 6.2 minutes a run before). ``stability`` loads each integrator
+with its own network and the networks that read its output, seventeen extracted networks in one
+deck, and ngspice solves the operating point again, through gmin stepping, before each of its twenty
+AC sweeps (0.7 to 4.6 minutes a run before). The fault ``miller_zero_short`` reruns that bench at
+four corners one after another and sets the length of the fault phase. After this run a version of the
+deck that runs the differential injections of all five integrators in one pair of sweeps, and the
+common-mode ones one integrator at a time, gave every margin equal to the CI run's at tt and ff_cold
+in both modes (``signoff sim`` on one core each); batching the common-mode injections as well moved
+those margins by up to 1.4 deg, because a common-mode injection moves vcm and the buffered far
+ends. It saves eight of the twenty sweeps and was not taken into the project before a CI run of its
+own, so the deck's cost is the next piece of work.
+
+The CPU table of the circuit before the networks were drawn (commit e25dd86) follows.
+
 Every bench and fault of CI, from ``signoff run`` of both configurations in ``.ci/run`` on a clean
 clone of commit e25dd86 (8 cores, nothing else running, extracted op-amp in every bench of the
 filter). Minutes are wall time of each run on one core beside the others, read from the times of

@@ -9,23 +9,25 @@ namespace eval sheet {
 
     # what each bench simulates
     variable sources {
-        trim "transistors, op-amp extracted"
-        noise "transistors, op-amp extracted, .noise"
-        psrr "transistors, op-amp extracted, 10 mismatch samples"
-        power "transistors, op-amp extracted"
-        stability "transistors, op-amp extracted"
-        release "transistors, op-amp extracted"
-        capbank_ac "trim bank schematic"
+        trim "transistors, op-amp and networks extracted"
+        noise "transistors, op-amp and networks extracted, .noise"
+        psrr "transistors, op-amp and networks extracted, 10 mismatch samples"
+        power "transistors, op-amp and networks extracted"
+        stability "transistors, op-amp and networks extracted"
+        release "transistors, op-amp and networks extracted"
+        capbank_ac "trim banks extracted"
+        network "networks extracted"
+        opamp_ol10 "op-amp extracted, bias schematic"
         comparator_tran "comparator schematic"
-        testsw_loop "transistors, op-amp extracted"
+        testsw_loop "transistors, op-amp and networks extracted"
         model "model against transistors"
         counter "RTL on the model"
         counter_flow "routed counter, stock flow"
         opamp_ol "op-amp extracted"
-        mode_ratio "transistors, op-amp extracted"
-        thd_10m "transistors, op-amp extracted"
-        mode_switch "transistors, op-amp extracted"
-        psrr_10m "transistors, op-amp extracted, 10 mismatch samples"
+        mode_ratio "transistors, op-amp and networks extracted"
+        thd_10m "transistors, op-amp and networks extracted"
+        mode_switch "transistors, op-amp and networks extracted"
+        psrr_10m "transistors, op-amp and networks extracted, 10 mismatch samples"
     }
 
     # the 10 MHz mode's rows get a table of their own
@@ -168,9 +170,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set root [file dirname [file dirname [file normalize [info script]]]]
     if {[catch {
         set rows [concat [sheet::rows [file join $root signoff ladder.limits.toml]] \
-            [sheet::rows [file join $root signoff ladder.toml]] [sheet::rows [file join $root signoff opamp.toml]]]
+            [sheet::rows [file join $root signoff ladder.toml]] [sheet::rows [file join $root signoff opamp.toml]] \
+            [sheet::rows [file join $root signoff capbank.toml]] [sheet::rows [file join $root signoff network.toml]]]
         set values [dict merge [sheet::values [file join $root build signoff ladder spec values.csv]] \
-            [sheet::values [file join $root build signoff opamp spec values.csv]]]
+            [sheet::values [file join $root build signoff opamp spec values.csv]] \
+            [sheet::values [file join $root build signoff capbank spec values.csv]] \
+            [sheet::values [file join $root build signoff network spec values.csv]]]
         set rows_2m [lmap row $rows { expr {[sheet::is_10m $row] ? [continue] : $row} }]
         set rows_10m [lmap row $rows { expr {[sheet::is_10m $row] ? $row : [continue]} }]
         sheet::replace $datasheet [sheet::table $rows_2m $values $run]

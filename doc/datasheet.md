@@ -4,7 +4,7 @@ celadon-ladder is a fifth-order inverse Chebyshev anti-alias low-pass filter for
 
 Every integrating and feedforward capacitor is a trim bank on one static 5-bit code. A production tester finds the code without an analog tone: in test mode the fourth and fifth integrators run as an oscillator, a comparator squares it, and the counter counts its edges over 1000 cycles of the tester's 10 MHz clock. The trim script turns that count into the code.
 
-The figures below say where they come from. "Transistors, op-amp extracted" means the whole filter in ngspice with the drawn op-amp's capacitance-only extraction in all five integrators and the other blocks as schematics. "Model" means the real-number SystemVerilog model. Each plot names the make target that recorded it, and the records are in `doc/records` and the run records (`doc/runs.rst`).
+The figures below say where they come from. "Transistors, op-amp and networks extracted" means the whole filter in ngspice with the capacitance-only extractions of the drawn op-amp in all five integrators and of the five drawn integrator networks with their trim banks, and the bias, test switches and comparator as schematics. "Transistors, op-amp extracted" marks the long records and plots that were made before the networks were drawn; each names its run, and they have not been rerun on the drawn networks. "Model" means the real-number SystemVerilog model. Each plot names the make target that recorded it, and the records are in `doc/records` and the run records (`doc/runs.rst`).
 
 ## Pins
 
@@ -49,115 +49,115 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot 
 
 The summary gives the worst figure over the four corners. The full table after it has every row at every corner, with its margin to the limit.
 
-Every figure in the two tables of this section, and in the 10 MHz mode's table, comes from the sign-off run in `.ci/run` on a clean clone of commit e25dd86, at the four corners, which ended SIGNOFF PASS for the filter and for the op-amp.
+Every figure in the two tables of this section, and in the 10 MHz mode's table, comes from the sign-off run in `.ci/run` on a clean clone of commit 9b3b2cd, at the four corners, which ended SIGNOFF PASS for the filter, the op-amp, the trim banks and the networks.
 
 | quantity | limit | worst figure | where | source |
 |---|---|---|---|---|
-| -3 dB frequency after trim | 1.84 to 2.16 MHz | 2.033 MHz (range 1.997 to 2.033) | ss_cold | transistors, op-amp extracted |
-| attenuation, 4 to 40 MHz | at least 40 dB | 48.45 dB | ff_cold | transistors, op-amp extracted |
-| output noise, 10 Hz to 2 MHz | at most 200 uV rms | 167.9 uV | tt, 85 C | transistors, op-amp extracted |
-| supply rejection at 1 MHz | at least 40 dB | 54.3 dB | ss_cold, mismatch sample 9 of 10 | transistors, op-amp extracted |
-| THD, 500 kHz, 0.6 Vpp | at most -50 dB | -97.0 dB | ss_hot | transistors, op-amp extracted |
-| error of f3dB predicted from the count | at most 3 % | 0.91 % | ss_cold | transistors, op-amp extracted |
-| power in filter mode | at most 8 mW | 7.04 mW | tt | transistors, op-amp extracted |
-| passband gain at 100 kHz after trim | -0.5 to 0.5 dB | -0.114 dB | ff_cold | transistors, op-amp extracted |
-| phase margin, worst of five integrators | at least 60 deg (CM 45 deg) | 65.1 deg (CM 54.6 deg) | ff_cold | transistors, op-amp extracted |
-| model's f3dB against the transistors', code 14 | at most 3 % | 0.24 % | ss_hot | model against transistors |
+| -3 dB frequency after trim | 1.84 to 2.16 MHz | 2.021 MHz (range 1.986 to 2.021) | ss_cold | transistors, op-amp and networks extracted |
+| attenuation, 4 to 40 MHz | at least 40 dB | 48.41 dB | ff_cold | transistors, op-amp and networks extracted |
+| output noise, 10 Hz to 2 MHz | at most 200 uV rms | 167.5 uV | tt, 85 C | transistors, op-amp and networks extracted |
+| supply rejection at 1 MHz | at least 40 dB | 53.9 dB | ss_cold, mismatch sample 10 of 10 | transistors, op-amp and networks extracted |
+| THD, 500 kHz, 0.6 Vpp | at most -50 dB | -97.2 dB | ss_hot | transistors, op-amp and networks extracted |
+| error of f3dB predicted from the count | at most 3 % | 0.85 % | ss_hot | transistors, op-amp and networks extracted |
+| power in filter mode | at most 8 mW | 7.04 mW | tt | transistors, op-amp and networks extracted |
+| passband gain at 100 kHz after trim | -0.5 to 0.5 dB | -0.114 dB | ff_cold | transistors, op-amp and networks extracted |
+| phase margin, worst of five integrators | at least 60 deg (CM 45 deg) | 62.1 deg at ff_cold (CM 54.2 deg at ss_hot) | | transistors, op-amp and networks extracted |
+| model's f3dB against the transistors', code 14 | at most 3 % | 0.79 % | ss_hot | model against transistors |
 | counter testbench failures, unknown outputs after reset | 0 | 0 and 0 | | RTL on the model |
 | counter route violations, setup and hold slack | 0, at least 0 ns | 0, 78.6 ns, 0.100 ns | slow and fast libraries, 5 % derate | routed counter, stock flow |
-| THD at tt (stretch) | at most -60 dB | -100.6 dB | tt | transistors, op-amp extracted |
-| attenuation (stretch) | at least 45 dB | 48.45 dB | ff_cold | transistors, op-amp extracted |
+| THD at tt (stretch) | at most -60 dB | -100.6 dB | tt | transistors, op-amp and networks extracted |
+| attenuation (stretch) | at least 45 dB | 48.41 dB | ff_cold | transistors, op-amp and networks extracted |
 
 <!-- table written by scripts/datasheet_table.tcl -->
-Rows of the sign-off run in .ci/run on a clean clone of commit e25dd86, worst sample of each corner where a row has samples.
+Rows of the sign-off run in .ci/run on a clean clone of commit 9b3b2cd, worst sample of each corner where a row has samples.
 
 | Row | Corner | Value | Unit | Limit | Margin | Source |
 |---|---|---|---|---|---|---|
-| f3db | tt | 1.997 | MHz | >= 1.84, <= 2.16 | 0.157 | transistors, op-amp extracted |
-| f3db | ss_cold | 2.033 | MHz | >= 1.84, <= 2.16 | 0.127 | transistors, op-amp extracted |
-| f3db | ss_hot | 2.004 | MHz | >= 1.84, <= 2.16 | 0.156 | transistors, op-amp extracted |
-| f3db | ff_cold | 2.002 | MHz | >= 1.84, <= 2.16 | 0.158 | transistors, op-amp extracted |
-| attenuation | tt | 48.57 | dB | >= 40 | 8.57 | transistors, op-amp extracted |
-| attenuation | ss_cold | 48.6 | dB | >= 40 | 8.6 | transistors, op-amp extracted |
-| attenuation | ss_hot | 48.61 | dB | >= 40 | 8.61 | transistors, op-amp extracted |
-| attenuation | ff_cold | 48.45 | dB | >= 40 | 8.45 | transistors, op-amp extracted |
-| noise | tt temp=85 | 167.9 | uV | <= 200 | 32.1 | transistors, op-amp extracted, .noise |
-| psrr | tt | 57.41 | dB | >= 40 | 17.4 | transistors, op-amp extracted, 10 mismatch samples |
-| psrr | ss_cold | 54.29 | dB | >= 40 | 14.3 | transistors, op-amp extracted, 10 mismatch samples |
-| psrr | ss_hot | 55.32 | dB | >= 40 | 15.3 | transistors, op-amp extracted, 10 mismatch samples |
-| psrr | ff_cold | 57.13 | dB | >= 40 | 17.1 | transistors, op-amp extracted, 10 mismatch samples |
-| thd | tt | -100.6 | dB | <= -50 | 50.6 | transistors, op-amp extracted |
-| thd | ss_cold | -104.1 | dB | <= -50 | 54.1 | transistors, op-amp extracted |
-| thd | ss_hot | -97.1 | dB | <= -50 | 47.1 | transistors, op-amp extracted |
-| thd | ff_cold | -103.8 | dB | <= -50 | 53.8 | transistors, op-amp extracted |
-| prediction | tt | 0.1913 | % | <= 3 | 2.81 | transistors, op-amp extracted |
-| prediction | ss_cold | 0.9105 | % | <= 3 | 2.09 | transistors, op-amp extracted |
-| prediction | ss_hot | 0.4937 | % | <= 3 | 2.51 | transistors, op-amp extracted |
-| prediction | ff_cold | 0.6441 | % | <= 3 | 2.36 | transistors, op-amp extracted |
-| power | tt | 7.042 | mW | <= 8 | 0.958 | transistors, op-amp extracted |
-| thd_stretch | tt | -100.6 | dB | <= -60 (stretch) | 40.6 | transistors, op-amp extracted |
-| attenuation_stretch | tt | 48.57 | dB | >= 45 (stretch) | 3.57 | transistors, op-amp extracted |
-| attenuation_stretch | ss_cold | 48.6 | dB | >= 45 (stretch) | 3.6 | transistors, op-amp extracted |
-| attenuation_stretch | ss_hot | 48.61 | dB | >= 45 (stretch) | 3.61 | transistors, op-amp extracted |
-| attenuation_stretch | ff_cold | 48.45 | dB | >= 45 (stretch) | 3.45 | transistors, op-amp extracted |
-| function_typical | tt | -0.1026 | dB | >= -0.5, <= 0.5 | 0.397 | transistors, op-amp extracted |
-| function | tt | -0.1026 | dB | >= -0.5, <= 0.5 | 0.397 | transistors, op-amp extracted |
-| function | ss_cold | -0.08889 | dB | >= -0.5, <= 0.5 | 0.411 | transistors, op-amp extracted |
-| function | ss_hot | -0.09544 | dB | >= -0.5, <= 0.5 | 0.405 | transistors, op-amp extracted |
-| function | ff_cold | -0.114 | dB | >= -0.5, <= 0.5 | 0.386 | transistors, op-amp extracted |
-| stability_dm | tt | 67.31 | deg | >= 60 | 7.31 | transistors, op-amp extracted |
-| stability_dm | ss_cold | 71.05 | deg | >= 60 | 11.1 | transistors, op-amp extracted |
-| stability_dm | ss_hot | 68.55 | deg | >= 60 | 8.55 | transistors, op-amp extracted |
-| stability_dm | ff_cold | 65.12 | deg | >= 60 | 5.12 | transistors, op-amp extracted |
-| stability_cm | tt | 55.63 | deg | >= 45 | 10.6 | transistors, op-amp extracted |
-| stability_cm | ss_cold | 58.68 | deg | >= 45 | 13.7 | transistors, op-amp extracted |
-| stability_cm | ss_hot | 54.74 | deg | >= 45 | 9.74 | transistors, op-amp extracted |
-| stability_cm | ff_cold | 54.62 | deg | >= 45 | 9.62 | transistors, op-amp extracted |
-| oscillator_startup | tt | 1 | us | <= 20 | 19 | transistors, op-amp extracted |
-| oscillator_startup | ss_cold | 2 | us | <= 20 | 18 | transistors, op-amp extracted |
-| oscillator_startup | ss_hot | 2 | us | <= 20 | 18 | transistors, op-amp extracted |
-| oscillator_startup | ff_cold | 0 | us | <= 20 | 20 | transistors, op-amp extracted |
-| model | tt | 0.09772 | % | <= 3 | 2.9 | model against transistors |
-| model | ss_cold | 0.1414 | % | <= 3 | 2.86 | model against transistors |
-| model | ss_hot | 0.2408 | % | <= 3 | 2.76 | model against transistors |
-| model | ff_cold | 0.003978 | % | <= 3 | 3 | model against transistors |
+| f3db | tt | 1.986 | MHz | >= 1.84, <= 2.16 | 0.146 | transistors, op-amp and networks extracted |
+| f3db | ss_cold | 2.021 | MHz | >= 1.84, <= 2.16 | 0.139 | transistors, op-amp and networks extracted |
+| f3db | ss_hot | 1.993 | MHz | >= 1.84, <= 2.16 | 0.153 | transistors, op-amp and networks extracted |
+| f3db | ff_cold | 2.021 | MHz | >= 1.84, <= 2.16 | 0.139 | transistors, op-amp and networks extracted |
+| attenuation | tt | 48.53 | dB | >= 40 | 8.53 | transistors, op-amp and networks extracted |
+| attenuation | ss_cold | 48.64 | dB | >= 40 | 8.64 | transistors, op-amp and networks extracted |
+| attenuation | ss_hot | 48.66 | dB | >= 40 | 8.66 | transistors, op-amp and networks extracted |
+| attenuation | ff_cold | 48.41 | dB | >= 40 | 8.41 | transistors, op-amp and networks extracted |
+| noise | tt temp=85 | 167.5 | uV | <= 200 | 32.5 | transistors, op-amp and networks extracted, .noise |
+| psrr | tt | 55.82 | dB | >= 40 | 15.8 | transistors, op-amp and networks extracted, 10 mismatch samples |
+| psrr | ss_cold | 53.88 | dB | >= 40 | 13.9 | transistors, op-amp and networks extracted, 10 mismatch samples |
+| psrr | ss_hot | 55.22 | dB | >= 40 | 15.2 | transistors, op-amp and networks extracted, 10 mismatch samples |
+| psrr | ff_cold | 55.84 | dB | >= 40 | 15.8 | transistors, op-amp and networks extracted, 10 mismatch samples |
+| thd | tt | -100.6 | dB | <= -50 | 50.6 | transistors, op-amp and networks extracted |
+| thd | ss_cold | -104.1 | dB | <= -50 | 54.1 | transistors, op-amp and networks extracted |
+| thd | ss_hot | -97.15 | dB | <= -50 | 47.2 | transistors, op-amp and networks extracted |
+| thd | ff_cold | -103.9 | dB | <= -50 | 53.9 | transistors, op-amp and networks extracted |
+| prediction | tt | 0.00564 | % | <= 3 | 2.99 | transistors, op-amp and networks extracted |
+| prediction | ss_cold | 0.5542 | % | <= 3 | 2.45 | transistors, op-amp and networks extracted |
+| prediction | ss_hot | 0.8458 | % | <= 3 | 2.15 | transistors, op-amp and networks extracted |
+| prediction | ff_cold | 0.5237 | % | <= 3 | 2.48 | transistors, op-amp and networks extracted |
+| power | tt | 7.042 | mW | <= 8 | 0.958 | transistors, op-amp and networks extracted |
+| thd_stretch | tt | -100.6 | dB | <= -60 (stretch) | 40.6 | transistors, op-amp and networks extracted |
+| attenuation_stretch | tt | 48.53 | dB | >= 45 (stretch) | 3.53 | transistors, op-amp and networks extracted |
+| attenuation_stretch | ss_cold | 48.64 | dB | >= 45 (stretch) | 3.64 | transistors, op-amp and networks extracted |
+| attenuation_stretch | ss_hot | 48.66 | dB | >= 45 (stretch) | 3.66 | transistors, op-amp and networks extracted |
+| attenuation_stretch | ff_cold | 48.41 | dB | >= 45 (stretch) | 3.41 | transistors, op-amp and networks extracted |
+| function_typical | tt | -0.1029 | dB | >= -0.5, <= 0.5 | 0.397 | transistors, op-amp and networks extracted |
+| function | tt | -0.1029 | dB | >= -0.5, <= 0.5 | 0.397 | transistors, op-amp and networks extracted |
+| function | ss_cold | -0.08914 | dB | >= -0.5, <= 0.5 | 0.411 | transistors, op-amp and networks extracted |
+| function | ss_hot | -0.0957 | dB | >= -0.5, <= 0.5 | 0.404 | transistors, op-amp and networks extracted |
+| function | ff_cold | -0.1142 | dB | >= -0.5, <= 0.5 | 0.386 | transistors, op-amp and networks extracted |
+| stability_dm | tt | 65.75 | deg | >= 60 | 5.75 | transistors, op-amp and networks extracted |
+| stability_dm | ss_cold | 69.12 | deg | >= 60 | 9.12 | transistors, op-amp and networks extracted |
+| stability_dm | ss_hot | 67.13 | deg | >= 60 | 7.13 | transistors, op-amp and networks extracted |
+| stability_dm | ff_cold | 62.13 | deg | >= 60 | 2.13 | transistors, op-amp and networks extracted |
+| stability_cm | tt | 55.21 | deg | >= 45 | 10.2 | transistors, op-amp and networks extracted |
+| stability_cm | ss_cold | 57.94 | deg | >= 45 | 12.9 | transistors, op-amp and networks extracted |
+| stability_cm | ss_hot | 54.18 | deg | >= 45 | 9.18 | transistors, op-amp and networks extracted |
+| stability_cm | ff_cold | 54.19 | deg | >= 45 | 9.19 | transistors, op-amp and networks extracted |
+| oscillator_startup | tt | 1 | us | <= 20 | 19 | transistors, op-amp and networks extracted |
+| oscillator_startup | ss_cold | 2 | us | <= 20 | 18 | transistors, op-amp and networks extracted |
+| oscillator_startup | ss_hot | 2 | us | <= 20 | 18 | transistors, op-amp and networks extracted |
+| oscillator_startup | ff_cold | 0 | us | <= 20 | 20 | transistors, op-amp and networks extracted |
+| model | tt | 0.7209 | % | <= 3 | 2.28 | model against transistors |
+| model | ss_cold | 0.411 | % | <= 3 | 2.59 | model against transistors |
+| model | ss_hot | 0.7912 | % | <= 3 | 2.21 | model against transistors |
+| model | ff_cold | 0.6877 | % | <= 3 | 2.31 | model against transistors |
 | counter_bench | tt | 0 |  | <= 0 | 0 | RTL on the model |
 | counter_reset | tt | 0 |  | <= 0 | 0 | RTL on the model |
 | counter_route | tt | 0 |  | <= 0 | 0 | routed counter, stock flow |
 | counter_setup | tt | 78.56 | ns | >= 0 | 78.6 | routed counter, stock flow |
 | counter_hold | tt | 0.1 | ns | >= 0 | 0.1 | routed counter, stock flow |
-| testsw_ron_int4 | tt | 0.04864 | % | <= 0.5 | 0.451 | transistors, op-amp extracted |
-| testsw_ron_int4 | ss_cold | 0.2387 | % | <= 0.5 | 0.261 | transistors, op-amp extracted |
-| testsw_ron_int4 | ss_hot | 0.169 | % | <= 0.5 | 0.331 | transistors, op-amp extracted |
-| testsw_ron_int4 | ff_cold | 0.02503 | % | <= 0.5 | 0.475 | transistors, op-amp extracted |
-| testsw_ron_termination | tt | 0.0438 | % | <= 0.5 | 0.456 | transistors, op-amp extracted |
-| testsw_ron_termination | ss_cold | 0.2149 | % | <= 0.5 | 0.285 | transistors, op-amp extracted |
-| testsw_ron_termination | ss_hot | 0.1522 | % | <= 0.5 | 0.348 | transistors, op-amp extracted |
-| testsw_ron_termination | ff_cold | 0.02255 | % | <= 0.5 | 0.477 | transistors, op-amp extracted |
-| testsw_pull | tt | -0.007053 | % | >= -0.3, <= 0.3 | 0.293 | transistors, op-amp extracted |
-| testsw_pull | ss_cold | -0.08857 | % | >= -0.3, <= 0.3 | 0.211 | transistors, op-amp extracted |
-| testsw_pull | ss_hot | -0.0002723 | % | >= -0.3, <= 0.3 | 0.3 | transistors, op-amp extracted |
-| testsw_pull | ff_cold | -0.02332 | % | >= -0.3, <= 0.3 | 0.277 | transistors, op-amp extracted |
-| testsw_startup | tt | 0.5 | us | <= 20 | 19.5 | transistors, op-amp extracted |
-| testsw_startup | ss_cold | 1.5 | us | <= 20 | 18.5 | transistors, op-amp extracted |
-| testsw_startup | ss_hot | 0.5 | us | <= 20 | 19.5 | transistors, op-amp extracted |
-| testsw_startup | ff_cold | 0 | us | <= 20 | 20 | transistors, op-amp extracted |
-| testsw_amplitude | tt | 0.1273 | V | <= 0.25 | 0.123 | transistors, op-amp extracted |
-| testsw_amplitude | ss_cold | 0.1959 | V | <= 0.25 | 0.0541 | transistors, op-amp extracted |
-| testsw_amplitude | ss_hot | 0.1276 | V | <= 0.25 | 0.122 | transistors, op-amp extracted |
-| testsw_amplitude | ff_cold | 0.1311 | V | <= 0.25 | 0.119 | transistors, op-amp extracted |
-| release_high | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_high | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_high | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_high | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_low | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_low | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_low | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_low | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_late_iref | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_late_iref | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_late_iref | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_late_iref | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
+| testsw_ron_int4 | tt | 0.04864 | % | <= 0.5 | 0.451 | transistors, op-amp and networks extracted |
+| testsw_ron_int4 | ss_cold | 0.2387 | % | <= 0.5 | 0.261 | transistors, op-amp and networks extracted |
+| testsw_ron_int4 | ss_hot | 0.169 | % | <= 0.5 | 0.331 | transistors, op-amp and networks extracted |
+| testsw_ron_int4 | ff_cold | 0.02503 | % | <= 0.5 | 0.475 | transistors, op-amp and networks extracted |
+| testsw_ron_termination | tt | 0.0438 | % | <= 0.5 | 0.456 | transistors, op-amp and networks extracted |
+| testsw_ron_termination | ss_cold | 0.2149 | % | <= 0.5 | 0.285 | transistors, op-amp and networks extracted |
+| testsw_ron_termination | ss_hot | 0.1522 | % | <= 0.5 | 0.348 | transistors, op-amp and networks extracted |
+| testsw_ron_termination | ff_cold | 0.02255 | % | <= 0.5 | 0.477 | transistors, op-amp and networks extracted |
+| testsw_pull | tt | 0.0004444 | % | >= -0.3, <= 0.3 | 0.3 | transistors, op-amp and networks extracted |
+| testsw_pull | ss_cold | -0.06787 | % | >= -0.3, <= 0.3 | 0.232 | transistors, op-amp and networks extracted |
+| testsw_pull | ss_hot | 0.003635 | % | >= -0.3, <= 0.3 | 0.296 | transistors, op-amp and networks extracted |
+| testsw_pull | ff_cold | -0.01321 | % | >= -0.3, <= 0.3 | 0.287 | transistors, op-amp and networks extracted |
+| testsw_startup | tt | 0.5 | us | <= 20 | 19.5 | transistors, op-amp and networks extracted |
+| testsw_startup | ss_cold | 2 | us | <= 20 | 18 | transistors, op-amp and networks extracted |
+| testsw_startup | ss_hot | 0.5 | us | <= 20 | 19.5 | transistors, op-amp and networks extracted |
+| testsw_startup | ff_cold | 0 | us | <= 20 | 20 | transistors, op-amp and networks extracted |
+| testsw_amplitude | tt | 0.1259 | V | <= 0.25 | 0.124 | transistors, op-amp and networks extracted |
+| testsw_amplitude | ss_cold | 0.1936 | V | <= 0.25 | 0.0564 | transistors, op-amp and networks extracted |
+| testsw_amplitude | ss_hot | 0.128 | V | <= 0.25 | 0.122 | transistors, op-amp and networks extracted |
+| testsw_amplitude | ff_cold | 0.1299 | V | <= 0.25 | 0.12 | transistors, op-amp and networks extracted |
+| release_high | tt | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_high | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_high | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_high | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_low | tt | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_low | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_low | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_low | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_late_iref | tt | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_late_iref | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_late_iref | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_late_iref | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
 | comparator_phase | tt | 176.8 | ns | >= 150 | 26.8 | comparator schematic |
 | comparator_phase | ss_cold | 177.9 | ns | >= 150 | 27.9 | comparator schematic |
 | comparator_phase | ss_hot | 178.4 | ns | >= 150 | 28.4 | comparator schematic |
@@ -174,22 +174,6 @@ Rows of the sign-off run in .ci/run on a clean clone of commit e25dd86, worst sa
 | comparator_idle | ss_cold | 0.2012 | nA | <= 100 | 99.8 | comparator schematic |
 | comparator_idle | ss_hot | 1.008 | nA | <= 100 | 99 | comparator schematic |
 | comparator_idle | ff_cold | 1.723 | nA | <= 100 | 98.3 | comparator schematic |
-| bank_range | tt | 27.61 | % | >= 25 | 2.61 | trim bank schematic |
-| bank_range | ss_cold | 27.58 | % | >= 25 | 2.58 | trim bank schematic |
-| bank_range | ss_hot | 27.58 | % | >= 25 | 2.58 | trim bank schematic |
-| bank_range | ff_cold | 27.61 | % | >= 25 | 2.61 | trim bank schematic |
-| bank_step | tt | 1.781 | % | <= 2 | 0.219 | trim bank schematic |
-| bank_step | ss_cold | 1.82 | % | <= 2 | 0.18 | trim bank schematic |
-| bank_step | ss_hot | 1.82 | % | <= 2 | 0.18 | trim bank schematic |
-| bank_step | ff_cold | 1.792 | % | <= 2 | 0.208 | trim bank schematic |
-| bank_monotonic | tt | 1.781 | % | >= 0 | 1.78 | trim bank schematic |
-| bank_monotonic | ss_cold | 1.772 | % | >= 0 | 1.77 | trim bank schematic |
-| bank_monotonic | ss_hot | 1.772 | % | >= 0 | 1.77 | trim bank schematic |
-| bank_monotonic | ff_cold | 1.734 | % | >= 0 | 1.73 | trim bank schematic |
-| bank_law | tt | 5.259e-07 | % | <= 0.5 | 0.5 | trim bank schematic |
-| bank_law | ss_cold | 0.04707 | % | <= 0.5 | 0.453 | trim bank schematic |
-| bank_law | ss_hot | 0.04707 | % | <= 0.5 | 0.453 | trim bank schematic |
-| bank_law | ff_cold | 0.05734 | % | <= 0.5 | 0.443 | trim bank schematic |
 | model_opamp_ugf | tt | 149.6 | MHz | >= 110 | 39.6 | model against transistors |
 | model_opamp_ugf | ss_cold | 198.5 | MHz | >= 110 | 88.5 | model against transistors |
 | model_opamp_ugf | ss_hot | 112.5 | MHz | >= 110 | 2.52 | model against transistors |
@@ -206,6 +190,32 @@ Rows of the sign-off run in .ci/run on a clean clone of commit e25dd86, worst sa
 | unity_gain | ss_cold | 191.4 | MHz | >= 110 | 81.4 | op-amp extracted |
 | unity_gain | ss_hot | 110.4 | MHz | >= 110 | 0.418 | op-amp extracted |
 | unity_gain | ff_cold | 201 | MHz | >= 110 | 91 | op-amp extracted |
+| bank_range | tt | 27.53 | % | >= 25 | 2.53 | trim banks extracted |
+| bank_range | ss_cold | 27.55 | % | >= 25 | 2.55 | trim banks extracted |
+| bank_range | ss_hot | 27.55 | % | >= 25 | 2.55 | trim banks extracted |
+| bank_range | ff_cold | 27.51 | % | >= 25 | 2.51 | trim banks extracted |
+| bank_step | tt | 1.895 | % | <= 2 | 0.105 | trim banks extracted |
+| bank_step | ss_cold | 1.891 | % | <= 2 | 0.109 | trim banks extracted |
+| bank_step | ss_hot | 1.891 | % | <= 2 | 0.109 | trim banks extracted |
+| bank_step | ff_cold | 1.915 | % | <= 2 | 0.085 | trim banks extracted |
+| bank_monotonic | tt | 1.63 | % | >= 0 | 1.63 | trim banks extracted |
+| bank_monotonic | ss_cold | 1.659 | % | >= 0 | 1.66 | trim banks extracted |
+| bank_monotonic | ss_hot | 1.659 | % | >= 0 | 1.66 | trim banks extracted |
+| bank_monotonic | ff_cold | 1.581 | % | >= 0 | 1.58 | trim banks extracted |
+| bank_law | tt | 0.2633 | % | <= 0.5 | 0.237 | trim banks extracted |
+| bank_law | ss_cold | 0.2661 | % | <= 0.5 | 0.234 | trim banks extracted |
+| bank_law | ss_hot | 0.266 | % | <= 0.5 | 0.234 | trim banks extracted |
+| bank_law | ff_cold | 0.3007 | % | <= 0.5 | 0.199 | trim banks extracted |
+| network_resistance | tt | 0.1226 | % | <= 0.5 | 0.377 | networks extracted |
+| network_bank | tt | 0.34 | % | <= 0.5 | 0.16 | networks extracted |
+| network_pn | tt | 0.01282 | % | <= 0.5 | 0.487 | networks extracted |
+| network_pn | ss_cold | 0.01168 | % | <= 0.5 | 0.488 | networks extracted |
+| network_pn | ss_hot | 0.01167 | % | <= 0.5 | 0.488 | networks extracted |
+| network_pn | ff_cold | 0.01422 | % | <= 0.5 | 0.486 | networks extracted |
+| network_branch_ratio | tt | 0.1215 | % | <= 2 | 1.88 | networks extracted |
+| network_branch_ratio | ss_cold | 1.851 | % | <= 2 | 0.149 | networks extracted |
+| network_branch_ratio | ss_hot | 0.7796 | % | <= 2 | 1.22 | networks extracted |
+| network_branch_ratio | ff_cold | 0.2158 | % | <= 2 | 1.78 | networks extracted |
 <!-- end of table -->
 
 ### Response after trim
@@ -263,21 +273,21 @@ The output common mode follows vcm (mean 0.4024 V over the same samples). The mi
 3. Run `make trim COUNT=<count> TARGET=2e6`. It prints the code, or exits with status 2 when the part cannot be trimmed.
 4. Drive the code on trim4 .. trim0 and lower test.
 
-The script predicts f3dB(14) = 0.898 count / 200 us and scales it to each code by (bank(14) + X) / (bank(code) + X), where bank(code) = 0.725806 + code/56 is the bank's law, C(code) = Cnom bank(code), and X = -0.020552 is what the op-amps, the lead resistors and the 10 MHz branches' switches add that does not scale with the code, fitted at tt on the transistors over all 32 codes (`make record-trim-law` on commit f7a162f's circuit, `doc/records/trim_law.csv`). With X the law lies within 0.01 % of the transistors' f3dB at every code at tt, where the bank's law alone was 0.74 % off at code 0. The 2 MHz prediction is the law times (count / 444)^0.033: across process and passives the filter's f3dB moves a little more than the count does, and 444 is the tt count at which 0.898 was set, so tt does not move (the paragraph under the plot below says how the exponent was weighed and checked). It picks the code whose prediction lies nearest TARGET. It refuses a count that is not a whole number above 0, a count above the counter's full scale of 1023, and a part whose best prediction lies more than 4.5 % from TARGET (the 8 % limit less the 3 % that the prediction may be off).
+The script predicts f3dB(14) = 0.8946 count / 200 us and scales it to each code by (bank(14) + X) / (bank(code) + X), where bank(code) = 0.725806 + code/56 is the bank's law, C(code) = Cnom bank(code), and X = -0.016551 is what the op-amps, the lead resistors and the 10 MHz branches' switches add that does not scale with the code, fitted at tt on the transistors over all 32 codes (`make record-trim-law` on the drawn networks of commit 58de2ad, `doc/records/trim_law.csv`). With X the law lies within 0.04 % of the transistors' f3dB at every code at tt, where the bank's law alone was up to 0.61 % off. The 2 MHz prediction is the law times (count / 444)^0.033: across process and passives the filter's f3dB moves a little more than the count does, and 444 is the tt count at which 0.8946 was set, so tt does not move (the paragraph under the plot below says how the exponent was weighed and checked). It picks the code whose prediction lies nearest TARGET. It refuses a count that is not a whole number above 0, a count above the counter's full scale of 1023, and a part whose best prediction lies more than 4.5 % from TARGET (the 8 % limit less the 3 % that the prediction may be off).
 
 | quantity | value |
 |---|---|
-| bank range around mid-scale | 27.6 % either way, 27.58 % at least (row `bank_range`, trim bank schematic) |
-| largest step between codes | 1.82 % of mid-scale (row `bank_step`, trim bank schematic) |
-| count at tt, code 14 | 444 (row `f3db`'s run, transistors, op-amp extracted) |
+| bank range around mid-scale | 27.6 % either way, 27.52 % at least (row `bank_range`, nine extracted banks) |
+| largest step between codes | 1.92 % of mid-scale (row `bank_step`, nine extracted banks) |
+| count at tt, code 14 | 444 (row `f3db`'s run, transistors, op-amp and networks extracted) |
 
-The code from the 2 MHz trim serves the 10 MHz mode as well. `make trim COUNT=<count> TARGET=1e7 MODE=10m` gives the code whose 10 MHz prediction, the law (without the count's exponent, which would have made the 10 MHz prediction worse at ss_cold and ff_cold) times K10 = 5.015 (fitted at tt on the transistors, `trim` bench at tt), lies nearest TARGET, for a part that runs only in the 10 MHz mode. It refuses the same inputs and any MODE other than 2m and 10m. Without MODE the script trims for the 2 MHz mode as above.
+The code from the 2 MHz trim serves the 10 MHz mode as well. `make trim COUNT=<count> TARGET=1e7 MODE=10m` gives the code whose 10 MHz prediction, the law (without the count's exponent, which would have made the 10 MHz prediction worse at ss_cold and ff_cold) times K10 = 5.001 (fitted at tt on the transistors, `trim` bench at tt), lies nearest TARGET, for a part that runs only in the 10 MHz mode. It refuses the same inputs and any MODE other than 2m and 10m. Without MODE the script trims for the 2 MHz mode as above.
 
-The rows named here come from the sign-off run above, which used the law with X and the count term: the ss corners' count of 367 trims to code 4 (code 5 under the law with X alone) and ff_cold's 547 to code 27 (code 26).
+The rows named here come from the sign-off run above, which used the law refitted on the drawn networks: the ss corners' count of 368 trims to code 4 and ff_cold's 546 to code 26.
 
 ![f3dB against code and the count against f3dB, through the model](plots/trim.png)
 
-The plot comes from `make record-trim-range`, which runs the model with the block values of each corner over the whole bank (run on commit 9ff7944, whose trim script has the fixed term X and the count term; the model of commit eb79770). The model counts 445 at tt, 369 at the ss corners (the transistors count 444 and 367) and 547 at ff_cold, and the code that the script picks (14, 5, 5 and 27) puts the model's f3dB at 1.965 to 2.001 MHz. Over the whole bank the prediction stays within 1 % of the model at every corner: -0.23 to +0.01 % at tt, -0.43 to -0.14 % at ss_cold, +0.68 to +0.92 % at ss_hot and -0.79 to -0.57 % at ff_cold (without the count term ss_hot reached +1.53 % and ff_cold -1.47 %). What is left at ss_hot is mostly the temperature: the count is taken at 27 C while the filter runs at 85 C. On the transistors the prediction row's limit of 3 % is met at every corner (0.91 % at worst, ss_cold; CI run on commit e25dd86, op-amp extracted), and at four crossings of process, passives, supply and temperature that were not used to choose the count term the prediction was within 1.04 % (trim bench on commits a07e0a4 and 9ff7944, transistors, op-amp extracted) (see the run records, "Trim over the bank through the model").
+The plot comes from `make record-trim-range`, which runs the model with the block values of each corner over the whole bank (run on commit 9ff7944 before the networks were drawn, and not rerun since, whose trim script has the fixed term X and the count term; the model of commit eb79770). The model counts 445 at tt, 369 at the ss corners (the transistors count 444 and 367) and 547 at ff_cold, and the code that the script picks (14, 5, 5 and 27) puts the model's f3dB at 1.965 to 2.001 MHz. Over the whole bank the prediction stays within 1 % of the model at every corner: -0.23 to +0.01 % at tt, -0.43 to -0.14 % at ss_cold, +0.68 to +0.92 % at ss_hot and -0.79 to -0.57 % at ff_cold (without the count term ss_hot reached +1.53 % and ff_cold -1.47 %). What is left at ss_hot is mostly the temperature: the count is taken at 27 C while the filter runs at 85 C. On the transistors the prediction row's limit of 3 % is met at every corner (0.91 % at worst, ss_cold; CI run on commit e25dd86, op-amp extracted), and at four crossings of process, passives, supply and temperature that were not used to choose the count term the prediction was within 1.04 % (trim bench on commits a07e0a4 and 9ff7944, transistors, op-amp extracted) (see the run records, "Trim over the bank through the model").
 
 ## Power-up and modes
 
@@ -295,15 +305,15 @@ With test high, INT4 loses its input from INT3, INT5 loses its termination and t
 
 The ladder top makes en10 = bw10 and not test, so the test loop, the count and the trim code always belong to the 2 MHz network. With en10 high:
 
-- every ladder resistor has a branch in parallel (`circuits/branch.spice`, an rppd and an NMOS switch at the summing-node end) that brings it to R/m_i, where m_i = 5 (1 + eps_i) is predistorted for how far the op-amp slows integrator i at tt (eps_i is 0.25 on INT1, the largest). The input branch also takes up the 200 Ohm source. Each switch has 2 % of its branch's resistance at ss_cold, and the rppd is drawn shorter by the switch's resistance at tt.
-- each integrator's lead resistor gains a segment (`circuits/leadseg.spice`) that the 2 MHz mode shorts, because the branch switches load the summing nodes and the lag term grows.
+- every ladder resistor has a branch in parallel (an rppd and an NMOS switch at the summing-node end, in the integrator's network) that brings it to R/m_i, where m_i = 5 (1 + eps_i) is predistorted for how far the op-amp slows integrator i at tt (eps_i is 0.25 on INT1, the largest). The input branch also takes up the 200 Ohm source. Each switch has 2 % of its branch's resistance at ss_cold, and the rppd is drawn shorter by the switch's resistance at tt.
+- each integrator's lead resistor gains a segment (in its network) that the 2 MHz mode shorts, because the branch switches load the summing nodes and the lag term grows.
 - the five op-amps run from a constant-gm reference on an rppd in the bias block (22 uA a sink at tt against 20 uA from iref), so their unity gain follows the ladder's 1/RC over process and temperature. The reference runs in both modes, so a toggle of bw10 only moves the sinks' gates, and it starts from the supply with a start-up device of its own.
 
-The capacitors and trim banks are the same in both modes. Trim is done once, in the 2 MHz mode (see Trim); the script predicts the 10 MHz f3dB as K10 times the trim law without the 2 MHz prediction's count term, K10 = 5.015 fitted at tt.
+The capacitors and trim banks are the same in both modes. Trim is done once, in the 2 MHz mode (see Trim); the script predicts the 10 MHz f3dB as K10 times the trim law without the 2 MHz prediction's count term, K10 = 5.001 fitted at tt.
 
 ![10 MHz mode after the 2 MHz trim at the four corners](plots/response_10m.png)
 
-With the code of the 2 MHz trim the 10 MHz mode's f3dB lies at 9.791 to 10.260 MHz over the four corners, the attenuation from 20 to 200 MHz is at least 42.43 dB (ff_cold, where the op-amps' feedthrough near 200 MHz sets it), and the passband gain at 500 kHz is within 0.111 dB. The mode ratio at code 14 is 4.963 to 5.005, which is what the constant-gm reference buys: with the 2 MHz mode's bias the op-amps' speed relative to the ladder's RC spreads by 0.92 to 1.57 over the corners, and with the reference by 0.93 to 1.06. The 10 MHz mode draws 7.63 mW at tt, and its output noise from 10 Hz to 10 MHz is 230.2 uV rms at tt and 85 C (density 126 nV/rtHz at 100 kHz, 58 to 62 nV/rtHz from 1 to 5 MHz). After bw10 toggles, both outputs are within 0.2 uV of their new values from 5 us on at every corner. Every figure of this paragraph is from the CI run on commit e25dd86 (transistors, op-amp extracted), except the tracking figures, which come from `opamp_ol10` runs of the bias block's design (op-amp extracted).
+With the code of the 2 MHz trim the 10 MHz mode's f3dB lies at 9.880 to 10.202 MHz over the four corners, the attenuation from 20 to 200 MHz is at least 41.64 dB (ff_cold, where the op-amps' feedthrough near 200 MHz sets it), and the passband gain at 500 kHz is within 0.108 dB. The mode ratio at code 14 is 4.960 to 5.001, which is what the constant-gm reference buys: with the 2 MHz mode's bias the op-amps' speed relative to the ladder's RC spreads by 0.92 to 1.57 over the corners, and with the reference by 0.93 to 1.06. The 10 MHz mode draws 7.63 mW at tt, and its output noise from 10 Hz to 10 MHz is 230.0 uV rms at tt and 85 C. After bw10 toggles, both outputs are within 0.2 uV of their new values from 5 us on at every corner. Every figure of this paragraph is from the CI run on commit 9b3b2cd (transistors, op-amp and networks extracted), except the tracking figures, which come from the `tracking_10m` row of the op-amp's configuration in the same run (op-amp extracted, bias schematic), and the noise density, which the noise record (op-amp extracted, commit e25dd86) gives as 126 nV/rtHz at 100 kHz and 58 to 62 nV/rtHz from 1 to 5 MHz.
 
 THD in the 10 MHz mode at tt and code 14, 2.5 MHz, amplitudes as peak differential (`make record-thd-10m`, run once on commit 7dde773's circuit, transistors, op-amp extracted):
 
@@ -312,73 +322,77 @@ THD in the 10 MHz mode at tt and code 14, 2.5 MHz, amplitudes as peak differenti
 | 2.5 MHz | -92.4 dB | -79.9 dB | -70.5 dB | -57.3 dB |
 
 <!-- 10 MHz table written by scripts/datasheet_table.tcl -->
-Rows of the sign-off run in .ci/run on a clean clone of commit e25dd86, worst sample of each corner where a row has samples.
+Rows of the sign-off run in .ci/run on a clean clone of commit 9b3b2cd, worst sample of each corner where a row has samples.
 
 | Row | Corner | Value | Unit | Limit | Margin | Source |
 |---|---|---|---|---|---|---|
-| release_high_10m | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_high_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_high_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_high_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_low_10m | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_low_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_low_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_low_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_late_iref_10m | tt | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_late_iref_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_late_iref_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| release_late_iref_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp extracted |
-| f3db_10m | tt | 9.998 | MHz | >= 9.2, <= 10.8 | 0.798 | transistors, op-amp extracted |
-| f3db_10m | ss_cold | 10.26 | MHz | >= 9.2, <= 10.8 | 0.54 | transistors, op-amp extracted |
-| f3db_10m | ss_hot | 10.16 | MHz | >= 9.2, <= 10.8 | 0.641 | transistors, op-amp extracted |
-| f3db_10m | ff_cold | 9.791 | MHz | >= 9.2, <= 10.8 | 0.591 | transistors, op-amp extracted |
-| prediction_10m | tt | 0.001934 | % | <= 5 | 5 | transistors, op-amp extracted |
-| prediction_10m | ss_cold | 0.938 | % | <= 5 | 4.06 | transistors, op-amp extracted |
-| prediction_10m | ss_hot | 0.05177 | % | <= 5 | 4.95 | transistors, op-amp extracted |
-| prediction_10m | ff_cold | 1.202 | % | <= 5 | 3.8 | transistors, op-amp extracted |
-| attenuation_10m | tt | 45.79 | dB | >= 40 | 5.79 | transistors, op-amp extracted |
-| attenuation_10m | ss_cold | 48.05 | dB | >= 40 | 8.05 | transistors, op-amp extracted |
-| attenuation_10m | ss_hot | 47.95 | dB | >= 40 | 7.95 | transistors, op-amp extracted |
-| attenuation_10m | ff_cold | 42.43 | dB | >= 40 | 2.43 | transistors, op-amp extracted |
-| function_10m | tt | -0.03609 | dB | >= -0.5, <= 0.5 | 0.464 | transistors, op-amp extracted |
-| function_10m | ss_cold | 0.03809 | dB | >= -0.5, <= 0.5 | 0.462 | transistors, op-amp extracted |
-| function_10m | ss_hot | 0.02804 | dB | >= -0.5, <= 0.5 | 0.472 | transistors, op-amp extracted |
-| function_10m | ff_cold | -0.1104 | dB | >= -0.5, <= 0.5 | 0.39 | transistors, op-amp extracted |
-| mode_ratio | tt | 5.005 |  | >= 4.75, <= 5.25 | 0.245 | transistors, op-amp extracted |
-| mode_ratio | ss_cold | 4.963 |  | >= 4.75, <= 5.25 | 0.213 | transistors, op-amp extracted |
-| mode_ratio | ss_hot | 4.998 |  | >= 4.75, <= 5.25 | 0.248 | transistors, op-amp extracted |
-| mode_ratio | ff_cold | 4.992 |  | >= 4.75, <= 5.25 | 0.242 | transistors, op-amp extracted |
-| mode_gain_10m | tt | -0.03609 | dB | >= -0.5, <= 0.5 | 0.464 | transistors, op-amp extracted |
-| mode_gain_10m | ss_cold | 0.03684 | dB | >= -0.5, <= 0.5 | 0.463 | transistors, op-amp extracted |
-| mode_gain_10m | ss_hot | 0.02688 | dB | >= -0.5, <= 0.5 | 0.473 | transistors, op-amp extracted |
-| mode_gain_10m | ff_cold | -0.1093 | dB | >= -0.5, <= 0.5 | 0.391 | transistors, op-amp extracted |
-| thd_10m | tt | -79.89 | dB | <= -50 | 29.9 | transistors, op-amp extracted |
-| thd_10m | ss_cold | -75.02 | dB | <= -50 | 25 | transistors, op-amp extracted |
-| thd_10m | ss_hot | -75.11 | dB | <= -50 | 25.1 | transistors, op-amp extracted |
-| thd_10m | ff_cold | -83.66 | dB | <= -50 | 33.7 | transistors, op-amp extracted |
-| mode_switch_rise | tt | 7.318e-05 | mV | <= 50 | 50 | transistors, op-amp extracted |
-| mode_switch_rise | ss_cold | 5.032e-05 | mV | <= 50 | 50 | transistors, op-amp extracted |
-| mode_switch_rise | ss_hot | 5.317e-05 | mV | <= 50 | 50 | transistors, op-amp extracted |
-| mode_switch_rise | ff_cold | 7.85e-05 | mV | <= 50 | 50 | transistors, op-amp extracted |
-| mode_switch_fall | tt | 0.0001149 | mV | <= 50 | 50 | transistors, op-amp extracted |
-| mode_switch_fall | ss_cold | 4.115e-05 | mV | <= 50 | 50 | transistors, op-amp extracted |
-| mode_switch_fall | ss_hot | 7.583e-05 | mV | <= 50 | 50 | transistors, op-amp extracted |
-| mode_switch_fall | ff_cold | 7.092e-05 | mV | <= 50 | 50 | transistors, op-amp extracted |
-| psrr_10m | tt | 50.48 | dB | >= 40 | 10.5 | transistors, op-amp extracted, 10 mismatch samples |
-| noise_10m | tt temp=85 | 230.2 | uV | <= 400 | 170 | transistors, op-amp extracted, .noise |
-| power_10m | tt | 7.633 | mW | <= 12 | 4.37 | transistors, op-amp extracted |
-| stability_dm_10m | tt band10=1 | 65.84 | deg | >= 60 | 5.84 | transistors, op-amp extracted |
-| stability_dm_10m | ss_cold band10=1 | 68.81 | deg | >= 60 | 8.81 | transistors, op-amp extracted |
-| stability_dm_10m | ss_hot band10=1 | 68.86 | deg | >= 60 | 8.86 | transistors, op-amp extracted |
-| stability_dm_10m | ff_cold band10=1 | 62.63 | deg | >= 60 | 2.63 | transistors, op-amp extracted |
-| stability_cm_10m | tt band10=1 | 58.58 | deg | >= 45 | 13.6 | transistors, op-amp extracted |
-| stability_cm_10m | ss_cold band10=1 | 60.22 | deg | >= 45 | 15.2 | transistors, op-amp extracted |
-| stability_cm_10m | ss_hot band10=1 | 57.03 | deg | >= 45 | 12 | transistors, op-amp extracted |
-| stability_cm_10m | ff_cold band10=1 | 57.14 | deg | >= 45 | 12.1 | transistors, op-amp extracted |
-| model_10m | tt | 0.0771 | % | <= 3 | 2.92 | model against transistors |
-| model_10m | ss_cold | 0.3142 | % | <= 3 | 2.69 | model against transistors |
-| model_10m | ss_hot | 0.2268 | % | <= 3 | 2.77 | model against transistors |
-| model_10m | ff_cold | 0.06189 | % | <= 3 | 2.94 | model against transistors |
+| release_high_10m | tt | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_high_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_high_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_high_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_low_10m | tt | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_low_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_low_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_low_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_late_iref_10m | tt | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_late_iref_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_late_iref_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| release_late_iref_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
+| f3db_10m | tt | 9.932 | MHz | >= 9.2, <= 10.8 | 0.732 | transistors, op-amp and networks extracted |
+| f3db_10m | ss_cold | 10.2 | MHz | >= 9.2, <= 10.8 | 0.598 | transistors, op-amp and networks extracted |
+| f3db_10m | ss_hot | 10.11 | MHz | >= 9.2, <= 10.8 | 0.694 | transistors, op-amp and networks extracted |
+| f3db_10m | ff_cold | 9.88 | MHz | >= 9.2, <= 10.8 | 0.68 | transistors, op-amp and networks extracted |
+| prediction_10m | tt | 0.003484 | % | <= 5 | 5 | transistors, op-amp and networks extracted |
+| prediction_10m | ss_cold | 0.8526 | % | <= 5 | 4.15 | transistors, op-amp and networks extracted |
+| prediction_10m | ss_hot | 0.08632 | % | <= 5 | 4.91 | transistors, op-amp and networks extracted |
+| prediction_10m | ff_cold | 1.045 | % | <= 5 | 3.96 | transistors, op-amp and networks extracted |
+| attenuation_10m | tt | 44.91 | dB | >= 40 | 4.91 | transistors, op-amp and networks extracted |
+| attenuation_10m | ss_cold | 47.28 | dB | >= 40 | 7.28 | transistors, op-amp and networks extracted |
+| attenuation_10m | ss_hot | 47.3 | dB | >= 40 | 7.3 | transistors, op-amp and networks extracted |
+| attenuation_10m | ff_cold | 41.64 | dB | >= 40 | 1.64 | transistors, op-amp and networks extracted |
+| function_10m | tt | -0.03556 | dB | >= -0.5, <= 0.5 | 0.464 | transistors, op-amp and networks extracted |
+| function_10m | ss_cold | 0.03559 | dB | >= -0.5, <= 0.5 | 0.464 | transistors, op-amp and networks extracted |
+| function_10m | ss_hot | 0.02631 | dB | >= -0.5, <= 0.5 | 0.474 | transistors, op-amp and networks extracted |
+| function_10m | ff_cold | -0.1081 | dB | >= -0.5, <= 0.5 | 0.392 | transistors, op-amp and networks extracted |
+| mode_ratio | tt | 5.001 |  | >= 4.75, <= 5.25 | 0.249 | transistors, op-amp and networks extracted |
+| mode_ratio | ss_cold | 4.96 |  | >= 4.75, <= 5.25 | 0.21 | transistors, op-amp and networks extracted |
+| mode_ratio | ss_hot | 4.992 |  | >= 4.75, <= 5.25 | 0.242 | transistors, op-amp and networks extracted |
+| mode_ratio | ff_cold | 4.988 |  | >= 4.75, <= 5.25 | 0.238 | transistors, op-amp and networks extracted |
+| mode_gain_10m | tt | -0.03556 | dB | >= -0.5, <= 0.5 | 0.464 | transistors, op-amp and networks extracted |
+| mode_gain_10m | ss_cold | 0.0343 | dB | >= -0.5, <= 0.5 | 0.466 | transistors, op-amp and networks extracted |
+| mode_gain_10m | ss_hot | 0.02512 | dB | >= -0.5, <= 0.5 | 0.475 | transistors, op-amp and networks extracted |
+| mode_gain_10m | ff_cold | -0.1071 | dB | >= -0.5, <= 0.5 | 0.393 | transistors, op-amp and networks extracted |
+| thd_10m | tt | -80.02 | dB | <= -50 | 30 | transistors, op-amp and networks extracted |
+| thd_10m | ss_cold | -75.15 | dB | <= -50 | 25.1 | transistors, op-amp and networks extracted |
+| thd_10m | ss_hot | -75.21 | dB | <= -50 | 25.2 | transistors, op-amp and networks extracted |
+| thd_10m | ff_cold | -83.82 | dB | <= -50 | 33.8 | transistors, op-amp and networks extracted |
+| mode_switch_rise | tt | 7.278e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
+| mode_switch_rise | ss_cold | 5.257e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
+| mode_switch_rise | ss_hot | 5.27e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
+| mode_switch_rise | ff_cold | 7.834e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
+| mode_switch_fall | tt | 0.0001123 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
+| mode_switch_fall | ss_cold | 4.377e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
+| mode_switch_fall | ss_hot | 7.552e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
+| mode_switch_fall | ff_cold | 0.0001626 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
+| psrr_10m | tt | 50.36 | dB | >= 40 | 10.4 | transistors, op-amp and networks extracted, 10 mismatch samples |
+| noise_10m | tt temp=85 | 230 | uV | <= 400 | 170 | transistors, op-amp and networks extracted, .noise |
+| power_10m | tt | 7.633 | mW | <= 12 | 4.37 | transistors, op-amp and networks extracted |
+| stability_dm_10m | tt band10=1 | 64.61 | deg | >= 60 | 4.61 | transistors, op-amp and networks extracted |
+| stability_dm_10m | ss_cold band10=1 | 67.66 | deg | >= 60 | 7.66 | transistors, op-amp and networks extracted |
+| stability_dm_10m | ss_hot band10=1 | 67.72 | deg | >= 60 | 7.72 | transistors, op-amp and networks extracted |
+| stability_dm_10m | ff_cold band10=1 | 61.27 | deg | >= 60 | 1.27 | transistors, op-amp and networks extracted |
+| stability_cm_10m | tt band10=1 | 58.17 | deg | >= 45 | 13.2 | transistors, op-amp and networks extracted |
+| stability_cm_10m | ss_cold band10=1 | 59.81 | deg | >= 45 | 14.8 | transistors, op-amp and networks extracted |
+| stability_cm_10m | ss_hot band10=1 | 56.61 | deg | >= 45 | 11.6 | transistors, op-amp and networks extracted |
+| stability_cm_10m | ff_cold band10=1 | 56.71 | deg | >= 45 | 11.7 | transistors, op-amp and networks extracted |
+| model_10m | tt | 0.4859 | % | <= 3 | 2.51 | model against transistors |
+| model_10m | ss_cold | 0.6675 | % | <= 3 | 2.33 | model against transistors |
+| model_10m | ss_hot | 0.558 | % | <= 3 | 2.44 | model against transistors |
+| model_10m | ff_cold | 0.5552 | % | <= 3 | 2.44 | model against transistors |
+| tracking_10m | tt | 21.82 |  | >= 19.64, <= 24.01 | 2.18 | op-amp extracted, bias schematic |
+| tracking_10m | ss_cold | 21.86 |  | >= 19.64, <= 24.01 | 2.15 | op-amp extracted, bias schematic |
+| tracking_10m | ss_hot | 20.34 |  | >= 19.64, <= 24.01 | 0.7 | op-amp extracted, bias schematic |
+| tracking_10m | ff_cold | 23.06 |  | >= 19.64, <= 24.01 | 0.951 | op-amp extracted, bias schematic |
 <!-- end of 10 MHz table -->
 
 ## Real-number model
