@@ -150,7 +150,9 @@ log).
 
 **Couplings of the drawn banks.** Magic finds capacitance that the kit's cap model does not hold:
 about 48 aF per um of c0's edge from a to b, 27 aF per um of each unit's edge from a to its switch
-node n, and 0.11 fF per um of switch width (plus 0.1 fF) from b to n across the switch's strips. An
+node n, and 0.11 fF per um of switch width (plus 0.1 fF) from b to n across the switch's strips. The a-to-b
+coupling may be partly the plate-edge fringe that the model's 40 aF/um edge term already counts;
+that was not checked, and the sizes follow the extraction, which the benches simulate. An
 off switch leaves its b-to-n coupling in series with the unit, which adds it to the fixed part and
 takes it from the step. On the first extraction the law C(code)/C(14) was off by 0.56 % at ff_cold,
 mostly in capbank_a13, whose couplings were 2.3 % of Cnom. The generator now sizes each plate for
