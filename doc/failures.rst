@@ -455,3 +455,23 @@ Branch-to-main ratio 2.62 % at the ss_cold_bcs crossing
    805ade0); at the four sign-off corners it stays within 1.85 %. Wider switches would add their
    capacitance to the summing nodes, where stability_dm_10m has 1.24 deg to spare at ff_cold, so
    the case is listed in the run records and on the pending list and not mended.
+
+Test-switch loop past 30 minutes at the ff_wcs crossing
+   With the drawn networks in the loop the deck's operating point needed source stepping, and every
+   transient step then cost twelve times the tt run's (92 s for the first microsecond against
+   7.8 s), because the default pivot threshold left the matrix reordered at every step; signoff
+   stopped the run at 30 minutes. ``benches/testsw_loop.sp`` now sets ``pivrel=0.1``, which took
+   the first microsecond to 8.6 s, and the four sign-off corners give the same figures as before.
+
+Mode ratio 0.19 at the ss_cold_bcs crossing
+   The 10 MHz operating point of ``mode_ratio`` failed gmin and source stepping on the drawn
+   networks and fell back to a transient one, in a state with -29.7 dB of passband gain. The deck
+   now sets ``rshunt = 1e12`` as the trim bench's filter deck does, and gives 5.020 there and 4.960
+   to 5.001 at the sign-off corners.
+
+CI at 52.9 minutes with the networks drawn
+   The clean-clone run of commit 9b3b2cd passed (231 passed, 0 failed) but took 52.9 minutes, over
+   the 30-minute aim. The stability deck carries seventeen extracted networks and solves its
+   operating point again before each of its twenty AC sweeps, and the fault ``miller_zero_short``
+   reruns it at four corners one after another (23.2 minutes). Not mended yet; the run records'
+   CPU table has the figures and the first saving found.

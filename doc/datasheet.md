@@ -399,14 +399,16 @@ Rows of the sign-off run in .ci/run on a clean clone of commit 9b3b2cd, worst sa
 
 `model/ladder_model.sv` models the filter for system simulation in an event-driven simulator (Icarus Verilog here). Its ports are `vin` and `vout` (differential, real), `trim[4:0]`, `test` and `comp`, and every parameter must be given. The `model` bench fills them from block runs at each corner and compares the model's -3 dB frequency at code 14 with the transistors'.
 
-Figures of the CI run on commit e25dd86 (model against transistors with the op-amp extracted, code 14):
+Figures of the CI run on commit 9b3b2cd (model against transistors with the op-amp and networks extracted, code 14):
 
 | corner | 2 MHz model | transistors | difference | 10 MHz model | transistors | difference | op-amp DC gain | op-amp unity-gain frequency |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.9995 MHz | 1.9975 MHz | 0.10 % | 10.006 MHz | 9.998 MHz | 0.08 % | 69.5 dB | 149.6 MHz |
-| ss_cold | 1.6516 MHz | 1.6539 MHz | 0.14 % | 8.235 MHz | 8.210 MHz | 0.31 % | 74.2 dB | 198.5 MHz |
-| ss_hot | 1.6331 MHz | 1.6292 MHz | 0.24 % | 8.159 MHz | 8.141 MHz | 0.23 % | 67.4 dB | 112.5 MHz |
-| ff_cold | 2.4888 MHz | 2.4889 MHz | 0.004 % | 12.431 MHz | 12.423 MHz | 0.06 % | 71.5 dB | 207.1 MHz |
+| tt | 2.0007 MHz | 1.9864 MHz | 0.72 % | 9.983 MHz | 9.935 MHz | 0.49 % | 69.5 dB | 149.6 MHz |
+| ss_cold | 1.6530 MHz | 1.6463 MHz | 0.41 % | 8.219 MHz | 8.165 MHz | 0.67 % | 74.2 dB | 198.5 MHz |
+| ss_hot | 1.6348 MHz | 1.6219 MHz | 0.79 % | 8.143 MHz | 8.098 MHz | 0.56 % | 67.4 dB | 112.5 MHz |
+| ff_cold | 2.4890 MHz | 2.4720 MHz | 0.69 % | 12.397 MHz | 12.328 MHz | 0.56 % | 71.5 dB | 207.1 MHz |
+
+The model takes each bank as the drawn network holds it (a run of the networks in the netlist that signoff hands the bench) and the wiring of the labelled summing and bank nodes from the extraction. It runs 0.4 to 0.8 % fast against the drawn circuit, where it came within 0.24 % of the circuit with schematic networks; the rest of the drawn networks' capacitance (the lead nodes, and the off branches' couplings from other outputs into each summing node) is not in the model.
 
 The op-amp figures are the ones the model took, from the extracted op-amp open loop into the INT5 load with the bias of the bench. The model steps its linear part exactly, so a 5 ns step moves its -3 dB frequency by under 0.01 % against 1 ns (tt, one run each), and the counter's testbench uses 2 ns. In the 2 MHz and test modes it leaves out the test switches' on-resistance and the op-amps' output resistance and second poles, and its limiter is a Van der Pol conductance sized for a 0.26 V differential peak, not the PMOS limiter itself. In the 10 MHz mode (input `bw10`) each op-amp is its open-circuit gain with a zero and a second pole behind its output impedance, fitted to the op-amp run in the 10 MHz mode's bias, every branch takes its resistance with the switch from a block run, and each node between a bank and its lead segment is a state of its own. The bench prints the 10 MHz f3dB of the model and of the transistors at code 14 (row `model_10m`).
 
