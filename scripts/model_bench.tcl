@@ -430,12 +430,14 @@ proc model::parameters {logs {wiring {}}} {
     dict unset result RSEG
     dict set result RSOURCE $source
     # Each bank as its network holds it, with the couplings that the drawn network adds, where
-    # the logs have the networks' run; the bank alone otherwise.
+    # the logs have the networks' run; the bank alone otherwise. The bank cell alone stays the
+    # reference for what its switch side adds to a node, since the node run drives the cell alone.
     foreach {name cell} $banks {
+        set alone($name) [bench::value $blocks bank_$name]
         if {[dict exists $logs networks]} {
             dict set result $name [bench::value [dict get $logs networks] c${cell}p]
         } else {
-            dict set result $name [bench::value $blocks bank_$name]
+            dict set result $name $alone($name)
         }
     }
     dict set result OPAMP_GAIN_DB [bench::value $blocks opamp_dc_gain_db]
@@ -466,13 +468,13 @@ proc model::parameters {logs {wiring {}}} {
                 set c [expr {$c + [bench::value $element branch_${name}_${mode}_f]}]
             }
             foreach name $feedforward {
-                set c [expr {$c + [bench::value $element bank_${name}_f] - [dict get $result $name]}]
+                set c [expr {$c + [bench::value $element bank_${name}_f] - $alone($name)}]
             }
             if {$switches ne ""} { set c [expr {$c + [bench::value $element testsw_${switches}_f]}] }
             dict set result CSUM$index$suffix [expr {$c + [side_mean $wiring gp$index gn$index]}]
 
             dict set result CK$index$suffix [expr {[bench::value $element segment_${segment}_k_f] +
-                [bench::value $element bank_${integrating}_f] - [dict get $result $integrating] +
+                [bench::value $element bank_${integrating}_f] - $alone($integrating) +
                 [side_mean $wiring k${index}p k${index}n]}]
         }
     }

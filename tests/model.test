@@ -225,6 +225,17 @@ test model-3.4 {summing nodes add up in each mode} -body {
     }
 } -result {655.0 985.0 905.0 1165.0 30.0 30.0}
 
+# With the networks' run the banks take its values (1.03 pF here), and the summing nodes still take
+# only what each bank cell adds beside its coupling (1.01 - 1.00 pF), as in model-3.4.
+test model-3.6 {banks from the networks' run, switch sides from the cells alone} -body {
+    set logs [block_logs]
+    set networks {}
+    foreach {name cell} $model::banks { append networks "c${cell}p = 1.03e-12\n" }
+    dict set logs networks $networks
+    set parameters [model::parameters $logs]
+    lmap name {CINT1 CA13 CSUM1 CK1} { format %.1f [expr {[dict get $parameters $name] * 1e15}] }
+} -result {1030.0 1030.0 655.0 30.0}
+
 test model-3.5 {the 10 MHz op-amp's fit returns the op-amp it was made from} -body {
     set fit [model::opamp_fit [opamp_log 1000 1.2e8 1.2e8 2.2e8 160 2400 1.5e5]]
     set expected {GAIN_DB 60 UGF_HZ 1.2e8 ZERO_HZ 1.2e8 POLE2_HZ 2.2e8 ROUT 160 ROUT_DC 2400 ROUT_HZ 1.5e5}
