@@ -137,23 +137,30 @@ set num_threads=1
 let pm_dm = vector(5) * 0 - 360
 let pm_cm = vector(5) * 0 - 360
 
+* Differential loops, voltage then current injection, all five integrators in one pair of
+* sweeps: with every other port on the buffered vfar, the integrators share only the bias block,
+* and a differential injection into a symmetric circuit moves no common mode, so vcm stays still
+* and each loop sees its own injection alone.
 foreach n 1 2 3 4 5
-  * differential loop, voltage then current injection
   alter vbrkp{$n} acmag = 1
   alter vbrkn{$n} acmag = 1
   alter vbrkn{$n} acphase = 180
-  ac dec 40 1k 3g
-  let tv = -(v(a{$n}p)-v(a{$n}n))/(v(y{$n}p)-v(y{$n}n))
-  set plot_tv = $curplot
+end
+ac dec 40 1k 3g
+set plot_tv = $curplot
+foreach n 1 2 3 4 5
+  let tv{$n} = -(v(a{$n}p)-v(a{$n}n))/(v(y{$n}p)-v(y{$n}n))
   alter vbrkp{$n} acmag = 0
   alter vbrkn{$n} acmag = 0
   alter ibrkp{$n} acmag = 1
   alter ibrkn{$n} acmag = 1
   alter ibrkn{$n} acphase = 180
-  ac dec 40 1k 3g
+end
+ac dec 40 1k 3g
+foreach n 1 2 3 4 5
   let iamp = i(vbrkp{$n})-i(vbrkn{$n})
   let ti = iamp/(2-iamp)
-  let tdm = ({$plot_tv}.tv*ti-1)/({$plot_tv}.tv+ti+2)
+  let tdm = ({$plot_tv}.tv{$n}*ti-1)/({$plot_tv}.tv{$n}+ti+2)
   let tdm_db = db(tdm)
   let tdm_ph = 180/pi*cph(tdm)
   meas ac ugf_dm{$n} find frequency when tdm_db=0 fall=last
@@ -164,7 +171,9 @@ foreach n 1 2 3 4 5
   print ugf_dm_mhz_int{$n} gain_dm_db_int{$n}
   alter ibrkp{$n} acmag = 0
   alter ibrkn{$n} acmag = 0
+end
 
+foreach n 1 2 3 4 5
   * common-mode loop
   * With the gate resistor as the branch between cms and cmg, the two injections
   * give the sense side (admittance ya and open-circuit gain k), the branch (y)

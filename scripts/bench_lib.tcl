@@ -100,3 +100,46 @@ proc bench::read_file {path} {
     close $channel
     return $text
 }
+
+# A plain deck of benches/ as a command bench runs it: its circuit (the lines between the title
+# and .control) and its control block (.control to .endc). The kit's models, the project's cells
+# and the parameters that signoff's header sets come from that header and the netlist, as they do
+# for a deck that signoff runs itself, so the deck's .lib lines, its includes of circuits/ and its
+# own values of those parameters are left out; any other include is named by its full path.
+proc bench::deck_parts {path header} {
+    set defined {}
+    foreach {- name} [regexp -all -inline -line -nocase {^\s*\.param\s+(\w+)\s*=} [read_file $header]] {
+        lappend defined [string tolower $name]
+    }
+    set text [read_file $path]
+    set start [string first "\n.control\n" $text]
+    set end [string first "\n.endc\n" $text]
+    if {$start < 0 || $end < $start} { fail "$path has no .control block" }
+    set folder [file dirname [file normalize $path]]
+    set circuit {}
+    foreach line [lrange [split [string range $text 0 $start] \n] 1 end] {
+        if {[regexp -nocase {^\s*\.lib\s} $line]} { continue }
+        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> file]} {
+            if {[file tail [file dirname $file]] eq "circuits"} { continue }
+            lappend circuit ".include [file join $folder $file]"
+            continue
+        }
+        if {[regexp -nocase {^\s*\.param\s} $line]} {
+            set names [lmap {- name} [regexp -all -inline {(\w+)\s*=} $line] { string tolower $name }]
+            set own [lmap name $names { if {$name in $defined} continue; set name }]
+            if {[llength $own] == 0} { continue }
+            if {[llength $own] < [llength $names]} {
+                fail "$path sets [join $names {, }] on one line, some of them signoff's; give those a line of their own"
+            }
+        }
+        lappend circuit $line
+    }
+    list [join $circuit \n] [string range $text [expr {$start + 1}] [expr {$end + 5}]]
+}
+
+# The first lines of a command bench's deck: a title, signoff's header and its netlist.
+proc bench::deck_head {title header netlist} {
+    return "$title
+.include $header
+.include $netlist"
+}
