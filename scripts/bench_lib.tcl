@@ -138,7 +138,7 @@ proc bench::deck_parts {path header} {
 }
 
 # The first lines of a command bench's deck: a title, signoff's header and its netlist.
-proc bench::deck_head {title header netlist} {
+proc bench::deck_top {title header netlist} {
     return "$title
 .include $header
 .include $netlist"

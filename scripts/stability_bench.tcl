@@ -34,7 +34,7 @@ set netlist [bench::setting SIGNOFF_NETLIST]
 lassign [bench::deck_parts $stability::deck $header] circuit control
 
 # first pass: the operating point alone, from the deck's own nodesets
-set output [bench::simulate $folder operating_point "[bench::deck_head {* stability: operating point} $header $netlist]
+set output [bench::simulate $folder operating_point "[bench::deck_top {* stability: operating point} $header $netlist]
 $circuit
 .control
 set num_threads=1
@@ -50,7 +50,7 @@ close $file
 # second pass: the deck's sweeps from that point
 set own_nodesets {^\s*\.nodeset\s}
 set circuit [join [lsearch -all -inline -not -regexp [split $circuit \n] $own_nodesets] \n]
-set output [bench::simulate $folder sweeps "[bench::deck_head {* stability: loop sweeps} $header $netlist]
+set output [bench::simulate $folder sweeps "[bench::deck_top {* stability: loop sweeps} $header $netlist]
 $circuit
 .include nodesets.spice
 $control
