@@ -83,19 +83,28 @@ signoff: build
 	signoff run $(CONFIG)
 
 # The project's tests, our layout rules, the sign-off of every configuration, then what stays open.
+# The configurations start first and run beside the tests: the filter's sign-off is the longest
+# part of CI, and its last benches and faults leave cores idle that the tests and the smaller
+# configurations use. Each configuration writes its own log, printed once it has ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: build
 	@set -o pipefail; mkdir -p build; rm -f build/layout_rules.log; \
+	pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$name:$$!"; \
+	done; \
 	$(TCLSH) tests/all.tcl | tee build/unit.log; \
 	read passed failed < <(sed -n 's/^\([0-9]*\) passed, \([0-9]*\) failed$$/\1 \2/p' build/unit.log | tail -1); \
 	if [ -z "$$passed" ]; then passed=0; failed=1; fi; \
 	for gds in $(LAYOUTS); do \
 		if [ -n "$(PYTHON_EXE)" ] && $(PYTHON_EXE) scripts/layout_rules.py $$gds 2>&1 | tee -a build/layout_rules.log; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
 	done; \
-	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		if signoff run $$config 2>&1 | tee build/signoff-$$name.log; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	for entry in $$pids; do \
+		name=$${entry%%:*}; \
+		if wait $${entry#*:}; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+		cat build/signoff-$$name.log; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	echo "$$passed passed, $$failed failed"; \

@@ -8,8 +8,8 @@ source [file join $here .. scripts synth.tcl]
 namespace eval sizes {
     # fitted by hand on the transistors at tt (design notes, "Phase lead" and "The 10 MHz network")
     variable rlead {1 420 2 170 3 120 4 195 5 410}
-    variable lead10 {1 393 2 88 3 58 4 89 5 242}
-    variable ft10 274e6
+    variable lead10 {1 513 2 99 3 65 4 104 5 242}
+    variable ft10 278e6
     variable rsource 200
     variable ronlead 17.6
 
@@ -30,10 +30,13 @@ namespace eval sizes {
     variable couple_an 27e-18
     variable couple_bn {0.11e-15 0.1e-15}
 
-    # switch widths: bank 80 um per pF; branch Ron 2 % of r at ss_cold (8.6 kohm um), 1.76 kohm um at tt
+    # switch widths: bank 80 um per pF; branch Ron 1.5 % of r at ss_cold, where the drawn branches
+    # read 10.9 kohm um (6.2 times tt's 1.76 kohm um), so that main over branch moves at most
+    # about 1.6 % over corners and crossings (design notes, "The 10 MHz network")
     variable bank_w_per_f [expr {80e-6 / 1e-12}]
-    variable branch_ron_ss 8.6e-3
+    variable branch_ron_ss 10.9e-3
     variable branch_ron_tt 1.76e-3
+    variable branch_share 0.015
 
     # grid of lengths, plate sides and finger widths
     variable grid 5e-9
@@ -176,10 +179,11 @@ proc sizes::resistor {lines_var name r from to} {
     lappend lines "xr$name $from $to vss rppd w=1u l=[um [rppd_length $r thin]]"
 }
 
-# branch switch width for Ron at 2 % of its branch at ss_cold
+# branch switch width for its Ron share of its branch at ss_cold
 proc sizes::branch_switch {r} {
     variable branch_ron_ss
-    expr {$branch_ron_ss / (0.02 * $r)}
+    variable branch_share
+    expr {$branch_ron_ss / ($branch_share * $r)}
 }
 
 proc sizes::branch {lines_var name r from to} {

@@ -212,7 +212,20 @@ ratio of 5.022. The fixed term of the trim law came out -0.016551 over the 32 co
 record-trim-law``), K 0.8946 and K10 5.001, and ft10 went from 250 to 274 MHz to bring the mode
 ratio back to 5.001. The lead segments were fitted so that the 10 MHz response lies within
 0.06 dB of the 2 MHz response scaled in frequency up to f3dB; on the drawn circuit it lies within
-0.042 dB, so they stand. The count term's exponent is not refitted: at tt the count has one value.
+0.042 dB, so they stood.
+
+**Branch switches widened.** The drawn branches' Ron read 10.9 kOhm um at ss_cold, not the
+8.6 kOhm um taken from the test switches, and main against branch moved 2.62 % at the ss_cold_bcs
+crossing against the 2 % budget. The switches are now sized for 1.5 % of their branch at ss_cold
+on the measured figure (114 to 210 um, 1.69 times wider), and the refit was made again at tt
+(``signoff sim`` of each bench at tt, extracted networks and op-amp): ft10 278 MHz for a mode
+ratio of 5.0002, the lead segments of INT1 to INT4 lengthened by their added capacitance (513,
+99, 65 and 104 Ohm) with INT5's kept at 242 Ohm for its loop margin, so the 10 MHz response lies
+within 0.036 dB of the scaled 2 MHz response up to f3dB; then the trim bench counted 444 and
+measured 1.9795 MHz and 9.8981 MHz at code 14, which set K = 0.8917 and K10 = 5.000, and ``make
+record-trim-law`` set X = -0.014133. Main against branch then moved 1.66 % at ss_cold_bcs, and
+stability_dm_10m at ff_cold was 61.01 deg (61.27 before). The three tries are in the failure log.
+The count term's exponent is not refitted: at tt the count has one value.
 Its cause is the op-amps' excess phase against the ladder's speed, which grows as RC shrinks
 because iref, not the ladder, sets wt in the 2 MHz mode, and which the loop of two integrators
 feels less than the fifth-order filter. The crossings are its independent check (run records,
@@ -352,14 +365,15 @@ the constant-gm reference takes out: over the four corners the mode ratio at cod
 to 5.01 (``mode_ratio`` at the four corners, transistors with the op-amp extracted, run before the
 CI run).
 
-The switches are sized for 2 % of their branch at ss_cold (8.6 kOhm um there), which puts 70 to
-150 um on a branch and up to about 1 pF on a summing node. That capacitance and the op-amps'
+The switches are sized for 1.5 % of their branch at ss_cold (10.9 kOhm um there, measured on the
+drawn branches), which puts 114 to 210 um on a branch and up to about 1.6 pF on a summing node. That capacitance and the op-amps'
 speed into the heavier load set the lag term (1 + Csum/C + Rlead SumG)/wt, and with the 2 MHz
 leads the first cut peaked 1.3 dB at the band edge. Each integrator has a lead segment
 (``leadseg``) between its bank and the summing node, which the 2 MHz mode shorts with a 100 um
 NMOS. The base resistor is shorter by that switch's 17.6 Ohm at tt, so the 2 MHz mode keeps its
 lead. The segments (393, 88, 58, 89 and 242 Ohm) were set at tt, where the 10 MHz response lies
-within 0.06 dB of the 2 MHz response scaled by the mode ratio up to f3dB.
+within 0.06 dB of the 2 MHz response scaled by the mode ratio up to f3dB; with the widened
+switches they are 513, 99, 65, 104 and 242 Ohm (below, "Refit on the drawn circuit").
 
 In the 2 MHz mode the open branches and the segments' shunts add their junctions to the summing
 nodes. The 2 MHz rows take that up: at tt and code 14 f3dB moved from 1.9945 to 1.9974 MHz and the

@@ -449,12 +449,26 @@ A planted branch fault stopped applying, then failed LVS
    branch is now drawn on its own, and the fault's layout passes DRC and LVS.
 
 Branch-to-main ratio 2.62 % at the ss_cold_bcs crossing
-   The branch switches were sized for 2 % Ron at ss_cold, where the resistors are high. With slow
-   cold transistors and low bcs resistors Ron is a larger share, and the network bench's
-   ``network_branch_ratio`` gave 2.62 % against 2 % at ss_cold_bcs (``make crossings`` on commit
-   805ade0); at the four sign-off corners it stays within 1.85 %. Wider switches would add their
-   capacitance to the summing nodes, where stability_dm_10m has 1.24 deg to spare at ff_cold, so
-   the case is listed in the run records and on the pending list and not mended.
+   The branch switches were sized for 2 % Ron at ss_cold from the test switches' 8.6 kOhm um.
+   The drawn branches read 10.9 kOhm um there (6.2 times tt, from the branch's scale against its
+   main resistor in ``signoff sim signoff/network.toml network``), and with slow cold transistors
+   and low bcs resistors Ron is a larger share still: ``network_branch_ratio`` gave 2.62 % against
+   2 % at ss_cold_bcs (``make crossings`` on commit 805ade0) and 1.85 % at ss_cold. The switches
+   are now sized for 1.5 % at ss_cold on the measured 10.9 kOhm um, 1.69 times wider (114 to
+   210 um), which gave 1.66 % at ss_cold_bcs (``signoff sim benches/crossings_networks.toml
+   network --corner ss_cold_bcs``, extracted networks). Their capacitance on the summing nodes
+   then needed a refit, in three tries, each at tt and at ff_cold with ``signoff sim``:
+
+   - ft10 alone, 274 to 333 MHz, brought the mode ratio from 5.042 back to 5.002, but the 10 MHz
+     response left the 2 MHz response scaled in frequency by 0.134 dB below f3dB (0.043 dB
+     before): the extra lag peaks the band edge, which no speed term undoes.
+   - Each lead segment lengthened by its added capacitance, dCsum / (wt C^2) with 3 fF per um of
+     switch and the in-filter 146 MHz (393, 88, 58, 89, 242 to 513, 99, 65, 104, 322 Ohm), gave
+     0.024 dB and 4.9997 at ft10 268 MHz, but stability_dm_10m fell to 59.40 deg at ff_cold
+     (limit 60): INT5's lead raises its feedback at high frequency, 0.02 deg per Ohm.
+   - INT5's segment kept at 242 Ohm and the other four lengthened, with ft10 at 278 MHz: mode
+     ratio 5.0002 and 0.036 dB at tt, stability_dm_10m 61.01 deg at ff_cold (61.27 before).
+     This is the circuit now.
 
 Test-switch loop past 30 minutes at the ff_wcs crossing
    With the drawn networks in the loop the deck's operating point needed source stepping, and every

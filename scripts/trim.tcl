@@ -4,9 +4,9 @@
 
 namespace eval trim {
     # f3dB over the loop frequency. The prototype gives sqrt(L4 C5*) = 0.883, and the typical
-    # transistor run on the drawn networks (count 444, 1.9859 MHz measured at code 14) moves it
-    # to 0.8946.
-    variable k 0.8946
+    # transistor run on the drawn networks with the widened branch switches (count 444, 1.9795 MHz
+    # measured at code 14) moves it to 0.8917.
+    variable k 0.8917
     variable window 200e-6
     variable code_measured 14
     variable code_max 31
@@ -19,11 +19,11 @@ namespace eval trim {
 
     # What the op-amps and the ladder add to the bank that does not scale with the code, in the
     # bank's unit: f3dB ~ 1 / (bank(code) + bank_extra). Fitted at tt on the transistors over all
-    # 32 codes (make record-trim-law, doc/records/trim_law.csv) on the drawn networks, where the
-    # bank law alone was up to 0.61 % off. It is negative: f3dB moves with the code a little more
-    # than the bank's capacitance does, because the op-amps' excess phase peaks the band edge
-    # more as C shrinks.
-    variable bank_extra -0.016551
+    # 32 codes (make record-trim-law, doc/records/trim_law.csv) on the drawn networks with the
+    # widened branch switches, where the bank law alone was up to 0.53 % off. It is negative:
+    # f3dB moves with the code a little more than the bank's capacitance does, because the
+    # op-amps' excess phase peaks the band edge more as C shrinks.
+    variable bank_extra -0.014133
 
     # The 2 MHz f3dB moves a little more than the count does across process and passives,
     # f3dB ~ count^(1 + b), so the prediction carries the factor (count / count_ref)^b. Its cause
@@ -39,11 +39,11 @@ namespace eval trim {
 
     # 10 MHz f3dB over 2 MHz f3dB at the same code and count
     variable modes {2m 10m}
-    # fitted at tt on the drawn networks: the 10 MHz f3dB measured at code 14 (9.9317 MHz) over
+    # fitted at tt on the drawn networks: the 10 MHz f3dB measured at code 14 (9.8981 MHz) over
     # the law's prediction there (the 2 MHz prediction, since the count term is 1 at tt). The
     # count term above stays out of this mode: on the 10 MHz network it would have moved the
     # CI run's prediction errors at ss_cold and ff_cold from -0.83 and +1.14 % to -1.44 and +1.82 %.
-    variable k10 5.001
+    variable k10 5.000
 }
 
 proc trim::fail {message} {
