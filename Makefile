@@ -24,21 +24,27 @@ build/rtl/counter.vvp: rtl/counter.sv rtl/counter_cosim.sv
 BANKS := c1 c2 c3 c4 c5 a13 a31 a35 a53
 NETWORKS := net1 net2 net3 net4 net5
 
+# The kit's PCell library writes its preprocessed modules to one fixed name in the temporary
+# folder and deletes them after loading, so two KLayout runs at once (faults build in parallel)
+# can lose each other's file. Each run gets a folder of its own.
+KLAYOUT = mkdir -p $(CURDIR)/build/tmp/$(notdir $@) && TMPDIR=$(CURDIR)/build/tmp/$(notdir $@) \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
+
 gds: build/gds/opamp.gds $(BANKS:%=build/gds/capbank_%.gds) $(NETWORKS:%=build/gds/%.gds)
 
 build/gds/opamp.gds: layout/opamp.py
 	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/opamp.py -rd output=$@
+	$(KLAYOUT) -zz -r layout/opamp.py -rd output=$@
 
 # one trim bank cell per file, sizes read from the generated netlist
 build/gds/capbank_%.gds: layout/capbank.py circuits/capbank.spice
 	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/capbank.py -rd name=$* -rd output=$@
+	$(KLAYOUT) -zz -r layout/capbank.py -rd name=$* -rd output=$@
 
 # one integrator network per file, sizes read from the generated netlists, banks placed from capbank.py
 build/gds/net%.gds: layout/network.py layout/capbank.py circuits/network.spice circuits/capbank.spice
 	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/network.py -rd cell=net$* -rd output=$@
+	$(KLAYOUT) -zz -r layout/network.py -rd cell=net$* -rd output=$@
 
 # Magic's extraction, reduced for the filter's benches
 extracted: build/extracted/opamp_reduced.spice $(NETWORKS:%=build/extracted/%_reduced.spice)
@@ -83,29 +89,26 @@ signoff: build
 	signoff run $(CONFIG)
 
 # The project's tests, our layout rules, the sign-off of every configuration, then what stays open.
-# The configurations start first and run beside the tests: the filter's sign-off is the longest
-# part of CI, and its last benches and faults leave cores idle that the tests and the smaller
-# configurations use. Each configuration writes its own log, printed once it has ended.
+# The filter's sign-off is the longest part of CI and starts first, in the background. The tests
+# and the smaller configurations run beside it on two cores, so that the trim bench, which sets
+# the filter's length, keeps a core of its own. Each configuration's log is printed at the end.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+FILTER_CONFIG := signoff/ladder.toml
 
 test: build
 	@set -o pipefail; mkdir -p build; rm -f build/layout_rules.log; \
-	pids=""; \
-	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$name:$$!"; \
-	done; \
+	signoff run $(FILTER_CONFIG) > build/signoff-$$(basename $(FILTER_CONFIG) .toml).log 2>&1 & filter=$$!; \
 	$(TCLSH) tests/all.tcl | tee build/unit.log; \
 	read passed failed < <(sed -n 's/^\([0-9]*\) passed, \([0-9]*\) failed$$/\1 \2/p' build/unit.log | tail -1); \
 	if [ -z "$$passed" ]; then passed=0; failed=1; fi; \
 	for gds in $(LAYOUTS); do \
 		if [ -n "$(PYTHON_EXE)" ] && $(PYTHON_EXE) scripts/layout_rules.py $$gds 2>&1 | tee -a build/layout_rules.log; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
 	done; \
-	for entry in $$pids; do \
-		name=$${entry%%:*}; \
-		if wait $${entry#*:}; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
-		cat build/signoff-$$name.log; \
+	for config in $(filter-out $(FILTER_CONFIG),$(CONFIGS)); do \
+		if signoff run -j 2 $$config > build/signoff-$$(basename $$config .toml).log 2>&1; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
 	done; \
+	if wait $$filter; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	for config in $(CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	echo "$$passed passed, $$failed failed"; \
 	[ "$$failed" -eq 0 ]

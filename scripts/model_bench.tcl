@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Model bench: block runs at the corner give the real-number model its parameters, then the
 # model's -3 dB frequency at code 14 is set against the transistors' at code 14, in both modes.
+# With the argument opamp it runs the op-amp's block deck alone.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bench_lib.tcl]
@@ -522,6 +523,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set header [bench::setting SIGNOFF_HEADER]
     set netlist [bench::setting SIGNOFF_NETLIST]
     file mkdir $folder
+
+    # The op-amp's figures alone, from the block deck that gives the model its op-amp. A planted
+    # op-amp fault reruns only this, since the model's own figures move with the op-amp.
+    if {[lindex $argv 0] eq "opamp"} {
+        set blocks [bench::simulate $folder blocks [model::block_deck $header $netlist]]
+        foreach {name value} [list \
+                opamp_ugf_mhz [expr {[bench::figure $blocks opamp_ugf_hz] / 1e6}] \
+                opamp_dc_gain_db [bench::figure $blocks opamp_dc_gain_db] \
+                opamp_input_ff [expr {[bench::figure $blocks opamp_input_f] * 1e15}]] {
+            puts [format "%s = %.6g" $name $value]
+        }
+        exit 0
+    }
 
     # block runs
     set logs [model::block_runs $folder $header $netlist]
