@@ -323,3 +323,18 @@ below changed it. The repairs of the same work come after them.
        K, the fixed term and K10 are refitted at tt on the drawn circuit, and the exponent, which
        tt cannot fit, is checked at the crossings.
      - Rows ``prediction`` and ``prediction_10m``; the trim bench at the crossings.
+   * - The branch switches' Ron budget came from the test switches (8.6 kOhm um at ss_cold), but
+       the drawn branches read 10.9 kOhm um, and main against branch moved 2.62 % at the
+       ss_cold_bcs crossing against 2 %.
+     - serious
+     - The switches are sized for 1.5 % of their branch at ss_cold on the measured figure, and the
+       lead segments of INT1 to INT4, ft10, K, K10 and X were refitted at tt (design notes, "Refit
+       on the drawn circuit").
+     - Row ``network_branch_ratio`` at the four corners (1.08 % worst) and at the ss_cold_bcs
+       crossing (1.66 %); rows ``stability_dm_10m`` and ``mode_ratio`` at the four corners.
+   * - With the networks drawn CI took 52.9 minutes, over its 30-minute aim.
+     - serious
+     - The stability bench solves its operating point once, the test-switch loop runs as two
+       decks, the op-amp rows that the planted op-amp fault reruns come from a deck of their own,
+       and the smaller configurations run beside the filter on two cores.
+     - The CPU table in the run records (21.3 minutes on a clean clone of df897dc).

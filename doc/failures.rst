@@ -487,5 +487,30 @@ CI at 52.9 minutes with the networks drawn
    The clean-clone run of commit 9b3b2cd passed (231 passed, 0 failed) but took 52.9 minutes, over
    the 30-minute aim. The stability deck carries seventeen extracted networks and solves its
    operating point again before each of its twenty AC sweeps, and the fault ``miller_zero_short``
-   reruns it at four corners one after another (23.2 minutes). Not mended yet; the run records'
-   CPU table has the figures and the first saving found.
+   reruns it at four corners one after another (23.2 minutes). The stability bench now solves the
+   operating point once and hands it to its sweeps as nodesets, with the differential injections
+   of all five integrators in one pair of sweeps (1.3 minutes for both modes at tt against about
+   9), and the test-switch bench runs its large-signal loop and its small-signal copy as two decks
+   (4.7 minutes at tt against 11.1). The next two entries finish the work.
+
+A planted fault's build lost the kit's PCell module
+   In the clean-clone CI run of commit 3dc65ea the fault ``miller_zero_short`` failed in its
+   build: KLayout stopped on a FileNotFoundError for ``/tmp/via_stack_code_pre.py`` while drawing
+   the op-amp. The kit's PCell library writes each preprocessed module to one fixed name in the
+   temporary folder and deletes it once loaded, and signoff starts the faults' builds at the same
+   moment. Every KLayout run of the Makefile now has a temporary folder of its own under
+   ``build/tmp``.
+
+CI at 38.8 minutes after the branch switches were widened
+   The same run took 38.8 minutes. The trim bench took 17.5 to 22.5 minutes a corner against 10.0
+   to 13.5 in the run of 9b3b2cd. The widened switches did not cause it, since the first 16 us of
+   the count deck took 83 s on the old circuit and 86 s on the new one alone (and 92 to 120 s with
+   eight copies at once). The smaller configurations had started beside the filter, each on all
+   eight cores, so the count decks shared the machine with two to three times as many runs in
+   their first minutes. The fault ``tail_half`` reran the whole model bench at each corner, 3.5 to
+   6 minutes with the halved op-amp, and set the fault phase at 10.4 minutes. The 10 MHz supply
+   rejection and loop margins, started last, ran 2.5 minutes past every other row. Now the
+   op-amp's rows come from the model's block deck as a bench of their own (10 s a corner, same
+   figures), the smaller configurations run on two cores beside the filter, and the 10 MHz rows
+   that ran last lead the filter's own rows. The clean-clone run of commit df897dc took 21.3
+   minutes (232 passed, 0 failed).

@@ -129,8 +129,9 @@ did not finish as first run, and were mended and rerun at all four crossings:
 
 The network bench's resistance and bank rows hold at tt alone (the passives' corners scale every
 part together), so only its ratio rows count at the crossings. ``network_branch_ratio`` missed at
-ss_cold_bcs, 2.62 % against 2 %, because slow cold switches meet low bcs resistors; it stands on
-the pending list (failure log). Every other row of every bench was met.
+ss_cold_bcs, 2.62 % against 2 %, because slow cold switches meet low bcs resistors (failure
+log); with the switches widened it gave 1.66 % there (section "The branch switches widened").
+Every other row of every bench was met.
 
 .. list-table::
    :header-rows: 1
@@ -306,8 +307,174 @@ resistances within 0.11 % and banks within 0.34 % of the derivation at tt, p aga
 signoff/capbank.toml`` took 6 s: range at least 27.51 %, largest step 1.92 %, the law within
 0.30 %.
 
+The branch switches widened
+---------------------------
+
+The switches were resized from 2 % to 1.5 % of their branch at ss_cold, on the 10.9 kOhm um that
+the drawn branches read there (commit 3dc65ea; design notes, "Refit on the drawn circuit"). Every
+run below is ``signoff sim`` of one bench at one corner with the extracted op-amp and networks,
+beside other work.
+
+- ``network`` at the ss_cold_bcs crossing (``benches/crossings_networks.toml``): main against
+  branch 2.62 % before and 1.66 % after; at tt 0.12 % and 0.07 %, resistances within 0.074 %.
+- Widened, before the refit: mode ratio 5.042 at tt and stability_dm_10m 61.01 deg at ff_cold
+  (61.27 before).
+- The refit's tries are in the failure log. The circuit kept has ft10 at 278 MHz and the lead
+  segments at 513, 99, 65, 104 and 242 Ohm: mode ratio 5.0002 at tt, the 10 MHz response within
+  0.036 dB of the 2 MHz response scaled in frequency up to f3dB (from ``mode_ratio``'s two
+  responses), stability_dm_10m 61.01 deg at ff_cold.
+- ``trim`` at tt: count 444, f3dB at code 14 1.9795 MHz and 9.8981 MHz (17.2 minutes beside the
+  trim-law record and the unit tests), which set K = 0.8917 and K10 = 5.000. ``make
+  record-trim-law`` (5.3 minutes) set X = -0.014133, with the bank law alone up to 0.53 % off and
+  the fitted law within 0.039 % at every code.
+
+With K and X refitted the tt count of 444 now trims to code 13 (2.0170 MHz predicted, against
+1.9796 at code 14). In the CI run of df897dc the counts were 444, 368 and 546 (ss_cold and ss_hot
+count alike, since the count is taken at 27 C), the codes 13, 4, 4 and 26, f3dB 1.986 to 2.017 MHz
+with prediction errors up to 0.83 % (2 MHz) and 1.56 % (10 MHz, ss_cold), the 10 MHz f3dB 9.825 to
+10.234 MHz and the mode ratio at code 14 4.980 to 5.004. The model's 2 MHz error grew from 0.41 to
+0.79 % in the run of 9b3b2cd to 0.75 to 1.16 %, against a 3 % limit; its 10 MHz error is 0.72 to
+0.84 %. Main against branch at the four corners is within 1.08 % (``signoff/network.toml`` in the
+same run).
+
 CPU table
 ---------
+
+Every bench and fault of CI, from ``signoff run`` of the four configurations in ``.ci/run`` on a
+clean clone of commit df897dc (8 cores, nothing else running), with the op-amp and the five
+networks extracted in every bench of the filter. The filter's configuration started first and
+the unit tests, the layout rules and the three smaller configurations (``signoff run -j 2``) ran
+beside it. Minutes are wall time of each run on one core beside the others, read from the times
+of the files in its run folder (first file written to last).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or fault
+     - Runs
+     - Minutes a run
+     - Core-minutes
+     - Cores
+   * - ``trim`` (four corners; count, trim, filter in both modes)
+     - 4
+     - 13.2 to 16.5
+     - 57
+     - 1 each
+   * - ``psrr`` (ten mismatch samples at four corners)
+     - 40
+     - 0.5 to 1.2
+     - 26
+     - 1 each
+   * - ``testsw_loop`` (the loop deck, then the small-signal deck)
+     - 4
+     - 2.7 to 3.0
+     - 12
+     - 1 each
+   * - ``release`` (both modes)
+     - 4
+     - 2.3 to 2.6
+     - 10
+     - 1 each
+   * - ``model`` (block runs, the networks alone, the model in Icarus in both modes, the filter's AC)
+     - 4
+     - 2.0 to 2.4
+     - 9.1
+     - 1 each
+   * - ``psrr_10m`` (ten mismatch samples at tt)
+     - 10
+     - 0.4 to 2.2
+     - 7.4
+     - 1 each
+   * - ``comparator_tran``
+     - 4
+     - 1.4
+     - 5.5
+     - 1 each
+   * - ``thd_10m``
+     - 4
+     - 1.1 to 1.2
+     - 4.5
+     - 1 each
+   * - ``mode_switch``
+     - 4
+     - 0.7 to 1.0
+     - 3.3
+     - 1 each
+   * - ``stability`` (2 MHz mode, four corners; operating point once, then the sweeps)
+     - 4
+     - 0.5 to 1.4
+     - 3.0
+     - 1 each
+   * - ``stability`` (10 MHz mode, four corners)
+     - 4
+     - 0.4 to 0.7
+     - 2.1
+     - 1 each
+   * - ``counter``, ``counter_flow``
+     - 2
+     - 2.4 and 1.1
+     - 3.5
+     - 1, up to 2
+   * - ``mode_ratio``
+     - 4
+     - 0.2 to 0.4
+     - 1.0
+     - 1 each
+   * - ``power``, ``noise``
+     - 2
+     - 0.8 and 0.4
+     - 1.2
+     - 1 each
+   * - ``model_opamp`` (the model's block deck alone)
+     - 4
+     - under 0.1
+     - 0.1
+     - 1 each
+   * - fault ``tail_half`` (``make extracted`` in a copy, then ``model_opamp`` at four corners)
+     - 4
+     - 0.3 in all
+     - 0.3
+     - 1 each
+   * - fault ``miller_zero_short`` (``make extracted`` in a copy, then ``stability`` at four corners, 2 MHz mode)
+     - 4
+     - 2.2 in all
+     - 3.7
+     - 1 each
+   * - faults ``branch_left_out`` and ``branch_gate_inverted`` (``make gds extracted`` in a copy, then ``mode_ratio`` at four corners)
+     - 8
+     - 1.5 and 1.8 in all
+     - 3.9
+     - 1 each
+   * - fault ``counter_rising_only`` (``make rtl`` in a copy, then ``counter``)
+     - 1
+     - 2.2
+     - 2.2
+     - 1
+   * - ``signoff/capbank.toml``: DRC, LVS and extraction of nine banks, ``capbank_ac`` at four corners
+     - 4 simulations
+     - DRC 12 s, LVS 10 s, extraction 10 s, rows 19 s
+     - about 1
+     - 2
+   * - ``signoff/network.toml``: DRC, LVS and extraction of five networks, ``network`` at four corners
+     - 4 simulations
+     - DRC 22 s, LVS 4 s, extraction 4 s, rows 116 s
+     - about 3
+     - 2
+   * - ``signoff/opamp.toml``: DRC, LVS, extraction, ``opamp_ol`` and ``opamp_ol10`` at four corners and the layout fault
+     - 8 simulations
+     - DRC 41 s, LVS 2 s, extraction 2 s, rows 81 s, fault 6 s
+     - about 2
+     - 2
+
+The filter's rows took 18.3 minutes (1096 s) and its five faults 2.3 minutes (135 s); the whole
+of ``.ci/run`` took 21.3 minutes (1275.5 s by ``time``) and ended 232 passed, 0 failed, with
+SIGNOFF PASS for the four configurations and an empty pending list. The trim bench, at 13.2 to
+16.5 minutes a corner, is the longest run, and the rows ended 2.3 minutes after its last corner.
+Against the run of 9b3b2cd below (52.9 minutes) the stability bench went from 35 to 5
+core-minutes, the test-switch loop from 35 to 12, and the fault phase from 23.2 to 2.3 minutes;
+the failure log has the run of 3dc65ea in between (38.8 minutes).
+
+The CPU table of the run of 9b3b2cd, when the networks were first drawn, follows.
 
 Every bench and fault of CI, from ``signoff run`` of the four configurations in ``.ci/run`` on a
 clean clone of commit 9b3b2cd (8 cores; one outside ``stability`` run of about 6 minutes on one

@@ -21,6 +21,7 @@ namespace eval sheet {
         comparator_tran "comparator schematic"
         testsw_loop "transistors, op-amp and networks extracted"
         model "model against transistors"
+        model_opamp "op-amp extracted in the INT5 load, the model's block deck"
         counter "RTL on the model"
         counter_flow "routed counter, stock flow"
         opamp_ol "op-amp extracted"

@@ -49,103 +49,103 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot 
 
 The summary gives the worst figure over the four corners. The full table after it has every row at every corner, with its margin to the limit.
 
-Every figure in the two tables of this section, and in the 10 MHz mode's table, comes from the sign-off run in `.ci/run` on a clean clone of commit 9b3b2cd, at the four corners, which ended SIGNOFF PASS for the filter, the op-amp, the trim banks and the networks.
+Every figure in the two tables of this section, and in the 10 MHz mode's table, comes from the sign-off run in `.ci/run` on a clean clone of commit df897dc, at the four corners, which ended SIGNOFF PASS for the filter, the op-amp, the trim banks and the networks.
 
 | quantity | limit | worst figure | where | source |
 |---|---|---|---|---|
-| -3 dB frequency after trim | 1.84 to 2.16 MHz | 2.021 MHz (range 1.986 to 2.021) | ss_cold | transistors, op-amp and networks extracted |
-| attenuation, 4 to 40 MHz | at least 40 dB | 48.41 dB | ff_cold | transistors, op-amp and networks extracted |
-| output noise, 10 Hz to 2 MHz | at most 200 uV rms | 167.5 uV | tt, 85 C | transistors, op-amp and networks extracted |
-| supply rejection at 1 MHz | at least 40 dB | 53.9 dB | ss_cold, mismatch sample 10 of 10 | transistors, op-amp and networks extracted |
-| THD, 500 kHz, 0.6 Vpp | at most -50 dB | -97.2 dB | ss_hot | transistors, op-amp and networks extracted |
-| error of f3dB predicted from the count | at most 3 % | 0.85 % | ss_hot | transistors, op-amp and networks extracted |
+| -3 dB frequency after trim | 1.84 to 2.16 MHz | 2.017 MHz (range 1.986 to 2.017) | tt | transistors, op-amp and networks extracted |
+| attenuation, 4 to 40 MHz | at least 40 dB | 48.39 dB | ff_cold | transistors, op-amp and networks extracted |
+| output noise, 10 Hz to 2 MHz | at most 200 uV rms | 167.3 uV | tt, 85 C | transistors, op-amp and networks extracted |
+| supply rejection at 1 MHz | at least 40 dB | 52.3 dB | ss_cold, mismatch sample 10 of 10 | transistors, op-amp and networks extracted |
+| THD, 500 kHz, 0.6 Vpp | at most -50 dB | -97.1 dB | ss_hot | transistors, op-amp and networks extracted |
+| error of f3dB predicted from the count | at most 3 % | 0.83 % | ss_hot | transistors, op-amp and networks extracted |
 | power in filter mode | at most 8 mW | 7.04 mW | tt | transistors, op-amp and networks extracted |
 | passband gain at 100 kHz after trim | -0.5 to 0.5 dB | -0.114 dB | ff_cold | transistors, op-amp and networks extracted |
-| phase margin, worst of five integrators | at least 60 deg (CM 45 deg) | 62.1 deg at ff_cold (CM 54.2 deg at ss_hot) | | transistors, op-amp and networks extracted |
-| model's f3dB against the transistors', code 14 | at most 3 % | 0.79 % | ss_hot | model against transistors |
+| phase margin, worst of five integrators | at least 60 deg (CM 45 deg) | 62.1 deg at ff_cold (CM 53.9 deg at ss_hot) | | transistors, op-amp and networks extracted |
+| model's f3dB against the transistors', code 14 | at most 3 % | 1.16 % | ss_hot | model against transistors |
 | counter testbench failures, unknown outputs after reset | 0 | 0 and 0 | | RTL on the model |
 | counter route violations, setup and hold slack | 0, at least 0 ns | 0, 78.6 ns, 0.100 ns | slow and fast libraries, 5 % derate | routed counter, stock flow |
-| THD at tt (stretch) | at most -60 dB | -100.6 dB | tt | transistors, op-amp and networks extracted |
-| attenuation (stretch) | at least 45 dB | 48.41 dB | ff_cold | transistors, op-amp and networks extracted |
+| THD at tt (stretch) | at most -60 dB | -100.7 dB | tt | transistors, op-amp and networks extracted |
+| attenuation (stretch) | at least 45 dB | 48.39 dB | ff_cold | transistors, op-amp and networks extracted |
 
 <!-- table written by scripts/datasheet_table.tcl -->
-Rows of the sign-off run in .ci/run on a clean clone of commit 9b3b2cd, worst sample of each corner where a row has samples.
+Rows of the sign-off run in .ci/run on a clean clone of commit df897dc, worst sample of each corner where a row has samples.
 
 | Row | Corner | Value | Unit | Limit | Margin | Source |
 |---|---|---|---|---|---|---|
-| f3db | tt | 1.986 | MHz | >= 1.84, <= 2.16 | 0.146 | transistors, op-amp and networks extracted |
-| f3db | ss_cold | 2.021 | MHz | >= 1.84, <= 2.16 | 0.139 | transistors, op-amp and networks extracted |
-| f3db | ss_hot | 1.993 | MHz | >= 1.84, <= 2.16 | 0.153 | transistors, op-amp and networks extracted |
-| f3db | ff_cold | 2.021 | MHz | >= 1.84, <= 2.16 | 0.139 | transistors, op-amp and networks extracted |
-| attenuation | tt | 48.53 | dB | >= 40 | 8.53 | transistors, op-amp and networks extracted |
-| attenuation | ss_cold | 48.64 | dB | >= 40 | 8.64 | transistors, op-amp and networks extracted |
-| attenuation | ss_hot | 48.66 | dB | >= 40 | 8.66 | transistors, op-amp and networks extracted |
-| attenuation | ff_cold | 48.41 | dB | >= 40 | 8.41 | transistors, op-amp and networks extracted |
-| noise | tt temp=85 | 167.5 | uV | <= 200 | 32.5 | transistors, op-amp and networks extracted, .noise |
-| psrr | tt | 55.82 | dB | >= 40 | 15.8 | transistors, op-amp and networks extracted, 10 mismatch samples |
-| psrr | ss_cold | 53.88 | dB | >= 40 | 13.9 | transistors, op-amp and networks extracted, 10 mismatch samples |
-| psrr | ss_hot | 55.22 | dB | >= 40 | 15.2 | transistors, op-amp and networks extracted, 10 mismatch samples |
-| psrr | ff_cold | 55.84 | dB | >= 40 | 15.8 | transistors, op-amp and networks extracted, 10 mismatch samples |
-| thd | tt | -100.6 | dB | <= -50 | 50.6 | transistors, op-amp and networks extracted |
+| f3db | tt | 2.017 | MHz | >= 1.84, <= 2.16 | 0.143 | transistors, op-amp and networks extracted |
+| f3db | ss_cold | 2.014 | MHz | >= 1.84, <= 2.16 | 0.146 | transistors, op-amp and networks extracted |
+| f3db | ss_hot | 1.986 | MHz | >= 1.84, <= 2.16 | 0.146 | transistors, op-amp and networks extracted |
+| f3db | ff_cold | 2.015 | MHz | >= 1.84, <= 2.16 | 0.145 | transistors, op-amp and networks extracted |
+| attenuation | tt | 48.5 | dB | >= 40 | 8.5 | transistors, op-amp and networks extracted |
+| attenuation | ss_cold | 48.62 | dB | >= 40 | 8.62 | transistors, op-amp and networks extracted |
+| attenuation | ss_hot | 48.65 | dB | >= 40 | 8.65 | transistors, op-amp and networks extracted |
+| attenuation | ff_cold | 48.39 | dB | >= 40 | 8.39 | transistors, op-amp and networks extracted |
+| noise | tt temp=85 | 167.3 | uV | <= 200 | 32.7 | transistors, op-amp and networks extracted, .noise |
+| psrr | tt | 56.29 | dB | >= 40 | 16.3 | transistors, op-amp and networks extracted, 10 mismatch samples |
+| psrr | ss_cold | 52.33 | dB | >= 40 | 12.3 | transistors, op-amp and networks extracted, 10 mismatch samples |
+| psrr | ss_hot | 53.51 | dB | >= 40 | 13.5 | transistors, op-amp and networks extracted, 10 mismatch samples |
+| psrr | ff_cold | 57.24 | dB | >= 40 | 17.2 | transistors, op-amp and networks extracted, 10 mismatch samples |
+| thd | tt | -100.7 | dB | <= -50 | 50.7 | transistors, op-amp and networks extracted |
 | thd | ss_cold | -104.1 | dB | <= -50 | 54.1 | transistors, op-amp and networks extracted |
-| thd | ss_hot | -97.15 | dB | <= -50 | 47.2 | transistors, op-amp and networks extracted |
+| thd | ss_hot | -97.13 | dB | <= -50 | 47.1 | transistors, op-amp and networks extracted |
 | thd | ff_cold | -103.9 | dB | <= -50 | 53.9 | transistors, op-amp and networks extracted |
-| prediction | tt | 0.00564 | % | <= 3 | 2.99 | transistors, op-amp and networks extracted |
-| prediction | ss_cold | 0.5542 | % | <= 3 | 2.45 | transistors, op-amp and networks extracted |
-| prediction | ss_hot | 0.8458 | % | <= 3 | 2.15 | transistors, op-amp and networks extracted |
-| prediction | ff_cold | 0.5237 | % | <= 3 | 2.48 | transistors, op-amp and networks extracted |
+| prediction | tt | 0.01328 | % | <= 3 | 2.99 | transistors, op-amp and networks extracted |
+| prediction | ss_cold | 0.5527 | % | <= 3 | 2.45 | transistors, op-amp and networks extracted |
+| prediction | ss_hot | 0.8329 | % | <= 3 | 2.17 | transistors, op-amp and networks extracted |
+| prediction | ff_cold | 0.5107 | % | <= 3 | 2.49 | transistors, op-amp and networks extracted |
 | power | tt | 7.042 | mW | <= 8 | 0.958 | transistors, op-amp and networks extracted |
-| thd_stretch | tt | -100.6 | dB | <= -60 (stretch) | 40.6 | transistors, op-amp and networks extracted |
-| attenuation_stretch | tt | 48.53 | dB | >= 45 (stretch) | 3.53 | transistors, op-amp and networks extracted |
-| attenuation_stretch | ss_cold | 48.64 | dB | >= 45 (stretch) | 3.64 | transistors, op-amp and networks extracted |
-| attenuation_stretch | ss_hot | 48.66 | dB | >= 45 (stretch) | 3.66 | transistors, op-amp and networks extracted |
-| attenuation_stretch | ff_cold | 48.41 | dB | >= 45 (stretch) | 3.41 | transistors, op-amp and networks extracted |
+| thd_stretch | tt | -100.7 | dB | <= -60 (stretch) | 40.7 | transistors, op-amp and networks extracted |
+| attenuation_stretch | tt | 48.5 | dB | >= 45 (stretch) | 3.5 | transistors, op-amp and networks extracted |
+| attenuation_stretch | ss_cold | 48.62 | dB | >= 45 (stretch) | 3.62 | transistors, op-amp and networks extracted |
+| attenuation_stretch | ss_hot | 48.65 | dB | >= 45 (stretch) | 3.65 | transistors, op-amp and networks extracted |
+| attenuation_stretch | ff_cold | 48.39 | dB | >= 45 (stretch) | 3.39 | transistors, op-amp and networks extracted |
 | function_typical | tt | -0.1029 | dB | >= -0.5, <= 0.5 | 0.397 | transistors, op-amp and networks extracted |
 | function | tt | -0.1029 | dB | >= -0.5, <= 0.5 | 0.397 | transistors, op-amp and networks extracted |
-| function | ss_cold | -0.08914 | dB | >= -0.5, <= 0.5 | 0.411 | transistors, op-amp and networks extracted |
-| function | ss_hot | -0.0957 | dB | >= -0.5, <= 0.5 | 0.404 | transistors, op-amp and networks extracted |
-| function | ff_cold | -0.1142 | dB | >= -0.5, <= 0.5 | 0.386 | transistors, op-amp and networks extracted |
-| stability_dm | tt | 65.75 | deg | >= 60 | 5.75 | transistors, op-amp and networks extracted |
-| stability_dm | ss_cold | 69.12 | deg | >= 60 | 9.12 | transistors, op-amp and networks extracted |
-| stability_dm | ss_hot | 67.13 | deg | >= 60 | 7.13 | transistors, op-amp and networks extracted |
-| stability_dm | ff_cold | 62.13 | deg | >= 60 | 2.13 | transistors, op-amp and networks extracted |
-| stability_cm | tt | 55.21 | deg | >= 45 | 10.2 | transistors, op-amp and networks extracted |
-| stability_cm | ss_cold | 57.94 | deg | >= 45 | 12.9 | transistors, op-amp and networks extracted |
-| stability_cm | ss_hot | 54.18 | deg | >= 45 | 9.18 | transistors, op-amp and networks extracted |
-| stability_cm | ff_cold | 54.19 | deg | >= 45 | 9.19 | transistors, op-amp and networks extracted |
+| function | ss_cold | -0.08924 | dB | >= -0.5, <= 0.5 | 0.411 | transistors, op-amp and networks extracted |
+| function | ss_hot | -0.0958 | dB | >= -0.5, <= 0.5 | 0.404 | transistors, op-amp and networks extracted |
+| function | ff_cold | -0.1143 | dB | >= -0.5, <= 0.5 | 0.386 | transistors, op-amp and networks extracted |
+| stability_dm | tt | 65.55 | deg | >= 60 | 5.55 | transistors, op-amp and networks extracted |
+| stability_dm | ss_cold | 68.99 | deg | >= 60 | 8.99 | transistors, op-amp and networks extracted |
+| stability_dm | ss_hot | 67.01 | deg | >= 60 | 7.01 | transistors, op-amp and networks extracted |
+| stability_dm | ff_cold | 62.11 | deg | >= 60 | 2.11 | transistors, op-amp and networks extracted |
+| stability_cm | tt | 55.04 | deg | >= 45 | 10 | transistors, op-amp and networks extracted |
+| stability_cm | ss_cold | 57.71 | deg | >= 45 | 12.7 | transistors, op-amp and networks extracted |
+| stability_cm | ss_hot | 53.92 | deg | >= 45 | 8.92 | transistors, op-amp and networks extracted |
+| stability_cm | ff_cold | 54.02 | deg | >= 45 | 9.02 | transistors, op-amp and networks extracted |
 | oscillator_startup | tt | 1 | us | <= 20 | 19 | transistors, op-amp and networks extracted |
 | oscillator_startup | ss_cold | 2 | us | <= 20 | 18 | transistors, op-amp and networks extracted |
 | oscillator_startup | ss_hot | 2 | us | <= 20 | 18 | transistors, op-amp and networks extracted |
 | oscillator_startup | ff_cold | 0 | us | <= 20 | 20 | transistors, op-amp and networks extracted |
-| model | tt | 0.7209 | % | <= 3 | 2.28 | model against transistors |
-| model | ss_cold | 0.411 | % | <= 3 | 2.59 | model against transistors |
-| model | ss_hot | 0.7912 | % | <= 3 | 2.21 | model against transistors |
-| model | ff_cold | 0.6877 | % | <= 3 | 2.31 | model against transistors |
+| model | tt | 1.107 | % | <= 3 | 1.89 | model against transistors |
+| model | ss_cold | 0.7508 | % | <= 3 | 2.25 | model against transistors |
+| model | ss_hot | 1.156 | % | <= 3 | 1.84 | model against transistors |
+| model | ff_cold | 1.113 | % | <= 3 | 1.89 | model against transistors |
 | counter_bench | tt | 0 |  | <= 0 | 0 | RTL on the model |
 | counter_reset | tt | 0 |  | <= 0 | 0 | RTL on the model |
 | counter_route | tt | 0 |  | <= 0 | 0 | routed counter, stock flow |
 | counter_setup | tt | 78.56 | ns | >= 0 | 78.6 | routed counter, stock flow |
 | counter_hold | tt | 0.1 | ns | >= 0 | 0.1 | routed counter, stock flow |
-| testsw_ron_int4 | tt | 0.04864 | % | <= 0.5 | 0.451 | transistors, op-amp and networks extracted |
-| testsw_ron_int4 | ss_cold | 0.2387 | % | <= 0.5 | 0.261 | transistors, op-amp and networks extracted |
-| testsw_ron_int4 | ss_hot | 0.169 | % | <= 0.5 | 0.331 | transistors, op-amp and networks extracted |
-| testsw_ron_int4 | ff_cold | 0.02503 | % | <= 0.5 | 0.475 | transistors, op-amp and networks extracted |
-| testsw_ron_termination | tt | 0.0438 | % | <= 0.5 | 0.456 | transistors, op-amp and networks extracted |
-| testsw_ron_termination | ss_cold | 0.2149 | % | <= 0.5 | 0.285 | transistors, op-amp and networks extracted |
-| testsw_ron_termination | ss_hot | 0.1522 | % | <= 0.5 | 0.348 | transistors, op-amp and networks extracted |
-| testsw_ron_termination | ff_cold | 0.02255 | % | <= 0.5 | 0.477 | transistors, op-amp and networks extracted |
-| testsw_pull | tt | 0.0004444 | % | >= -0.3, <= 0.3 | 0.3 | transistors, op-amp and networks extracted |
-| testsw_pull | ss_cold | -0.06787 | % | >= -0.3, <= 0.3 | 0.232 | transistors, op-amp and networks extracted |
-| testsw_pull | ss_hot | 0.003635 | % | >= -0.3, <= 0.3 | 0.296 | transistors, op-amp and networks extracted |
-| testsw_pull | ff_cold | -0.01321 | % | >= -0.3, <= 0.3 | 0.287 | transistors, op-amp and networks extracted |
+| testsw_ron_int4 | tt | 0.04816 | % | <= 0.5 | 0.452 | transistors, op-amp and networks extracted |
+| testsw_ron_int4 | ss_cold | 0.2319 | % | <= 0.5 | 0.268 | transistors, op-amp and networks extracted |
+| testsw_ron_int4 | ss_hot | 0.1656 | % | <= 0.5 | 0.334 | transistors, op-amp and networks extracted |
+| testsw_ron_int4 | ff_cold | 0.02489 | % | <= 0.5 | 0.475 | transistors, op-amp and networks extracted |
+| testsw_ron_termination | tt | 0.04336 | % | <= 0.5 | 0.457 | transistors, op-amp and networks extracted |
+| testsw_ron_termination | ss_cold | 0.2088 | % | <= 0.5 | 0.291 | transistors, op-amp and networks extracted |
+| testsw_ron_termination | ss_hot | 0.1491 | % | <= 0.5 | 0.351 | transistors, op-amp and networks extracted |
+| testsw_ron_termination | ff_cold | 0.02242 | % | <= 0.5 | 0.478 | transistors, op-amp and networks extracted |
+| testsw_pull | tt | 0.004888 | % | >= -0.3, <= 0.3 | 0.295 | transistors, op-amp and networks extracted |
+| testsw_pull | ss_cold | -0.05783 | % | >= -0.3, <= 0.3 | 0.242 | transistors, op-amp and networks extracted |
+| testsw_pull | ss_hot | 0.006862 | % | >= -0.3, <= 0.3 | 0.293 | transistors, op-amp and networks extracted |
+| testsw_pull | ff_cold | -0.0065 | % | >= -0.3, <= 0.3 | 0.294 | transistors, op-amp and networks extracted |
 | testsw_startup | tt | 0.5 | us | <= 20 | 19.5 | transistors, op-amp and networks extracted |
 | testsw_startup | ss_cold | 2 | us | <= 20 | 18 | transistors, op-amp and networks extracted |
 | testsw_startup | ss_hot | 0.5 | us | <= 20 | 19.5 | transistors, op-amp and networks extracted |
 | testsw_startup | ff_cold | 0 | us | <= 20 | 20 | transistors, op-amp and networks extracted |
-| testsw_amplitude | tt | 0.1259 | V | <= 0.25 | 0.124 | transistors, op-amp and networks extracted |
-| testsw_amplitude | ss_cold | 0.1936 | V | <= 0.25 | 0.0564 | transistors, op-amp and networks extracted |
-| testsw_amplitude | ss_hot | 0.128 | V | <= 0.25 | 0.122 | transistors, op-amp and networks extracted |
-| testsw_amplitude | ff_cold | 0.1299 | V | <= 0.25 | 0.12 | transistors, op-amp and networks extracted |
+| testsw_amplitude | tt | 0.1247 | V | <= 0.25 | 0.125 | transistors, op-amp and networks extracted |
+| testsw_amplitude | ss_cold | 0.1926 | V | <= 0.25 | 0.0574 | transistors, op-amp and networks extracted |
+| testsw_amplitude | ss_hot | 0.1267 | V | <= 0.25 | 0.123 | transistors, op-amp and networks extracted |
+| testsw_amplitude | ff_cold | 0.1287 | V | <= 0.25 | 0.121 | transistors, op-amp and networks extracted |
 | release_high | tt | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
 | release_high | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
 | release_high | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
@@ -174,14 +174,14 @@ Rows of the sign-off run in .ci/run on a clean clone of commit 9b3b2cd, worst sa
 | comparator_idle | ss_cold | 0.2012 | nA | <= 100 | 99.8 | comparator schematic |
 | comparator_idle | ss_hot | 1.008 | nA | <= 100 | 99 | comparator schematic |
 | comparator_idle | ff_cold | 1.723 | nA | <= 100 | 98.3 | comparator schematic |
-| model_opamp_ugf | tt | 149.6 | MHz | >= 110 | 39.6 | model against transistors |
-| model_opamp_ugf | ss_cold | 198.5 | MHz | >= 110 | 88.5 | model against transistors |
-| model_opamp_ugf | ss_hot | 112.5 | MHz | >= 110 | 2.52 | model against transistors |
-| model_opamp_ugf | ff_cold | 207.1 | MHz | >= 110 | 97.1 | model against transistors |
-| model_opamp_gain | tt | 69.5 | dB | >= 60 | 9.5 | model against transistors |
-| model_opamp_gain | ss_cold | 74.15 | dB | >= 60 | 14.2 | model against transistors |
-| model_opamp_gain | ss_hot | 67.36 | dB | >= 60 | 7.36 | model against transistors |
-| model_opamp_gain | ff_cold | 71.52 | dB | >= 60 | 11.5 | model against transistors |
+| model_opamp_ugf | tt | 149.6 | MHz | >= 110 | 39.6 | op-amp extracted in the INT5 load, the model's block deck |
+| model_opamp_ugf | ss_cold | 198.5 | MHz | >= 110 | 88.5 | op-amp extracted in the INT5 load, the model's block deck |
+| model_opamp_ugf | ss_hot | 112.5 | MHz | >= 110 | 2.52 | op-amp extracted in the INT5 load, the model's block deck |
+| model_opamp_ugf | ff_cold | 207.1 | MHz | >= 110 | 97.1 | op-amp extracted in the INT5 load, the model's block deck |
+| model_opamp_gain | tt | 69.5 | dB | >= 60 | 9.5 | op-amp extracted in the INT5 load, the model's block deck |
+| model_opamp_gain | ss_cold | 74.15 | dB | >= 60 | 14.2 | op-amp extracted in the INT5 load, the model's block deck |
+| model_opamp_gain | ss_hot | 67.36 | dB | >= 60 | 7.36 | op-amp extracted in the INT5 load, the model's block deck |
+| model_opamp_gain | ff_cold | 71.52 | dB | >= 60 | 11.5 | op-amp extracted in the INT5 load, the model's block deck |
 | dc_gain | tt | 69.5 | dB | >= 60 | 9.5 | op-amp extracted |
 | dc_gain | ss_cold | 74.15 | dB | >= 60 | 14.2 | op-amp extracted |
 | dc_gain | ss_hot | 67.36 | dB | >= 60 | 7.36 | op-amp extracted |
@@ -202,20 +202,20 @@ Rows of the sign-off run in .ci/run on a clean clone of commit 9b3b2cd, worst sa
 | bank_monotonic | ss_cold | 1.659 | % | >= 0 | 1.66 | trim banks extracted |
 | bank_monotonic | ss_hot | 1.659 | % | >= 0 | 1.66 | trim banks extracted |
 | bank_monotonic | ff_cold | 1.581 | % | >= 0 | 1.58 | trim banks extracted |
-| bank_law | tt | 0.2633 | % | <= 0.5 | 0.237 | trim banks extracted |
-| bank_law | ss_cold | 0.2661 | % | <= 0.5 | 0.234 | trim banks extracted |
-| bank_law | ss_hot | 0.266 | % | <= 0.5 | 0.234 | trim banks extracted |
-| bank_law | ff_cold | 0.3007 | % | <= 0.5 | 0.199 | trim banks extracted |
-| network_resistance | tt | 0.1226 | % | <= 0.5 | 0.377 | networks extracted |
+| bank_law | tt | 0.3823 | % | <= 0.5 | 0.118 | trim banks extracted |
+| bank_law | ss_cold | 0.3936 | % | <= 0.5 | 0.106 | trim banks extracted |
+| bank_law | ss_hot | 0.3935 | % | <= 0.5 | 0.106 | trim banks extracted |
+| bank_law | ff_cold | 0.3694 | % | <= 0.5 | 0.131 | trim banks extracted |
+| network_resistance | tt | 0.07363 | % | <= 0.5 | 0.426 | networks extracted |
 | network_bank | tt | 0.34 | % | <= 0.5 | 0.16 | networks extracted |
-| network_pn | tt | 0.01282 | % | <= 0.5 | 0.487 | networks extracted |
-| network_pn | ss_cold | 0.01168 | % | <= 0.5 | 0.488 | networks extracted |
-| network_pn | ss_hot | 0.01167 | % | <= 0.5 | 0.488 | networks extracted |
-| network_pn | ff_cold | 0.01422 | % | <= 0.5 | 0.486 | networks extracted |
-| network_branch_ratio | tt | 0.1215 | % | <= 2 | 1.88 | networks extracted |
-| network_branch_ratio | ss_cold | 1.851 | % | <= 2 | 0.149 | networks extracted |
-| network_branch_ratio | ss_hot | 0.7796 | % | <= 2 | 1.22 | networks extracted |
-| network_branch_ratio | ff_cold | 0.2158 | % | <= 2 | 1.78 | networks extracted |
+| network_pn | tt | 0.01861 | % | <= 0.5 | 0.481 | networks extracted |
+| network_pn | ss_cold | 0.01696 | % | <= 0.5 | 0.483 | networks extracted |
+| network_pn | ss_hot | 0.01695 | % | <= 0.5 | 0.483 | networks extracted |
+| network_pn | ff_cold | 0.02064 | % | <= 0.5 | 0.479 | networks extracted |
+| network_branch_ratio | tt | 0.07289 | % | <= 2 | 1.93 | networks extracted |
+| network_branch_ratio | ss_cold | 1.082 | % | <= 2 | 0.918 | networks extracted |
+| network_branch_ratio | ss_hot | 0.4234 | % | <= 2 | 1.58 | networks extracted |
+| network_branch_ratio | ff_cold | 0.2396 | % | <= 2 | 1.76 | networks extracted |
 <!-- end of table -->
 
 ### Response after trim
@@ -273,17 +273,17 @@ The output common mode follows vcm (mean 0.4024 V over the same samples). The mi
 3. Run `make trim COUNT=<count> TARGET=2e6`. It prints the code, or exits with status 2 when the part cannot be trimmed.
 4. Drive the code on trim4 .. trim0 and lower test.
 
-The script predicts f3dB(14) = 0.8946 count / 200 us and scales it to each code by (bank(14) + X) / (bank(code) + X), where bank(code) = 0.725806 + code/56 is the bank's law, C(code) = Cnom bank(code), and X = -0.016551 is what the op-amps, the lead resistors and the 10 MHz branches' switches add that does not scale with the code, fitted at tt on the transistors over all 32 codes (`make record-trim-law` on the drawn networks of commit 58de2ad, `doc/records/trim_law.csv`). With X the law lies within 0.04 % of the transistors' f3dB at every code at tt, where the bank's law alone was up to 0.61 % off. The 2 MHz prediction is the law times (count / 444)^0.033: across process and passives the filter's f3dB moves a little more than the count does, and 444 is the tt count at which 0.8946 was set, so tt does not move (the paragraph under the plot below says how the exponent was weighed and checked). It picks the code whose prediction lies nearest TARGET. It refuses a count that is not a whole number above 0, a count above the counter's full scale of 1023, and a part whose best prediction lies more than 4.5 % from TARGET (the 8 % limit less the 3 % that the prediction may be off).
+The script predicts f3dB(14) = 0.8917 count / 200 us and scales it to each code by (bank(14) + X) / (bank(code) + X), where bank(code) = 0.725806 + code/56 is the bank's law, C(code) = Cnom bank(code), and X = -0.014133 is what the op-amps, the lead resistors and the 10 MHz branches' switches add that does not scale with the code, fitted at tt on the transistors over all 32 codes (`make record-trim-law` on the drawn networks with the widened branch switches of commit 3dc65ea, `doc/records/trim_law.csv`). With X the law lies within 0.04 % of the transistors' f3dB at every code at tt, where the bank's law alone was up to 0.53 % off. The 2 MHz prediction is the law times (count / 444)^0.033: across process and passives the filter's f3dB moves a little more than the count does, and 444 is the tt count at which 0.8917 was set, so tt does not move (the paragraph under the plot below says how the exponent was weighed and checked). It picks the code whose prediction lies nearest TARGET. It refuses a count that is not a whole number above 0, a count above the counter's full scale of 1023, and a part whose best prediction lies more than 4.5 % from TARGET (the 8 % limit less the 3 % that the prediction may be off).
 
 | quantity | value |
 |---|---|
-| bank range around mid-scale | 27.6 % either way, 27.52 % at least (row `bank_range`, nine extracted banks) |
+| bank range around mid-scale | 27.6 % either way, 27.51 % at least (row `bank_range`, nine extracted banks) |
 | largest step between codes | 1.92 % of mid-scale (row `bank_step`, nine extracted banks) |
-| count at tt, code 14 | 444 (row `f3db`'s run, transistors, op-amp and networks extracted) |
+| count at tt, code 14 | 444, which trims to code 13 (row `f3db`'s run, transistors, op-amp and networks extracted) |
 
-The code from the 2 MHz trim serves the 10 MHz mode as well. `make trim COUNT=<count> TARGET=1e7 MODE=10m` gives the code whose 10 MHz prediction, the law (without the count's exponent, which would have made the 10 MHz prediction worse at ss_cold and ff_cold) times K10 = 5.001 (fitted at tt on the transistors, `trim` bench at tt), lies nearest TARGET, for a part that runs only in the 10 MHz mode. It refuses the same inputs and any MODE other than 2m and 10m. Without MODE the script trims for the 2 MHz mode as above.
+The code from the 2 MHz trim serves the 10 MHz mode as well. `make trim COUNT=<count> TARGET=1e7 MODE=10m` gives the code whose 10 MHz prediction, the law (without the count's exponent, which would have made the 10 MHz prediction worse at ss_cold and ff_cold) times K10 = 5.000 (fitted at tt on the transistors, `trim` bench at tt), lies nearest TARGET, for a part that runs only in the 10 MHz mode. It refuses the same inputs and any MODE other than 2m and 10m. Without MODE the script trims for the 2 MHz mode as above.
 
-The rows named here come from the sign-off run above, which used the law refitted on the drawn networks: the ss corners' count of 368 trims to code 4 and ff_cold's 546 to code 26.
+The rows named here come from the sign-off run above, which used the law refitted on the drawn networks with the widened branch switches: the tt count of 444 trims to code 13, the ss corners' count of 368 to code 4 and ff_cold's 546 to code 26.
 
 ![f3dB against code and the count against f3dB, through the model](plots/trim.png)
 
@@ -305,15 +305,15 @@ With test high, INT4 loses its input from INT3, INT5 loses its termination and t
 
 The ladder top makes en10 = bw10 and not test, so the test loop, the count and the trim code always belong to the 2 MHz network. With en10 high:
 
-- every ladder resistor has a branch in parallel (an rppd and an NMOS switch at the summing-node end, in the integrator's network) that brings it to R/m_i, where m_i = 5 (1 + eps_i) is predistorted for how far the op-amp slows integrator i at tt (eps_i is 0.25 on INT1, the largest). The input branch also takes up the 200 Ohm source. Each switch has 2 % of its branch's resistance at ss_cold, and the rppd is drawn shorter by the switch's resistance at tt.
+- every ladder resistor has a branch in parallel (an rppd and an NMOS switch at the summing-node end, in the integrator's network) that brings it to R/m_i, where m_i = 5 (1 + eps_i) is predistorted for how far the op-amp slows integrator i at tt (eps_i is 0.25 on INT1, the largest). The input branch also takes up the 200 Ohm source. Each switch has 1.5 % of its branch's resistance at ss_cold, and the rppd is drawn shorter by the switch's resistance at tt.
 - each integrator's lead resistor gains a segment (in its network) that the 2 MHz mode shorts, because the branch switches load the summing nodes and the lag term grows.
 - the five op-amps run from a constant-gm reference on an rppd in the bias block (22 uA a sink at tt against 20 uA from iref), so their unity gain follows the ladder's 1/RC over process and temperature. The reference runs in both modes, so a toggle of bw10 only moves the sinks' gates, and it starts from the supply with a start-up device of its own.
 
-The capacitors and trim banks are the same in both modes. Trim is done once, in the 2 MHz mode (see Trim); the script predicts the 10 MHz f3dB as K10 times the trim law without the 2 MHz prediction's count term, K10 = 5.001 fitted at tt.
+The capacitors and trim banks are the same in both modes. Trim is done once, in the 2 MHz mode (see Trim); the script predicts the 10 MHz f3dB as K10 times the trim law without the 2 MHz prediction's count term, K10 = 5.000 fitted at tt.
 
 ![10 MHz mode after the 2 MHz trim at the four corners](plots/response_10m.png)
 
-With the code of the 2 MHz trim the 10 MHz mode's f3dB lies at 9.880 to 10.202 MHz over the four corners, the attenuation from 20 to 200 MHz is at least 41.64 dB (ff_cold, where the op-amps' feedthrough near 200 MHz sets it), and the passband gain at 500 kHz is within 0.108 dB. The mode ratio at code 14 is 4.960 to 5.001, which is what the constant-gm reference buys: with the 2 MHz mode's bias the op-amps' speed relative to the ladder's RC spreads by 0.92 to 1.57 over the corners, and with the reference by 0.93 to 1.06. The 10 MHz mode draws 7.63 mW at tt, and its output noise from 10 Hz to 10 MHz is 230.0 uV rms at tt and 85 C. After bw10 toggles, both outputs are within 0.2 uV of their new values from 5 us on at every corner. Every figure of this paragraph is from the CI run on commit 9b3b2cd (transistors, op-amp and networks extracted), except the tracking figures, which come from the `tracking_10m` row of the op-amp's configuration in the same run (op-amp extracted, bias schematic), and the noise density, which the noise record (op-amp extracted, commit e25dd86) gives as 126 nV/rtHz at 100 kHz and 58 to 62 nV/rtHz from 1 to 5 MHz.
+With the code of the 2 MHz trim the 10 MHz mode's f3dB lies at 9.825 to 10.234 MHz over the four corners, the attenuation from 20 to 200 MHz is at least 41.61 dB (ff_cold, where the op-amps' feedthrough near 200 MHz sets it), and the passband gain at 500 kHz is within 0.106 dB. The mode ratio at code 14 is 4.980 to 5.004, which is what the constant-gm reference buys: with the 2 MHz mode's bias the op-amps' speed relative to the ladder's RC spreads by 0.92 to 1.57 over the corners, and with the reference by 0.93 to 1.06. The 10 MHz mode draws 7.63 mW at tt, and its output noise from 10 Hz to 10 MHz is 230.0 uV rms at tt and 85 C. After bw10 toggles, both outputs are within 0.2 uV of their new values from 5 us on at every corner. Every figure of this paragraph is from the CI run on commit 9b3b2cd (transistors, op-amp and networks extracted), except the tracking figures, which come from the `tracking_10m` row of the op-amp's configuration in the same run (op-amp extracted, bias schematic), and the noise density, which the noise record (op-amp extracted, commit e25dd86) gives as 126 nV/rtHz at 100 kHz and 58 to 62 nV/rtHz from 1 to 5 MHz.
 
 THD in the 10 MHz mode at tt and code 14, 2.5 MHz, amplitudes as peak differential (`make record-thd-10m`, run once on commit 7dde773's circuit, transistors, op-amp extracted):
 
@@ -322,10 +322,19 @@ THD in the 10 MHz mode at tt and code 14, 2.5 MHz, amplitudes as peak differenti
 | 2.5 MHz | -92.4 dB | -79.9 dB | -70.5 dB | -57.3 dB |
 
 <!-- 10 MHz table written by scripts/datasheet_table.tcl -->
-Rows of the sign-off run in .ci/run on a clean clone of commit 9b3b2cd, worst sample of each corner where a row has samples.
+Rows of the sign-off run in .ci/run on a clean clone of commit df897dc, worst sample of each corner where a row has samples.
 
 | Row | Corner | Value | Unit | Limit | Margin | Source |
 |---|---|---|---|---|---|---|
+| psrr_10m | tt | 50.39 | dB | >= 40 | 10.4 | transistors, op-amp and networks extracted, 10 mismatch samples |
+| stability_dm_10m | tt band10=1 | 64.23 | deg | >= 60 | 4.23 | transistors, op-amp and networks extracted |
+| stability_dm_10m | ss_cold band10=1 | 67.18 | deg | >= 60 | 7.18 | transistors, op-amp and networks extracted |
+| stability_dm_10m | ss_hot band10=1 | 67.26 | deg | >= 60 | 7.26 | transistors, op-amp and networks extracted |
+| stability_dm_10m | ff_cold band10=1 | 61.01 | deg | >= 60 | 1.01 | transistors, op-amp and networks extracted |
+| stability_cm_10m | tt band10=1 | 58.14 | deg | >= 45 | 13.1 | transistors, op-amp and networks extracted |
+| stability_cm_10m | ss_cold band10=1 | 59.84 | deg | >= 45 | 14.8 | transistors, op-amp and networks extracted |
+| stability_cm_10m | ss_hot band10=1 | 56.7 | deg | >= 45 | 11.7 | transistors, op-amp and networks extracted |
+| stability_cm_10m | ff_cold band10=1 | 56.68 | deg | >= 45 | 11.7 | transistors, op-amp and networks extracted |
 | release_high_10m | tt | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
 | release_high_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
 | release_high_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
@@ -338,57 +347,48 @@ Rows of the sign-off run in .ci/run on a clean clone of commit 9b3b2cd, worst sa
 | release_late_iref_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
 | release_late_iref_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
 | release_late_iref_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| f3db_10m | tt | 9.932 | MHz | >= 9.2, <= 10.8 | 0.732 | transistors, op-amp and networks extracted |
-| f3db_10m | ss_cold | 10.2 | MHz | >= 9.2, <= 10.8 | 0.598 | transistors, op-amp and networks extracted |
-| f3db_10m | ss_hot | 10.11 | MHz | >= 9.2, <= 10.8 | 0.694 | transistors, op-amp and networks extracted |
-| f3db_10m | ff_cold | 9.88 | MHz | >= 9.2, <= 10.8 | 0.68 | transistors, op-amp and networks extracted |
-| prediction_10m | tt | 0.003484 | % | <= 5 | 5 | transistors, op-amp and networks extracted |
-| prediction_10m | ss_cold | 0.8526 | % | <= 5 | 4.15 | transistors, op-amp and networks extracted |
-| prediction_10m | ss_hot | 0.08632 | % | <= 5 | 4.91 | transistors, op-amp and networks extracted |
-| prediction_10m | ff_cold | 1.045 | % | <= 5 | 3.96 | transistors, op-amp and networks extracted |
-| attenuation_10m | tt | 44.91 | dB | >= 40 | 4.91 | transistors, op-amp and networks extracted |
-| attenuation_10m | ss_cold | 47.28 | dB | >= 40 | 7.28 | transistors, op-amp and networks extracted |
-| attenuation_10m | ss_hot | 47.3 | dB | >= 40 | 7.3 | transistors, op-amp and networks extracted |
-| attenuation_10m | ff_cold | 41.64 | dB | >= 40 | 1.64 | transistors, op-amp and networks extracted |
-| function_10m | tt | -0.03556 | dB | >= -0.5, <= 0.5 | 0.464 | transistors, op-amp and networks extracted |
-| function_10m | ss_cold | 0.03559 | dB | >= -0.5, <= 0.5 | 0.464 | transistors, op-amp and networks extracted |
-| function_10m | ss_hot | 0.02631 | dB | >= -0.5, <= 0.5 | 0.474 | transistors, op-amp and networks extracted |
-| function_10m | ff_cold | -0.1081 | dB | >= -0.5, <= 0.5 | 0.392 | transistors, op-amp and networks extracted |
-| mode_ratio | tt | 5.001 |  | >= 4.75, <= 5.25 | 0.249 | transistors, op-amp and networks extracted |
-| mode_ratio | ss_cold | 4.96 |  | >= 4.75, <= 5.25 | 0.21 | transistors, op-amp and networks extracted |
-| mode_ratio | ss_hot | 4.992 |  | >= 4.75, <= 5.25 | 0.242 | transistors, op-amp and networks extracted |
-| mode_ratio | ff_cold | 4.988 |  | >= 4.75, <= 5.25 | 0.238 | transistors, op-amp and networks extracted |
-| mode_gain_10m | tt | -0.03556 | dB | >= -0.5, <= 0.5 | 0.464 | transistors, op-amp and networks extracted |
-| mode_gain_10m | ss_cold | 0.0343 | dB | >= -0.5, <= 0.5 | 0.466 | transistors, op-amp and networks extracted |
-| mode_gain_10m | ss_hot | 0.02512 | dB | >= -0.5, <= 0.5 | 0.475 | transistors, op-amp and networks extracted |
-| mode_gain_10m | ff_cold | -0.1071 | dB | >= -0.5, <= 0.5 | 0.393 | transistors, op-amp and networks extracted |
-| thd_10m | tt | -80.02 | dB | <= -50 | 30 | transistors, op-amp and networks extracted |
-| thd_10m | ss_cold | -75.15 | dB | <= -50 | 25.1 | transistors, op-amp and networks extracted |
-| thd_10m | ss_hot | -75.21 | dB | <= -50 | 25.2 | transistors, op-amp and networks extracted |
-| thd_10m | ff_cold | -83.82 | dB | <= -50 | 33.8 | transistors, op-amp and networks extracted |
-| mode_switch_rise | tt | 7.278e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
-| mode_switch_rise | ss_cold | 5.257e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
-| mode_switch_rise | ss_hot | 5.27e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
-| mode_switch_rise | ff_cold | 7.834e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
-| mode_switch_fall | tt | 0.0001123 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
-| mode_switch_fall | ss_cold | 4.377e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
-| mode_switch_fall | ss_hot | 7.552e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
-| mode_switch_fall | ff_cold | 0.0001626 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
-| psrr_10m | tt | 50.36 | dB | >= 40 | 10.4 | transistors, op-amp and networks extracted, 10 mismatch samples |
-| noise_10m | tt temp=85 | 230 | uV | <= 400 | 170 | transistors, op-amp and networks extracted, .noise |
+| f3db_10m | tt | 10.1 | MHz | >= 9.2, <= 10.8 | 0.696 | transistors, op-amp and networks extracted |
+| f3db_10m | ss_cold | 10.23 | MHz | >= 9.2, <= 10.8 | 0.566 | transistors, op-amp and networks extracted |
+| f3db_10m | ss_hot | 10.12 | MHz | >= 9.2, <= 10.8 | 0.678 | transistors, op-amp and networks extracted |
+| f3db_10m | ff_cold | 9.825 | MHz | >= 9.2, <= 10.8 | 0.625 | transistors, op-amp and networks extracted |
+| prediction_10m | tt | 0.1837 | % | <= 5 | 4.82 | transistors, op-amp and networks extracted |
+| prediction_10m | ss_cold | 1.562 | % | <= 5 | 3.44 | transistors, op-amp and networks extracted |
+| prediction_10m | ss_hot | 0.4759 | % | <= 5 | 4.52 | transistors, op-amp and networks extracted |
+| prediction_10m | ff_cold | 1.314 | % | <= 5 | 3.69 | transistors, op-amp and networks extracted |
+| attenuation_10m | tt | 45.79 | dB | >= 40 | 5.79 | transistors, op-amp and networks extracted |
+| attenuation_10m | ss_cold | 48.04 | dB | >= 40 | 8.04 | transistors, op-amp and networks extracted |
+| attenuation_10m | ss_hot | 48.23 | dB | >= 40 | 8.23 | transistors, op-amp and networks extracted |
+| attenuation_10m | ff_cold | 41.61 | dB | >= 40 | 1.61 | transistors, op-amp and networks extracted |
+| function_10m | tt | -0.03329 | dB | >= -0.5, <= 0.5 | 0.467 | transistors, op-amp and networks extracted |
+| function_10m | ss_cold | 0.03628 | dB | >= -0.5, <= 0.5 | 0.464 | transistors, op-amp and networks extracted |
+| function_10m | ss_hot | 0.0274 | dB | >= -0.5, <= 0.5 | 0.473 | transistors, op-amp and networks extracted |
+| function_10m | ff_cold | -0.1055 | dB | >= -0.5, <= 0.5 | 0.394 | transistors, op-amp and networks extracted |
+| mode_ratio | tt | 5 |  | >= 4.75, <= 5.25 | 0.25 | transistors, op-amp and networks extracted |
+| mode_ratio | ss_cold | 4.98 |  | >= 4.75, <= 5.25 | 0.23 | transistors, op-amp and networks extracted |
+| mode_ratio | ss_hot | 5.004 |  | >= 4.75, <= 5.25 | 0.246 | transistors, op-amp and networks extracted |
+| mode_ratio | ff_cold | 4.987 |  | >= 4.75, <= 5.25 | 0.237 | transistors, op-amp and networks extracted |
+| mode_gain_10m | tt | -0.0334 | dB | >= -0.5, <= 0.5 | 0.467 | transistors, op-amp and networks extracted |
+| mode_gain_10m | ss_cold | 0.03485 | dB | >= -0.5, <= 0.5 | 0.465 | transistors, op-amp and networks extracted |
+| mode_gain_10m | ss_hot | 0.02606 | dB | >= -0.5, <= 0.5 | 0.474 | transistors, op-amp and networks extracted |
+| mode_gain_10m | ff_cold | -0.1044 | dB | >= -0.5, <= 0.5 | 0.396 | transistors, op-amp and networks extracted |
+| thd_10m | tt | -79.96 | dB | <= -50 | 30 | transistors, op-amp and networks extracted |
+| thd_10m | ss_cold | -75.81 | dB | <= -50 | 25.8 | transistors, op-amp and networks extracted |
+| thd_10m | ss_hot | -75.39 | dB | <= -50 | 25.4 | transistors, op-amp and networks extracted |
+| thd_10m | ff_cold | -83.77 | dB | <= -50 | 33.8 | transistors, op-amp and networks extracted |
+| mode_switch_rise | tt | 8.974e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
+| mode_switch_rise | ss_cold | 5.014e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
+| mode_switch_rise | ss_hot | 5.653e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
+| mode_switch_rise | ff_cold | 0.0001611 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
+| mode_switch_fall | tt | 0.0001118 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
+| mode_switch_fall | ss_cold | 4.381e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
+| mode_switch_fall | ss_hot | 7.101e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
+| mode_switch_fall | ff_cold | 0.0001622 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
+| noise_10m | tt temp=85 | 230.5 | uV | <= 400 | 170 | transistors, op-amp and networks extracted, .noise |
 | power_10m | tt | 7.633 | mW | <= 12 | 4.37 | transistors, op-amp and networks extracted |
-| stability_dm_10m | tt band10=1 | 64.61 | deg | >= 60 | 4.61 | transistors, op-amp and networks extracted |
-| stability_dm_10m | ss_cold band10=1 | 67.66 | deg | >= 60 | 7.66 | transistors, op-amp and networks extracted |
-| stability_dm_10m | ss_hot band10=1 | 67.72 | deg | >= 60 | 7.72 | transistors, op-amp and networks extracted |
-| stability_dm_10m | ff_cold band10=1 | 61.27 | deg | >= 60 | 1.27 | transistors, op-amp and networks extracted |
-| stability_cm_10m | tt band10=1 | 58.17 | deg | >= 45 | 13.2 | transistors, op-amp and networks extracted |
-| stability_cm_10m | ss_cold band10=1 | 59.81 | deg | >= 45 | 14.8 | transistors, op-amp and networks extracted |
-| stability_cm_10m | ss_hot band10=1 | 56.61 | deg | >= 45 | 11.6 | transistors, op-amp and networks extracted |
-| stability_cm_10m | ff_cold band10=1 | 56.71 | deg | >= 45 | 11.7 | transistors, op-amp and networks extracted |
-| model_10m | tt | 0.4859 | % | <= 3 | 2.51 | model against transistors |
-| model_10m | ss_cold | 0.6675 | % | <= 3 | 2.33 | model against transistors |
-| model_10m | ss_hot | 0.558 | % | <= 3 | 2.44 | model against transistors |
-| model_10m | ff_cold | 0.5552 | % | <= 3 | 2.44 | model against transistors |
+| model_10m | tt | 0.7185 | % | <= 3 | 2.28 | model against transistors |
+| model_10m | ss_cold | 0.835 | % | <= 3 | 2.16 | model against transistors |
+| model_10m | ss_hot | 0.723 | % | <= 3 | 2.28 | model against transistors |
+| model_10m | ff_cold | 0.8214 | % | <= 3 | 2.18 | model against transistors |
 | tracking_10m | tt | 21.82 |  | >= 19.64, <= 24.01 | 2.18 | op-amp extracted, bias schematic |
 | tracking_10m | ss_cold | 21.86 |  | >= 19.64, <= 24.01 | 2.15 | op-amp extracted, bias schematic |
 | tracking_10m | ss_hot | 20.34 |  | >= 19.64, <= 24.01 | 0.7 | op-amp extracted, bias schematic |
@@ -399,18 +399,18 @@ Rows of the sign-off run in .ci/run on a clean clone of commit 9b3b2cd, worst sa
 
 `model/ladder_model.sv` models the filter for system simulation in an event-driven simulator (Icarus Verilog here). Its ports are `vin` and `vout` (differential, real), `trim[4:0]`, `test` and `comp`, and every parameter must be given. The `model` bench fills them from block runs at each corner and compares the model's -3 dB frequency at code 14 with the transistors'.
 
-Figures of the CI run on commit 9b3b2cd (model against transistors with the op-amp and networks extracted, code 14):
+Figures of the CI run on commit df897dc (model against transistors with the op-amp and networks extracted, code 14):
 
 | corner | 2 MHz model | transistors | difference | 10 MHz model | transistors | difference | op-amp DC gain | op-amp unity-gain frequency |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.0007 MHz | 1.9864 MHz | 0.72 % | 9.983 MHz | 9.935 MHz | 0.49 % | 69.5 dB | 149.6 MHz |
-| ss_cold | 1.6530 MHz | 1.6463 MHz | 0.41 % | 8.219 MHz | 8.165 MHz | 0.67 % | 74.2 dB | 198.5 MHz |
-| ss_hot | 1.6348 MHz | 1.6219 MHz | 0.79 % | 8.143 MHz | 8.098 MHz | 0.56 % | 67.4 dB | 112.5 MHz |
-| ff_cold | 2.4890 MHz | 2.4720 MHz | 0.69 % | 12.397 MHz | 12.328 MHz | 0.56 % | 71.5 dB | 207.1 MHz |
+| tt | 2.0020 MHz | 1.9800 MHz | 1.11 % | 9.972 MHz | 9.901 MHz | 0.72 % | 69.5 dB | 149.6 MHz |
+| ss_cold | 1.6532 MHz | 1.6409 MHz | 0.75 % | 8.238 MHz | 8.170 MHz | 0.84 % | 74.2 dB | 198.5 MHz |
+| ss_hot | 1.6355 MHz | 1.6168 MHz | 1.16 % | 8.150 MHz | 8.092 MHz | 0.72 % | 67.4 dB | 112.5 MHz |
+| ff_cold | 2.4907 MHz | 2.4633 MHz | 1.11 % | 12.386 MHz | 12.285 MHz | 0.82 % | 71.5 dB | 207.1 MHz |
 
-The model takes each bank as the drawn network holds it (a run of the networks in the netlist that signoff hands the bench) and the wiring of the labelled summing and bank nodes from the extraction. It runs 0.4 to 0.8 % fast against the drawn circuit, where it came within 0.24 % of the circuit with schematic networks; the rest of the drawn networks' capacitance (the lead nodes, and the off branches' couplings from other outputs into each summing node) is not in the model.
+The model takes each bank as the drawn network holds it (a run of the networks in the netlist that signoff hands the bench) and the wiring of the labelled summing and bank nodes from the extraction. It runs 0.75 to 1.16 % fast against the drawn circuit (0.4 to 0.8 % before the branch switches were widened), where it came within 0.24 % of the circuit with schematic networks; the rest of the drawn networks' capacitance (the lead nodes, and the off branches' couplings from other outputs into each summing node, which grew with the switches) is not in the model.
 
-The op-amp figures are the ones the model took, from the extracted op-amp open loop into the INT5 load with the bias of the bench. The model steps its linear part exactly, so a 5 ns step moves its -3 dB frequency by under 0.01 % against 1 ns (tt, one run each), and the counter's testbench uses 2 ns. In the 2 MHz and test modes it leaves out the test switches' on-resistance and the op-amps' output resistance and second poles, and its limiter is a Van der Pol conductance sized for a 0.26 V differential peak, not the PMOS limiter itself. In the 10 MHz mode (input `bw10`) each op-amp is its open-circuit gain with a zero and a second pole behind its output impedance, fitted to the op-amp run in the 10 MHz mode's bias, every branch takes its resistance with the switch from a block run, and each node between a bank and its lead segment is a state of its own. The bench prints the 10 MHz f3dB of the model and of the transistors at code 14 (row `model_10m`).
+The op-amp figures are the ones the model takes, from the extracted op-amp open loop into the INT5 load with the bias of the bench; the rows `model_opamp_ugf` and `model_opamp_gain` run that block deck on its own (bench `model_opamp`). The model steps its linear part exactly, so a 5 ns step moves its -3 dB frequency by under 0.01 % against 1 ns (tt, one run each), and the counter's testbench uses 2 ns. In the 2 MHz and test modes it leaves out the test switches' on-resistance and the op-amps' output resistance and second poles, and its limiter is a Van der Pol conductance sized for a 0.26 V differential peak, not the PMOS limiter itself. In the 10 MHz mode (input `bw10`) each op-amp is its open-circuit gain with a zero and a second pole behind its output impedance, fitted to the op-amp run in the 10 MHz mode's bias, every branch takes its resistance with the switch from a block run, and each node between a bank and its lead segment is a state of its own. The bench prints the 10 MHz f3dB of the model and of the transistors at code 14 (row `model_10m`).
 
 ## Counter
 
@@ -445,7 +445,7 @@ Each bank cell (`layout/capbank.py`, capbank_c5 above) holds its fixed cmim and 
 | block | cells | area (um2) | own configuration |
 |---|---|---|---|
 | op-amp | 1, placed 5 times | 29,208 | `signoff/opamp.toml` |
-| networks | net1 to net5 | 46,248 to 81,370 each, 308,130 in all | `signoff/network.toml` |
+| networks | net1 to net5 | 51,477 to 84,640 each, 318,662 in all | `signoff/network.toml` |
 | trim banks | 9, placed inside the networks | 1,003 to 15,620 each | `signoff/capbank.toml` |
 
 Each configuration judges the kit's DRC (zero errors), LVS against the netlist and rows on the block alone, and `make layout-rules` measures LU.b and the wide-metal spacing on every GDS with our own script. The sizes of the networks and banks come from one generator (`circuits/network_sizes.tcl`), which types the netlists out from the synthesis, and the layout scripts read them from those netlists.
