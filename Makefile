@@ -6,14 +6,14 @@ IVERILOG ?= iverilog
 CONFIG := signoff/ladder.toml
 CORNER ?= tt
 
-.PHONY: all run build rtl gds extracted plot synth trim test unit signoff trim-mismatch crossings layout-rules plots datasheet-table clean bias-modes
+.PHONY: all run build rtl gds extracted lef plot synth trim test unit signoff trim-mismatch crossings layout-rules plots datasheet-table clean bias-modes
 
 all: run
 
 run: build
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
-build: rtl gds extracted
+build: rtl gds extracted lef
 
 rtl: build/rtl/counter.vvp
 
@@ -45,6 +45,20 @@ build/gds/capbank_%.gds: layout/capbank.py circuits/capbank.spice
 build/gds/net%.gds: layout/network.py layout/capbank.py circuits/network.spice circuits/capbank.spice
 	mkdir -p $(dir $@)
 	$(KLAYOUT) -zz -r layout/network.py -rd cell=net$* -rd output=$@
+
+# LEF views, written by Magic from each block's GDS with the pins of its subcircuit
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LEF_CELLS := opamp $(BANKS:%=capbank_%) $(NETWORKS)
+lef: $(LEF_CELLS:%=build/lef/%.lef)
+
+build/lef/opamp.lef: SPICE = circuits/opamp.spice
+build/lef/capbank_%.lef: SPICE = circuits/capbank.spice
+build/lef/net%.lef: SPICE = circuits/network.spice
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	mkdir -p $(dir $@)
+	CELL=$* GDS=$< SPICE=$(SPICE) LEF=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/$*.log 2>&1 \
+		|| { cat build/lef/$*.log; exit 1; }
+	test -s $@
 
 # Magic's extraction, reduced for the filter's benches
 extracted: build/extracted/opamp_reduced.spice $(NETWORKS:%=build/extracted/%_reduced.spice)
