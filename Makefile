@@ -30,7 +30,14 @@ NETWORKS := net1 net2 net3 net4 net5
 KLAYOUT = mkdir -p $(CURDIR)/build/tmp/$(notdir $@) && TMPDIR=$(CURDIR)/build/tmp/$(notdir $@) \
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-gds: build/gds/opamp.gds $(BANKS:%=build/gds/capbank_%.gds) $(NETWORKS:%=build/gds/%.gds)
+# the support blocks, each drawn by a script of its own
+SUPPORT := comparator
+
+gds: build/gds/opamp.gds $(BANKS:%=build/gds/capbank_%.gds) $(NETWORKS:%=build/gds/%.gds) $(SUPPORT:%=build/gds/%.gds)
+
+$(SUPPORT:%=build/gds/%.gds): build/gds/%.gds: layout/%.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -zz -r $< -rd output=$@
 
 build/gds/opamp.gds: layout/opamp.py
 	mkdir -p $(dir $@)
@@ -48,10 +55,10 @@ build/gds/net%.gds: layout/network.py layout/capbank.py circuits/network.spice c
 
 # LEF views, written by Magic from each block's GDS with the pins of its subcircuit
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LEF_CELLS := opamp $(BANKS:%=capbank_%) $(NETWORKS)
+LEF_CELLS := opamp $(BANKS:%=capbank_%) $(NETWORKS) $(SUPPORT)
 lef: $(LEF_CELLS:%=build/lef/%.lef)
 
-build/lef/opamp.lef: SPICE = circuits/opamp.spice
+build/lef/%.lef: SPICE = circuits/$*.spice
 build/lef/capbank_%.lef: SPICE = circuits/capbank.spice
 build/lef/net%.lef: SPICE = circuits/network.spice
 build/lef/%.lef: build/gds/%.gds layout/lef.tcl
@@ -88,7 +95,7 @@ trim:
 	@$(TCLSH) scripts/trim.tcl "$(COUNT)" "$(TARGET)" "$(MODE)"
 
 # LU.b and wide-metal spacing measured by our own script, on every drawn block
-LAYOUTS := build/gds/opamp.gds $(BANKS:%=build/gds/capbank_%.gds) $(NETWORKS:%=build/gds/%.gds)
+LAYOUTS := build/gds/opamp.gds $(BANKS:%=build/gds/capbank_%.gds) $(NETWORKS:%=build/gds/%.gds) $(SUPPORT:%=build/gds/%.gds)
 layout-rules:
 	@test -n "$(PYTHON_EXE)" || { echo "layout-rules: PYTHON_EXE is not set" >&2; exit 2; }
 	@for gds in $(LAYOUTS); do \
