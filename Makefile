@@ -31,11 +31,11 @@ KLAYOUT = mkdir -p $(CURDIR)/build/tmp/$(notdir $@) && TMPDIR=$(CURDIR)/build/tm
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
 # the support blocks, each drawn by a script of its own
-SUPPORT := comparator
+SUPPORT := comparator testsw
 
 gds: build/gds/opamp.gds $(BANKS:%=build/gds/capbank_%.gds) $(NETWORKS:%=build/gds/%.gds) $(SUPPORT:%=build/gds/%.gds)
 
-$(SUPPORT:%=build/gds/%.gds): build/gds/%.gds: layout/%.py
+$(SUPPORT:%=build/gds/%.gds): build/gds/%.gds: layout/%.py circuits/%.spice
 	mkdir -p $(dir $@)
 	$(KLAYOUT) -zz -r $< -rd output=$@
 
