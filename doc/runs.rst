@@ -109,6 +109,65 @@ again since).
 Crossings
 ---------
 
+With the branch switches widened and the trim law refitted, ``make crossings`` was run again in
+both modes on the circuit of commit df897dc (29.6 minutes on four to eight cores beside other
+work), with the extracted op-amp and networks and the other blocks as schematics. Every row was
+met; the networks' resistance and bank rows hold at tt alone and print as missed at the crossings,
+as before. The mode ratio at ss_hot_bcs moved from 5.178 to 5.207 against its 5.25 limit, with
+ft10 and the lead segments refitted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Worst figure over the four crossings
+     - Where
+   * - ``trim``, 2 MHz mode
+     - f3dB 1.981 to 2.011 MHz, prediction error 1.19 %, attenuation 48.39 dB, THD -90.2 dB, passband gain -0.164 dB, start-up 1 us (counts 444, 545, 368 and 545, codes 13, 26, 4 and 26)
+     - f3dB low, attenuation and THD at ss_hot_bcs, prediction and gain at ff_hot_low
+   * - ``trim``, 10 MHz mode with the same code
+     - f3dB 9.894 to 10.173 MHz, prediction error 2.34 %, attenuation 42.58 dB, passband gain -0.255 dB
+     - f3dB high and prediction at ss_hot_bcs, attenuation at ss_cold_bcs, gain at ff_hot_low
+   * - ``stability``, 2 MHz mode
+     - worst of five integrators 61.54 deg differential, 45.81 deg common-mode
+     - ss_hot_bcs, ff_hot_low
+   * - ``stability``, 10 MHz mode
+     - worst of five integrators 61.91 deg differential, 47.30 deg common-mode
+     - ss_cold_bcs, ff_hot_low
+   * - ``release``, both modes
+     - every case recovered, with the reference's start-up
+     - all four
+   * - ``comparator_tran``
+     - shorter output phase at least 175.0 ns, no extra edges, parked high, idle current at most 24.9 nA
+     - phase at ff_wcs, current at ff_hot_low
+   * - ``testsw_loop``
+     - switch Ron 0.100 % of its resistor, pull -0.071 %, start-up 6 us, amplitude 0.205 V per side
+     - Ron, pull and amplitude at ss_cold_bcs, start-up at ff_hot_low
+   * - ``capbank_ac``
+     - range 27.52 %, largest step 1.92 %, law within 0.39 %
+     - ss_cold_bcs, ss_hot_bcs, ff_wcs
+   * - ``network`` (ratio rows)
+     - main against branch 1.66 %
+     - ss_cold_bcs
+   * - ``power``, ``power_10m``
+     - 7.935 mW and 8.81 mW (the limits of 8 and 12 mW are set at tt only)
+     - ff_wcs; ss_hot_bcs
+   * - ``noise``, ``noise_10m``
+     - 166.1 uV and 274.8 uV rms at 85 C (limits of 200 and 400 uV at tt)
+     - ss_cold_bcs
+   * - ``mode_ratio``
+     - 4.941 to 5.207
+     - high at ss_hot_bcs
+   * - ``thd_10m``
+     - -67.5 dB at 2.5 MHz, 0.6 Vpp, code 14
+     - ss_hot_bcs
+   * - ``mode_switch``
+     - every output within 4.4e-5 mV of its new steady value from 5 us after bw10 rises or falls
+     - all four
+
+The earlier run
+~~~~~~~~~~~~~~~
+
 With the five networks and nine banks drawn and extracted, ``make crossings`` was run again on
 commit 805ade0 (the trim law refitted, every block bench and the trim bench in both modes). The
 four corners are those of ``benches/crossing_corners.toml``: ff at 1.08 V and 85 C with typical
