@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 CONFIG := signoff/ladder.toml
 CORNER ?= tt
 
-.PHONY: all run build rtl gds extracted lef plot synth trim test unit signoff trim-mismatch crossings layout-rules plots datasheet-table clean bias-modes
+.PHONY: all run build rtl gds extracted lef plot synth trim test unit signoff trim-mismatch crossings layout-rules plots datasheet-table clean
 
 all: run
 
@@ -31,7 +31,7 @@ KLAYOUT = mkdir -p $(CURDIR)/build/tmp/$(notdir $@) && TMPDIR=$(CURDIR)/build/tm
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
 # the support blocks, each drawn by a script of its own
-SUPPORT := comparator testsw
+SUPPORT := bias comparator testsw
 
 gds: build/gds/opamp.gds $(BANKS:%=build/gds/capbank_%.gds) $(NETWORKS:%=build/gds/%.gds) $(SUPPORT:%=build/gds/%.gds)
 
@@ -68,7 +68,8 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 	test -s $@
 
 # Magic's extraction, reduced for the filter's benches
-extracted: build/extracted/opamp_reduced.spice $(NETWORKS:%=build/extracted/%_reduced.spice)
+extracted: build/extracted/opamp_reduced.spice $(NETWORKS:%=build/extracted/%_reduced.spice) \
+	$(SUPPORT:%=build/extracted/%_reduced.spice)
 
 build/extracted/opamp_reduced.spice: build/gds/opamp.gds circuits/opamp.spice scripts/reduce_netlist.tcl
 	signoff extract signoff/opamp.toml opamp
@@ -78,8 +79,12 @@ build/extracted/net%_reduced.spice: build/gds/net%.gds circuits/network.spice ci
 	signoff extract signoff/network.toml net$*
 	$(TCLSH) scripts/reduce_netlist.tcl build/extracted/net$*.spice $@
 
-# pictures for the README and the datasheet: the op-amp, a network and a bank
-PICTURES := opamp net5 capbank_c5
+$(SUPPORT:%=build/extracted/%_reduced.spice): build/extracted/%_reduced.spice: build/gds/%.gds circuits/%.spice scripts/reduce_netlist.tcl
+	signoff extract signoff/$*.toml $*
+	$(TCLSH) scripts/reduce_netlist.tcl build/extracted/$*.spice $@
+
+# pictures for the README and the datasheet: the op-amp, a network, a bank and the support blocks
+PICTURES := opamp net5 capbank_c5 bias comparator testsw
 plot: $(PICTURES:%=build/gds/%.gds)
 	for cell in $(PICTURES); do \
 		klayout -zz -r layout/plot.py -rd source=build/gds/$$cell.gds -rd output=doc/$${cell}_layout.png \
@@ -146,10 +151,6 @@ crossings: build
 		at=; if [ $$bench = stability ]; then at="--at band10=0,1"; fi; \
 		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) $$at || exit 1; \
 	done
-
-# Outside CI: the bias block in both modes at the four corners
-bias-modes: build
-	signoff sim benches/records.toml bias_modes --corner tt,ss_cold,ss_hot,ff_cold -j $(RECORD_JOBS)
 
 # Outside CI: the whole circuit with three fixed-seed mismatch samples at each corner
 trim-mismatch: build

@@ -77,7 +77,7 @@ xnet1_3 vfar vfar vfar vfar vfar vfar y3p y3n vfar vfar 0 vdd vdd vdd 0 en10 en1
 xnet2_3 vfar vfar vfar vfar y3p y3n vfar vfar 0 vdd vdd vdd 0 en10 en10b 0 net2
 xnet4_3 y3p y3n vfar vfar vfar vfar vfar vfar 0 vdd vdd vdd 0 en10 en10b 0 net4
 xnet5_3 y3p y3n vfar vfar vfar vfar vfar vfar f3p f3n 0 vdd vdd vdd 0 en10 en10b 0 net5
-xtest3 y3p y3n vfar vfar f3p f3n vfar vfar vfar vfar 0 vcm vdd 0 testsw r4=18.01k rt=20.00k
+xtest3 y3p y3n vfar vfar f3p f3n vfar vfar vfar vfar 0 vcm vdd 0 testsw
 xw3p y3p 0 cparasitic c=50f
 xw3n y3n 0 cparasitic c=50f
 xg3p gp3 0 cparasitic c=20f
@@ -92,7 +92,7 @@ ibrkn4 0 y4n dc 0 ac 0
 icms4 0 xop4.cms dc 0 ac 0
 icmg4 0 xop4.cmg dc 0 ac 0
 xnet4 vfar vfar y4p y4n vfar vfar gp4 gn4 0 vdd vdd vdd 0 en10 en10b 0 net4
-xtest4 vfar vfar gn4 gp4 vfar vfar vfar vfar vfar vfar 0 vcm vdd 0 testsw r4=18.01k rt=20.00k
+xtest4 vfar vfar gn4 gp4 vfar vfar vfar vfar vfar vfar 0 vcm vdd 0 testsw
 xnet3_4 vfar vfar vfar vfar vfar vfar y4p y4n vfar vfar vfar vfar 0 vdd vdd vdd 0 en10 en10b 0 net3
 xnet5_4 vfar vfar y4p y4n vfar vfar vfar vfar vfar vfar 0 vdd vdd vdd 0 en10 en10b 0 net5
 xw4p y4p 0 cparasitic c=50f
@@ -110,7 +110,7 @@ ibrkn5 0 y5n dc 0 ac 0
 icms5 0 xop5.cms dc 0 ac 0
 icmg5 0 xop5.cmg dc 0 ac 0
 xnet5 vfar vfar vfar vfar y5p y5n gp5 gn5 f5p f5n 0 vdd vdd vdd 0 en10 en10b 0 net5
-xtest5 vfar vfar vfar vfar f5p f5n gp5 gn5 y5p y5n 0 vcm vdd 0 testsw r4=18.01k rt=20.00k
+xtest5 vfar vfar vfar vfar f5p f5n gp5 gn5 y5p y5n 0 vcm vdd 0 testsw
 xnet3_5 vfar vfar vfar vfar vfar vfar vfar vfar y5p y5n vfar vfar 0 vdd vdd vdd 0 en10 en10b 0 net3
 xnet4_5 vfar vfar vfar vfar y5p y5n vfar vfar 0 vdd vdd vdd 0 en10 en10b 0 net4
 cadcp y5p 0 2p

@@ -2,8 +2,7 @@
 * Included by the two decks of the test-switch bench, the loop as the tester starts it and its
 * small-signal copy, which run apart so that each takes the time steps of its own waveform.
 
-* Parameters a deck sets before including this file: vdd, r43 and r55 (the test switches' V3 and
-* termination resistors).
+* A deck sets vdd before including this file.
 
 * The INT4/INT5 loop with its own bias, loads and test switches. The tester's
 * 0.1 V kick starts it near its final amplitude; a kick of 5 mV keeps the limiter
@@ -45,7 +44,7 @@ xg5p gp5 vss cparasitic c=20f
 xg5n gn5 vss cparasitic c=20f
 
 * device under test
-xtest y3p y3n gn4 gp4 f5p f5n gp5 gn5 x5p x5n test vcm vdd vss testsw r4={r43} rt={r55}
+xtest y3p y3n gn4 gp4 f5p f5n gp5 gn5 x5p x5n test vcm vdd vss testsw
 .ends loop
 
 * supply ramp through 1 ohm and 1 nH

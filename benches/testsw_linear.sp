@@ -10,6 +10,7 @@ testsw_linear: the INT4/INT5 loop's small-signal frequency, and the test switche
 .include ../circuits/comparator.spice
 
 .param vdd=1.2
+* the test switches' own V3 and termination resistors, for Ron as a share of each
 .param r43=18.01k r55=20k
 .csparam r43={r43} r55={r55}
 .include testsw_frame.spice
@@ -27,7 +28,7 @@ bf5 f5r 0 v = v(vcm_small) + 0.01
 vmx3 x3r x3m 0
 vmx5 x5r x5m 0
 vmf5 f5r f5m 0
-xron x3m ref ref ref f5m ref ref ref x5m ref vss ref vdd vss testsw r4={r43} rt={r55}
+xron x3m ref ref ref f5m ref ref ref x5m ref vss ref vdd vss testsw
 bron4 ron4 0 v = (v(xron.m4p) - v(ref)) / i(vmx3)
 bront ront 0 v = (v(xron.m5p) - v(ref)) / i(vmx5)
 bronf ronf 0 v = (v(f5m) - v(ref)) / i(vmf5)

@@ -10,7 +10,6 @@ testsw_loop: the INT4/INT5 oscillator at code 14 as the tester starts it
 .include ../circuits/comparator.spice
 
 .param vdd=1.2
-.param r43=18.01k r55=20k
 .include testsw_frame.spice
 
 * the loop with the tester's 0.1 V kick

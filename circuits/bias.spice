@@ -115,7 +115,7 @@ xlbn lx testb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xlcp e1 e0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlcn e1 e0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * output drivers into a few pF each
-* About 3 kOhm at ss_cold: 5 pF settles within 1 % in 24 ns (bias_modes). Each driver
+* About 3 kOhm at ss_cold: 5 pF settles within 1 % in 24 ns (bias_alone). Each driver
 * has an input of its own, so neither output waits on the other's load.
 xdap en10 e0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdan en10 e0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -25,7 +25,7 @@ xnet4 y3p y3n y4p y4n voutp voutn gp4 gn4 trim0 trim1 trim2 trim3 trim4 en10 en1
 xnet5 y3p y3n y4p y4n voutp voutn gp5 gn5 f5p f5n trim0 trim1 trim2 trim3 trim4 en10 en10b vss net5
 
 * test mode: INT4 and INT5 become a loop; R43 and the termination R55 sit in the switches
-xtest y3p y3n gn4 gp4 f5p f5n gp5 gn5 voutp voutn test vcm vdd vss testsw r4=18.01k rt=20.00k
+xtest y3p y3n gn4 gp4 f5p f5n gp5 gn5 voutp voutn test vcm vdd vss testsw
 
 * oscillator readout
 xcmp voutp voutn cmp_out ibc vdd vss comparator

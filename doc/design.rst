@@ -174,30 +174,31 @@ labelled, so the flat extraction keeps their names for the model bench and for p
 =======  ==============  ==========
 network  size (um)       area (um2)
 =======  ==============  ==========
-net1     277.4 x 166.9   46,248
+net1     305.7 x 168.4   51,477
 net2     335.5 x 204.8   68,722
-net3     406.2 x 200.3   81,370
+net3     422.5 x 200.3   84,640
 net4     317.1 x 190.8   60,506
-net5     353.6 x 145.2   51,284
+net5     367.7 x 145.0   53,317
 =======  ==============  ==========
 
-Wiring capacitance on the labelled nets, from Magic's extraction of commit 805ade0 (fF, every
-capacitor on the net summed):
+Wiring capacitance on the labelled nets, from Magic's extraction of commit df897dc with the
+widened branch switches (fF, every capacitor on the net summed; gp and gn were 44.6 to 91.1 fF
+before):
 
 =======  ====  ====  =====  =====  ====  ====
 network  gp    gn    l p    l n    k p   k n
 =======  ====  ====  =====  =====  ====  ====
-net1     84.2  84.0  61.2   61.1   46.1  46.1
-net2     44.6  46.0  101.7  101.7  73.6  73.6
-net3     91.1  90.0  126.6  126.9  91.2  91.2
-net4     44.9  47.4  94.7   94.7   67.7  67.7
-net5     51.2  53.9  62.5   62.5   47.4  47.4
+net1     115.1 115.2 61.1   61.1   46.3  46.3
+net2     59.6  61.8  101.7  101.7  73.5  73.5
+net3     110.2 109.0 126.6  126.9  91.2  91.2
+net4     60.3  64.1  94.7   94.7   67.7  67.7
+net5     70.8  75.0  62.5   62.5   47.4  47.4
 =======  ====  ====  =====  =====  ====  ====
 
-About 11 to 14 fF of each summing node is its coupling to the source strips of the branch
-switches, and 3 to 9 fF couples gp to gn. The summing tracks at a 1 um pitch first coupled gp3 to
+Before the switches were widened about 11 to 14 fF of each summing node was its coupling to the
+source strips of the branch switches, and 3 to 9 fF coupled gp to gn. The summing tracks at a 1 um pitch first coupled gp3 to
 gn3 by 33 fF; the 2 um pitch and the feedforward pairs beside the resistor row brought it to 9 fF.
-gn sits 1.4 to 2.7 fF above gp on net2, net4 and net5, about 0.1 % of the summing node, because
+gn sits 2.2 to 4.2 fF above gp on net2, net4 and net5, about 0.1 % of the summing node, because
 its track is the upper one.
 
 ``signoff run signoff/network.toml`` judges each network alone (``scripts/network_bench.tcl``):
@@ -233,6 +234,39 @@ feels less than the fifth-order filter. The crossings are its independent check 
 
 The extraction took stability_dm_10m at ff_cold from 62.6 to 61.24 deg (``signoff sim`` at
 ff_cold on commit 5aa597a), so the summing-node capacitance was weighed there first, as planned.
+
+The support blocks drawn
+------------------------
+
+The bias, the comparator and the test switches are drawn as the op-amp is, one script each in
+``layout/`` with the kit's PCells and straight wires, and each has a configuration of its own with
+DRC, LVS, its LEF and rows on the block alone. The filter's benches simulate all three from
+Magic's extraction, reduced as ``make extracted`` does for the op-amp.
+
+**Bias.** The mirror devices are split into single 4 um fingers and placed in one row, mirrored
+about its middle with a dummy at each end, so every sink and reference shares the row's gradient;
+the constant-gm reference's NMOS side sits in the centre, since the 10 MHz sinks copy it. Each
+cascode stands above its mirror device. xmr1 and xmr2 sit side by side in the same orientation,
+each in a well of its own (vdd and rs). The rows on the bias alone (``benches/bias_alone.sp``, the
+bias under five op-amps and the comparator as schematics) had their limits set from the
+schematic's spread at the four corners before the drawing: the sinks within 2 % of that spread,
+the mode levels within 1 uV, the reference's start-up by 7.5 us and the mode switch within 70 ns.
+The first layout missed the mode switch at ss_cold (74.2 ns), from nco's 82 fF of wiring; with
+nco's switches beside the cascodes the bus carries 33.8 fF and the switch takes 63.5 ns (53.3 ns
+on the schematic). The block carries 765 fF of wiring.
+
+**Comparator.** The input pair is interdigitated A B B A between dummies in a well of its own on
+the tail, the tail and the bias diode are matched in the supply's well, and the mirror sits
+between dummies. About 20 fF of wiring on each of o1, o2 and tail doubles the propagation delays
+(rise 4.3 to 7.2 ns and fall 2.5 to 5.3 ns at tt), which costs the shorter output phase under
+1 ns: it stays at least 176.6 ns against 150.
+
+**Test switches.** Each series switch has its drain strips on the summing-node side, R4 and RT
+sit with their p and n halves side by side, the sixteen -Rneg segments are interleaved p and n,
+and each limiter PMOS has a well of its own on the opposite output. The extraction finds 1007 fF
+of wiring, balanced within 0.4 fF between the sides (s4 27.8 and 28.1 fF, s5 54.6 and 54.8 fF, x5
+58.5 and 58.6 fF). The Ron rows on the block alone hold vcm at 0.45 V, above the 0.361 to
+0.444 V that the bias gives over the corners, since Ron rises steeply with vcm at ss_cold.
 
 Bias and the 10 MHz mode's reference
 ------------------------------------

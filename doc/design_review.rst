@@ -304,8 +304,9 @@ below changed it. The repairs of the same work come after them.
        corners; ``tests/model.test`` (model-5.1, 5.2).
    * - The constant-gm devices cannot share a well, since xmr1's body is vdd and xmr2's is its source.
      - minor
-     - Side by side in wells of their own, when the bias is drawn.
-     - The bias's LVS, when it is drawn.
+     - Side by side in the same orientation, xmr1 in a well on vdd and xmr2 in a well on rs
+       (``layout/bias.py``).
+     - The bias's DRC and LVS (``signoff/bias.toml``).
    * - The MIM orientation is no layout-only choice, since LVS takes the top plate first.
      - minor
      - The generator writes the orientation and the layout script reads it: c0's bottom plate on a,
@@ -315,8 +316,9 @@ below changed it. The repairs of the same work come after them.
        bias's tracking was shown only by hand.
      - minor
      - Row ``tracking_10m`` in the op-amp's configuration (wt R C within 10 % of its tt value of
-       21.83); bias_modes went to ``make bias-modes`` until the bias is drawn.
-     - Row ``tracking_10m`` at the four corners.
+       21.83); bias_modes went to ``make bias-modes`` until the bias was drawn, and now gives the
+       bias's own rows (``benches/bias_alone.sp`` in ``signoff/bias.toml``).
+     - Row ``tracking_10m`` at the four corners; the eleven rows of ``signoff/bias.toml``.
    * - The count term of the trim law was an exponent weighed on corner runs with no cause named.
      - minor
      - Its cause is named (the op-amps' excess phase against the ladder's speed while iref sets wt),

@@ -514,3 +514,55 @@ CI at 38.8 minutes after the branch switches were widened
    figures), the smaller configurations run on two cores beside the filter, and the 10 MHz rows
    that ran last lead the filter's own rows. The clean-clone run of commit df897dc took 21.3
    minutes (232 passed, 0 failed).
+
+The support blocks drawn
+------------------------
+
+Test switches' summing tracks across the whole block
+   The first test-switch layout ran every labelled track the full width of the block, and the
+   summing nodes coupled to each other by 17 to 18 fF (s4n to s5p, s4p to s4n). Only the bus
+   ports now run the full width, and the summing tracks stop at their drains.
+
+Test loop outputs loaded unequally
+   x5p carried 73 fF and x5n 89 fF on the first extraction, from neighbouring tracks and links at
+   a 1 um pitch. The bus order is now vdd, x5p, x5n, vss with the links at 2.5 um, which gives
+   58.5 and 58.6 fF.
+
+Via4 enclosure at track ends
+   DRC failed V4.c1 where three Via4 sat at the end of a metal4 track in the test switches. Every
+   track now runs 1 um past its last column.
+
+Switch Ron read through the wiring of another path
+   The first block-alone Ron deck also drove the feedforward switch, about 0.5 mA into the same
+   summing-node wiring, whose drop read as 236 Ohm on the termination switch in a trial with
+   resistance extracted. The feedforward inputs now sit on the copy of vcm.
+
+Series wiring of the test switches' resistors
+   The same trial found 42 Ohm of wiring in series with R4 and 70 Ohm with RT, mostly via stacks
+   at 9 Ohm each. Metal2 now runs from each resistor's top straight to a strap over its switch's
+   source, with doubled vias, which gives 25 and 34 Ohm (0.14 and 0.17 % of the resistors). The
+   sign-off extracts capacitance only, so no row sees this.
+
+Block-alone Ron at an optimistic vcm
+   The test switches' own Ron deck first held vcm at 0.40 V, which gave 0.140 % at ss_cold. The
+   bias block's vcm reads 0.433 V at ss_cold and 0.444 V at ss_hot in the test loop (CI run of
+   df897dc), and Ron rises steeply with it at ss_cold (0.452 % at 0.48 V). The deck now holds
+   0.45 V at every corner, above all of them, and gives 0.267 %.
+
+Test switches' parameters on the extraction
+   The ladder, the stability deck, the test-switch frame and the model bench passed r4 and rt to
+   the test switches, which the extraction does not take (ngspice stops on a parameter count
+   mismatch). The values they passed were the subcircuit's own, which the layout draws, so every
+   instance now uses them, and a unit test holds them to the synthesis.
+
+Bias reference probe lost on the extraction
+   The bias bench read the reference current from a device (``@n...xmr1...[ids]``), which the
+   extraction renumbers. The bias's own deck reads the drop across the reference's rppd (vdd to
+   rs) instead.
+
+Bias mode switch 74.2 ns at ss_cold on the first layout
+   The first drawn bias missed its mode-switch row (at most 70 ns, set from the schematic's 53.3
+   ns) at ss_cold. Removing the extracted capacitors one net at a time in a copy of that run
+   showed nco's 82 fF as the cause, since its switches sat at the far end of the row and nco ran
+   along both halves of the bus. Its switches now sit next to the cascodes, with free tracks
+   either side of nco, which carries 33.8 fF, and the row reads 63.5 ns.

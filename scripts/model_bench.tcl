@@ -107,15 +107,13 @@ proc model::block_deck {header netlist {temperature ""}} {
     global root
 
     set blocks [blocks]
-    # the ladder hands its own r43 and r55 to the test switches
-    set testsw_values [spice_source::instance_values [file join $root circuits ladder.spice] xtest]
 
     # The bank cells come after the netlist, which holds them only while the networks are schematics.
     set lines {}
     lappend lines "* model bench: block runs at the corner" ".include $header" ".include $netlist" \
         ".include $root/circuits/capbank.spice"
     if {$temperature ne ""} { lappend lines ".temp $temperature" }
-    lappend lines {*}[spice_source::parameter_lines [dict get $blocks testsw] $testsw_values]
+    lappend lines {*}[spice_source::parameter_lines [dict get $blocks testsw] {}]
     lappend lines ".include $root/benches/opamp_load.spice"
 
     lappend lines "" "* resistors"
@@ -167,7 +165,6 @@ proc model::node_deck {header netlist {temperature ""}} {
     global root
 
     set blocks [blocks]
-    set testsw_values [spice_source::instance_values [file join $root circuits ladder.spice] xtest]
 
     set lines {}
     lappend lines "* model bench: summing-node elements at the corner" ".include $header" ".include $netlist" \
@@ -230,8 +227,7 @@ proc model::node_deck {header netlist {temperature ""}} {
                 "v$end$side $end$side t$end$side dc 0 ac [expr {$sign > 0 ? "0.5" : "0.5 180"}]"
         }
     }
-    lappend lines "xtest x3p x3n s4p s4n f5p f5n s5p s5n x5p x5n 0 vcm vdd 0 testsw\
-        r4=[dict get $testsw_values r4] rt=[dict get $testsw_values rt]"
+    lappend lines "xtest x3p x3n s4p s4n f5p f5n s5p s5n x5p x5n 0 vcm vdd 0 testsw"
 
     set omega [expr {2 * acos(-1) * $node_hz}]
     set names {}

@@ -83,11 +83,11 @@ test synth-netlist {the committed networks and banks are what the generator writ
     }
 } -result {1 1}
 
-test synth-testsw {the ladder hands the synthesised R43 and R55 to the test switches} -body {
-    set file [open [file join $root circuits ladder.spice]]
+test synth-testsw {the test switches' own R43 and R55 are the synthesised values} -body {
+    set file [open [file join $root circuits testsw.spice]]
     set text [read $file]
     close $file
-    regexp {(?n)^xtest .* r4=([0-9.]+)k rt=([0-9.]+)k} $text -> r4 rt
+    regexp {(?n)^\.subckt testsw .* r4=([0-9.]+)k rt=([0-9.]+)k} $text -> r4 rt
     set values [synth::components $elements $scales]
     list [near [expr {$r4 * 1e3}] [dict get $values r43] 1e-3] [near [expr {$rt * 1e3}] [dict get $values r55] 1e-3]
 } -result {1 1}

@@ -122,6 +122,12 @@ Every row of the specification is built and met, every row of the 10 MHz mode is
 
 The five integrator networks (`layout/network.py`, INT5's above) and the nine trim bank cells (`layout/capbank.py`) are drawn with the kit's PCells, and their sizes come from one generator, `circuits/network_sizes.tcl`, which types the netlists out from the synthesis. In the same CI run `signoff run signoff/network.toml` and `signoff run signoff/capbank.toml` pass with zero DRC errors, an LVS match for every cell and the rows on the blocks alone listed above. The networks take 46,248 to 81,370 um2 each, and the design notes ("The integrator networks drawn") give the floorplan, the plate orientation and the capacitance that the extraction finds on each labelled net.
 
+### The support blocks
+
+![bias layout](doc/bias_layout.png)
+
+The bias block (`layout/bias.py`, above), the comparator (`layout/comparator.py`) and the test switches (`layout/testsw.py`) are drawn as well, each by a script of its own with the matching it needs: in the bias the six sinks and their references interdigitated in one row with dummies and the cascodes above them, the constant-gm pair side by side in wells of their own; in the comparator the input pair interdigitated with dummies in a well on its tail; in the test switches the series switches with their drains on the summing-node side, the resistors' p and n halves side by side and each limiter PMOS in a well of its own. Each has a configuration of its own (`signoff/bias.toml`, `signoff/comparator.toml`, `signoff/testsw.toml`) with DRC, LVS, its LEF and rows on the block alone, and the filter simulates all three extracted. The bias takes 25,788 um2, the comparator 5,305 um2 and the test switches 34,929 um2.
+
 ### The drawn op-amp
 
 ![op-amp layout](doc/opamp_layout.png)
@@ -142,7 +148,7 @@ A planted layout fault (a drain via left off) is caught by its LVS, and two plan
 1. Hold a differential DC input of 0.1 V, raise test, and wait 20 us for the loop to settle.
 2. Start the counter and read count when ready is asserted, 100 us later.
 3. Run `make trim COUNT=<count> TARGET=2e6`. It prints the code, or exits with status 2 when the part cannot be trimmed to within 4.5 % of TARGET.
-4. Drive the code on trim4 .. trim0 and lower test. The same code serves the 10 MHz mode, whose f3dB the script predicts as K10 = 5.015 times its law (K10 fitted at tt on the transistors; the 2 MHz prediction adds a term in the count that the 10 MHz one leaves out). `make trim COUNT=<count> TARGET=1e7 MODE=10m` prints the code whose 10 MHz prediction lies nearest 10 MHz, for a part that runs only in that mode.
+4. Drive the code on trim4 .. trim0 and lower test. The same code serves the 10 MHz mode, whose f3dB the script predicts as K10 = 5.000 times its law (K10 fitted at tt on the transistors; the 2 MHz prediction adds a term in the count that the 10 MHz one leaves out). `make trim COUNT=<count> TARGET=1e7 MODE=10m` prints the code whose 10 MHz prediction lies nearest 10 MHz, for a part that runs only in that mode.
 
 ## Building and testing
 
@@ -151,16 +157,16 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | command | what it does |
 |---|---|
 | `make` | builds the counter and every drawn block's layout and extraction, and runs the whole circuit at the typical corner, printing its figures |
-| `make test` | the project's own tests, the layout rules on every drawn block, then `signoff run` on every configuration in `signoff/` (the filter, the op-amp, the trim banks and the networks), then the pending list; ends with `N passed, N failed` |
-| `make gds` | the layouts of the op-amp, the nine trim banks and the five networks in `build/gds/` |
-| `make extracted` | Magic's extraction of the op-amp and the five networks through `signoff extract`, with each transistor's fingers merged, shorted dummy resistors dropped and wiring capacitors under 0.1 fF left out (under 0.6 % of the wiring capacitance), which the filter's benches simulate |
+| `make test` | the project's own tests, the layout rules on every drawn block, then `signoff run` on every configuration in `signoff/` (the filter, the op-amp, the trim banks, the networks, the bias, the comparator and the test switches), then the pending list; ends with `N passed, N failed` |
+| `make gds` | the layouts of the op-amp, the nine trim banks, the five networks, the bias, the comparator and the test switches in `build/gds/` |
+| `make extracted` | Magic's extraction of the op-amp, the five networks and the three support blocks through `signoff extract`, with each transistor's fingers merged, shorted dummy resistors dropped and wiring capacitors under 0.1 fF left out (under 1 % of the wiring capacitance), which the filter's benches simulate |
+| `make lef` | the LEF view of every drawn block in `build/lef/`, written by Magic from its GDS with the pins of its subcircuit |
 | `make layout-rules` | LU.b and the wide-metal spacing rules measured on every drawn block's GDS by `scripts/layout_rules.py` |
-| `make plot` | the layout pictures of the op-amp, net5 and capbank_c5 in `doc/` |
+| `make plot` | the layout pictures of the op-amp, net5, capbank_c5, the bias, the comparator and the test switches in `doc/` |
 | `make trim COUNT=N TARGET=F` | the trim code for a count (`MODE=10m` for the code whose 10 MHz prediction lies nearest TARGET) |
 | `make synth` | the ladder synthesis and its component values (`tclsh circuits/network_sizes.tcl` types the networks and banks out from them) |
 | `make CORNER=ss_hot` | the whole circuit at another corner |
 | `make crossings` | outside CI: each block's bench and the whole trim bench at the crossings of `benches/crossing_corners.toml`, recorded in the run records |
-| `make bias-modes` | outside CI: the bias block in both modes at the four corners (`benches/bias_modes.sp`), until the bias is drawn and has rows of its own |
 | `make trim-mismatch` | outside CI: the whole circuit with three mismatch samples at each corner, recorded in the run records |
 | `make records` | outside CI: the long records (`record-response`, `record-noise`, `record-thd`, `record-trim-law` and `record-offset` on the transistors, `record-trim-range` through the model), whose tables are kept in `doc/records` and described in the run records |
 | `make plots` | the datasheet's plots in `doc/plots` from `doc/records` (matplotlib in a venv of its own under `build/`) |

@@ -428,7 +428,7 @@ The routed counter has 156 cells with 26 flops (a single run of `signoff sim sig
 
 ## Layout
 
-The op-amp, the five integrator networks and the nine trim bank cells are drawn with the kit's PCells by short scripts in `layout/` (no router), and every bench of the filter simulates their extractions. The bias, the test switches and the comparator are schematics, and the wiring between the blocks is estimated (50 fF on each output, 20 fF on each summing node) until the top is drawn.
+Every leaf block is drawn with the kit's PCells by a short script of its own in `layout/` (no router): the op-amp, the five integrator networks with their nine trim bank cells, the bias, the comparator and the test switches. Every bench of the filter simulates their extractions, and only the wiring between the blocks is estimated (50 fF on each output, 20 fF on each summing node) until the top is drawn.
 
 ![op-amp layout](opamp_layout.png)
 
@@ -442,10 +442,36 @@ Each network (`layout/network.py`, INT5's above) holds one integrator's input re
 
 Each bank cell (`layout/capbank.py`, capbank_c5 above) holds its fixed cmim and five binary units, each unit above its switch, with the code lines and vss as a bus along the bottom edge. The fixed part's bottom plate lies on the driven side a, so its substrate capacitance stays off the summing node.
 
+![bias layout](bias_layout.png)
+
+The bias block (`layout/bias.py`) places the mirror devices as single 4 um fingers in one row, mirrored about its middle with dummies at the ends (the five op-amp sinks, the comparator sink and the two references interleaved, the constant-gm reference's NMOS side in the centre), with each cascode directly above its mirror device. The constant-gm pair sits side by side in the same orientation, xmr1 in a well on vdd and xmr2 in a well on its source. vcm's 5 pF cmim sits above the rows.
+
+![comparator layout](comparator_layout.png)
+
+The comparator (`layout/comparator.py`) has its input pair interdigitated as dummy, A, B, B, A, dummy in a well of its own on the tail, its tail and bias diode matched in the supply's well, and its mirror between dummies. The enable resistor lies along the bus above the row.
+
+![test-switch layout](testsw_layout.png)
+
+The test switches (`layout/testsw.py`) place each series switch with its drain strips on the summing-node side, R4 and RT with their p and n halves side by side, the sixteen -Rneg segments p and n interleaved, and each limiter PMOS in a well of its own on the opposite output.
+
+The views the IP delivers:
+
+| view | where | made by |
+|---|---|---|
+| netlists of every block (schematic) | `circuits/` | written by hand; the networks and banks by `circuits/network_sizes.tcl` |
+| layout of every drawn block | `build/gds/` | `make gds` |
+| extracted netlists, reduced for simulation | `build/extracted/` | `make extracted` |
+| LEF of every drawn block | `build/lef/` | `make lef` (Magic's `lef write`), judged by signoff's lef check |
+| real-number model | `model/ladder_model.sv` | written by hand; its parameters from the model bench |
+| counter RTL | `rtl/counter.sv` | written by hand; routed by the stock OpenROAD flow |
+
 | block | cells | area (um2) | own configuration |
 |---|---|---|---|
 | op-amp | 1, placed 5 times | 29,208 | `signoff/opamp.toml` |
 | networks | net1 to net5 | 51,477 to 84,640 each, 318,662 in all | `signoff/network.toml` |
 | trim banks | 9, placed inside the networks | 1,003 to 15,620 each | `signoff/capbank.toml` |
+| bias | 1 | 25,788 | `signoff/bias.toml` |
+| comparator | 1 | 5,305 | `signoff/comparator.toml` |
+| test switches | 1 | 34,929 | `signoff/testsw.toml` |
 
 Each configuration judges the kit's DRC (zero errors), LVS against the netlist and rows on the block alone, and `make layout-rules` measures LU.b and the wide-metal spacing on every GDS with our own script. The sizes of the networks and banks come from one generator (`circuits/network_sizes.tcl`), which types the netlists out from the synthesis, and the layout scripts read them from those netlists.
