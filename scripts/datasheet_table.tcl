@@ -9,26 +9,28 @@ namespace eval sheet {
 
     # what each bench simulates
     variable sources {
-        trim "transistors, op-amp and networks extracted"
-        noise "transistors, op-amp and networks extracted, .noise"
-        psrr "transistors, op-amp and networks extracted, 10 mismatch samples"
-        power "transistors, op-amp and networks extracted"
-        stability "transistors, op-amp and networks extracted"
-        release "transistors, op-amp and networks extracted"
+        trim "transistors, every leaf block extracted"
+        noise "transistors, every leaf block extracted, .noise"
+        psrr "transistors, every leaf block extracted, 10 mismatch samples"
+        power "transistors, every leaf block extracted"
+        stability "transistors, every leaf block extracted"
+        release "transistors, every leaf block extracted"
         capbank_ac "trim banks extracted"
         network "networks extracted"
         opamp_ol10 "op-amp extracted, bias schematic"
-        comparator_tran "comparator schematic"
-        testsw_loop "transistors, op-amp and networks extracted"
+        comparator_tran "comparator extracted"
+        bias_alone "bias extracted, op-amps and comparator schematics"
+        testsw_ron "test switches extracted, vcm 0.45 V"
+        testsw_loop "transistors, every leaf block extracted"
         model "model against transistors"
         model_opamp "op-amp extracted in the INT5 load, the model's block deck"
         counter "RTL on the model"
         counter_flow "routed counter, stock flow"
         opamp_ol "op-amp extracted"
-        mode_ratio "transistors, op-amp and networks extracted"
-        thd_10m "transistors, op-amp and networks extracted"
-        mode_switch "transistors, op-amp and networks extracted"
-        psrr_10m "transistors, op-amp and networks extracted, 10 mismatch samples"
+        mode_ratio "transistors, every leaf block extracted"
+        thd_10m "transistors, every leaf block extracted"
+        mode_switch "transistors, every leaf block extracted"
+        psrr_10m "transistors, every leaf block extracted, 10 mismatch samples"
     }
 
     # the 10 MHz mode's rows get a table of their own
@@ -172,11 +174,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {
         set rows [concat [sheet::rows [file join $root signoff ladder.limits.toml]] \
             [sheet::rows [file join $root signoff ladder.toml]] [sheet::rows [file join $root signoff opamp.toml]] \
-            [sheet::rows [file join $root signoff capbank.toml]] [sheet::rows [file join $root signoff network.toml]]]
+            [sheet::rows [file join $root signoff capbank.toml]] [sheet::rows [file join $root signoff network.toml]] \
+            [sheet::rows [file join $root signoff bias.toml]] [sheet::rows [file join $root signoff comparator.toml]] \
+            [sheet::rows [file join $root signoff testsw.toml]]]
         set values [dict merge [sheet::values [file join $root build signoff ladder spec values.csv]] \
             [sheet::values [file join $root build signoff opamp spec values.csv]] \
             [sheet::values [file join $root build signoff capbank spec values.csv]] \
-            [sheet::values [file join $root build signoff network spec values.csv]]]
+            [sheet::values [file join $root build signoff network spec values.csv]] \
+            [sheet::values [file join $root build signoff bias spec values.csv]] \
+            [sheet::values [file join $root build signoff comparator spec values.csv]] \
+            [sheet::values [file join $root build signoff testsw spec values.csv]]]
         set rows_2m [lmap row $rows { expr {[sheet::is_10m $row] ? [continue] : $row} }]
         set rows_10m [lmap row $rows { expr {[sheet::is_10m $row] ? $row : [continue]} }]
         sheet::replace $datasheet [sheet::table $rows_2m $values $run]

@@ -55,15 +55,15 @@ test sheet-1.2 {margin is the nearer bar} -body {
 
 test sheet-1.3 {worst sample of a corner, lower one first} -body {
     lsearch -inline [table_of "row,where,value,unit,netlist\npsrr,tt sample 1,45,dB,schematic\npsrr,tt sample 2,60,dB,schematic\n"] "| psrr*"
-} -result {| psrr | tt | 45 | dB | >= 40 | 5 | transistors, op-amp and networks extracted, 10 mismatch samples |}
+} -result {| psrr | tt | 45 | dB | >= 40 | 5 | transistors, every leaf block extracted, 10 mismatch samples |}
 
 test sheet-1.4 {worst sample of a corner, lower one last} -body {
     lsearch -inline [table_of "row,where,value,unit,netlist\npsrr,tt sample 1,60,dB,schematic\npsrr,tt sample 2,45,dB,schematic\n"] "| psrr*"
-} -result {| psrr | tt | 45 | dB | >= 40 | 5 | transistors, op-amp and networks extracted, 10 mismatch samples |}
+} -result {| psrr | tt | 45 | dB | >= 40 | 5 | transistors, every leaf block extracted, 10 mismatch samples |}
 
 test sheet-1.5 {a row without values is printed as not measured} -body {
     lsearch -inline [table_of "row,where,value,unit,netlist\npsrr,tt sample 1,60,dB,schematic\n"] "| f3db*"
-} -result {| f3db | | not measured | MHz | >= 1.84, <= 2.16 | | transistors, op-amp and networks extracted |}
+} -result {| f3db | | not measured | MHz | >= 1.84, <= 2.16 | | transistors, every leaf block extracted |}
 
 test sheet-2.1 {a garbled value fails} -body {
     sheet::values [write bad.csv "row,where,value,unit,netlist\nf3db,tt,two,MHz,schematic\n"]
