@@ -396,13 +396,51 @@ with prediction errors up to 0.83 % (2 MHz) and 1.56 % (10 MHz, ss_cold), the 10
 0.84 %. Main against branch at the four corners is within 1.08 % (``signoff/network.toml`` in the
 same run).
 
+The support blocks drawn
+------------------------
+
+With the bias, the comparator and the test switches drawn and extracted in every bench of the
+filter (commit 508387e; ``signoff sim`` of each bench at tt beside other work), against the CI run
+of df897dc with those blocks as schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic support blocks (CI run of df897dc)
+     - Extracted support blocks
+   * - count, code
+     - 444, 13
+     - 442, 13
+   * - f3dB, prediction error
+     - 2.0168 MHz, 0.013 %
+     - 2.0165 MHz, 0.438 %
+   * - 10 MHz f3dB, prediction error
+     - 10.104 MHz, 0.184 %
+     - 10.098 MHz, 0.575 %
+   * - stability, differential and common-mode (2 MHz; 10 MHz)
+     - 65.55 and 55.04 deg; 64.23 and 58.14 deg
+     - 65.34 and 54.92 deg; 64.05 and 58.02 deg
+   * - test-switch Ron, pull, amplitude
+     - 0.0482 %, 0.0049 %, 0.1247 V
+     - 0.0482 %, 0.0055 %, 0.1247 V
+   * - comparator's shorter phase, idle current
+     - 176.8 ns, 1.07 nA
+     - 176.6 ns, 1.53 nA
+
+The extracted test switches and comparator load the INT4/INT5 loop a little more, so the count
+fell by two while the filter's f3dB stayed, and the tt prediction moved by the same 0.45 %; the law
+was not refitted, since every prediction stays well inside its limit. At ff_cold
+stability_dm_10m went from 61.01 to 60.79 deg. ``make crossings`` has not been run again on the
+drawn support blocks.
+
 CPU table
 ---------
 
-Every bench and fault of CI, from ``signoff run`` of the four configurations in ``.ci/run`` on a
-clean clone of commit df897dc (8 cores, nothing else running), with the op-amp and the five
-networks extracted in every bench of the filter. The filter's configuration started first and
-the unit tests, the layout rules and the three smaller configurations (``signoff run -j 2``) ran
+Every bench and fault of CI, from ``signoff run`` of the seven configurations in ``.ci/run`` on a
+clean clone of commit 66e24b5 (8 cores, nothing else running), with every leaf block extracted
+in every bench of the filter. The filter's configuration started first and the unit tests, the
+layout rules and the six smaller configurations (``signoff run -j 2``, one after another) ran
 beside it. Minutes are wall time of each run on one core beside the others, read from the times
 of the files in its run folder (first file written to last).
 
@@ -416,122 +454,140 @@ of the files in its run folder (first file written to last).
      - Cores
    * - ``trim`` (four corners; count, trim, filter in both modes)
      - 4
-     - 13.2 to 16.5
+     - 12.7 to 16.9
      - 57
      - 1 each
    * - ``psrr`` (ten mismatch samples at four corners)
      - 40
-     - 0.5 to 1.2
-     - 26
+     - 0.5 to 2.2
+     - 29
      - 1 each
    * - ``testsw_loop`` (the loop deck, then the small-signal deck)
      - 4
-     - 2.7 to 3.0
-     - 12
+     - 3.2 to 4.2
+     - 15
      - 1 each
    * - ``release`` (both modes)
      - 4
-     - 2.3 to 2.6
-     - 10
+     - 2.9 to 3.5
+     - 13
      - 1 each
    * - ``model`` (block runs, the networks alone, the model in Icarus in both modes, the filter's AC)
      - 4
-     - 2.0 to 2.4
-     - 9.1
-     - 1 each
-   * - ``psrr_10m`` (ten mismatch samples at tt)
-     - 10
-     - 0.4 to 2.2
-     - 7.4
-     - 1 each
-   * - ``comparator_tran``
-     - 4
-     - 1.4
-     - 5.5
+     - 2.1 to 3.9
+     - 12
      - 1 each
    * - ``thd_10m``
      - 4
-     - 1.1 to 1.2
-     - 4.5
+     - 1.6 to 2.1
+     - 7.8
+     - 1 each
+   * - ``comparator_tran``
+     - 4
+     - 1.8
+     - 7.2
      - 1 each
    * - ``mode_switch``
      - 4
-     - 0.7 to 1.0
-     - 3.3
+     - 1.1 to 2.4
+     - 6.1
+     - 1 each
+   * - ``psrr_10m`` (ten mismatch samples at tt)
+     - 10
+     - 0.5 to 1.4
+     - 6.1
      - 1 each
    * - ``stability`` (2 MHz mode, four corners; operating point once, then the sweeps)
      - 4
-     - 0.5 to 1.4
-     - 3.0
+     - 0.7 to 3.2
+     - 6.0
      - 1 each
    * - ``stability`` (10 MHz mode, four corners)
      - 4
-     - 0.4 to 0.7
-     - 2.1
+     - 0.5 to 1.0
+     - 2.9
      - 1 each
    * - ``counter``, ``counter_flow``
      - 2
-     - 2.4 and 1.1
-     - 3.5
+     - 2.3 and 1.0
+     - 3.3
      - 1, up to 2
    * - ``mode_ratio``
      - 4
-     - 0.2 to 0.4
-     - 1.0
+     - 0.2 to 0.6
+     - 1.7
      - 1 each
    * - ``power``, ``noise``
      - 2
-     - 0.8 and 0.4
-     - 1.2
+     - 0.9 and 0.5
+     - 1.4
      - 1 each
    * - ``model_opamp`` (the model's block deck alone)
      - 4
      - under 0.1
-     - 0.1
+     - 0.2
      - 1 each
    * - fault ``tail_half`` (``make extracted`` in a copy, then ``model_opamp`` at four corners)
      - 4
-     - 0.3 in all
-     - 0.3
+     - 0.4 in all
+     - 0.4
      - 1 each
    * - fault ``miller_zero_short`` (``make extracted`` in a copy, then ``stability`` at four corners, 2 MHz mode)
      - 4
-     - 2.2 in all
-     - 3.7
+     - 6.3 in all
+     - about 6
      - 1 each
    * - faults ``branch_left_out`` and ``branch_gate_inverted`` (``make gds extracted`` in a copy, then ``mode_ratio`` at four corners)
      - 8
-     - 1.5 and 1.8 in all
-     - 3.9
+     - 2.3 and 2.7 in all
+     - about 5
      - 1 each
    * - fault ``counter_rising_only`` (``make rtl`` in a copy, then ``counter``)
      - 1
-     - 2.2
-     - 2.2
+     - 2.4
+     - 2.4
      - 1
-   * - ``signoff/capbank.toml``: DRC, LVS and extraction of nine banks, ``capbank_ac`` at four corners
+   * - ``signoff/capbank.toml``: DRC, LVS, extraction and LEF of nine banks, ``capbank_ac`` at four corners
      - 4 simulations
-     - DRC 12 s, LVS 10 s, extraction 10 s, rows 19 s
+     - DRC 14 s, LVS 10 s, extraction 10 s, rows 20 s
      - about 1
      - 2
-   * - ``signoff/network.toml``: DRC, LVS and extraction of five networks, ``network`` at four corners
+   * - ``signoff/network.toml``: DRC, LVS, extraction and LEF of five networks, ``network`` at four corners
      - 4 simulations
-     - DRC 22 s, LVS 4 s, extraction 4 s, rows 116 s
+     - DRC 20 s, LVS 18 s, extraction 18 s, rows 97 s
      - about 3
      - 2
-   * - ``signoff/opamp.toml``: DRC, LVS, extraction, ``opamp_ol`` and ``opamp_ol10`` at four corners and the layout fault
+   * - ``signoff/opamp.toml``: DRC, LVS, extraction, LEF, ``opamp_ol`` and ``opamp_ol10`` at four corners and the layout fault
      - 8 simulations
-     - DRC 41 s, LVS 2 s, extraction 2 s, rows 81 s, fault 6 s
+     - DRC 15 s, LVS 2 s, extraction 2 s, rows 69 s, fault 6 s
      - about 2
      - 2
+   * - ``signoff/bias.toml``: DRC, LVS, extraction, LEF, ``bias_alone`` at four corners
+     - 4 simulations
+     - DRC 40 s, LVS 1 s, extraction 1 s, rows 65 s
+     - about 2
+     - 2
+   * - ``signoff/comparator.toml``: DRC, LVS, extraction, LEF, ``comparator_tran`` at four corners
+     - 4 simulations
+     - DRC 11 s, LVS 1 s, extraction 1 s, rows 268 s
+     - about 8
+     - 2
+   * - ``signoff/testsw.toml``: DRC, LVS, extraction, LEF, ``testsw_ron`` at four corners
+     - 4 simulations
+     - DRC 14 s, LVS 2 s, extraction 2 s, rows 7 s
+     - under 1
+     - 2
 
-The filter's rows took 18.3 minutes (1096 s) and its five faults 2.3 minutes (135 s); the whole
-of ``.ci/run`` took 21.3 minutes (1275.5 s by ``time``) and ended 232 passed, 0 failed, with
-SIGNOFF PASS for the four configurations and an empty pending list. The trim bench, at 13.2 to
-16.5 minutes a corner, is the longest run, and the rows ended 2.3 minutes after its last corner.
-Against the run of 9b3b2cd below (52.9 minutes) the stability bench went from 35 to 5
-core-minutes, the test-switch loop from 35 to 12, and the fault phase from 23.2 to 2.3 minutes;
-the failure log has the run of 3dc65ea in between (38.8 minutes).
+The filter's rows took 21.5 minutes (1292 s) and its five faults 6.4 minutes (381 s); the whole
+of ``.ci/run`` took 28.8 minutes (1728.6 s by ``time``) and ended 238 passed, 0 failed, with
+SIGNOFF PASS for the seven configurations and an empty pending list. That is within the
+30-minute aim with little to spare. With the support blocks as schematics and three
+configurations fewer (commit df897dc) the same CI took 21.3 minutes: the filter's rows 18.3
+minutes, the trim bench 13.2 to 16.5 minutes a corner and the faults 2.3 minutes. The extracted
+support blocks made every bench of the filter 10 to 60 % slower, and the Miller-zero fault, whose
+build now extracts them too, sets the fault phase again. Against the run of 9b3b2cd below
+(52.9 minutes) the stability bench went from 35 to 9 core-minutes and the test-switch loop from
+35 to 15; the failure log has the run of 3dc65ea in between (38.8 minutes).
 
 The CPU table of the run of 9b3b2cd, when the networks were first drawn, follows.
 

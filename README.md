@@ -48,24 +48,24 @@ The counter (`rtl/counter.sv`) has the ports clk, rst_n, start, comp, count[9:0]
 
 ## Results
 
-The [datasheet](doc/datasheet.md) has every row at every corner with its margin, and the plots. Every figure below comes from one run of `.ci/run` on a clean clone of commit df897dc, which ended 232 passed, 0 failed, with SIGNOFF PASS for the filter, the op-amp, the trim banks and the networks, at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). The op-amp and the five integrator networks with their trim banks are extracted layouts in every position (Magic's capacitance-only extraction, reduced as `make extracted` describes), and the bias block, test switches and comparator are schematics. The source column says "extracted" for that. The trim rows come from the whole circuit: the count at 27 C with the counter running in Icarus, `make trim`, then the filter at the corner with that code, in both modes.
+The [datasheet](doc/datasheet.md) has every row at every corner with its margin, and the plots. Every figure below comes from one run of `.ci/run` on a clean clone of commit 66e24b5, which ended 238 passed, 0 failed, with SIGNOFF PASS for the filter, the op-amp, the trim banks, the networks, the bias, the comparator and the test switches, at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). Every leaf block (the op-amp, the five integrator networks with their trim banks, the bias, the comparator and the test switches) is an extracted layout in every position (Magic's capacitance-only extraction, reduced as `make extracted` describes), and only the wiring between blocks is estimated. The source column says "extracted" for that. The trim rows come from the whole circuit: the count at 27 C with the counter running in Icarus, `make trim`, then the filter at the corner with that code, in both modes.
 
 ### 2 MHz mode
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| -3 dB frequency after trim | 1.84 to 2.16 MHz | 2.017 MHz (range 1.986 to 2.017) | tt | extracted |
+| -3 dB frequency after trim | 1.84 to 2.16 MHz | 2.016 MHz (range 1.986 to 2.016) | tt | extracted |
 | attenuation, 4 to 40 MHz | at least 40 dB | 48.39 dB | ff_cold | extracted |
 | output noise, 10 Hz to 2 MHz | at most 200 uV rms | 167.3 uV | tt, 85 C | extracted |
-| supply rejection at 1 MHz | at least 40 dB | 52.3 dB | ss_cold, mismatch sample 10 of 10 | extracted |
-| THD, 500 kHz, 0.6 Vpp | at most -50 dB | -97.1 dB | ss_hot | extracted |
-| prediction error of f3dB from the count | at most 3 % | 0.83 % | ss_hot | extracted |
+| supply rejection at 1 MHz | at least 40 dB | 52.5 dB | ss_hot, mismatch sample 1 of 10 | extracted |
+| THD, 500 kHz, 0.6 Vpp | at most -50 dB | -96.0 dB | ss_hot | extracted |
+| prediction error of f3dB from the count | at most 3 % | 0.88 % | ff_cold | extracted |
 | power in filter mode | at most 8 mW | 7.04 mW | tt | extracted |
 | passband gain at 100 kHz after trim | -0.5 to 0.5 dB | -0.114 dB | ff_cold | extracted |
 | differential phase margin, worst of five integrators | at least 60 deg | 62.1 deg | ff_cold | extracted |
-| common-mode phase margin, worst of five integrators | at least 45 deg | 53.9 deg | ss_hot | extracted |
+| common-mode phase margin, worst of five integrators | at least 45 deg | 53.9 deg | ff_cold | extracted |
 | test-loop start-up from test rising | at most 20 us | 2 us | ss_cold | extracted |
-| THD at tt (stretch) | at most -60 dB | -100.7 dB | tt | extracted |
+| THD at tt (stretch) | at most -60 dB | -99.3 dB | tt | extracted |
 | attenuation (stretch) | at least 45 dB | 48.39 dB | ff_cold | extracted |
 | recovery of the whole filter from all ten outputs at either rail, and from a late iref | back at vcm within 20 us | recovered | every corner | extracted |
 | trim bank range around mid-scale, nine banks | at least 25 % | 27.51 % | ff_cold | extracted banks |
@@ -73,9 +73,11 @@ The [datasheet](doc/datasheet.md) has every row at every corner with its margin,
 | trim bank law, every code of the nine banks | within 0.5 % | 0.39 % | ss_cold | extracted banks |
 | network resistances and banks at code 14 against the derivation | within 0.5 % | 0.074 % and 0.34 % | tt | extracted networks |
 | network p against n, main against branch in the 10 MHz mode | within 0.5 % and 2 % | 0.021 % and 1.08 % | ff_cold, ss_cold | extracted networks |
-| comparator's shorter output phase at 2.8 MHz | at least 150 ns | 176.8 ns | tt | schematic |
+| comparator's shorter output phase at 2.8 MHz | at least 150 ns | 176.6 ns | tt | extracted |
+| bias sinks (both modes, test mode), vcm, mode levels, start-up and mode switch, on the bias alone | set from the schematic's spread at the four corners | sinks 14.55 to 22.32 uA, start-up 7.21 us, mode switch 63.5 ns | ss_cold, ss_hot | extracted bias |
+| test-switch Ron against its resistor, on the block alone at vcm 0.45 V | at most 0.5 % | 0.27 % | ss_cold | extracted test switches |
 | test-switch Ron against its resistor | at most 0.5 % | 0.23 % | ss_cold | extracted |
-| limiter frequency pull | within 0.3 % | -0.058 % | ss_cold | extracted |
+| limiter frequency pull | within 0.3 % | -0.054 % | ss_cold | extracted |
 | real-number model's f3dB against the transistors' at code 14 | at most 3 % | 1.16 % | ss_hot | model against extracted |
 | op-amp DC gain and unity-gain frequency that the model takes | at least 60 dB and 110 MHz | 67.4 dB and 112.5 MHz | ss_hot | extracted op-amp |
 | counter testbench failures on the model, unknown outputs after reset | 0 | 0 and 0 | | RTL on the model |
@@ -87,32 +89,32 @@ The rows of the 10 MHz mode are the project's (the specification names the mode 
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| -3 dB frequency with the 2 MHz code | 9.2 to 10.8 MHz | 10.234 MHz (range 9.825 to 10.234) | ss_cold | extracted |
-| prediction error of the 10 MHz f3dB from the count | at most 5 % | 1.56 % | ss_cold | extracted |
-| attenuation, 20 to 200 MHz | at least 40 dB | 41.61 dB | ff_cold | extracted |
+| -3 dB frequency with the 2 MHz code | 9.2 to 10.8 MHz | 10.228 MHz (range 9.820 to 10.228) | ss_cold | extracted |
+| prediction error of the 10 MHz f3dB from the count | at most 5 % | 1.77 % | ss_cold | extracted |
+| attenuation, 20 to 200 MHz | at least 40 dB | 41.51 dB | ff_cold | extracted |
 | passband gain at 500 kHz after trim | -0.5 to 0.5 dB | -0.106 dB | ff_cold | extracted |
-| f3dB ratio of the modes at code 14 | 4.75 to 5.25 | 4.980 (range 4.980 to 5.004) | ss_cold | extracted |
+| f3dB ratio of the modes at code 14 | 4.75 to 5.25 | 4.978 (range 4.978 to 5.003) | ss_cold | extracted |
 | passband gain at 500 kHz at code 14 | -0.5 to 0.5 dB | -0.104 dB | ff_cold | extracted |
-| THD, 2.5 MHz, 0.6 Vpp, code 14 | at most -50 dB | -75.4 dB | ss_hot | extracted |
-| output noise, 10 Hz to 10 MHz | at most 400 uV rms | 230.5 uV | tt, 85 C | extracted |
+| THD, 2.5 MHz, 0.6 Vpp, code 14 | at most -50 dB | -75.3 dB | ss_hot | extracted |
+| output noise, 10 Hz to 10 MHz | at most 400 uV rms | 230.3 uV | tt, 85 C | extracted |
 | power | at most 12 mW | 7.63 mW | tt | extracted |
 | supply rejection at 1 MHz | at least 40 dB | 50.4 dB | tt, mismatch sample 1 of 10 | extracted |
-| differential and common-mode phase margin, worst of five integrators | at least 60 and 45 deg | 61.0 deg (ff_cold) and 56.7 deg (ff_cold) | | extracted |
+| differential and common-mode phase margin, worst of five integrators | at least 60 and 45 deg | 60.8 deg (ff_cold) and 56.6 deg (ff_cold) | | extracted |
 | op-amp's wt R C against its tt value | within 10 % (19.64 to 24.01) | 20.34 to 23.06 | ss_hot, ff_cold | extracted op-amp, schematic bias |
 | outputs after bw10 rises or falls, from 5 us on | within 50 mV | under 0.2 uV | every corner | extracted |
 | recovery from the rails and a late iref, with the reference's start-up | back at vcm within 20 us | recovered | every corner | extracted |
-| real-number model's 10 MHz f3dB against the transistors' at code 14 | at most 3 % | 0.84 % | ss_cold | model against extracted |
+| real-number model's 10 MHz f3dB against the transistors' at code 14 | at most 3 % | 0.83 % | ss_cold | model against extracted |
 
 The count and code found at each corner in that run:
 
 | corner | count | code | predicted f3dB | measured f3dB | 10 MHz mode predicted | 10 MHz mode measured |
 |---|---|---|---|---|---|---|
-| tt | 444 | 13 | 2.017 MHz | 2.017 MHz | 10.085 MHz | 10.104 MHz |
-| ss_cold | 368 | 4 | 2.002 MHz | 2.014 MHz | 10.074 MHz | 10.234 MHz |
-| ss_hot | 368 | 4 | 2.002 MHz | 1.986 MHz | 10.074 MHz | 10.123 MHz |
-| ff_cold | 546 | 26 | 2.004 MHz | 2.015 MHz | 9.954 MHz | 9.825 MHz |
+| tt | 442 | 13 | 2.008 MHz | 2.016 MHz | 10.040 MHz | 10.098 MHz |
+| ss_cold | 367 | 4 | 1.997 MHz | 2.013 MHz | 10.047 MHz | 10.228 MHz |
+| ss_hot | 367 | 4 | 1.997 MHz | 1.986 MHz | 10.047 MHz | 10.118 MHz |
+| ff_cold | 544 | 26 | 1.997 MHz | 2.014 MHz | 9.917 MHz | 9.820 MHz |
 
-The two ss corners share a count because the tester counts at 27 C. K, the fixed term and K10 of the trim script were fitted on tt runs of the drawn circuit, so the tt prediction errors are no independent check. The exponent of the 2 MHz prediction's count term was weighed on the other three corners of an earlier CI run (commit 7dde773) and on the model, so those corners are no fully independent check of it either; the four crossings, which were not used to choose it, are. The crossings of the specification's ranges (`make crossings`, four corners that pair slow or fast transistors with the other passives, supplies and temperatures) were run outside CI in both modes on the drawn circuit (commit 805ade0). They met every row but one, the networks' main-against-branch ratio at ss_cold_bcs (2.62 % against 2 %). The branch switches were then widened and the law refitted, and `make crossings` in both modes on commit df897dc met every row, with main against branch at 1.66 % and the mode ratio at 4.941 to 5.207 (run records, sections "Crossings" and "The branch switches widened").
+The two ss corners share a count because the tester counts at 27 C. K, the fixed term and K10 of the trim script were fitted on tt runs of the drawn circuit with the support blocks as schematics (count 444), so the tt prediction errors are no independent check; with the support blocks extracted the tt count is 442, which moves every prediction by 0.45 %. The exponent of the 2 MHz prediction's count term was weighed on the other three corners of an earlier CI run (commit 7dde773) and on the model, so those corners are no fully independent check of it either; the four crossings, which were not used to choose it, are. The crossings of the specification's ranges (`make crossings`, four corners that pair slow or fast transistors with the other passives, supplies and temperatures) were run outside CI in both modes on the drawn circuit (commit 805ade0). They met every row but one, the networks' main-against-branch ratio at ss_cold_bcs (2.62 % against 2 %). The branch switches were then widened and the law refitted, and `make crossings` in both modes on commit df897dc met every row, with main against branch at 1.66 % and the mode ratio at 4.941 to 5.207 (run records, sections "Crossings" and "The branch switches widened").
 
 Every row of the specification is built and met, every row of the 10 MHz mode is met, the four configurations end SIGNOFF PASS, and the pending list is empty. The six planted faults are caught: the Miller zero resistors drawn short by the stability row, a tail of five units instead of ten by the op-amp row of the model's block deck, rising comparator edges counted alone by the counter's testbench, a missing drain via by the op-amp's LVS, a branch pair of the 10 MHz network left out by the mode-ratio row, and a branch gate on the wrong polarity by the short deck's passband gain row. The two branch faults patch the network netlist, from which the layout script draws, so they reach the benches through the rebuilt layout and its extraction.
 
@@ -172,19 +174,19 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make plots` | the datasheet's plots in `doc/plots` from `doc/records` (matplotlib in a venv of its own under `build/`) |
 | `make datasheet-table RUN="..."` | the datasheet's table of every row at every corner, from the last sign-off run |
 
-CI runs `.ci/run`, which installs what is missing and calls `make test`. The whole of CI took 21.3 minutes on a clean clone of commit df897dc with 8 cores and nothing else running, within the 30-minute aim: the filter's rows took 18.3 minutes, set by the trim bench's count at 27 C (13.2 to 16.5 minutes a corner), and its five faults 2.3 minutes, while the unit tests and the three smaller configurations ran beside the filter on two cores. The run records' CPU table has every bench and fault.
+CI runs `.ci/run`, which installs what is missing and calls `make test`. The whole of CI took 28.8 minutes on a clean clone of commit 66e24b5 with 8 cores and nothing else running, within the 30-minute aim but with little to spare: the filter's rows took 21.5 minutes, set by the trim bench's count at 27 C (12.7 to 16.9 minutes a corner), and its five faults 6.4 minutes, most of that the Miller-zero fault's four stability runs one after another, while the unit tests and the six smaller configurations ran beside the filter on two cores. With the support blocks as schematics the same CI took 21.3 minutes (commit df897dc). The run records' CPU table has every bench and fault.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit per block (op-amp, bias, test switches, comparator), the five integrator networks and nine trim banks with their generator `network_sizes.tcl`, and the ladder top |
-| `layout/` | the layout scripts of the op-amp, the trim banks and the networks, and the picture script |
+| `layout/` | the layout scripts of the op-amp, the trim banks, the networks, the bias, the comparator and the test switches, the LEF script and the picture script |
 | `rtl/` | the counter and its d_cosim wrapper |
 | `model/` | the real-number model of the filter, its -3 dB meter, and the counter's testbench and reset test |
 | `flow/` | the counter's configuration, SDC and report hook for the stock OpenROAD flow |
 | `benches/` | ngspice benches, the shared bench frame and the crossing corners |
 | `scripts/` | the synthesis, the trim script, the command benches (trim, model, network, counter, counter flow, records), the extraction reduction, the layout rule script and the datasheet's table and plots |
-| `signoff/` | the sign-off configurations of the filter, the op-amp, the trim banks and the networks, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the filter, the op-amp, the trim banks, the networks, the bias, the comparator and the test switches, the locked limits and the pending list |
 | `tests/` | the project's own tests, their cases and the planted faults |
 | `doc/` | the [datasheet](doc/datasheet.md), design notes, the design review, run records and their tables (`doc/records`), plots and the failure log |

@@ -4,7 +4,7 @@ celadon-ladder is a fifth-order inverse Chebyshev anti-alias low-pass filter for
 
 Every integrating and feedforward capacitor is a trim bank on one static 5-bit code. A production tester finds the code without an analog tone: in test mode the fourth and fifth integrators run as an oscillator, a comparator squares it, and the counter counts its edges over 1000 cycles of the tester's 10 MHz clock. The trim script turns that count into the code.
 
-The figures below say where they come from. "Transistors, op-amp and networks extracted" means the whole filter in ngspice with the capacitance-only extractions of the drawn op-amp in all five integrators and of the five drawn integrator networks with their trim banks, and the bias, test switches and comparator as schematics. "Transistors, op-amp extracted" marks the long records and plots that were made before the networks were drawn; each names its run, and they have not been rerun on the drawn networks. "Model" means the real-number SystemVerilog model. Each plot names the make target that recorded it, and the records are in `doc/records` and the run records (`doc/runs.rst`).
+The figures below say where they come from. "Transistors, every leaf block extracted" means the whole filter in ngspice with the capacitance-only extractions of every drawn block: the op-amp in all five integrators, the five integrator networks with their trim banks, the bias, the comparator and the test switches. Some paragraphs name earlier runs with "op-amp and networks extracted", where the bias, test switches and comparator were schematics. "Transistors, op-amp extracted" marks the long records and plots that were made before the networks were drawn; each names its run, and they have not been rerun on the drawn networks. "Model" means the real-number SystemVerilog model. Each plot names the make target that recorded it, and the records are in `doc/records` and the run records (`doc/runs.rst`).
 
 ## Pins
 
@@ -49,76 +49,76 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot 
 
 The summary gives the worst figure over the four corners. The full table after it has every row at every corner, with its margin to the limit.
 
-Every figure in the two tables of this section, and in the 10 MHz mode's table, comes from the sign-off run in `.ci/run` on a clean clone of commit df897dc, at the four corners, which ended SIGNOFF PASS for the filter, the op-amp, the trim banks and the networks.
+Every figure in the two tables of this section, and in the 10 MHz mode's table, comes from the sign-off run in `.ci/run` on a clean clone of commit 66e24b5, at the four corners, which ended SIGNOFF PASS for the filter, the op-amp, the trim banks, the networks, the bias, the comparator and the test switches.
 
 | quantity | limit | worst figure | where | source |
 |---|---|---|---|---|
-| -3 dB frequency after trim | 1.84 to 2.16 MHz | 2.017 MHz (range 1.986 to 2.017) | tt | transistors, op-amp and networks extracted |
-| attenuation, 4 to 40 MHz | at least 40 dB | 48.39 dB | ff_cold | transistors, op-amp and networks extracted |
-| output noise, 10 Hz to 2 MHz | at most 200 uV rms | 167.3 uV | tt, 85 C | transistors, op-amp and networks extracted |
-| supply rejection at 1 MHz | at least 40 dB | 52.3 dB | ss_cold, mismatch sample 10 of 10 | transistors, op-amp and networks extracted |
-| THD, 500 kHz, 0.6 Vpp | at most -50 dB | -97.1 dB | ss_hot | transistors, op-amp and networks extracted |
-| error of f3dB predicted from the count | at most 3 % | 0.83 % | ss_hot | transistors, op-amp and networks extracted |
-| power in filter mode | at most 8 mW | 7.04 mW | tt | transistors, op-amp and networks extracted |
-| passband gain at 100 kHz after trim | -0.5 to 0.5 dB | -0.114 dB | ff_cold | transistors, op-amp and networks extracted |
-| phase margin, worst of five integrators | at least 60 deg (CM 45 deg) | 62.1 deg at ff_cold (CM 53.9 deg at ss_hot) | | transistors, op-amp and networks extracted |
+| -3 dB frequency after trim | 1.84 to 2.16 MHz | 2.016 MHz (range 1.986 to 2.016) | tt | transistors, every leaf block extracted |
+| attenuation, 4 to 40 MHz | at least 40 dB | 48.39 dB | ff_cold | transistors, every leaf block extracted |
+| output noise, 10 Hz to 2 MHz | at most 200 uV rms | 167.3 uV | tt, 85 C | transistors, every leaf block extracted |
+| supply rejection at 1 MHz | at least 40 dB | 52.5 dB | ss_hot, mismatch sample 1 of 10 | transistors, every leaf block extracted |
+| THD, 500 kHz, 0.6 Vpp | at most -50 dB | -96.0 dB | ss_hot | transistors, every leaf block extracted |
+| error of f3dB predicted from the count | at most 3 % | 0.88 % | ff_cold | transistors, every leaf block extracted |
+| power in filter mode | at most 8 mW | 7.04 mW | tt | transistors, every leaf block extracted |
+| passband gain at 100 kHz after trim | -0.5 to 0.5 dB | -0.114 dB | ff_cold | transistors, every leaf block extracted |
+| phase margin, worst of five integrators | at least 60 deg (CM 45 deg) | 62.1 deg at ff_cold (CM 53.9 deg at ff_cold) | | transistors, every leaf block extracted |
 | model's f3dB against the transistors', code 14 | at most 3 % | 1.16 % | ss_hot | model against transistors |
 | counter testbench failures, unknown outputs after reset | 0 | 0 and 0 | | RTL on the model |
 | counter route violations, setup and hold slack | 0, at least 0 ns | 0, 78.6 ns, 0.100 ns | slow and fast libraries, 5 % derate | routed counter, stock flow |
-| THD at tt (stretch) | at most -60 dB | -100.7 dB | tt | transistors, op-amp and networks extracted |
-| attenuation (stretch) | at least 45 dB | 48.39 dB | ff_cold | transistors, op-amp and networks extracted |
+| THD at tt (stretch) | at most -60 dB | -99.3 dB | tt | transistors, every leaf block extracted |
+| attenuation (stretch) | at least 45 dB | 48.39 dB | ff_cold | transistors, every leaf block extracted |
 
 <!-- table written by scripts/datasheet_table.tcl -->
-Rows of the sign-off run in .ci/run on a clean clone of commit df897dc, worst sample of each corner where a row has samples.
+Rows of the sign-off run in .ci/run on a clean clone of commit 66e24b5, worst sample of each corner where a row has samples.
 
 | Row | Corner | Value | Unit | Limit | Margin | Source |
 |---|---|---|---|---|---|---|
-| f3db | tt | 2.017 | MHz | >= 1.84, <= 2.16 | 0.143 | transistors, op-amp and networks extracted |
-| f3db | ss_cold | 2.014 | MHz | >= 1.84, <= 2.16 | 0.146 | transistors, op-amp and networks extracted |
-| f3db | ss_hot | 1.986 | MHz | >= 1.84, <= 2.16 | 0.146 | transistors, op-amp and networks extracted |
-| f3db | ff_cold | 2.015 | MHz | >= 1.84, <= 2.16 | 0.145 | transistors, op-amp and networks extracted |
-| attenuation | tt | 48.5 | dB | >= 40 | 8.5 | transistors, op-amp and networks extracted |
-| attenuation | ss_cold | 48.62 | dB | >= 40 | 8.62 | transistors, op-amp and networks extracted |
-| attenuation | ss_hot | 48.65 | dB | >= 40 | 8.65 | transistors, op-amp and networks extracted |
-| attenuation | ff_cold | 48.39 | dB | >= 40 | 8.39 | transistors, op-amp and networks extracted |
-| noise | tt temp=85 | 167.3 | uV | <= 200 | 32.7 | transistors, op-amp and networks extracted, .noise |
-| psrr | tt | 56.29 | dB | >= 40 | 16.3 | transistors, op-amp and networks extracted, 10 mismatch samples |
-| psrr | ss_cold | 52.33 | dB | >= 40 | 12.3 | transistors, op-amp and networks extracted, 10 mismatch samples |
-| psrr | ss_hot | 53.51 | dB | >= 40 | 13.5 | transistors, op-amp and networks extracted, 10 mismatch samples |
-| psrr | ff_cold | 57.24 | dB | >= 40 | 17.2 | transistors, op-amp and networks extracted, 10 mismatch samples |
-| thd | tt | -100.7 | dB | <= -50 | 50.7 | transistors, op-amp and networks extracted |
-| thd | ss_cold | -104.1 | dB | <= -50 | 54.1 | transistors, op-amp and networks extracted |
-| thd | ss_hot | -97.13 | dB | <= -50 | 47.1 | transistors, op-amp and networks extracted |
-| thd | ff_cold | -103.9 | dB | <= -50 | 53.9 | transistors, op-amp and networks extracted |
-| prediction | tt | 0.01328 | % | <= 3 | 2.99 | transistors, op-amp and networks extracted |
-| prediction | ss_cold | 0.5527 | % | <= 3 | 2.45 | transistors, op-amp and networks extracted |
-| prediction | ss_hot | 0.8329 | % | <= 3 | 2.17 | transistors, op-amp and networks extracted |
-| prediction | ff_cold | 0.5107 | % | <= 3 | 2.49 | transistors, op-amp and networks extracted |
-| power | tt | 7.042 | mW | <= 8 | 0.958 | transistors, op-amp and networks extracted |
-| thd_stretch | tt | -100.7 | dB | <= -60 (stretch) | 40.7 | transistors, op-amp and networks extracted |
-| attenuation_stretch | tt | 48.5 | dB | >= 45 (stretch) | 3.5 | transistors, op-amp and networks extracted |
-| attenuation_stretch | ss_cold | 48.62 | dB | >= 45 (stretch) | 3.62 | transistors, op-amp and networks extracted |
-| attenuation_stretch | ss_hot | 48.65 | dB | >= 45 (stretch) | 3.65 | transistors, op-amp and networks extracted |
-| attenuation_stretch | ff_cold | 48.39 | dB | >= 45 (stretch) | 3.39 | transistors, op-amp and networks extracted |
-| function_typical | tt | -0.1029 | dB | >= -0.5, <= 0.5 | 0.397 | transistors, op-amp and networks extracted |
-| function | tt | -0.1029 | dB | >= -0.5, <= 0.5 | 0.397 | transistors, op-amp and networks extracted |
-| function | ss_cold | -0.08924 | dB | >= -0.5, <= 0.5 | 0.411 | transistors, op-amp and networks extracted |
-| function | ss_hot | -0.0958 | dB | >= -0.5, <= 0.5 | 0.404 | transistors, op-amp and networks extracted |
-| function | ff_cold | -0.1143 | dB | >= -0.5, <= 0.5 | 0.386 | transistors, op-amp and networks extracted |
-| stability_dm | tt | 65.55 | deg | >= 60 | 5.55 | transistors, op-amp and networks extracted |
-| stability_dm | ss_cold | 68.99 | deg | >= 60 | 8.99 | transistors, op-amp and networks extracted |
-| stability_dm | ss_hot | 67.01 | deg | >= 60 | 7.01 | transistors, op-amp and networks extracted |
-| stability_dm | ff_cold | 62.11 | deg | >= 60 | 2.11 | transistors, op-amp and networks extracted |
-| stability_cm | tt | 55.04 | deg | >= 45 | 10 | transistors, op-amp and networks extracted |
-| stability_cm | ss_cold | 57.71 | deg | >= 45 | 12.7 | transistors, op-amp and networks extracted |
-| stability_cm | ss_hot | 53.92 | deg | >= 45 | 8.92 | transistors, op-amp and networks extracted |
-| stability_cm | ff_cold | 54.02 | deg | >= 45 | 9.02 | transistors, op-amp and networks extracted |
-| oscillator_startup | tt | 1 | us | <= 20 | 19 | transistors, op-amp and networks extracted |
-| oscillator_startup | ss_cold | 2 | us | <= 20 | 18 | transistors, op-amp and networks extracted |
-| oscillator_startup | ss_hot | 2 | us | <= 20 | 18 | transistors, op-amp and networks extracted |
-| oscillator_startup | ff_cold | 0 | us | <= 20 | 20 | transistors, op-amp and networks extracted |
+| f3db | tt | 2.016 | MHz | >= 1.84, <= 2.16 | 0.144 | transistors, every leaf block extracted |
+| f3db | ss_cold | 2.013 | MHz | >= 1.84, <= 2.16 | 0.147 | transistors, every leaf block extracted |
+| f3db | ss_hot | 1.986 | MHz | >= 1.84, <= 2.16 | 0.146 | transistors, every leaf block extracted |
+| f3db | ff_cold | 2.014 | MHz | >= 1.84, <= 2.16 | 0.146 | transistors, every leaf block extracted |
+| attenuation | tt | 48.5 | dB | >= 40 | 8.5 | transistors, every leaf block extracted |
+| attenuation | ss_cold | 48.62 | dB | >= 40 | 8.62 | transistors, every leaf block extracted |
+| attenuation | ss_hot | 48.65 | dB | >= 40 | 8.65 | transistors, every leaf block extracted |
+| attenuation | ff_cold | 48.39 | dB | >= 40 | 8.39 | transistors, every leaf block extracted |
+| noise | tt temp=85 | 167.3 | uV | <= 200 | 32.7 | transistors, every leaf block extracted, .noise |
+| psrr | tt | 53.94 | dB | >= 40 | 13.9 | transistors, every leaf block extracted, 10 mismatch samples |
+| psrr | ss_cold | 53.4 | dB | >= 40 | 13.4 | transistors, every leaf block extracted, 10 mismatch samples |
+| psrr | ss_hot | 52.5 | dB | >= 40 | 12.5 | transistors, every leaf block extracted, 10 mismatch samples |
+| psrr | ff_cold | 53.75 | dB | >= 40 | 13.7 | transistors, every leaf block extracted, 10 mismatch samples |
+| thd | tt | -99.25 | dB | <= -50 | 49.3 | transistors, every leaf block extracted |
+| thd | ss_cold | -103.9 | dB | <= -50 | 53.9 | transistors, every leaf block extracted |
+| thd | ss_hot | -96 | dB | <= -50 | 46 | transistors, every leaf block extracted |
+| thd | ff_cold | -102 | dB | <= -50 | 52 | transistors, every leaf block extracted |
+| prediction | tt | 0.4382 | % | <= 3 | 2.56 | transistors, every leaf block extracted |
+| prediction | ss_cold | 0.8201 | % | <= 3 | 2.18 | transistors, every leaf block extracted |
+| prediction | ss_hot | 0.564 | % | <= 3 | 2.44 | transistors, every leaf block extracted |
+| prediction | ff_cold | 0.8758 | % | <= 3 | 2.12 | transistors, every leaf block extracted |
+| power | tt | 7.042 | mW | <= 8 | 0.958 | transistors, every leaf block extracted |
+| thd_stretch | tt | -99.25 | dB | <= -60 (stretch) | 39.3 | transistors, every leaf block extracted |
+| attenuation_stretch | tt | 48.5 | dB | >= 45 (stretch) | 3.5 | transistors, every leaf block extracted |
+| attenuation_stretch | ss_cold | 48.62 | dB | >= 45 (stretch) | 3.62 | transistors, every leaf block extracted |
+| attenuation_stretch | ss_hot | 48.65 | dB | >= 45 (stretch) | 3.65 | transistors, every leaf block extracted |
+| attenuation_stretch | ff_cold | 48.39 | dB | >= 45 (stretch) | 3.39 | transistors, every leaf block extracted |
+| function_typical | tt | -0.1029 | dB | >= -0.5, <= 0.5 | 0.397 | transistors, every leaf block extracted |
+| function | tt | -0.1029 | dB | >= -0.5, <= 0.5 | 0.397 | transistors, every leaf block extracted |
+| function | ss_cold | -0.08924 | dB | >= -0.5, <= 0.5 | 0.411 | transistors, every leaf block extracted |
+| function | ss_hot | -0.0958 | dB | >= -0.5, <= 0.5 | 0.404 | transistors, every leaf block extracted |
+| function | ff_cold | -0.1143 | dB | >= -0.5, <= 0.5 | 0.386 | transistors, every leaf block extracted |
+| stability_dm | tt | 65.34 | deg | >= 60 | 5.34 | transistors, every leaf block extracted |
+| stability_dm | ss_cold | 68.96 | deg | >= 60 | 8.96 | transistors, every leaf block extracted |
+| stability_dm | ss_hot | 66.74 | deg | >= 60 | 6.74 | transistors, every leaf block extracted |
+| stability_dm | ff_cold | 62.08 | deg | >= 60 | 2.08 | transistors, every leaf block extracted |
+| stability_cm | tt | 54.92 | deg | >= 45 | 9.92 | transistors, every leaf block extracted |
+| stability_cm | ss_cold | 57.72 | deg | >= 45 | 12.7 | transistors, every leaf block extracted |
+| stability_cm | ss_hot | 53.92 | deg | >= 45 | 8.92 | transistors, every leaf block extracted |
+| stability_cm | ff_cold | 53.89 | deg | >= 45 | 8.89 | transistors, every leaf block extracted |
+| oscillator_startup | tt | 1 | us | <= 20 | 19 | transistors, every leaf block extracted |
+| oscillator_startup | ss_cold | 2 | us | <= 20 | 18 | transistors, every leaf block extracted |
+| oscillator_startup | ss_hot | 2 | us | <= 20 | 18 | transistors, every leaf block extracted |
+| oscillator_startup | ff_cold | 0 | us | <= 20 | 20 | transistors, every leaf block extracted |
 | model | tt | 1.107 | % | <= 3 | 1.89 | model against transistors |
-| model | ss_cold | 0.7508 | % | <= 3 | 2.25 | model against transistors |
+| model | ss_cold | 0.7531 | % | <= 3 | 2.25 | model against transistors |
 | model | ss_hot | 1.156 | % | <= 3 | 1.84 | model against transistors |
 | model | ff_cold | 1.113 | % | <= 3 | 1.89 | model against transistors |
 | counter_bench | tt | 0 |  | <= 0 | 0 | RTL on the model |
@@ -126,54 +126,54 @@ Rows of the sign-off run in .ci/run on a clean clone of commit df897dc, worst sa
 | counter_route | tt | 0 |  | <= 0 | 0 | routed counter, stock flow |
 | counter_setup | tt | 78.56 | ns | >= 0 | 78.6 | routed counter, stock flow |
 | counter_hold | tt | 0.1 | ns | >= 0 | 0.1 | routed counter, stock flow |
-| testsw_ron_int4 | tt | 0.04816 | % | <= 0.5 | 0.452 | transistors, op-amp and networks extracted |
-| testsw_ron_int4 | ss_cold | 0.2319 | % | <= 0.5 | 0.268 | transistors, op-amp and networks extracted |
-| testsw_ron_int4 | ss_hot | 0.1656 | % | <= 0.5 | 0.334 | transistors, op-amp and networks extracted |
-| testsw_ron_int4 | ff_cold | 0.02489 | % | <= 0.5 | 0.475 | transistors, op-amp and networks extracted |
-| testsw_ron_termination | tt | 0.04336 | % | <= 0.5 | 0.457 | transistors, op-amp and networks extracted |
-| testsw_ron_termination | ss_cold | 0.2088 | % | <= 0.5 | 0.291 | transistors, op-amp and networks extracted |
-| testsw_ron_termination | ss_hot | 0.1491 | % | <= 0.5 | 0.351 | transistors, op-amp and networks extracted |
-| testsw_ron_termination | ff_cold | 0.02242 | % | <= 0.5 | 0.478 | transistors, op-amp and networks extracted |
-| testsw_pull | tt | 0.004888 | % | >= -0.3, <= 0.3 | 0.295 | transistors, op-amp and networks extracted |
-| testsw_pull | ss_cold | -0.05783 | % | >= -0.3, <= 0.3 | 0.242 | transistors, op-amp and networks extracted |
-| testsw_pull | ss_hot | 0.006862 | % | >= -0.3, <= 0.3 | 0.293 | transistors, op-amp and networks extracted |
-| testsw_pull | ff_cold | -0.0065 | % | >= -0.3, <= 0.3 | 0.294 | transistors, op-amp and networks extracted |
-| testsw_startup | tt | 0.5 | us | <= 20 | 19.5 | transistors, op-amp and networks extracted |
-| testsw_startup | ss_cold | 2 | us | <= 20 | 18 | transistors, op-amp and networks extracted |
-| testsw_startup | ss_hot | 0.5 | us | <= 20 | 19.5 | transistors, op-amp and networks extracted |
-| testsw_startup | ff_cold | 0 | us | <= 20 | 20 | transistors, op-amp and networks extracted |
-| testsw_amplitude | tt | 0.1247 | V | <= 0.25 | 0.125 | transistors, op-amp and networks extracted |
-| testsw_amplitude | ss_cold | 0.1926 | V | <= 0.25 | 0.0574 | transistors, op-amp and networks extracted |
-| testsw_amplitude | ss_hot | 0.1267 | V | <= 0.25 | 0.123 | transistors, op-amp and networks extracted |
-| testsw_amplitude | ff_cold | 0.1287 | V | <= 0.25 | 0.121 | transistors, op-amp and networks extracted |
-| release_high | tt | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_high | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_high | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_high | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_low | tt | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_low | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_low | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_low | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_late_iref | tt | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_late_iref | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_late_iref | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_late_iref | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| comparator_phase | tt | 176.8 | ns | >= 150 | 26.8 | comparator schematic |
-| comparator_phase | ss_cold | 177.9 | ns | >= 150 | 27.9 | comparator schematic |
-| comparator_phase | ss_hot | 178.4 | ns | >= 150 | 28.4 | comparator schematic |
-| comparator_phase | ff_cold | 177.4 | ns | >= 150 | 27.4 | comparator schematic |
-| comparator_edges | tt | 0 |  | >= 0, <= 0 | 0 | comparator schematic |
-| comparator_edges | ss_cold | 0 |  | >= 0, <= 0 | 0 | comparator schematic |
-| comparator_edges | ss_hot | 0 |  | >= 0, <= 0 | 0 | comparator schematic |
-| comparator_edges | ff_cold | 0 |  | >= 0, <= 0 | 0 | comparator schematic |
-| comparator_parked | tt | 1 |  | >= 1 | 0 | comparator schematic |
-| comparator_parked | ss_cold | 1 |  | >= 1 | 0 | comparator schematic |
-| comparator_parked | ss_hot | 1 |  | >= 1 | 0 | comparator schematic |
-| comparator_parked | ff_cold | 1 |  | >= 1 | 0 | comparator schematic |
-| comparator_idle | tt | 1.069 | nA | <= 100 | 98.9 | comparator schematic |
-| comparator_idle | ss_cold | 0.2012 | nA | <= 100 | 99.8 | comparator schematic |
-| comparator_idle | ss_hot | 1.008 | nA | <= 100 | 99 | comparator schematic |
-| comparator_idle | ff_cold | 1.723 | nA | <= 100 | 98.3 | comparator schematic |
+| testsw_ron_int4 | tt | 0.04816 | % | <= 0.5 | 0.452 | transistors, every leaf block extracted |
+| testsw_ron_int4 | ss_cold | 0.2319 | % | <= 0.5 | 0.268 | transistors, every leaf block extracted |
+| testsw_ron_int4 | ss_hot | 0.1656 | % | <= 0.5 | 0.334 | transistors, every leaf block extracted |
+| testsw_ron_int4 | ff_cold | 0.02489 | % | <= 0.5 | 0.475 | transistors, every leaf block extracted |
+| testsw_ron_termination | tt | 0.04336 | % | <= 0.5 | 0.457 | transistors, every leaf block extracted |
+| testsw_ron_termination | ss_cold | 0.2088 | % | <= 0.5 | 0.291 | transistors, every leaf block extracted |
+| testsw_ron_termination | ss_hot | 0.149 | % | <= 0.5 | 0.351 | transistors, every leaf block extracted |
+| testsw_ron_termination | ff_cold | 0.02242 | % | <= 0.5 | 0.478 | transistors, every leaf block extracted |
+| testsw_pull | tt | 0.005529 | % | >= -0.3, <= 0.3 | 0.294 | transistors, every leaf block extracted |
+| testsw_pull | ss_cold | -0.05383 | % | >= -0.3, <= 0.3 | 0.246 | transistors, every leaf block extracted |
+| testsw_pull | ss_hot | 0.009231 | % | >= -0.3, <= 0.3 | 0.291 | transistors, every leaf block extracted |
+| testsw_pull | ff_cold | -0.006122 | % | >= -0.3, <= 0.3 | 0.294 | transistors, every leaf block extracted |
+| testsw_startup | tt | 0.5 | us | <= 20 | 19.5 | transistors, every leaf block extracted |
+| testsw_startup | ss_cold | 2 | us | <= 20 | 18 | transistors, every leaf block extracted |
+| testsw_startup | ss_hot | 0.5 | us | <= 20 | 19.5 | transistors, every leaf block extracted |
+| testsw_startup | ff_cold | 0 | us | <= 20 | 20 | transistors, every leaf block extracted |
+| testsw_amplitude | tt | 0.1247 | V | <= 0.25 | 0.125 | transistors, every leaf block extracted |
+| testsw_amplitude | ss_cold | 0.1926 | V | <= 0.25 | 0.0574 | transistors, every leaf block extracted |
+| testsw_amplitude | ss_hot | 0.1267 | V | <= 0.25 | 0.123 | transistors, every leaf block extracted |
+| testsw_amplitude | ff_cold | 0.1287 | V | <= 0.25 | 0.121 | transistors, every leaf block extracted |
+| release_high | tt | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_high | ss_cold | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_high | ss_hot | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_high | ff_cold | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_low | tt | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_low | ss_cold | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_low | ss_hot | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_low | ff_cold | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_late_iref | tt | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_late_iref | ss_cold | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_late_iref | ss_hot | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_late_iref | ff_cold | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| comparator_phase | tt | 176.6 | ns | >= 150 | 26.6 | comparator extracted |
+| comparator_phase | ss_cold | 177.3 | ns | >= 150 | 27.3 | comparator extracted |
+| comparator_phase | ss_hot | 178 | ns | >= 150 | 28 | comparator extracted |
+| comparator_phase | ff_cold | 176.7 | ns | >= 150 | 26.7 | comparator extracted |
+| comparator_edges | tt | 0 |  | >= 0, <= 0 | 0 | comparator extracted |
+| comparator_edges | ss_cold | 0 |  | >= 0, <= 0 | 0 | comparator extracted |
+| comparator_edges | ss_hot | 0 |  | >= 0, <= 0 | 0 | comparator extracted |
+| comparator_edges | ff_cold | 0 |  | >= 0, <= 0 | 0 | comparator extracted |
+| comparator_parked | tt | 1 |  | >= 1 | 0 | comparator extracted |
+| comparator_parked | ss_cold | 1 |  | >= 1 | 0 | comparator extracted |
+| comparator_parked | ss_hot | 1 |  | >= 1 | 0 | comparator extracted |
+| comparator_parked | ff_cold | 1 |  | >= 1 | 0 | comparator extracted |
+| comparator_idle | tt | 1.525 | nA | <= 100 | 98.5 | comparator extracted |
+| comparator_idle | ss_cold | 0.3879 | nA | <= 100 | 99.6 | comparator extracted |
+| comparator_idle | ss_hot | 1.721 | nA | <= 100 | 98.3 | comparator extracted |
+| comparator_idle | ff_cold | 1.867 | nA | <= 100 | 98.1 | comparator extracted |
 | model_opamp_ugf | tt | 149.6 | MHz | >= 110 | 39.6 | op-amp extracted in the INT5 load, the model's block deck |
 | model_opamp_ugf | ss_cold | 198.5 | MHz | >= 110 | 88.5 | op-amp extracted in the INT5 load, the model's block deck |
 | model_opamp_ugf | ss_hot | 112.5 | MHz | >= 110 | 2.52 | op-amp extracted in the INT5 load, the model's block deck |
@@ -216,6 +216,70 @@ Rows of the sign-off run in .ci/run on a clean clone of commit df897dc, worst sa
 | network_branch_ratio | ss_cold | 1.082 | % | <= 2 | 0.918 | networks extracted |
 | network_branch_ratio | ss_hot | 0.4234 | % | <= 2 | 1.58 | networks extracted |
 | network_branch_ratio | ff_cold | 0.2396 | % | <= 2 | 1.76 | networks extracted |
+| bias_sink_2m | tt | 20.22 | uA | >= 19.65, <= 20.69 | 0.467 | bias extracted, op-amps and comparator schematics |
+| bias_sink_2m | ss_cold | 20.06 | uA | >= 19.65, <= 20.69 | 0.41 | bias extracted, op-amps and comparator schematics |
+| bias_sink_2m | ss_hot | 20.14 | uA | >= 19.65, <= 20.69 | 0.493 | bias extracted, op-amps and comparator schematics |
+| bias_sink_2m | ff_cold | 20.28 | uA | >= 19.65, <= 20.69 | 0.41 | bias extracted, op-amps and comparator schematics |
+| bias_sink_test | tt | 20.22 | uA | >= 19.65, <= 20.69 | 0.467 | bias extracted, op-amps and comparator schematics |
+| bias_sink_test | ss_cold | 20.06 | uA | >= 19.65, <= 20.69 | 0.41 | bias extracted, op-amps and comparator schematics |
+| bias_sink_test | ss_hot | 20.14 | uA | >= 19.65, <= 20.69 | 0.493 | bias extracted, op-amps and comparator schematics |
+| bias_sink_test | ff_cold | 20.28 | uA | >= 19.65, <= 20.69 | 0.41 | bias extracted, op-amps and comparator schematics |
+| bias_comparator_sink | tt | 19.82 | uA | >= 19.13, <= 20.29 | 0.467 | bias extracted, op-amps and comparator schematics |
+| bias_comparator_sink | ss_cold | 19.53 | uA | >= 19.13, <= 20.29 | 0.397 | bias extracted, op-amps and comparator schematics |
+| bias_comparator_sink | ss_hot | 19.68 | uA | >= 19.13, <= 20.29 | 0.546 | bias extracted, op-amps and comparator schematics |
+| bias_comparator_sink | ff_cold | 19.89 | uA | >= 19.13, <= 20.29 | 0.399 | bias extracted, op-amps and comparator schematics |
+| bias_comparator_sink_off | tt | 0.2765 | nA | <= 1 | 0.724 | bias extracted, op-amps and comparator schematics |
+| bias_comparator_sink_off | ss_cold | 0.1494 | nA | <= 1 | 0.851 | bias extracted, op-amps and comparator schematics |
+| bias_comparator_sink_off | ss_hot | 0.3581 | nA | <= 1 | 0.642 | bias extracted, op-amps and comparator schematics |
+| bias_comparator_sink_off | ff_cold | 0.1619 | nA | <= 1 | 0.838 | bias extracted, op-amps and comparator schematics |
+| bias_vcm | tt | 0.4021 | V | >= 0.354, <= 0.453 | 0.0481 | bias extracted, op-amps and comparator schematics |
+| bias_vcm | ss_cold | 0.4327 | V | >= 0.354, <= 0.453 | 0.0203 | bias extracted, op-amps and comparator schematics |
+| bias_vcm | ss_hot | 0.4434 | V | >= 0.354, <= 0.453 | 0.00956 | bias extracted, op-amps and comparator schematics |
+| bias_vcm | ff_cold | 0.3612 | V | >= 0.354, <= 0.453 | 0.00721 | bias extracted, op-amps and comparator schematics |
+| bias_en10_level | tt | 0.06096 | uV | <= 1 | 0.939 | bias extracted, op-amps and comparator schematics |
+| bias_en10_level | ss_cold | 0.001772 | uV | <= 1 | 0.998 | bias extracted, op-amps and comparator schematics |
+| bias_en10_level | ss_hot | 0.09987 | uV | <= 1 | 0.9 | bias extracted, op-amps and comparator schematics |
+| bias_en10_level | ff_cold | 0.05613 | uV | <= 1 | 0.944 | bias extracted, op-amps and comparator schematics |
+| bias_en10b_level | tt | 0.06113 | uV | <= 1 | 0.939 | bias extracted, op-amps and comparator schematics |
+| bias_en10b_level | ss_cold | 0.00151 | uV | <= 1 | 0.998 | bias extracted, op-amps and comparator schematics |
+| bias_en10b_level | ss_hot | 0.1001 | uV | <= 1 | 0.9 | bias extracted, op-amps and comparator schematics |
+| bias_en10b_level | ff_cold | 0.05614 | uV | <= 1 | 0.944 | bias extracted, op-amps and comparator schematics |
+| bias_reference_start | tt | 6.137 | us | <= 7.5 | 1.36 | bias extracted, op-amps and comparator schematics |
+| bias_reference_start | ss_cold | 6.679 | us | <= 7.5 | 0.821 | bias extracted, op-amps and comparator schematics |
+| bias_reference_start | ss_hot | 7.205 | us | <= 7.5 | 0.295 | bias extracted, op-amps and comparator schematics |
+| bias_reference_start | ff_cold | 5.666 | us | <= 7.5 | 1.83 | bias extracted, op-amps and comparator schematics |
+| bias_reference_settle | tt | 9.258 | us | <= 10 | 0.742 | bias extracted, op-amps and comparator schematics |
+| bias_reference_settle | ss_cold | 9.405 | us | <= 10 | 0.595 | bias extracted, op-amps and comparator schematics |
+| bias_reference_settle | ss_hot | 9.335 | us | <= 10 | 0.665 | bias extracted, op-amps and comparator schematics |
+| bias_reference_settle | ff_cold | 9.273 | us | <= 10 | 0.727 | bias extracted, op-amps and comparator schematics |
+| bias_mode_switch | tt | 35.38 | ns | <= 70 | 34.6 | bias extracted, op-amps and comparator schematics |
+| bias_mode_switch | ss_cold | 63.49 | ns | <= 70 | 6.51 | bias extracted, op-amps and comparator schematics |
+| bias_mode_switch | ss_hot | 43.61 | ns | <= 70 | 26.4 | bias extracted, op-amps and comparator schematics |
+| bias_mode_switch | ff_cold | 21.83 | ns | <= 70 | 48.2 | bias extracted, op-amps and comparator schematics |
+| comparator_alone_phase | tt | 176.6 | ns | >= 150 | 26.6 | comparator extracted |
+| comparator_alone_phase | ss_cold | 177.3 | ns | >= 150 | 27.3 | comparator extracted |
+| comparator_alone_phase | ss_hot | 178 | ns | >= 150 | 28 | comparator extracted |
+| comparator_alone_phase | ff_cold | 176.7 | ns | >= 150 | 26.7 | comparator extracted |
+| comparator_alone_edges | tt | 0 |  | >= 0, <= 0 | 0 | comparator extracted |
+| comparator_alone_edges | ss_cold | 0 |  | >= 0, <= 0 | 0 | comparator extracted |
+| comparator_alone_edges | ss_hot | 0 |  | >= 0, <= 0 | 0 | comparator extracted |
+| comparator_alone_edges | ff_cold | 0 |  | >= 0, <= 0 | 0 | comparator extracted |
+| comparator_alone_parked | tt | 1 |  | >= 1 | 0 | comparator extracted |
+| comparator_alone_parked | ss_cold | 1 |  | >= 1 | 0 | comparator extracted |
+| comparator_alone_parked | ss_hot | 1 |  | >= 1 | 0 | comparator extracted |
+| comparator_alone_parked | ff_cold | 1 |  | >= 1 | 0 | comparator extracted |
+| comparator_alone_idle | tt | 1.21 | nA | <= 100 | 98.8 | comparator extracted |
+| comparator_alone_idle | ss_cold | 0.2462 | nA | <= 100 | 99.8 | comparator extracted |
+| comparator_alone_idle | ss_hot | 1.191 | nA | <= 100 | 98.8 | comparator extracted |
+| comparator_alone_idle | ff_cold | 1.784 | nA | <= 100 | 98.2 | comparator extracted |
+| testsw_alone_ron_int4 | tt | 0.06095 | % | <= 0.5 | 0.439 | test switches extracted, vcm 0.45 V |
+| testsw_alone_ron_int4 | ss_cold | 0.2669 | % | <= 0.5 | 0.233 | test switches extracted, vcm 0.45 V |
+| testsw_alone_ron_int4 | ss_hot | 0.1564 | % | <= 0.5 | 0.344 | test switches extracted, vcm 0.45 V |
+| testsw_alone_ron_int4 | ff_cold | 0.03628 | % | <= 0.5 | 0.464 | test switches extracted, vcm 0.45 V |
+| testsw_alone_ron_termination | tt | 0.05489 | % | <= 0.5 | 0.445 | test switches extracted, vcm 0.45 V |
+| testsw_alone_ron_termination | ss_cold | 0.2404 | % | <= 0.5 | 0.26 | test switches extracted, vcm 0.45 V |
+| testsw_alone_ron_termination | ss_hot | 0.1408 | % | <= 0.5 | 0.359 | test switches extracted, vcm 0.45 V |
+| testsw_alone_ron_termination | ff_cold | 0.03268 | % | <= 0.5 | 0.467 | test switches extracted, vcm 0.45 V |
 <!-- end of table -->
 
 ### Response after trim
@@ -279,11 +343,11 @@ The script predicts f3dB(14) = 0.8917 count / 200 us and scales it to each code 
 |---|---|
 | bank range around mid-scale | 27.6 % either way, 27.51 % at least (row `bank_range`, nine extracted banks) |
 | largest step between codes | 1.92 % of mid-scale (row `bank_step`, nine extracted banks) |
-| count at tt, code 14 | 444, which trims to code 13 (row `f3db`'s run, transistors, op-amp and networks extracted) |
+| count at tt, code 14 | 442, which trims to code 13 (row `f3db`'s run, every leaf block extracted) |
 
 The code from the 2 MHz trim serves the 10 MHz mode as well. `make trim COUNT=<count> TARGET=1e7 MODE=10m` gives the code whose 10 MHz prediction, the law (without the count's exponent, which would have made the 10 MHz prediction worse at ss_cold and ff_cold) times K10 = 5.000 (fitted at tt on the transistors, `trim` bench at tt), lies nearest TARGET, for a part that runs only in the 10 MHz mode. It refuses the same inputs and any MODE other than 2m and 10m. Without MODE the script trims for the 2 MHz mode as above.
 
-The rows named here come from the sign-off run above, which used the law refitted on the drawn networks with the widened branch switches: the tt count of 444 trims to code 13, the ss corners' count of 368 to code 4 and ff_cold's 546 to code 26.
+The rows named here come from the sign-off run above, which used the law refitted on the drawn networks with the widened branch switches (and the support blocks as schematics, where tt counted 444): the tt count of 442 trims to code 13, the ss corners' count of 367 to code 4 and ff_cold's 544 to code 26.
 
 ![f3dB against code and the count against f3dB, through the model](plots/trim.png)
 
@@ -313,7 +377,7 @@ The capacitors and trim banks are the same in both modes. Trim is done once, in 
 
 ![10 MHz mode after the 2 MHz trim at the four corners](plots/response_10m.png)
 
-With the code of the 2 MHz trim the 10 MHz mode's f3dB lies at 9.825 to 10.234 MHz over the four corners, the attenuation from 20 to 200 MHz is at least 41.61 dB (ff_cold, where the op-amps' feedthrough near 200 MHz sets it), and the passband gain at 500 kHz is within 0.106 dB. The mode ratio at code 14 is 4.980 to 5.004, which is what the constant-gm reference buys: with the 2 MHz mode's bias the op-amps' speed relative to the ladder's RC spreads by 0.92 to 1.57 over the corners, and with the reference by 0.93 to 1.06. The 10 MHz mode draws 7.63 mW at tt, and its output noise from 10 Hz to 10 MHz is 230.0 uV rms at tt and 85 C. After bw10 toggles, both outputs are within 0.2 uV of their new values from 5 us on at every corner. Every figure of this paragraph is from the CI run on commit 9b3b2cd (transistors, op-amp and networks extracted), except the tracking figures, which come from the `tracking_10m` row of the op-amp's configuration in the same run (op-amp extracted, bias schematic), and the noise density, which the noise record (op-amp extracted, commit e25dd86) gives as 126 nV/rtHz at 100 kHz and 58 to 62 nV/rtHz from 1 to 5 MHz.
+With the code of the 2 MHz trim the 10 MHz mode's f3dB lies at 9.820 to 10.228 MHz over the four corners, the attenuation from 20 to 200 MHz is at least 41.51 dB (ff_cold, where the op-amps' feedthrough near 200 MHz sets it), and the passband gain at 500 kHz is within 0.106 dB. The mode ratio at code 14 is 4.978 to 5.003, which is what the constant-gm reference buys: with the 2 MHz mode's bias the op-amps' speed relative to the ladder's RC spreads by 0.92 to 1.57 over the corners, and with the reference by 0.93 to 1.06. The 10 MHz mode draws 7.63 mW at tt, and its output noise from 10 Hz to 10 MHz is 230.0 uV rms at tt and 85 C. After bw10 toggles, both outputs are within 0.2 uV of their new values from 5 us on at every corner. Every figure of this paragraph is from the CI run on commit 9b3b2cd (transistors, every leaf block extracted), except the tracking figures, which come from the `tracking_10m` row of the op-amp's configuration in the same run (op-amp extracted, bias schematic), and the noise density, which the noise record (op-amp extracted, commit e25dd86) gives as 126 nV/rtHz at 100 kHz and 58 to 62 nV/rtHz from 1 to 5 MHz.
 
 THD in the 10 MHz mode at tt and code 14, 2.5 MHz, amplitudes as peak differential (`make record-thd-10m`, run once on commit 7dde773's circuit, transistors, op-amp extracted):
 
@@ -322,91 +386,95 @@ THD in the 10 MHz mode at tt and code 14, 2.5 MHz, amplitudes as peak differenti
 | 2.5 MHz | -92.4 dB | -79.9 dB | -70.5 dB | -57.3 dB |
 
 <!-- 10 MHz table written by scripts/datasheet_table.tcl -->
-Rows of the sign-off run in .ci/run on a clean clone of commit df897dc, worst sample of each corner where a row has samples.
+Rows of the sign-off run in .ci/run on a clean clone of commit 66e24b5, worst sample of each corner where a row has samples.
 
 | Row | Corner | Value | Unit | Limit | Margin | Source |
 |---|---|---|---|---|---|---|
-| psrr_10m | tt | 50.39 | dB | >= 40 | 10.4 | transistors, op-amp and networks extracted, 10 mismatch samples |
-| stability_dm_10m | tt band10=1 | 64.23 | deg | >= 60 | 4.23 | transistors, op-amp and networks extracted |
-| stability_dm_10m | ss_cold band10=1 | 67.18 | deg | >= 60 | 7.18 | transistors, op-amp and networks extracted |
-| stability_dm_10m | ss_hot band10=1 | 67.26 | deg | >= 60 | 7.26 | transistors, op-amp and networks extracted |
-| stability_dm_10m | ff_cold band10=1 | 61.01 | deg | >= 60 | 1.01 | transistors, op-amp and networks extracted |
-| stability_cm_10m | tt band10=1 | 58.14 | deg | >= 45 | 13.1 | transistors, op-amp and networks extracted |
-| stability_cm_10m | ss_cold band10=1 | 59.84 | deg | >= 45 | 14.8 | transistors, op-amp and networks extracted |
-| stability_cm_10m | ss_hot band10=1 | 56.7 | deg | >= 45 | 11.7 | transistors, op-amp and networks extracted |
-| stability_cm_10m | ff_cold band10=1 | 56.68 | deg | >= 45 | 11.7 | transistors, op-amp and networks extracted |
-| release_high_10m | tt | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_high_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_high_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_high_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_low_10m | tt | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_low_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_low_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_low_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_late_iref_10m | tt | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_late_iref_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_late_iref_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| release_late_iref_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, op-amp and networks extracted |
-| f3db_10m | tt | 10.1 | MHz | >= 9.2, <= 10.8 | 0.696 | transistors, op-amp and networks extracted |
-| f3db_10m | ss_cold | 10.23 | MHz | >= 9.2, <= 10.8 | 0.566 | transistors, op-amp and networks extracted |
-| f3db_10m | ss_hot | 10.12 | MHz | >= 9.2, <= 10.8 | 0.678 | transistors, op-amp and networks extracted |
-| f3db_10m | ff_cold | 9.825 | MHz | >= 9.2, <= 10.8 | 0.625 | transistors, op-amp and networks extracted |
-| prediction_10m | tt | 0.1837 | % | <= 5 | 4.82 | transistors, op-amp and networks extracted |
-| prediction_10m | ss_cold | 1.562 | % | <= 5 | 3.44 | transistors, op-amp and networks extracted |
-| prediction_10m | ss_hot | 0.4759 | % | <= 5 | 4.52 | transistors, op-amp and networks extracted |
-| prediction_10m | ff_cold | 1.314 | % | <= 5 | 3.69 | transistors, op-amp and networks extracted |
-| attenuation_10m | tt | 45.79 | dB | >= 40 | 5.79 | transistors, op-amp and networks extracted |
-| attenuation_10m | ss_cold | 48.04 | dB | >= 40 | 8.04 | transistors, op-amp and networks extracted |
-| attenuation_10m | ss_hot | 48.23 | dB | >= 40 | 8.23 | transistors, op-amp and networks extracted |
-| attenuation_10m | ff_cold | 41.61 | dB | >= 40 | 1.61 | transistors, op-amp and networks extracted |
-| function_10m | tt | -0.03329 | dB | >= -0.5, <= 0.5 | 0.467 | transistors, op-amp and networks extracted |
-| function_10m | ss_cold | 0.03628 | dB | >= -0.5, <= 0.5 | 0.464 | transistors, op-amp and networks extracted |
-| function_10m | ss_hot | 0.0274 | dB | >= -0.5, <= 0.5 | 0.473 | transistors, op-amp and networks extracted |
-| function_10m | ff_cold | -0.1055 | dB | >= -0.5, <= 0.5 | 0.394 | transistors, op-amp and networks extracted |
-| mode_ratio | tt | 5 |  | >= 4.75, <= 5.25 | 0.25 | transistors, op-amp and networks extracted |
-| mode_ratio | ss_cold | 4.98 |  | >= 4.75, <= 5.25 | 0.23 | transistors, op-amp and networks extracted |
-| mode_ratio | ss_hot | 5.004 |  | >= 4.75, <= 5.25 | 0.246 | transistors, op-amp and networks extracted |
-| mode_ratio | ff_cold | 4.987 |  | >= 4.75, <= 5.25 | 0.237 | transistors, op-amp and networks extracted |
-| mode_gain_10m | tt | -0.0334 | dB | >= -0.5, <= 0.5 | 0.467 | transistors, op-amp and networks extracted |
-| mode_gain_10m | ss_cold | 0.03485 | dB | >= -0.5, <= 0.5 | 0.465 | transistors, op-amp and networks extracted |
-| mode_gain_10m | ss_hot | 0.02606 | dB | >= -0.5, <= 0.5 | 0.474 | transistors, op-amp and networks extracted |
-| mode_gain_10m | ff_cold | -0.1044 | dB | >= -0.5, <= 0.5 | 0.396 | transistors, op-amp and networks extracted |
-| thd_10m | tt | -79.96 | dB | <= -50 | 30 | transistors, op-amp and networks extracted |
-| thd_10m | ss_cold | -75.81 | dB | <= -50 | 25.8 | transistors, op-amp and networks extracted |
-| thd_10m | ss_hot | -75.39 | dB | <= -50 | 25.4 | transistors, op-amp and networks extracted |
-| thd_10m | ff_cold | -83.77 | dB | <= -50 | 33.8 | transistors, op-amp and networks extracted |
-| mode_switch_rise | tt | 8.974e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
-| mode_switch_rise | ss_cold | 5.014e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
-| mode_switch_rise | ss_hot | 5.653e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
-| mode_switch_rise | ff_cold | 0.0001611 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
-| mode_switch_fall | tt | 0.0001118 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
-| mode_switch_fall | ss_cold | 4.381e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
-| mode_switch_fall | ss_hot | 7.101e-05 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
-| mode_switch_fall | ff_cold | 0.0001622 | mV | <= 50 | 50 | transistors, op-amp and networks extracted |
-| noise_10m | tt temp=85 | 230.5 | uV | <= 400 | 170 | transistors, op-amp and networks extracted, .noise |
-| power_10m | tt | 7.633 | mW | <= 12 | 4.37 | transistors, op-amp and networks extracted |
-| model_10m | tt | 0.7185 | % | <= 3 | 2.28 | model against transistors |
-| model_10m | ss_cold | 0.835 | % | <= 3 | 2.16 | model against transistors |
-| model_10m | ss_hot | 0.723 | % | <= 3 | 2.28 | model against transistors |
-| model_10m | ff_cold | 0.8214 | % | <= 3 | 2.18 | model against transistors |
+| psrr_10m | tt | 50.34 | dB | >= 40 | 10.3 | transistors, every leaf block extracted, 10 mismatch samples |
+| stability_dm_10m | tt band10=1 | 64.05 | deg | >= 60 | 4.05 | transistors, every leaf block extracted |
+| stability_dm_10m | ss_cold band10=1 | 67.02 | deg | >= 60 | 7.02 | transistors, every leaf block extracted |
+| stability_dm_10m | ss_hot band10=1 | 67.09 | deg | >= 60 | 7.09 | transistors, every leaf block extracted |
+| stability_dm_10m | ff_cold band10=1 | 60.79 | deg | >= 60 | 0.789 | transistors, every leaf block extracted |
+| stability_cm_10m | tt band10=1 | 58.02 | deg | >= 45 | 13 | transistors, every leaf block extracted |
+| stability_cm_10m | ss_cold band10=1 | 59.71 | deg | >= 45 | 14.7 | transistors, every leaf block extracted |
+| stability_cm_10m | ss_hot band10=1 | 56.56 | deg | >= 45 | 11.6 | transistors, every leaf block extracted |
+| stability_cm_10m | ff_cold band10=1 | 56.56 | deg | >= 45 | 11.6 | transistors, every leaf block extracted |
+| release_high_10m | tt | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_high_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_high_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_high_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_low_10m | tt | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_low_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_low_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_low_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_late_iref_10m | tt | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_late_iref_10m | ss_cold | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_late_iref_10m | ss_hot | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| release_late_iref_10m | ff_cold | 1 |  | >= 1 | 0 | transistors, every leaf block extracted |
+| f3db_10m | tt | 10.1 | MHz | >= 9.2, <= 10.8 | 0.702 | transistors, every leaf block extracted |
+| f3db_10m | ss_cold | 10.23 | MHz | >= 9.2, <= 10.8 | 0.572 | transistors, every leaf block extracted |
+| f3db_10m | ss_hot | 10.12 | MHz | >= 9.2, <= 10.8 | 0.682 | transistors, every leaf block extracted |
+| f3db_10m | ff_cold | 9.82 | MHz | >= 9.2, <= 10.8 | 0.62 | transistors, every leaf block extracted |
+| prediction_10m | tt | 0.5753 | % | <= 5 | 4.42 | transistors, every leaf block extracted |
+| prediction_10m | ss_cold | 1.774 | % | <= 5 | 3.23 | transistors, every leaf block extracted |
+| prediction_10m | ss_hot | 0.6983 | % | <= 5 | 4.3 | transistors, every leaf block extracted |
+| prediction_10m | ff_cold | 0.9957 | % | <= 5 | 4 | transistors, every leaf block extracted |
+| attenuation_10m | tt | 45.77 | dB | >= 40 | 5.77 | transistors, every leaf block extracted |
+| attenuation_10m | ss_cold | 48.06 | dB | >= 40 | 8.06 | transistors, every leaf block extracted |
+| attenuation_10m | ss_hot | 48.27 | dB | >= 40 | 8.27 | transistors, every leaf block extracted |
+| attenuation_10m | ff_cold | 41.51 | dB | >= 40 | 1.51 | transistors, every leaf block extracted |
+| function_10m | tt | -0.03331 | dB | >= -0.5, <= 0.5 | 0.467 | transistors, every leaf block extracted |
+| function_10m | ss_cold | 0.03626 | dB | >= -0.5, <= 0.5 | 0.464 | transistors, every leaf block extracted |
+| function_10m | ss_hot | 0.02738 | dB | >= -0.5, <= 0.5 | 0.473 | transistors, every leaf block extracted |
+| function_10m | ff_cold | -0.1055 | dB | >= -0.5, <= 0.5 | 0.394 | transistors, every leaf block extracted |
+| mode_ratio | tt | 4.998 |  | >= 4.75, <= 5.25 | 0.248 | transistors, every leaf block extracted |
+| mode_ratio | ss_cold | 4.978 |  | >= 4.75, <= 5.25 | 0.228 | transistors, every leaf block extracted |
+| mode_ratio | ss_hot | 5.003 |  | >= 4.75, <= 5.25 | 0.247 | transistors, every leaf block extracted |
+| mode_ratio | ff_cold | 4.984 |  | >= 4.75, <= 5.25 | 0.234 | transistors, every leaf block extracted |
+| mode_gain_10m | tt | -0.03342 | dB | >= -0.5, <= 0.5 | 0.467 | transistors, every leaf block extracted |
+| mode_gain_10m | ss_cold | 0.03483 | dB | >= -0.5, <= 0.5 | 0.465 | transistors, every leaf block extracted |
+| mode_gain_10m | ss_hot | 0.02605 | dB | >= -0.5, <= 0.5 | 0.474 | transistors, every leaf block extracted |
+| mode_gain_10m | ff_cold | -0.1044 | dB | >= -0.5, <= 0.5 | 0.396 | transistors, every leaf block extracted |
+| thd_10m | tt | -79.86 | dB | <= -50 | 29.9 | transistors, every leaf block extracted |
+| thd_10m | ss_cold | -75.83 | dB | <= -50 | 25.8 | transistors, every leaf block extracted |
+| thd_10m | ss_hot | -75.26 | dB | <= -50 | 25.3 | transistors, every leaf block extracted |
+| thd_10m | ff_cold | -83.67 | dB | <= -50 | 33.7 | transistors, every leaf block extracted |
+| mode_switch_rise | tt | 0.0001908 | mV | <= 50 | 50 | transistors, every leaf block extracted |
+| mode_switch_rise | ss_cold | 9.957e-05 | mV | <= 50 | 50 | transistors, every leaf block extracted |
+| mode_switch_rise | ss_hot | 0.000339 | mV | <= 50 | 50 | transistors, every leaf block extracted |
+| mode_switch_rise | ff_cold | 8.853e-05 | mV | <= 50 | 50 | transistors, every leaf block extracted |
+| mode_switch_fall | tt | 0.000192 | mV | <= 50 | 50 | transistors, every leaf block extracted |
+| mode_switch_fall | ss_cold | 0.0001125 | mV | <= 50 | 50 | transistors, every leaf block extracted |
+| mode_switch_fall | ss_hot | 0.0003086 | mV | <= 50 | 50 | transistors, every leaf block extracted |
+| mode_switch_fall | ff_cold | 9.916e-05 | mV | <= 50 | 50 | transistors, every leaf block extracted |
+| noise_10m | tt temp=85 | 230.3 | uV | <= 400 | 170 | transistors, every leaf block extracted, .noise |
+| power_10m | tt | 7.633 | mW | <= 12 | 4.37 | transistors, every leaf block extracted |
+| model_10m | tt | 0.7129 | % | <= 3 | 2.29 | model against transistors |
+| model_10m | ss_cold | 0.8309 | % | <= 3 | 2.17 | model against transistors |
+| model_10m | ss_hot | 0.7158 | % | <= 3 | 2.28 | model against transistors |
+| model_10m | ff_cold | 0.8145 | % | <= 3 | 2.19 | model against transistors |
 | tracking_10m | tt | 21.82 |  | >= 19.64, <= 24.01 | 2.18 | op-amp extracted, bias schematic |
 | tracking_10m | ss_cold | 21.86 |  | >= 19.64, <= 24.01 | 2.15 | op-amp extracted, bias schematic |
 | tracking_10m | ss_hot | 20.34 |  | >= 19.64, <= 24.01 | 0.7 | op-amp extracted, bias schematic |
 | tracking_10m | ff_cold | 23.06 |  | >= 19.64, <= 24.01 | 0.951 | op-amp extracted, bias schematic |
+| bias_sink_10m | tt | 21.99 | uA | >= 14.26, <= 22.78 | 0.791 | bias extracted, op-amps and comparator schematics |
+| bias_sink_10m | ss_cold | 14.55 | uA | >= 14.26, <= 22.78 | 0.293 | bias extracted, op-amps and comparator schematics |
+| bias_sink_10m | ss_hot | 22.32 | uA | >= 14.26, <= 22.78 | 0.456 | bias extracted, op-amps and comparator schematics |
+| bias_sink_10m | ff_cold | 20.65 | uA | >= 14.26, <= 22.78 | 2.13 | bias extracted, op-amps and comparator schematics |
 <!-- end of 10 MHz table -->
 
 ## Real-number model
 
 `model/ladder_model.sv` models the filter for system simulation in an event-driven simulator (Icarus Verilog here). Its ports are `vin` and `vout` (differential, real), `trim[4:0]`, `test` and `comp`, and every parameter must be given. The `model` bench fills them from block runs at each corner and compares the model's -3 dB frequency at code 14 with the transistors'.
 
-Figures of the CI run on commit df897dc (model against transistors with the op-amp and networks extracted, code 14):
+Figures of the CI run on commit 66e24b5 (model against transistors with every leaf block extracted, code 14):
 
 | corner | 2 MHz model | transistors | difference | 10 MHz model | transistors | difference | op-amp DC gain | op-amp unity-gain frequency |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.0020 MHz | 1.9800 MHz | 1.11 % | 9.972 MHz | 9.901 MHz | 0.72 % | 69.5 dB | 149.6 MHz |
-| ss_cold | 1.6532 MHz | 1.6409 MHz | 0.75 % | 8.238 MHz | 8.170 MHz | 0.84 % | 74.2 dB | 198.5 MHz |
-| ss_hot | 1.6355 MHz | 1.6168 MHz | 1.16 % | 8.150 MHz | 8.092 MHz | 0.72 % | 67.4 dB | 112.5 MHz |
-| ff_cold | 2.4907 MHz | 2.4633 MHz | 1.11 % | 12.386 MHz | 12.285 MHz | 0.82 % | 71.5 dB | 207.1 MHz |
+| tt | 2.0017 MHz | 1.9798 MHz | 1.11 % | 9.965 MHz | 9.895 MHz | 0.71 % | 69.5 dB | 149.6 MHz |
+| ss_cold | 1.6531 MHz | 1.6407 MHz | 0.75 % | 8.234 MHz | 8.166 MHz | 0.83 % | 74.2 dB | 198.5 MHz |
+| ss_hot | 1.6353 MHz | 1.6166 MHz | 1.16 % | 8.147 MHz | 8.089 MHz | 0.72 % | 67.4 dB | 112.5 MHz |
+| ff_cold | 2.4903 MHz | 2.4629 MHz | 1.11 % | 12.376 MHz | 12.276 MHz | 0.81 % | 71.5 dB | 207.1 MHz |
 
 The model takes each bank as the drawn network holds it (a run of the networks in the netlist that signoff hands the bench) and the wiring of the labelled summing and bank nodes from the extraction. It runs 0.75 to 1.16 % fast against the drawn circuit (0.4 to 0.8 % before the branch switches were widened), where it came within 0.24 % of the circuit with schematic networks; the rest of the drawn networks' capacitance (the lead nodes, and the off branches' couplings from other outputs into each summing node, which grew with the switches) is not in the model.
 
