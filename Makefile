@@ -71,17 +71,17 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 extracted: build/extracted/opamp_reduced.spice $(NETWORKS:%=build/extracted/%_reduced.spice) \
 	$(SUPPORT:%=build/extracted/%_reduced.spice)
 
-build/extracted/opamp_reduced.spice: build/gds/opamp.gds circuits/opamp.spice scripts/reduce_netlist.tcl
+build/extracted/opamp_reduced.spice: build/gds/opamp.gds circuits/opamp.spice layout/reduce_netlist.tcl
 	signoff extract signoff/opamp.toml opamp
-	$(TCLSH) scripts/reduce_netlist.tcl build/extracted/opamp.spice $@
+	$(TCLSH) layout/reduce_netlist.tcl build/extracted/opamp.spice $@
 
-build/extracted/net%_reduced.spice: build/gds/net%.gds circuits/network.spice circuits/capbank.spice scripts/reduce_netlist.tcl
+build/extracted/net%_reduced.spice: build/gds/net%.gds circuits/network.spice circuits/capbank.spice layout/reduce_netlist.tcl
 	signoff extract signoff/network.toml net$*
-	$(TCLSH) scripts/reduce_netlist.tcl build/extracted/net$*.spice $@
+	$(TCLSH) layout/reduce_netlist.tcl build/extracted/net$*.spice $@
 
-$(SUPPORT:%=build/extracted/%_reduced.spice): build/extracted/%_reduced.spice: build/gds/%.gds circuits/%.spice scripts/reduce_netlist.tcl
+$(SUPPORT:%=build/extracted/%_reduced.spice): build/extracted/%_reduced.spice: build/gds/%.gds circuits/%.spice layout/reduce_netlist.tcl
 	signoff extract signoff/$*.toml $*
-	$(TCLSH) scripts/reduce_netlist.tcl build/extracted/$*.spice $@
+	$(TCLSH) layout/reduce_netlist.tcl build/extracted/$*.spice $@
 
 # pictures for the README and the datasheet: the op-amp, a network, a bank and the support blocks
 PICTURES := opamp net5 capbank_c5 bias comparator testsw
@@ -105,7 +105,7 @@ layout-rules:
 	@test -n "$(PYTHON_EXE)" || { echo "layout-rules: PYTHON_EXE is not set" >&2; exit 2; }
 	@for gds in $(LAYOUTS); do \
 		test -f $$gds || { echo "layout-rules: $$gds is missing" >&2; exit 2; }; \
-		echo "$$gds:"; $(PYTHON_EXE) scripts/layout_rules.py $$gds || exit 1; \
+		echo "$$gds:"; $(PYTHON_EXE) layout/layout_rules.py $$gds || exit 1; \
 	done
 
 unit: build
@@ -128,7 +128,7 @@ test: build
 	read passed failed < <(sed -n 's/^\([0-9]*\) passed, \([0-9]*\) failed$$/\1 \2/p' build/unit.log | tail -1); \
 	if [ -z "$$passed" ]; then passed=0; failed=1; fi; \
 	for gds in $(LAYOUTS); do \
-		if [ -n "$(PYTHON_EXE)" ] && $(PYTHON_EXE) scripts/layout_rules.py $$gds 2>&1 | tee -a build/layout_rules.log; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+		if [ -n "$(PYTHON_EXE)" ] && $(PYTHON_EXE) layout/layout_rules.py $$gds 2>&1 | tee -a build/layout_rules.log; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
 	done; \
 	for config in $(filter-out $(FILTER_CONFIG),$(CONFIGS)); do \
 		if signoff run -j 2 $$config > build/signoff-$$(basename $$config .toml).log 2>&1; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
@@ -163,11 +163,11 @@ $(PLOT_PYTHON):
 	build/plot-venv/bin/pip install -q matplotlib
 
 plots: $(PLOT_PYTHON)
-	$(PLOT_PYTHON) scripts/plots.py doc/plots
+	$(PLOT_PYTHON) doc/plots/plots.py doc/plots
 
 # The datasheet's table from the last sign-off run (make test or make signoff first); RUN names it
 datasheet-table:
-	$(TCLSH) scripts/datasheet_table.tcl doc/datasheet.md "$(RUN)"
+	$(TCLSH) doc/datasheet_table.tcl doc/datasheet.md "$(RUN)"
 
 clean:
 	rm -rf build
@@ -184,25 +184,25 @@ records: record-response record-noise record-thd record-thd-10m record-trim-law 
 
 record-response: build
 	signoff sim $(CONFIG) trim --corner tt,ss_cold,ss_hot,ff_cold -j $(RECORD_JOBS) --out $(RECORDS)/response
-	$(TCLSH) scripts/records.tcl response $(RECORDS)/response doc/records
+	$(TCLSH) doc/records/records.tcl response $(RECORDS)/response doc/records
 
 record-noise: build
 	signoff sim $(CONFIG) noise --corner tt --out $(RECORDS)/noise
-	$(TCLSH) scripts/records.tcl noise $(RECORDS)/noise doc/records
+	$(TCLSH) doc/records/records.tcl noise $(RECORDS)/noise doc/records
 
 record-thd: build
 	signoff sim benches/records.toml $(THD_BENCHES) --corner tt -j 2 --out $(RECORDS)/thd
-	$(TCLSH) scripts/records.tcl thd $(RECORDS)/thd doc/records
+	$(TCLSH) doc/records/records.tcl thd $(RECORDS)/thd doc/records
 
 # THD of the 10 MHz mode at 2.5 MHz over four amplitudes (peak differential) at tt
 record-thd-10m: build
 	signoff sim $(CONFIG) thd_10m --corner tt --at tone=0.15,0.3,0.45,0.6 -j $(RECORD_JOBS) --out $(RECORDS)/thd_10m
-	$(TCLSH) scripts/records.tcl thd_10m $(RECORDS)/thd_10m doc/records
+	$(TCLSH) doc/records/records.tcl thd_10m $(RECORDS)/thd_10m doc/records
 
 # f3dB at every code on the transistors at tt, and the trim law's fixed term fitted to it
 record-trim-law: build
 	signoff sim benches/records.toml trim_law --corner tt --out $(RECORDS)/trim_law
-	$(TCLSH) scripts/trim_law_fit.tcl table $(RECORDS)/trim_law doc/records/trim_law.csv
+	$(TCLSH) doc/records/trim_law_fit.tcl table $(RECORDS)/trim_law doc/records/trim_law.csv
 
 # Output offset and common mode at tt over 30 fixed-seed mismatch samples, in the mode MODE (2m
 # unless given; 10m sets the frame's bw10 once benches/ip_frame.spice takes it)
@@ -211,9 +211,9 @@ OFFSET_AT_10m := --at bw10mode=1
 record-offset: build
 	@case "$(MODE)" in 2m|10m) ;; *) echo "record-offset: MODE must be 2m or 10m, got '$(MODE)'" >&2; exit 2;; esac
 	signoff sim benches/records.toml offset --corner tt --samples 30 $(OFFSET_AT_$(MODE)) -j $(RECORD_JOBS) --out $(RECORDS)/offset_$(MODE)
-	$(TCLSH) scripts/offset_table.tcl $(MODE) $(RECORDS)/offset_$(MODE) doc/records/offset.csv
+	$(TCLSH) doc/records/offset_table.tcl $(MODE) $(RECORDS)/offset_$(MODE) doc/records/offset.csv
 
 # f3dB over the whole bank and the trim script's prediction, through the model at each corner
 record-trim-range: build
 	signoff sim benches/model_records.toml trim_range --corner tt,ss_cold,ss_hot,ff_cold -j $(RECORD_JOBS) --out $(RECORDS)/trim_range
-	$(TCLSH) scripts/trim_range_table.tcl $(RECORDS)/trim_range doc/records/trim_range.csv
+	$(TCLSH) doc/records/trim_range_table.tcl $(RECORDS)/trim_range doc/records/trim_range.csv

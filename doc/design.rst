@@ -201,7 +201,7 @@ gn3 by 33 fF; the 2 um pitch and the feedforward pairs beside the resistor row b
 gn sits 2.2 to 4.2 fF above gp on net2, net4 and net5, about 0.1 % of the summing node, because
 its track is the upper one.
 
-``signoff run signoff/network.toml`` judges each network alone (``scripts/network_bench.tcl``):
+``signoff run signoff/network.toml`` judges each network alone (``benches/network_bench.tcl``):
 every input's resistance in both modes and every bank at code 14 against the derivation at tt, and
 at the four corners p against n and, in the 10 MHz mode, main against branch. On the benches of
 the filter every network is Magic's extraction with fingers merged, shorted dummies dropped and
@@ -636,7 +636,7 @@ low since reset, and a start held high through reset opens nothing until it fall
 in three clocks and would count as one edge in a window opened within them; the tester starts 20 us
 after test rises.
 
-The counter goes through the stock OpenROAD flow for the kit (``scripts/counter_flow.tcl``,
+The counter goes through the stock OpenROAD flow for the kit (``benches/counter_flow.tcl``,
 ``flow/counter``) with a 100 ns clock, both the slow and the fast library, a 5 % derate on every
 path and a 0.1 ns hold margin. A hook after the final report writes each corner's worst paths, and
 the bench takes the worst setup and hold slack over both.

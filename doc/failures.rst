@@ -133,7 +133,7 @@ Trim bench over 40 minutes with the extracted op-amp
    bench's 40-minute time-out at tt. Merging the fingers of each transistor was not enough: the
    ``stability`` bench still took 4 min 46 s against 32 s on the schematic. About 150 wiring
    capacitors under 0.1 fF, 0.5 % of the 1063 fF in all, made the operating point and every
-   analysis several times slower. ``scripts/reduce_netlist.tcl`` merges the fingers and leaves
+   analysis several times slower. ``layout/reduce_netlist.tcl`` merges the fingers and leaves
    those capacitors out, and the benches simulate its netlist. The ``stability`` bench then takes
    49 s and the trim bench 15.6 minutes at tt.
 

@@ -434,6 +434,18 @@ was not refitted, since every prediction stays well inside its limit. At ff_cold
 stability_dm_10m went from 61.01 to 60.79 deg. ``make crossings`` has not been run again on the
 drawn support blocks.
 
+Files sorted by role
+--------------------
+
+The command benches and their libraries moved from ``scripts/`` to ``benches/``, the extraction's
+reduction and the layout rules to ``layout/``, the datasheet's table generator to ``doc/``, the
+records' generators to ``doc/records`` and the plots' generator to ``doc/plots``; ``scripts/``
+keeps the product's tools, ``trim.tcl`` and ``synth.tcl``. Every path that named a moved file
+moved with it, the records' headers too. After the move ``make build`` and the 213 unit tests
+passed, and ``network`` at tt (``signoff/network.toml``), ``model_opamp`` and ``stability`` at tt
+(``signoff/ladder.toml``) gave figures equal to those of the CI run of 66e24b5 to every printed
+digit.
+
 CPU table
 ---------
 
@@ -1170,13 +1182,13 @@ These records were made once outside CI on the circuit of this landing. Every ru
 extracted op-amp in all five integrators (Magic's extraction reduced by ``make extracted``, the
 netlist ``build/extracted/opamp_reduced.spice``) and the schematics of the bias block, trim banks,
 test switches and comparator. Each make target runs ``signoff sim`` into a folder under
-``build/records`` and then ``scripts/records.tcl``, which reads the run folders and writes small CSV
+``build/records`` and then ``doc/records/records.tcl``, which reads the run folders and writes small CSV
 files to ``doc/records``. The first line of each file names the target that made it.
 
 Response after trim
 ~~~~~~~~~~~~~~~~~~~
 
-The records below were collected by ``scripts/records.tcl response`` and ``noise`` from the run
+The records below were collected by ``doc/records/records.tcl response`` and ``noise`` from the run
 folders of the CI run on commit e25dd86, whose ``trim`` and ``noise`` benches are the ones that
 ``make record-response`` and ``make record-noise`` run, so the figures are the CI run's. The
 ``trim`` bench now also writes the 10 MHz mode's response with the same code (``response_10m.csv``),
@@ -1336,7 +1348,7 @@ THD on the transistors
 ~~~~~~~~~~~~~~~~~~~~~~
 
 ``make record-thd`` runs nine command benches of ``benches/records.toml``, which includes the
-sign-off configuration and adds one bench for each tone (``scripts/thd_bench.tcl FREQUENCY
+sign-off configuration and adds one bench for each tone (``benches/thd_bench.tcl FREQUENCY
 AMPLITUDE``), through ``signoff sim benches/records.toml ... --corner tt``. Each bench sets the
 filter to code 14, the code that the tt trim gave in the response run, and runs an operating point
 and a transient of the bench frame. The tone's amplitude is given in V peak differential. The
@@ -1422,7 +1434,7 @@ Every record took the time below (wall minutes, beside other work on the same ma
 Trim law on the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make record-trim-law`` runs ``scripts/trim_law_fit.tcl`` (bench ``trim_law`` of
+``make record-trim-law`` runs ``doc/records/trim_law_fit.tcl`` (bench ``trim_law`` of
 ``benches/records.toml``) at tt: an operating point and an AC run of the whole filter at each of the
 32 codes (the model bench's filter deck, with the operating point started near vcm), and the
 least-squares fit of X in f3dB ~ 1 / (bank(code) + X), where bank(code) = 0.725806 + code/56 is the
@@ -1456,7 +1468,7 @@ move to 608/609 at code 31 and 320/319 at code 0 (614/615 and 316/315 in the 10 
 Trim over the bank through the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make record-trim-range`` runs ``scripts/trim_range.tcl`` through ``signoff sim
+``make record-trim-range`` runs ``benches/trim_range.tcl`` through ``signoff sim
 benches/model_records.toml`` at the four corners. At each corner it makes the model bench's block
 runs twice, at the corner and at 27 C (the extracted op-amp, every ladder resistor and every trim
 bank), runs the real-number model in test mode at 27 C for the count at ten codes, and finds the
@@ -1615,7 +1627,7 @@ mismatch samples with the fixed seeds 1 to 30 and loads the kit's ``_mismatch`` 
 deck is an operating point of the whole filter in the bench frame ``benches/ip_frame.spice`` at
 code 14, filter mode, no tone and no DC kick, so both inputs sit at the IP's own vcm through the
 200 Ohm drivers. It prints the differential output offset (voutp - voutn), the output common mode
-and vcm. ``scripts/offset_table.tcl`` collects the samples into ``offset.csv`` (mean, sample sigma
+and vcm. ``doc/records/offset_table.tcl`` collects the samples into ``offset.csv`` (mean, sample sigma
 and worst absolute offset of each mode) and refuses a sample whose operating point came only from the
 transient fallback. The mode is a parameter of the frame: ``make record-offset MODE=10m`` sets
 ``bw10mode = 1`` with ``--at``; the table keeps each mode's row.

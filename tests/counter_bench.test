@@ -4,7 +4,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts counter_bench.tcl]
+source [file join $root benches counter_bench.tcl]
 
 proc case {name} {
     global root

@@ -4,7 +4,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts counter_flow.tcl]
+source [file join $root benches counter_flow.tcl]
 
 proc case {name} {
     global root

@@ -4,7 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts spice_source.tcl]
+source [file join $root benches spice_source.tcl]
 
 # nodes of an instance line, before its subcircuit name
 proc nodes {source instance} {

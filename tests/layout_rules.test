@@ -4,7 +4,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set script [file join $root scripts layout_rules.py]
+set script [file join $root layout layout_rules.py]
 set cases [file join $root build test layout_rules]
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : ""}]
 

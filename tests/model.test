@@ -6,7 +6,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set model [file join $root model]
-source [file join $root scripts model_bench.tcl]
+source [file join $root benches model_bench.tcl]
 
 set tmp [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set work [file join $tmp model_test.[pid]]

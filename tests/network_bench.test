@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set argv0 network_bench.test
-source [file join $root scripts network_bench.tcl]
+source [file join $root benches network_bench.tcl]
 
 set targets [network::targets]
 

@@ -4,8 +4,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts trim_law_fit.tcl]
-source [file join $root scripts offset_table.tcl]
+source [file join $root doc records trim_law_fit.tcl]
+source [file join $root doc records offset_table.tcl]
 
 set tmp [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set work [file join $tmp record_scripts_test.[pid]]
@@ -57,7 +57,7 @@ proc made_up_run {name offsets {note ""}} {
 # {exit-status output}
 proc collect {mode run output} {
     set status 0
-    if {[catch {exec [info nameofexecutable] [file join $::root scripts offset_table.tcl] $mode $run $output 2>@1} message options]} {
+    if {[catch {exec [info nameofexecutable] [file join $::root doc records offset_table.tcl] $mode $run $output 2>@1} message options]} {
         set code [dict get $options -errorcode]
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
     }

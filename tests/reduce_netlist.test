@@ -4,7 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set script [file join $root scripts reduce_netlist.tcl]
+set script [file join $root layout reduce_netlist.tcl]
 set cases [file join $root tests cases]
 set scratch [file join $root build test reduce_netlist]
 file mkdir $scratch

@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts waveform.tcl]
+source [file join $root benches waveform.tcl]
 
 set pi [expr {acos(-1)}]
 

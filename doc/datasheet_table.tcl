@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
 # Writes the datasheet's table of every row at every corner from the last sign-off run:
-# tclsh scripts/datasheet_table.tcl DATASHEET RUN
+# tclsh doc/datasheet_table.tcl DATASHEET RUN
 # RUN names the run in the table's caption. The table replaces the lines between the two markers.
 
 namespace eval sheet {
-    variable begin "<!-- table written by scripts/datasheet_table.tcl -->"
+    variable begin "<!-- table written by doc/datasheet_table.tcl -->"
     variable end "<!-- end of table -->"
 
     # what each bench simulates
@@ -34,7 +34,7 @@ namespace eval sheet {
     }
 
     # the 10 MHz mode's rows get a table of their own
-    variable begin_10m "<!-- 10 MHz table written by scripts/datasheet_table.tcl -->"
+    variable begin_10m "<!-- 10 MHz table written by doc/datasheet_table.tcl -->"
     variable end_10m "<!-- end of 10 MHz table -->"
 }
 
@@ -166,7 +166,7 @@ proc sheet::replace {path lines {begin ""} {end ""}} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/datasheet_table.tcl DATASHEET RUN"
+        puts stderr "usage: tclsh doc/datasheet_table.tcl DATASHEET RUN"
         exit 2
     }
     lassign $argv datasheet run

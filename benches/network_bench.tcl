@@ -3,7 +3,7 @@
 # modes and its banks at code 14 against the sizes' derivation.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts bench_lib.tcl]
+source [file join $root benches bench_lib.tcl]
 source [file join $root circuits network_sizes.tcl]
 
 namespace eval network {

@@ -3,8 +3,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts trim.tcl]
-source [file join $root scripts waveform.tcl]
-source [file join $root scripts bench_lib.tcl]
+source [file join $root benches waveform.tcl]
+source [file join $root benches bench_lib.tcl]
 
 namespace eval bench {
     variable test_rise 4e-6

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Output offset and common mode from the mismatch samples of the offset bench, into doc/records:
-# tclsh scripts/offset_table.tcl MODE RUN OUTPUT, where RUN is the folder given to signoff sim --out.
+# tclsh doc/records/offset_table.tcl MODE RUN OUTPUT, where RUN is the folder given to signoff sim --out.
 # OUTPUT keeps its rows of the other modes; the rows of MODE are replaced.
 
 namespace eval offset {
@@ -71,7 +71,7 @@ proc offset::row {mode run corner} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 3 || [lindex $argv 0] ni $offset::modes} {
-        puts stderr "usage: tclsh scripts/offset_table.tcl MODE RUN OUTPUT, MODE one of $offset::modes"
+        puts stderr "usage: tclsh doc/records/offset_table.tcl MODE RUN OUTPUT, MODE one of $offset::modes"
         exit 2
     }
     lassign $argv mode run output
@@ -90,7 +90,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
     set file [open $output w]
     puts $file "# output offset (voutp - voutn) and common mode in filter mode, code 14, inputs at vcm, fixed-seed mismatch samples;"
-    puts $file "# schematic with the extracted op-amp. Written by scripts/offset_table.tcl (make record-offset MODE=...)"
+    puts $file "# schematic with the extracted op-amp. Written by doc/records/offset_table.tcl (make record-offset MODE=...)"
     puts $file [join $offset::columns ,]
     foreach row $rows { puts $file [join $row ,] }
     close $file

@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
-# Collects the long records from signoff's run folders into doc/records: tclsh scripts/records.tcl response|noise|thd|thd_10m RUN OUTPUT
+# Collects the long records from signoff's run folders into doc/records: tclsh doc/records/records.tcl response|noise|thd|thd_10m RUN OUTPUT
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root scripts synth.tcl]
-source [file join $root scripts waveform.tcl]
+source [file join $root benches waveform.tcl]
 
 namespace eval records {
     variable corners {tt ss_cold ss_hot ff_cold}
@@ -54,7 +54,7 @@ proc records::minutes {folder} {
 proc records::open_csv {output name target} {
     file mkdir $output
     set file [open [file join $output $name] w]
-    puts $file "# make $target, written by scripts/records.tcl from signoff's run folders (extracted op-amp and networks)"
+    puts $file "# make $target, written by doc/records/records.tcl from signoff's run folders (extracted op-amp and networks)"
     return $file
 }
 

@@ -3,9 +3,9 @@
 # 27 C at a spread of codes, and the f3dB that the trim script predicts from the code-14 count.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts bench_lib.tcl]
-source [file join $root scripts spice_source.tcl]
-source [file join $root scripts model_bench.tcl]
+source [file join $root benches bench_lib.tcl]
+source [file join $root benches spice_source.tcl]
+source [file join $root benches model_bench.tcl]
 source [file join $root scripts trim.tcl]
 
 namespace eval range {

@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
 # The trim law's fixed term, fitted on the transistors: the filter's -3 dB frequency at every code
 # (AC, extracted op-amp and networks), and the term X of f3dB ~ 1 / (C(code) + X) that fits it best.
-#   as a command bench (make record-trim-law):  tclsh scripts/trim_law_fit.tcl
-#   to write the record from a run:               tclsh scripts/trim_law_fit.tcl table RUN OUTPUT
+#   as a command bench (make record-trim-law):  tclsh doc/records/trim_law_fit.tcl
+#   to write the record from a run:               tclsh doc/records/trim_law_fit.tcl table RUN OUTPUT
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root scripts trim.tcl]
 
 namespace eval law {
@@ -80,14 +80,14 @@ proc law::table {run output} {
         exit 1
     }
     set file [open $output w]
-    puts $file "# the trim law's fixed term fitted at tt on the transistors (extracted op-amp and networks), written by scripts/trim_law_fit.tcl (make record-trim-law)"
+    puts $file "# the trim law's fixed term fitted at tt on the transistors (extracted op-amp and networks), written by doc/records/trim_law_fit.tcl (make record-trim-law)"
     puts $file $text
     close $file
 }
 
 proc law::bench {} {
     global root
-    source [file join $root scripts bench_lib.tcl]
+    source [file join $root benches bench_lib.tcl]
     set folder [bench::setting SIGNOFF_DIR]
     set header [bench::setting SIGNOFF_HEADER]
     set netlist [bench::setting SIGNOFF_NETLIST]
@@ -134,7 +134,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     } elseif {[llength $argv] == 3 && [lindex $argv 0] eq "table"} {
         law::table [lindex $argv 1] [lindex $argv 2]
     } else {
-        puts stderr "usage: tclsh scripts/trim_law_fit.tcl, or tclsh scripts/trim_law_fit.tcl table RUN OUTPUT"
+        puts stderr "usage: tclsh doc/records/trim_law_fit.tcl, or tclsh doc/records/trim_law_fit.tcl table RUN OUTPUT"
         exit 2
     }
 }

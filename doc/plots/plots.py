@@ -1,4 +1,4 @@
-"""Datasheet plots from the long records in doc/records: python scripts/plots.py OUTPUT_FOLDER"""
+"""Datasheet plots from the long records in doc/records: python doc/plots/plots.py OUTPUT_FOLDER"""
 
 import csv
 import sys
@@ -9,7 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-RECORDS = Path(__file__).resolve().parent.parent / "doc" / "records"
+RECORDS = Path(__file__).resolve().parent.parent / "records"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
 
@@ -141,7 +141,7 @@ def trim(output):
 
 def main():
     if len(sys.argv) != 2:
-        raise SystemExit("usage: python scripts/plots.py OUTPUT_FOLDER")
+        raise SystemExit("usage: python doc/plots/plots.py OUTPUT_FOLDER")
     output = Path(sys.argv[1])
     output.mkdir(parents=True, exist_ok=True)
     response(output)

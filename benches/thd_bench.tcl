@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
-# THD of the filter at a fixed trim code for one tone: tclsh scripts/thd_bench.tcl FREQUENCY AMPLITUDE
+# THD of the filter at a fixed trim code for one tone: tclsh benches/thd_bench.tcl FREQUENCY AMPLITUDE
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts waveform.tcl]
-source [file join $root scripts bench_lib.tcl]
+source [file join $root benches waveform.tcl]
+source [file join $root benches bench_lib.tcl]
 
 namespace eval thd {
     variable code 14

@@ -4,7 +4,7 @@
 namespace eval counter_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-source [file join $counter_bench::root scripts bench_lib.tcl]
+source [file join $counter_bench::root benches bench_lib.tcl]
 
 # Reads one 'name = count' line from a log. The figure must stand exactly once and be a
 # whole number, so a garbled or repeated line never reads as a pass.

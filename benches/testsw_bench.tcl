@@ -9,7 +9,7 @@
 # are the same in both decks.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts bench_lib.tcl]
+source [file join $root benches bench_lib.tcl]
 
 set folder [bench::setting SIGNOFF_DIR]
 set header [bench::setting SIGNOFF_HEADER]

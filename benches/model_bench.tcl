@@ -4,9 +4,9 @@
 # With the argument opamp it runs the op-amp's block deck alone.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts bench_lib.tcl]
-source [file join $root scripts spice_source.tcl]
-source [file join $root scripts network_bench.tcl]
+source [file join $root benches bench_lib.tcl]
+source [file join $root benches spice_source.tcl]
+source [file join $root benches network_bench.tcl]
 
 namespace eval model {
     variable code 14
@@ -492,7 +492,7 @@ proc model::side_mean {wiring first second} {
 
 proc model::write_parameters {path parameters} {
     set file [open $path w]
-    puts $file "// written by scripts/model_bench.tcl from the block runs at the corner"
+    puts $file "// written by benches/model_bench.tcl from the block runs at the corner"
     puts $file "`define LADDER_PARAMETERS \\"
     set names [dict keys $parameters]
     foreach name $names {

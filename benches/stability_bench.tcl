@@ -10,7 +10,7 @@
 # every sweep still solves its own operating point to the deck's tolerances.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts bench_lib.tcl]
+source [file join $root benches bench_lib.tcl]
 
 namespace eval stability {
     variable deck [file join $::root benches stability.sp]

@@ -163,7 +163,7 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make gds` | the layouts of the op-amp, the nine trim banks, the five networks, the bias, the comparator and the test switches in `build/gds/` |
 | `make extracted` | Magic's extraction of the op-amp, the five networks and the three support blocks through `signoff extract`, with each transistor's fingers merged, shorted dummy resistors dropped and wiring capacitors under 0.1 fF left out (under 1 % of the wiring capacitance), which the filter's benches simulate |
 | `make lef` | the LEF view of every drawn block in `build/lef/`, written by Magic from its GDS with the pins of its subcircuit |
-| `make layout-rules` | LU.b and the wide-metal spacing rules measured on every drawn block's GDS by `scripts/layout_rules.py` |
+| `make layout-rules` | LU.b and the wide-metal spacing rules measured on every drawn block's GDS by `layout/layout_rules.py` |
 | `make plot` | the layout pictures of the op-amp, net5, capbank_c5, the bias, the comparator and the test switches in `doc/` |
 | `make trim COUNT=N TARGET=F` | the trim code for a count (`MODE=10m` for the code whose 10 MHz prediction lies nearest TARGET) |
 | `make synth` | the ladder synthesis and its component values (`tclsh circuits/network_sizes.tcl` types the networks and banks out from them) |
@@ -181,12 +181,12 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`. The who
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit per block (op-amp, bias, test switches, comparator), the five integrator networks and nine trim banks with their generator `network_sizes.tcl`, and the ladder top |
-| `layout/` | the layout scripts of the op-amp, the trim banks, the networks, the bias, the comparator and the test switches, the LEF script and the picture script |
+| `layout/` | the layout scripts of the op-amp, the trim banks, the networks, the bias, the comparator and the test switches, the LEF script, the picture script, the extraction's reduction (`reduce_netlist.tcl`) and our layout rules (`layout_rules.py`) |
 | `rtl/` | the counter and its d_cosim wrapper |
 | `model/` | the real-number model of the filter, its -3 dB meter, and the counter's testbench and reset test |
 | `flow/` | the counter's configuration, SDC and report hook for the stock OpenROAD flow |
-| `benches/` | ngspice benches, the shared bench frame and the crossing corners |
-| `scripts/` | the synthesis, the trim script, the command benches (trim, model, network, counter, counter flow, records), the extraction reduction, the layout rule script and the datasheet's table and plots |
+| `benches/` | ngspice benches, the shared bench frame and the crossing corners, and the command benches (trim, model, network, stability, test switches, THD, trim range, counter, counter flow) with their libraries (`bench_lib.tcl`, `waveform.tcl`, `spice_source.tcl`) |
+| `scripts/` | the product's own tools: the trim script (`make trim`) and the ladder synthesis (`make synth`) |
 | `signoff/` | the sign-off configurations of the filter, the op-amp, the trim banks, the networks, the bias, the comparator and the test switches, the locked limits and the pending list |
 | `tests/` | the project's own tests, their cases and the planted faults |
-| `doc/` | the [datasheet](doc/datasheet.md), design notes, the design review, run records and their tables (`doc/records`), plots and the failure log |
+| `doc/` | the [datasheet](doc/datasheet.md) with the generator of its table (`datasheet_table.tcl`), design notes, the design review, run records, the records' tables with their generators (`doc/records`), the plots with theirs (`doc/plots`) and the failure log |

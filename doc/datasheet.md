@@ -68,7 +68,7 @@ Every figure in the two tables of this section, and in the 10 MHz mode's table, 
 | THD at tt (stretch) | at most -60 dB | -99.3 dB | tt | transistors, every leaf block extracted |
 | attenuation (stretch) | at least 45 dB | 48.39 dB | ff_cold | transistors, every leaf block extracted |
 
-<!-- table written by scripts/datasheet_table.tcl -->
+<!-- table written by doc/datasheet_table.tcl -->
 Rows of the sign-off run in .ci/run on a clean clone of commit 66e24b5, worst sample of each corner where a row has samples.
 
 | Row | Corner | Value | Unit | Limit | Margin | Source |
@@ -385,7 +385,7 @@ THD in the 10 MHz mode at tt and code 14, 2.5 MHz, amplitudes as peak differenti
 |---|---|---|---|---|
 | 2.5 MHz | -92.4 dB | -79.9 dB | -70.5 dB | -57.3 dB |
 
-<!-- 10 MHz table written by scripts/datasheet_table.tcl -->
+<!-- 10 MHz table written by doc/datasheet_table.tcl -->
 Rows of the sign-off run in .ci/run on a clean clone of commit 66e24b5, worst sample of each corner where a row has samples.
 
 | Row | Corner | Value | Unit | Limit | Margin | Source |
