@@ -114,7 +114,8 @@ both modes on the circuit of commit df897dc (29.6 minutes on four to eight cores
 work), with the extracted op-amp and networks and the other blocks as schematics. Every row was
 met; the networks' resistance and bank rows hold at tt alone and print as missed at the crossings,
 as before. The mode ratio at ss_hot_bcs moved from 5.178 to 5.207 against its 5.25 limit, with
-ft10 and the lead segments refitted.
+ft10 and the lead segments refitted. The run with the support blocks drawn follows in "The
+support blocks drawn".
 
 .. list-table::
    :header-rows: 1
@@ -431,8 +432,17 @@ of df897dc with those blocks as schematics:
 The extracted test switches and comparator load the INT4/INT5 loop a little more, so the count
 fell by two while the filter's f3dB stayed, and the tt prediction moved by the same 0.45 %; the law
 was not refitted, since every prediction stays well inside its limit. At ff_cold
-stability_dm_10m went from 61.01 to 60.79 deg. ``make crossings`` has not been run again on the
-drawn support blocks.
+stability_dm_10m went from 61.01 to 60.79 deg.
+
+``make crossings`` was run again in both modes on commit 842b12c, with every leaf block extracted
+(44 minutes on four cores beside a CI run), and met every row; the networks' resistance and bank
+rows hold at tt alone and print as missed, as before. Against the run of df897dc above: counts 442,
+542, 367 and 542 (codes 13, 26, 4 and 26), f3dB 1.981 to 2.010 MHz with prediction errors up to
+1.05 % (2 MHz) and 2.83 % (10 MHz, ss_hot_bcs, against 5 %), 10 MHz f3dB 9.890 to 10.169 MHz,
+attenuation at least 48.39 dB and 42.52 dB, stability 61.51 and 61.71 deg differential and 45.70
+and 47.21 deg common mode (2 and 10 MHz), the comparator's shorter phase at least 174.8 ns, the
+test switches' Ron 0.100 % and pull -0.067 %, the mode ratio 4.939 to 5.205, THD -89.9 dB and
+-67.6 dB (10 MHz), noise 166.1 and 274.7 uV, and every release and mode-switch case recovered.
 
 Files sorted by role
 --------------------
