@@ -454,7 +454,9 @@ keeps the product's tools, ``trim.tcl`` and ``synth.tcl``. Every path that named
 moved with it, the records' headers too. After the move ``make build`` and the 213 unit tests
 passed, and ``network`` at tt (``signoff/network.toml``), ``model_opamp`` and ``stability`` at tt
 (``signoff/ladder.toml``) gave figures equal to those of the CI run of 66e24b5 to every printed
-digit.
+digit. ``.ci/run`` on a clean clone of commit 79b6593 then passed (238 passed, 0 failed, SIGNOFF
+PASS for the seven configurations); it took 36.6 minutes because ``make crossings`` ran beside it
+on four cores, so its time is no measure, and the CPU table below stands for the sorted tree.
 
 CPU table
 ---------
