@@ -30,18 +30,14 @@ NETWORKS := net1 net2 net3 net4 net5
 KLAYOUT = mkdir -p $(CURDIR)/build/tmp/$(notdir $@) && TMPDIR=$(CURDIR)/build/tmp/$(notdir $@) \
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-# the support blocks, each drawn by a script of its own
+# the support blocks, each drawn by a script of its own like the op-amp
 SUPPORT := bias comparator testsw
 
 gds: build/gds/opamp.gds $(BANKS:%=build/gds/capbank_%.gds) $(NETWORKS:%=build/gds/%.gds) $(SUPPORT:%=build/gds/%.gds)
 
-$(SUPPORT:%=build/gds/%.gds): build/gds/%.gds: layout/%.py circuits/%.spice
+$(addprefix build/gds/,$(addsuffix .gds,opamp $(SUPPORT))): build/gds/%.gds: layout/%.py circuits/%.spice
 	mkdir -p $(dir $@)
 	$(KLAYOUT) -zz -r $< -rd output=$@
-
-build/gds/opamp.gds: layout/opamp.py
-	mkdir -p $(dir $@)
-	$(KLAYOUT) -zz -r layout/opamp.py -rd output=$@
 
 # one trim bank cell per file, sizes read from the generated netlist
 build/gds/capbank_%.gds: layout/capbank.py circuits/capbank.spice

@@ -70,16 +70,6 @@ proc spice_source::instance_tail {source instance model} {
     return $tail
 }
 
-# The name=value pairs of one instance line of a file (outside or inside a subcircuit).
-proc spice_source::instance_values {path instance} {
-    foreach line [lines $path] {
-        if {[string tolower [lindex [regexp -all -inline {\S+} $line] 0]] eq [string tolower $instance]} {
-            return [pairs $line]
-        }
-    }
-    error "spice_source: no instance $instance in $path"
-}
-
 # .param lines for the defaults (each replaced by an override where given), then the
 # subcircuit's own .param lines.
 proc spice_source::parameter_lines {source overrides} {

@@ -128,7 +128,7 @@ The five integrator networks (`layout/network.py`, INT5's above) and the nine tr
 
 ![bias layout](doc/bias_layout.png)
 
-The bias block (`layout/bias.py`, above), the comparator (`layout/comparator.py`) and the test switches (`layout/testsw.py`) are drawn as well, each by a script of its own with the matching it needs: in the bias the six sinks and their references interdigitated in one row with dummies and the cascodes above them, the constant-gm pair side by side in wells of their own; in the comparator the input pair interdigitated with dummies in a well on its tail; in the test switches the series switches with their drains on the summing-node side, the resistors' p and n halves side by side and each limiter PMOS in a well of its own. Each has a configuration of its own (`signoff/bias.toml`, `signoff/comparator.toml`, `signoff/testsw.toml`) with DRC, LVS, its LEF and rows on the block alone, and the filter simulates all three extracted. The bias takes 25,788 um2, the comparator 5,305 um2 and the test switches 34,929 um2.
+The bias block (`layout/bias.py`, above), the comparator (`layout/comparator.py`) and the test switches (`layout/testsw.py`) are drawn as well, each by a script of its own with the matching it needs: in the bias the six sinks and their references interdigitated in one row with dummies and the cascodes above them, the constant-gm pair side by side in wells of their own; in the comparator the input pair interdigitated with dummies in a well on its tail; in the test switches the series switches with their drains on the summing-node side, the resistors' p and n halves side by side and each limiter PMOS in a well of its own. Each has a configuration of its own (`signoff/bias.toml`, `signoff/comparator.toml`, `signoff/testsw.toml`) with DRC, LVS, its LEF and rows on the block alone, and the filter simulates all three extracted. In the CI run named above the bias takes 25,788 um2, the comparator 5,305 um2 and the test switches 34,929 um2 (the areas that signoff's LVS prints for each drawn layout).
 
 ### The drawn op-amp
 

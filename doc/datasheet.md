@@ -533,6 +533,8 @@ The views the IP delivers:
 | real-number model | `model/ladder_model.sv` | written by hand; its parameters from the model bench |
 | counter RTL | `rtl/counter.sv` | written by hand; routed by the stock OpenROAD flow |
 
+Areas are those that signoff's LVS prints in the sign-off run named under Performance (CI run of 66e24b5).
+
 | block | cells | area (um2) | own configuration |
 |---|---|---|---|
 | op-amp | 1, placed 5 times | 29,208 | `signoff/opamp.toml` |
