@@ -340,3 +340,8 @@ below changed it. The repairs of the same work come after them.
        decks, the op-amp rows that the planted op-amp fault reruns come from a deck of their own,
        and the smaller configurations run beside the filter on two cores.
      - The CPU table in the run records (21.3 minutes on a clean clone of df897dc).
+   * - The 10 MHz margins were claimed at the trimmed code, but at ff_cold's code 26 INT5's
+       differential margin is under 60 deg.
+     - minor
+     - README and datasheet state code 14 and the miss.
+     - None; the stability bench holds code 14.

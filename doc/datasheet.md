@@ -385,6 +385,8 @@ THD in the 10 MHz mode at tt and code 14, 2.5 MHz, amplitudes as peak differenti
 |---|---|---|---|---|
 | 2.5 MHz | -92.4 dB | -79.9 dB | -70.5 dB | -57.3 dB |
 
+The phase margins below (stability_dm_10m, stability_cm_10m) are at code 14 at every corner. At code 26, which ff_cold trims to, INT5's differential margin falls below 60 deg (failing).
+
 <!-- 10 MHz table written by doc/datasheet_table.tcl -->
 Rows of the sign-off run in .ci/run on a clean clone of commit 66e24b5, worst sample of each corner where a row has samples.
 
