@@ -196,6 +196,15 @@ THD read 0.15 dB wrong on a known signal
    covered one step less than whole periods and the fundamental leaked into the harmonics. The window
    now keeps samples within a millionth of a period of either end.
 
+Differential margin under 60 deg at the code that ff_cold trims to
+   The stability bench holds every network's trim pins at code 14, but ff_cold's count trims to
+   code 26, whose larger banks cost phase at each loop's crossover. With the pins at code 26 in a
+   copy of the deck (``signoff sim`` at ff_cold, commit 3bfe1af, extracted, once per mode outside
+   CI) the worst differential margin is 59.10 deg (INT3) in the 2 MHz mode, against 62.08 deg at
+   code 14, and 57.49 deg (INT5) in the 10 MHz mode, against 60.79 deg, where INT5's crossover
+   moves from 86.2 to 87.6 MHz. Not mended yet: the bench is to run at each corner's trimmed code,
+   and the compensation to hold 60 deg there.
+
 Model, counter flow and records
 -------------------------------
 

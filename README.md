@@ -62,7 +62,7 @@ The [datasheet](doc/datasheet.md) has every row at every corner with its margin,
 | prediction error of f3dB from the count | at most 3 % | 0.88 % | ff_cold | extracted |
 | power in filter mode | at most 8 mW | 7.04 mW | tt | extracted |
 | passband gain at 100 kHz after trim | -0.5 to 0.5 dB | -0.114 dB | ff_cold | extracted |
-| differential phase margin, worst of five integrators | at least 60 deg | 62.1 deg | ff_cold | extracted |
+| differential phase margin at code 14, worst of five integrators | at least 60 deg | 62.1 deg; 59.10 deg (failing) at code 26, which ff_cold trims to | ff_cold | extracted; code 26 from one `stability` run outside CI with the trim pins moved in a copy of its deck (ff_cold, commit 3bfe1af) |
 | common-mode phase margin, worst of five integrators | at least 45 deg | 53.9 deg | ff_cold | extracted |
 | test-loop start-up from test rising | at most 20 us | 2 us | ss_cold | extracted |
 | THD at tt (stretch) | at most -60 dB | -99.3 dB | tt | extracted |
@@ -99,7 +99,7 @@ The rows of the 10 MHz mode are the project's (the specification names the mode 
 | output noise, 10 Hz to 10 MHz | at most 400 uV rms | 230.3 uV | tt, 85 C | extracted |
 | power | at most 12 mW | 7.63 mW | tt | extracted |
 | supply rejection at 1 MHz | at least 40 dB | 50.4 dB | tt, mismatch sample 1 of 10 | extracted |
-| differential and common-mode phase margin at code 14, worst of five integrators | at least 60 and 45 deg | 60.8 deg (ff_cold) and 56.6 deg (ff_cold); at code 26, which ff_cold trims to, INT5's differential margin falls below 60 deg (failing) | | extracted |
+| differential and common-mode phase margin at code 14, worst of five integrators | at least 60 and 45 deg | 60.8 deg (ff_cold) and 56.6 deg (ff_cold); at code 26, which ff_cold trims to, INT5's differential margin falls below 60 deg (failing) | | extracted; code 26 from one `stability` run outside CI with the trim pins moved in a copy of its deck (ff_cold, commit 3bfe1af) |
 | op-amp's wt R C against its tt value | within 10 % (19.64 to 24.01) | 20.34 to 23.06 | ss_hot, ff_cold | extracted op-amp, schematic bias |
 | outputs after bw10 rises or falls, from 5 us on | within 50 mV | under 0.2 uV | every corner | extracted |
 | recovery from the rails and a late iref, with the reference's start-up | back at vcm within 20 us | recovered | every corner | extracted |
@@ -116,7 +116,7 @@ The count and code found at each corner in that run:
 
 The two ss corners share a count because the tester counts at 27 C. K, the fixed term and K10 of the trim script were fitted on tt runs of the drawn circuit with the support blocks as schematics (count 444), so the tt prediction errors are no independent check; with the support blocks extracted the tt count is 442, which moves every prediction by 0.45 %. The exponent of the 2 MHz prediction's count term was weighed on the other three corners of an earlier CI run (commit 7dde773) and on the model, so those corners are no fully independent check of it either; the four crossings, which were not used to choose it, are. The crossings of the specification's ranges (`make crossings`, four corners that pair slow or fast transistors with the other passives, supplies and temperatures) were run outside CI in both modes on the drawn circuit (commit 805ade0). They met every row but one, the networks' main-against-branch ratio at ss_cold_bcs (2.62 % against 2 %). The branch switches were then widened and the law refitted, and `make crossings` in both modes on commit df897dc met every row, with main against branch at 1.66 % and the mode ratio at 4.941 to 5.207. With the support blocks drawn too it met every row again on commit 842b12c (prediction errors up to 1.05 % and 2.83 %, mode ratio up to 5.205; run records, sections "Crossings", "The branch switches widened" and "The support blocks drawn").
 
-Every row of the specification is built and met, the four configurations end SIGNOFF PASS, and the pending list is empty. Every row of the 10 MHz mode is met at the code it is run with; its differential phase margin holds at code 14, not at every trimmed code (table above). The six planted faults are caught: the Miller zero resistors drawn short by the stability row, a tail of five units instead of ten by the op-amp row of the model's block deck, rising comparator edges counted alone by the counter's testbench, a missing drain via by the op-amp's LVS, a branch pair of the 10 MHz network left out by the mode-ratio row, and a branch gate on the wrong polarity by the short deck's passband gain row. The two branch faults patch the network netlist, from which the layout script draws, so they reach the benches through the rebuilt layout and its extraction.
+Every row of the specification and of the 10 MHz mode is met as CI runs it, the four configurations end SIGNOFF PASS, and the pending list is empty. CI runs the phase margins at code 14; at code 26, which ff_cold trims to, the differential margin misses 60 deg in both modes (tables above; not yet mended). The six planted faults are caught: the Miller zero resistors drawn short by the stability row, a tail of five units instead of ten by the op-amp row of the model's block deck, rising comparator edges counted alone by the counter's testbench, a missing drain via by the op-amp's LVS, a branch pair of the 10 MHz network left out by the mode-ratio row, and a branch gate on the wrong polarity by the short deck's passband gain row. The two branch faults patch the network netlist, from which the layout script draws, so they reach the benches through the rebuilt layout and its extraction.
 
 ### The drawn blocks
 

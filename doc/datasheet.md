@@ -61,7 +61,7 @@ Every figure in the two tables of this section, and in the 10 MHz mode's table, 
 | error of f3dB predicted from the count | at most 3 % | 0.88 % | ff_cold | transistors, every leaf block extracted |
 | power in filter mode | at most 8 mW | 7.04 mW | tt | transistors, every leaf block extracted |
 | passband gain at 100 kHz after trim | -0.5 to 0.5 dB | -0.114 dB | ff_cold | transistors, every leaf block extracted |
-| phase margin, worst of five integrators | at least 60 deg (CM 45 deg) | 62.1 deg at ff_cold (CM 53.9 deg at ff_cold) | | transistors, every leaf block extracted |
+| phase margin at code 14, worst of five integrators | at least 60 deg (CM 45 deg) | 62.1 deg at ff_cold (CM 53.9 deg at ff_cold); 59.10 deg (failing) at code 26, which ff_cold trims to | | transistors, every leaf block extracted; code 26 from one `stability` run outside CI with the trim pins moved in a copy of its deck (ff_cold, commit 3bfe1af) |
 | model's f3dB against the transistors', code 14 | at most 3 % | 1.16 % | ss_hot | model against transistors |
 | counter testbench failures, unknown outputs after reset | 0 | 0 and 0 | | RTL on the model |
 | counter route violations, setup and hold slack | 0, at least 0 ns | 0, 78.6 ns, 0.100 ns | slow and fast libraries, 5 % derate | routed counter, stock flow |
@@ -385,7 +385,7 @@ THD in the 10 MHz mode at tt and code 14, 2.5 MHz, amplitudes as peak differenti
 |---|---|---|---|---|
 | 2.5 MHz | -92.4 dB | -79.9 dB | -70.5 dB | -57.3 dB |
 
-The phase margins below (stability_dm_10m, stability_cm_10m) are at code 14 at every corner. At code 26, which ff_cold trims to, INT5's differential margin falls below 60 deg (failing).
+The phase margins below (stability_dm_10m, stability_cm_10m) are at code 14 at every corner. At code 26, which ff_cold trims to, INT5's differential margin falls below 60 deg (failing; one `stability` run outside CI with the trim pins moved in a copy of its deck (ff_cold, commit 3bfe1af), extracted).
 
 <!-- 10 MHz table written by doc/datasheet_table.tcl -->
 Rows of the sign-off run in .ci/run on a clean clone of commit 66e24b5, worst sample of each corner where a row has samples.
