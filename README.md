@@ -116,7 +116,7 @@ The count and code found at each corner in that run:
 
 The two ss corners share a count because the tester counts at 27 C. K, the fixed term and K10 of the trim script were fitted on tt runs of the drawn circuit with the support blocks as schematics (count 444), so the tt prediction errors are no independent check; with the support blocks extracted the tt count is 442, which moves every prediction by 0.45 %. The exponent of the 2 MHz prediction's count term was weighed on the other three corners of an earlier CI run (commit 7dde773) and on the model, so those corners are no fully independent check of it either; the four crossings, which were not used to choose it, are. The crossings of the specification's ranges (`make crossings`, four corners that pair slow or fast transistors with the other passives, supplies and temperatures) were run outside CI in both modes on the drawn circuit (commit 805ade0). They met every row but one, the networks' main-against-branch ratio at ss_cold_bcs (2.62 % against 2 %). The branch switches were then widened and the law refitted, and `make crossings` in both modes on commit df897dc met every row, with main against branch at 1.66 % and the mode ratio at 4.941 to 5.207. With the support blocks drawn too it met every row again on commit 842b12c (prediction errors up to 1.05 % and 2.83 %, mode ratio up to 5.205; run records, sections "Crossings", "The branch switches widened" and "The support blocks drawn").
 
-Every row of the specification and of the 10 MHz mode is met as CI runs it, the four configurations end SIGNOFF PASS, and the pending list is empty. CI runs the phase margins at code 14; at code 26, which ff_cold trims to, the differential margin misses 60 deg in both modes (tables above; not yet mended). The six planted faults are caught: the Miller zero resistors drawn short by the stability row, a tail of five units instead of ten by the op-amp row of the model's block deck, rising comparator edges counted alone by the counter's testbench, a missing drain via by the op-amp's LVS, a branch pair of the 10 MHz network left out by the mode-ratio row, and a branch gate on the wrong polarity by the short deck's passband gain row. The two branch faults patch the network netlist, from which the layout script draws, so they reach the benches through the rebuilt layout and its extraction.
+Every row of the specification and of the 10 MHz mode is met as CI runs it, the seven configurations end SIGNOFF PASS, and the pending list is empty. CI runs the phase margins at code 14; at code 26, which ff_cold trims to, the differential margin misses 60 deg in both modes (tables above; not yet mended). The six planted faults are caught: the Miller zero resistors drawn short by the stability row, a tail of five units instead of ten by the op-amp row of the model's block deck, rising comparator edges counted alone by the counter's testbench, a missing drain via by the op-amp's LVS, a branch pair of the 10 MHz network left out by the mode-ratio row, and a branch gate on the wrong polarity by the short deck's passband gain row. The two branch faults patch the network netlist, from which the layout script draws, so they reach the benches through the rebuilt layout and its extraction.
 
 ### The drawn blocks
 
